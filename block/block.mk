@@ -1,0 +1,19 @@
+CELLS ?= re_oai21_1 re_aoi221_1
+
+BLOCK_WORK := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/restick_block/base
+BLOCK_VIEWS = $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/gds/%.gds) build/lib/restick_stub.lib
+BLOCK_SOURCES := $(addprefix block/,config.mk block.v block.sdc)
+
+.PHONY: block
+block: $(BLOCK_WORK)/6_final.gds
+
+# The flow's own make misses changes to our sources and config, so start
+# each run from an empty work area; the whole run takes about a minute.
+$(BLOCK_WORK)/6_final.gds: $(BLOCK_VIEWS) $(BLOCK_SOURCES)
+	rm -rf $(addprefix $(BLOCK_WORK)/,logs objects reports results 6_final.odb 6_final.gds)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) CELLS="$(CELLS)" NUM_CORES=$$(nproc)
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_WORK)/6_final.odb
+	cp $(BLOCK_RESULTS)/6_final.gds $@
+
+$(BLOCK_WORK)/6_final.odb: $(BLOCK_WORK)/6_final.gds

@@ -1,0 +1,173 @@
+Design review
+=============
+
+restick orders the transistors of a complex gate by the Euler-path method,
+routes the cell on poly and li1, sizes its devices against the kit peer and
+signs the library off with ``signoff``. The plan for this flow was
+reviewed before design work began, and the table below gives every fault that
+was found, its severity, the change made to the plan and the test or run that
+covers it. Only re_oai21_1 and re_aoi221_1 are built so far, and where the
+covering test arrives with a later part of the project the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 29 7 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In re_mux2i_1 the select S drives two device pairs, one in the mux
+       stage and one in the select inverter. The order problem gave each
+       gate signal a single column, so z3 found no solution. The inverter
+       output S_N is an internal net that a truth table over A0, A1 and S
+       cannot evaluate, and the kit's pull-up for this cell is not the
+       structural dual of its pull-down, which a check of structure would
+       refuse.
+     - High
+     - The order problem has one column per device pair, and a gate signal
+       may own several columns. The cell description declares the internal
+       signals of a cell with more than one stage (S_N = !S). Graphs are built stage
+       by stage, and read-back replaces each internal signal by its
+       expression before the truth tables are compared. The pull-up is
+       checked for its function, not its structure. Worked by hand, the dual
+       form has the common order S, A1, A0, S_N, S in both rows with no
+       break, and S and S_N each stay on one vertical poly line as in
+       *CMOS Circuit Design Processes*, figure 5-33.
+     - Not built yet. Comes with re_mux2i_1 in a later issue, as a case in
+       ``tests/cases`` for the mux graphs with a known minimum of 0 breaks
+       and as re_mux2i_1 taken through ``signoff run``.
+   * - R2
+     - The strips are 0.65 um (nfet) and 1.00 um (pfet) tall, and the x2 kit
+       peers put two devices of that width on every input. Left unfolded,
+       re_aoi21_2 drives like an x1 cell. In the kit's tt tables at a 50 ps
+       ramp and 20 fF load, a21oi_2 is faster than a21oi_1 by a factor of
+       1.42 on rise and 1.65 on fall, so the specification's delay row for
+       re_aoi21_2 (ratio at most 1.0) cannot be met. The plan had put
+       folding in the second ring, and the order model could not place two
+       fingers of one gate.
+     - High
+     - Folding is moved forward to the step that builds the remaining cells.
+       Every finger is a device of its own with its own column, and both rows
+       get the same number of fingers for a gate. An x2 cell uses at most two
+       fingers per gate, which keeps each row at six devices or fewer.
+     - Not built yet. Comes with folding and the x2 cells, as re_aoi21_2 and
+       re_oai21_2 through ``signoff run`` with their delay rows met, and a
+       folded graph in ``tests/cases``.
+   * - R3
+     - The sizing loop extracted layout with a Magic script of its own, while
+       the re-simulation, the peer rows and the Liberty all use the netlist
+       from ``signoff extract``. The sign-off tool's help states that other
+       extractions differ from it by more than 5%, and RC from C by 9 to 14%,
+       so the planned 3% agreement check fails on a clean tree. The
+       pre-layout fault would then fail without its patch and never count
+       as caught. A loop that stops at a delay ratio of 1.00 on one netlist
+       can also fail the binding row on the other.
+     - High
+     - Every loop step extracts its candidate with ``signoff extract``
+       (Magic, with the configured parasitics) through a configuration kept
+       in its own run folder. The loop stops at a delay ratio of 0.98, which
+       leaves room for the last width step. Delay and energy must agree with
+       the independent bench within 2%.
+     - Not built yet. Comes with the sizing loop, as ``make check-sizing`` in
+       CI, which must pass on a clean tree and fail with the planted
+       pre-layout patch.
+   * - R4
+     - CI only rebuilt the cells at their committed widths and simulated them
+       again. A patch that makes the loop score the hand-written CDL instead
+       of its extraction changes no code that CI runs, and would not be
+       caught.
+     - High
+     - ``make check-sizing`` runs one evaluation at the committed widths
+       through the loop's code, and compares its delay and energy with the
+       peer bench run on the ``signoff extract`` netlist. The fault's command
+       is narrowed to one cell at one corner.
+     - Not built yet. Comes with the sizing loop and re_aoi21_1, as the
+       ``[[fault]]`` entry for the pre-layout patch with the command
+       ``make check-sizing CELL=re_aoi21_1 CORNER=tt``.
+   * - R5
+     - If re_aoi221_1's pull-up is written in the kit's order (VPWR, A1∥A2,
+       B1∥B2, C1, Y), every transistor order needs one break. The engine
+       would draw the form with C1 between the two pairs, which needs none,
+       but the CDL keeps the old stack and netgen does not swap series
+       devices, so LVS fails. Brute force on the written graph would also
+       report 1 against the engine's 0, and the comparison would fail on
+       exactly the cases that rewrite a form.
+     - High
+     - restick reports the best form and will not lay out a CDL written in
+       any other, and it prints the form that should be written instead.
+       Hand-written CDL is kept in the best form. The engine is compared
+       with brute force one form at a time, on the graph as written and on
+       the best form.
+     - re_aoi221_1's CDL is written by hand in the best form, with C1
+       between the two parallel pairs. The cargo test of its order problem
+       compares the break count with one worked by hand, and the LVS check
+       of ``signoff run`` covers the cell. The check that every committed CDL
+       is in its best form, the refusal of one that is not, and the cases
+       with a written-form minimum of 1 and a best-form minimum of 0
+       (Y = !(A·(B + C)·D) is one) are not built yet. They come with the
+       Euler engine's form choice and brute-force enumerator.
+   * - R6
+     - The build wrote LEF, Liberty and Verilog straight over the committed
+       views. If a routing change moves re_oai21_1's A2 pin by one track and
+       the new LEF is not committed, CI's build overwrites the file and the
+       rebuilt check compares it with itself. The stale LEF in git passes.
+     - High
+     - Views are built under ``build/`` (``lef``, ``lib``, ``verilog`` and
+       ``doc``), and ``make views`` copies them to the committed folders
+       while designing. Each ``[[rebuilt]]`` entry pairs a committed view
+       with its built copy. The library configuration and the routed block
+       read the built copies.
+     - Not built yet. The rebuilt check and a check case that edits one
+       committed LEF pin, and must make that check fail, come with the
+       committed views.
+   * - R7
+     - As in the kit's a221oi_1, gate and diffusion contact columns alternate
+       at 0.21 um. With li1 at its minimum width of 0.17 um, two nets on li1
+       in neighbouring columns are only 0.04 um apart, well below the li.3
+       spacing of 0.17 um. The plan wrongly took the spacing as met by the grid
+       pitch alone.
+     - Medium
+     - The routing problem bars two different nets on li1 wherever their
+       shapes would be closer than li.3 allows, which rules out neighbouring
+       and diagonal grid positions. Poly contacts are placed off the gate
+       line in the channel between the rows, as in the kit's cells.
+     - A cargo test of the routing encoding, which must refuse two nets on
+       li1 in neighbouring columns. Magic and KLayout DRC in
+       ``signoff run`` on both cells, on abutted cells and on the routed
+       block.
+   * - R8
+     - Every kit peer uses 0.65 um nfets and 1.00 um pfets. From the minimum
+       widths of 0.36 um and 0.42 um, each of re_aoi221_1's six width
+       variables is 58 or 116 grid steps away. A greedy search at about seven
+       trials a move manages some eleven moves in 80 evaluations, so every
+       cell would end at its least infeasible point. Each ngspice session
+       also spends 5.1 s loading the models.
+     - Medium
+     - The search starts from the peer's widths clipped to the strip. It
+       then narrows one variable at a time by step halving, from 0.08 um down
+       to 0.005 um, as long as every arc still meets its peer. This costs
+       about (variables + 1) × 5 evaluations, and the count is fixed per
+       cell. An evaluation keeps one ngspice session open per corner.
+     - Not built yet. Comes with the sizing loop, as ``make size`` on
+       re_aoi221_1 reaching a feasible point within its count, with the run
+       named in the sizing report.
+   * - R9
+     - A command fault runs its command on a clean copy and on the patched
+       copy. With ``make check-sizing`` at 5 minutes and ``cargo test`` at
+       3 minutes, the faults would take 16 minutes, more than the 10 minutes
+       budgeted for the whole sign-off run. The LVS faults patch sources of
+       GDS that is not committed, so without a rebuild the copy keeps the
+       clean GDS and nothing fails.
+     - High
+     - Every fault has a build line that rebuilds only what the patch
+       touches, and its command is narrowed to one cell, one corner or one
+       test. cargo's target folder sits inside the build folder by a
+       relative path, so the copy rebuilds incrementally. The faults get
+       8 minutes of their own in the CI budget, and the block is routed once
+       with every cell in the library.
+     - Not built yet. Comes with the planted-fault entries, when the
+       per-step CI times of each landing are held against the budget and
+       the specification's 60 minute limit for CI.

@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Solve one restick SMT-LIB2 problem with z3 and write the model as 'name value' lines."""
+
+import argparse
+import sys
+
+import z3
+
+SEED = 7
+EXIT_SAT, EXIT_UNSAT, EXIT_UNKNOWN, EXIT_INPUT = 0, 1, 2, 3
+
+
+def value_text(value):
+    if z3.is_true(value):
+        return "true"
+    if z3.is_false(value):
+        return "false"
+    if z3.is_int_value(value):
+        return str(value.as_long())
+    if z3.is_rational_value(value) and value.denominator_as_long() == 1:
+        return str(value.numerator_as_long())
+    raise ValueError(f"unexpected value {value}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("problem")
+    parser.add_argument("model")
+    parser.add_argument("--rlimit", type=int, required=True, help="z3 resource limit, in z3's own steps")
+    args = parser.parse_args()
+    if args.rlimit <= 0:
+        print(f"restick_smt: {args.problem}: rlimit must be positive", file=sys.stderr)
+        return EXIT_INPUT
+
+    # fixed seeds, so the same problem gives the same model on any machine
+    z3.set_param("smt.random_seed", SEED)
+    z3.set_param("sat.random_seed", SEED)
+    z3.set_param("rlimit", args.rlimit)
+
+    solver = z3.Optimize()
+    try:
+        with open(args.problem, encoding="utf-8") as handle:
+            text = handle.read()
+        solver.from_string(text)
+    except (OSError, z3.Z3Exception) as error:
+        print(f"restick_smt: {args.problem}: cannot read the problem: {error}", file=sys.stderr)
+        return EXIT_INPUT
+
+    result = solver.check()
+    if result == z3.unsat:
+        print(f"restick_smt: {args.problem}: unsat", file=sys.stderr)
+        return EXIT_UNSAT
+    if result != z3.sat:
+        print(f"restick_smt: {args.problem}: unknown ({solver.reason_unknown()}) within rlimit {args.rlimit}", file=sys.stderr)
+        return EXIT_UNKNOWN
+
+    model = solver.model()
+    lines = []
+    for declaration in model.decls():
+        lines.append(f"{declaration.name()} {value_text(model[declaration])}")
+    for index, objective in enumerate(solver.objectives()):
+        lines.append(f"objective{index} {value_text(model.eval(objective, model_completion=True))}")
+    lines.sort()
+    with open(args.model, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return EXIT_SAT
+
+
+if __name__ == "__main__":
+    sys.exit(main())

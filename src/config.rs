@@ -1,0 +1,58 @@
+use crate::expr::{self, Expr};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+#[derive(Deserialize, Debug, Clone)]
+#[serde(deny_unknown_fields)]
+struct RawCell {
+    function: String,
+    peer: String,
+    drive: u32,
+    #[serde(default)]
+    output: Option<String>,
+}
+
+#[derive(Debug, Clone)]
+pub struct CellSpec {
+    pub name: String,
+    pub function: Expr,
+    pub function_text: String,
+    pub peer: String,
+    pub drive: u32,
+    pub output: String,
+}
+
+impl CellSpec {
+    pub fn inputs(&self) -> Vec<String> {
+        self.function.vars().into_iter().collect()
+    }
+}
+
+pub fn read_cells(path: &Path) -> Result<BTreeMap<String, CellSpec>, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
+    let raw: BTreeMap<String, RawCell> =
+        toml::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e))?;
+    let mut out = BTreeMap::new();
+    for (name, cell) in raw {
+        let function = expr::parse(&cell.function).map_err(|e| format!("{}: [{}] {}", path.display(), name, e))?;
+        out.insert(
+            name.clone(),
+            CellSpec {
+                name,
+                function,
+                function_text: cell.function,
+                peer: cell.peer,
+                drive: cell.drive,
+                output: cell.output.unwrap_or_else(|| "Y".to_string()),
+            },
+        );
+    }
+    Ok(out)
+}
+
+pub fn cell_spec(path: &Path, name: &str) -> Result<CellSpec, String> {
+    read_cells(path)?
+        .remove(name)
+        .ok_or_else(|| format!("{}: no [{}]", path.display(), name))
+}

@@ -1,0 +1,152 @@
+use crate::checker;
+use crate::config::CellSpec;
+use crate::geometry::{self, CellLayout, Strips};
+use crate::graph::{self, Graph, VGND, VPWR};
+use crate::netlist::{Polarity, Subckt};
+use crate::order::{self, Order, Problem};
+use crate::route::{self, Grid, Request, Routing};
+use std::path::Path;
+
+pub const ORDER_RLIMIT: u64 = 20_000_000;
+pub const ROUTE_RLIMIT: u64 = 400_000_000;
+// Orders of equal breaks and output regions that are routed before the narrowest is kept
+pub const ORDER_TRIES: usize = 6;
+// Sets of widened slots tried for one order, fewest first
+pub const WIDE_TRIES: usize = 16;
+
+pub const NFET_MIN: i64 = 360;
+pub const PFET_MIN: i64 = 420;
+pub const NFET_STRIP: i64 = 650;
+pub const PFET_STRIP: i64 = 1000;
+
+pub struct Built {
+    pub order: Order,
+    pub routing: Routing,
+    pub layout: CellLayout,
+    pub down: Graph,
+    pub up: Graph,
+    pub tried: usize,
+}
+
+fn row_width(cell: &Subckt, polarity: Polarity, least: i64, most: i64) -> Result<i64, String> {
+    let mut widths: Vec<i64> = cell.devices_of(polarity).iter().map(|d| (d.width * 1000.0).round() as i64).collect();
+    widths.dedup();
+    if widths.len() != 1 {
+        return Err(format!("{}: {} widths differ ({:?} nm); rows of unequal width are not drawn yet", cell.name, polarity, widths));
+    }
+    let w = widths[0];
+    for d in cell.devices_of(polarity) {
+        if ((d.width * 1000.0) - (d.width * 1000.0).round()).abs() > 1e-6 || w % 5 != 0 {
+            return Err(format!("{}:{}: w={} is off the 0.005 um grid", cell.file.display(), d.line, d.width));
+        }
+        if (d.length * 1000.0).round() as i64 != geometry::GATE_LENGTH {
+            return Err(format!("{}:{}: l={} but every device is drawn at L = 0.15 um", cell.file.display(), d.line, d.length));
+        }
+    }
+    if w < least || w > most {
+        return Err(format!("{}: {} width {} nm is outside {} to {} nm", cell.name, polarity, w, least, most));
+    }
+    Ok(w)
+}
+
+pub fn strip_nets(graph: &Graph, row: &order::Row) -> Vec<String> {
+    row.regions(graph).into_iter().map(|s| s.to_string()).collect()
+}
+
+pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnMut(&str)) -> Result<Built, String> {
+    graph::read_back(cell, spec)?;
+    let nfet_width = row_width(cell, Polarity::N, NFET_MIN, NFET_STRIP)?;
+    let pfet_width = row_width(cell, Polarity::P, PFET_MIN, PFET_STRIP)?;
+    let down = Graph::of(&cell.devices_of(Polarity::N), Polarity::N);
+    let up = Graph::of(&cell.devices_of(Polarity::P), Polarity::P);
+    let problem = Problem { down: &down, up: &up, output: &spec.output };
+    let mut pins: Vec<String> = spec.inputs();
+    pins.push(spec.output.clone());
+
+    let mut tried: Vec<Order> = Vec::new();
+    let mut best: Option<(Order, Routing, CellLayout)> = None;
+    let mut failures = Vec::new();
+    for attempt in 0..ORDER_TRIES {
+        let file = work.join(format!("order{}.smt2", attempt));
+        let found = match order::solve(&problem, &tried, &file, ORDER_RLIMIT) {
+            Ok(o) => o,
+            Err(e) if attempt > 0 && e.contains("unsat") => break,
+            Err(e) => return Err(e),
+        };
+        checker::check(&down, &up, &found, &spec.output)
+            .map_err(|e| format!("{}: checker refuses the solver's order: {}", file.display(), e))?;
+        if let Some((best_order, _, _)) = &best {
+            if (found.breaks, found.output_regions) > (best_order.breaks, best_order.output_regions) {
+                break;
+            }
+        }
+        tried.push(found.clone());
+        if found.breaks > 0 {
+            failures.push(format!("{}: {} breaks; a broken strip is not drawn yet", file.display(), found.breaks));
+            continue;
+        }
+        let gates: Vec<String> = found.down.placed.iter().map(|p| down.edges[p.edge].gate.clone()).collect();
+        let request = Request {
+            gates: gates.clone(),
+            down: strip_nets(&down, &found.down),
+            up: strip_nets(&up, &found.up),
+            down_rows: geometry::nfet_rows(nfet_width),
+            up_rows: geometry::pfet_rows(pfet_width),
+            pins: pins.clone(),
+            ground: VGND.to_string(),
+            power: VPWR.to_string(),
+        };
+        progress(&format!(
+            "{}: order {} gates {} breaks {} output regions {}",
+            cell.name,
+            attempt,
+            gates.join(" "),
+            found.breaks,
+            found.output_regions
+        ));
+        let mut routed = None;
+        for (option, wide) in Grid::wide_options(gates.len()).iter().enumerate().take(WIDE_TRIES) {
+            let route_file = work.join(format!("route{}_{}.smt2", attempt, option));
+            match route::solve(&Grid::new(gates.len(), wide), &request, &route_file, ROUTE_RLIMIT) {
+                Ok(r) => {
+                    routed = Some(r);
+                    break;
+                }
+                Err(e) if e.contains(": unsat") => continue,
+                Err(e) => return Err(e),
+            }
+        }
+        let routing = match routed {
+            Some(r) => r,
+            None => {
+                failures.push(format!("order {}: no routing with up to {} widenings tried", attempt, WIDE_TRIES));
+                continue;
+            }
+        };
+        let strips = Strips { down: &request.down, up: &request.up, gates: &gates, nfet_width, pfet_width };
+        let layout = geometry::draw(&cell.name, &strips, &routing, &pins)?;
+        progress(&format!(
+            "{}: route {} width {} nm, {} widened slots, {} li1 squares",
+            cell.name,
+            attempt,
+            layout.width,
+            routing.wide.len(),
+            routing.li_squares
+        ));
+        let better = match &best {
+            None => true,
+            Some((o, r, l)) => {
+                (found.breaks, found.output_regions, layout.width, routing.li_squares)
+                    < (o.breaks, o.output_regions, l.width, r.li_squares)
+            }
+        };
+        if better {
+            best = Some((found, routing, layout));
+        }
+    }
+    let count = tried.len();
+    match best {
+        Some((order, routing, layout)) => Ok(Built { order, routing, layout, down, up, tried: count }),
+        None => Err(format!("{}: no order could be laid out:\n  {}", cell.name, failures.join("\n  "))),
+    }
+}

@@ -1,0 +1,221 @@
+use crate::graph::{Edge, Graph};
+use crate::netlist::Polarity;
+use crate::smt;
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::Path;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Placed {
+    pub edge: usize,
+    pub flipped: bool,
+}
+
+// One row: the edges left to right, each with its left and right nets
+#[derive(Clone, Debug, PartialEq)]
+pub struct Row {
+    pub polarity: Polarity,
+    pub placed: Vec<Placed>,
+    pub breaks: Vec<bool>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Order {
+    pub down: Row,
+    pub up: Row,
+    pub breaks: usize,
+    pub output_regions: usize,
+}
+
+impl Row {
+    pub fn ends<'a>(&self, graph: &'a Graph, column: usize) -> (&'a str, &'a str) {
+        let p = &self.placed[column];
+        let e: &Edge = &graph.edges[p.edge];
+        if p.flipped { (&e.b, &e.a) } else { (&e.a, &e.b) }
+    }
+
+    // Diffusion regions in order; a break splits one slot into two regions
+    pub fn regions<'a>(&self, graph: &'a Graph) -> Vec<&'a str> {
+        let mut out = Vec::new();
+        for column in 0..self.placed.len() {
+            let (left, right) = self.ends(graph, column);
+            if column == 0 || self.breaks[column - 1] {
+                out.push(left);
+            }
+            out.push(right);
+        }
+        out
+    }
+}
+
+pub struct Problem<'a> {
+    pub down: &'a Graph,
+    pub up: &'a Graph,
+    pub output: &'a str,
+}
+
+fn ids(problem: &Problem) -> (BTreeMap<String, usize>, BTreeMap<String, usize>) {
+    let mut nets = BTreeMap::new();
+    let mut gates = BTreeMap::new();
+    for graph in [problem.down, problem.up] {
+        for e in &graph.edges {
+            for n in [&e.a, &e.b] {
+                let next = nets.len() + 1;
+                nets.entry(n.clone()).or_insert(next);
+            }
+            let next = gates.len() + 1;
+            gates.entry(e.gate.clone()).or_insert(next);
+        }
+    }
+    (nets, gates)
+}
+
+fn tag(polarity: Polarity) -> &'static str {
+    match polarity {
+        Polarity::N => "n",
+        Polarity::P => "p",
+    }
+}
+
+// The order problem: one column per device pair, a flip per device and a break flag per neighbour pair
+pub fn write(problem: &Problem, excluded: &[Order]) -> Result<String, String> {
+    let columns = problem.down.edges.len();
+    if problem.up.edges.len() != columns {
+        return Err(format!(
+            "{} nfets against {} pfets; rows with a device opposite a gap are not drawn yet",
+            columns,
+            problem.up.edges.len()
+        ));
+    }
+    let mut gate_count: BTreeMap<&str, i64> = BTreeMap::new();
+    for e in &problem.down.edges {
+        *gate_count.entry(&e.gate).or_default() += 1;
+    }
+    for e in &problem.up.edges {
+        *gate_count.entry(&e.gate).or_default() -= 1;
+    }
+    if let Some((gate, _)) = gate_count.iter().find(|(_, c)| **c != 0) {
+        return Err(format!("gate {} has unequal device counts in the two rows, so no column pairs them", gate));
+    }
+    let (nets, gates) = ids(problem);
+    let output = *nets.get(problem.output).ok_or_else(|| format!("output {} is on no device", problem.output))?;
+    let mut s = String::new();
+    writeln!(s, "; restick order problem").unwrap();
+    for graph in [problem.down, problem.up] {
+        let r = tag(graph.polarity);
+        for (d, e) in graph.edges.iter().enumerate() {
+            writeln!(s, "(declare-const f{}_{} Bool)", r, d).unwrap();
+            for k in 0..columns {
+                writeln!(s, "(declare-const x{}_{}_{} Bool)", r, d, k).unwrap();
+            }
+            let any: Vec<String> = (0..columns).map(|k| format!("x{}_{}_{}", r, d, k)).collect();
+            writeln!(s, "(assert ((_ pbeq 1 {}) {}))", vec!["1"; columns].join(" "), any.join(" ")).unwrap();
+            let _ = e;
+        }
+        for k in 0..columns {
+            writeln!(s, "(declare-const l{}_{} Int)", r, k).unwrap();
+            writeln!(s, "(declare-const r{}_{} Int)", r, k).unwrap();
+            writeln!(s, "(declare-const g{}_{} Int)", r, k).unwrap();
+            let here: Vec<String> = (0..graph.edges.len()).map(|d| format!("x{}_{}_{}", r, d, k)).collect();
+            writeln!(s, "(assert ((_ pbeq 1 {}) {}))", vec!["1"; columns].join(" "), here.join(" ")).unwrap();
+            for (d, e) in graph.edges.iter().enumerate() {
+                let (a, b) = (nets[&e.a], nets[&e.b]);
+                writeln!(
+                    s,
+                    "(assert (=> x{r}_{d}_{k} (and (= l{r}_{k} (ite f{r}_{d} {b} {a})) (= r{r}_{k} (ite f{r}_{d} {a} {b})) (= g{r}_{k} {g}))))",
+                    r = r,
+                    d = d,
+                    k = k,
+                    a = a,
+                    b = b,
+                    g = gates[&e.gate]
+                )
+                .unwrap();
+            }
+        }
+        for k in 0..columns.saturating_sub(1) {
+            writeln!(s, "(declare-const b{}_{} Bool)", r, k).unwrap();
+            writeln!(s, "(assert (= b{r}_{k} (not (= r{r}_{k} l{r}_{j}))))", r = r, k = k, j = k + 1).unwrap();
+        }
+    }
+    for k in 0..columns {
+        writeln!(s, "(assert (= gn_{k} gp_{k}))", k = k).unwrap();
+    }
+
+    // breaks first, then diffusion regions on the output
+    let mut breaks = vec!["0".to_string()];
+    let mut regions = vec!["0".to_string()];
+    for r in ["n", "p"] {
+        for k in 0..columns.saturating_sub(1) {
+            breaks.push(format!("(ite b{}_{} 1 0)", r, k));
+            regions.push(format!(
+                "(ite (= r{r}_{k} {o}) 1 0) (ite (and b{r}_{k} (= l{r}_{j} {o})) 1 0)",
+                r = r,
+                k = k,
+                j = k + 1,
+                o = output
+            ));
+        }
+        regions.push(format!("(ite (= l{}_0 {}) 1 0)", r, output));
+        regions.push(format!("(ite (= r{}_{} {}) 1 0)", r, columns - 1, output));
+    }
+    writeln!(s, "(declare-const breaks Int)\n(assert (= breaks (+ {})))", breaks.join(" ")).unwrap();
+    writeln!(s, "(declare-const regions Int)\n(assert (= regions (+ {})))", regions.join(" ")).unwrap();
+
+    // orders already tried, with their mirror images
+    for order in excluded {
+        for mirror in [false, true] {
+            let mut terms = Vec::new();
+            for (graph, row) in [(problem.down, &order.down), (problem.up, &order.up)] {
+                let r = tag(graph.polarity);
+                for (k, p) in row.placed.iter().enumerate() {
+                    let column = if mirror { columns - 1 - k } else { k };
+                    let flip = p.flipped != mirror;
+                    terms.push(format!("x{}_{}_{}", r, p.edge, column));
+                    terms.push(if flip { format!("f{}_{}", r, p.edge) } else { format!("(not f{}_{})", r, p.edge) });
+                }
+            }
+            writeln!(s, "(assert (not (and {})))", terms.join(" ")).unwrap();
+        }
+    }
+    writeln!(s, "(minimize breaks)\n(minimize regions)").unwrap();
+    Ok(s)
+}
+
+pub fn read(problem: &Problem, model: &smt::Model) -> Result<Order, String> {
+    let columns = problem.down.edges.len();
+    let mut rows = Vec::new();
+    for graph in [problem.down, problem.up] {
+        let r = tag(graph.polarity);
+        let mut placed = Vec::new();
+        for k in 0..columns {
+            let mut found = None;
+            for d in 0..graph.edges.len() {
+                if model.bool(&format!("x{}_{}_{}", r, d, k))? {
+                    found = Some(Placed { edge: d, flipped: model.bool(&format!("f{}_{}", r, d))? });
+                }
+            }
+            placed.push(found.ok_or_else(|| format!("{}: column {} of the {} row is empty", model.file.display(), k, graph.polarity))?);
+        }
+        let mut breaks = Vec::new();
+        for k in 0..columns.saturating_sub(1) {
+            breaks.push(model.bool(&format!("b{}_{}", r, k))?);
+        }
+        rows.push(Row { polarity: graph.polarity, placed, breaks });
+    }
+    let up = rows.pop().unwrap();
+    let down = rows.pop().unwrap();
+    Ok(Order {
+        down,
+        up,
+        breaks: model.int("breaks")? as usize,
+        output_regions: model.int("regions")? as usize,
+    })
+}
+
+pub fn solve(problem: &Problem, excluded: &[Order], file: &Path, rlimit: u64) -> Result<Order, String> {
+    let text = write(problem, excluded)?;
+    std::fs::write(file, text).map_err(|e| format!("{}: {}", file.display(), e))?;
+    let model = smt::solve(file, rlimit)?;
+    read(problem, &model)
+}

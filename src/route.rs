@@ -1,0 +1,621 @@
+use crate::geometry::Rect;
+use crate::smt;
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write;
+use std::path::Path;
+
+// Routing rows, in nm: the two rails, two contact rows in the nfet strip, the polysilicon contact
+// row in the channel and three contact rows in the pfet strip. Rows are at least 0.34 um apart, so
+// li1 on neighbouring rows never needs spacing; only neighbouring columns and pads can clash.
+pub const ROW_Y: [i64; 8] = [0, 360, 700, 1165, 1615, 1955, 2295, 2720];
+pub const RAIL_LOW: usize = 0;
+pub const RAIL_HIGH: usize = 7;
+pub const CHANNEL_ROW: usize = 3;
+pub const NFET_ROWS: [usize; 2] = [1, 2];
+pub const PFET_ROWS: [usize; 3] = [4, 5, 6];
+
+pub const LI_WIDTH: i64 = 170; // li.1
+pub const LI_SPACE: i64 = 170; // li.3
+pub const LI_ENCLOSURE: i64 = 80; // li.5
+pub const POLY_PAD_HALF: i64 = 165; // li1 over the polysilicon contact, li.5 above and below
+pub const FIRST_CONTACT_X: i64 = 280;
+pub const HALF_PITCH: i64 = 240;
+pub const WIDE_HALF_PITCH: i64 = 340;
+pub const END_OFFSET: i64 = 100;
+pub const TRACK_X0: i64 = 230;
+pub const TRACK_PITCH: i64 = 460;
+pub const TRACK_Y0: i64 = 170;
+pub const TRACK_Y_PITCH: i64 = 340;
+pub const PIN_TRACK_ROWS: [i64; 6] = [510, 850, 1190, 1530, 1870, 2210];
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Column {
+    Left,
+    Contact(usize),
+    Gate(usize),
+    Right,
+}
+
+// What the routing needs to know of a cell: nets on each diffusion slot, gate nets, contact rows
+#[derive(Clone, Debug)]
+pub struct Request {
+    pub gates: Vec<String>,
+    pub down: Vec<String>,
+    pub up: Vec<String>,
+    pub down_rows: Vec<usize>,
+    pub up_rows: Vec<usize>,
+    pub pins: Vec<String>,
+    pub ground: String,
+    pub power: String,
+}
+
+#[derive(Clone, Debug)]
+pub struct Grid {
+    pub columns: Vec<Column>,
+    pub gates: usize,
+    pub wide: BTreeSet<usize>,
+    pub xs: Vec<i64>,
+}
+
+impl Grid {
+    // Interior contact slots 1..gates-1 may be widened so that li1 fits between two polysilicon contacts
+    pub fn new(gates: usize, wide: &BTreeSet<usize>) -> Grid {
+        let mut columns = vec![Column::Left, Column::Contact(0)];
+        for k in 1..=gates {
+            columns.push(Column::Gate(k));
+            columns.push(Column::Contact(k));
+        }
+        columns.push(Column::Right);
+        let mut xs = vec![FIRST_CONTACT_X - END_OFFSET];
+        for left in 0..columns.len() - 1 {
+            let gap = match (columns[left], columns[left + 1]) {
+                (Column::Left, _) | (_, Column::Right) => END_OFFSET,
+                (Column::Contact(s), Column::Gate(_)) | (Column::Gate(_), Column::Contact(s)) if wide.contains(&s) => {
+                    WIDE_HALF_PITCH
+                }
+                _ => HALF_PITCH,
+            };
+            xs.push(xs[left] + gap);
+        }
+        Grid { columns, gates, wide: wide.clone(), xs }
+    }
+
+    pub fn index(&self, column: Column) -> usize {
+        self.columns.iter().position(|c| *c == column).unwrap()
+    }
+
+    pub fn wide_options(gates: usize) -> Vec<BTreeSet<usize>> {
+        let slots: Vec<usize> = (1..gates).collect();
+        let mut options: Vec<BTreeSet<usize>> = (0u32..1 << slots.len())
+            .map(|mask| slots.iter().enumerate().filter(|(b, _)| mask >> b & 1 == 1).map(|(_, s)| *s).collect())
+            .collect();
+        options.sort_by_key(|o: &BTreeSet<usize>| (o.len(), o.iter().cloned().collect::<Vec<_>>()));
+        options
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Routing {
+    pub grid: Grid,
+    pub nets: Vec<String>,
+    pub cells: Vec<Vec<usize>>,
+    pub xs: Vec<i64>,
+    pub wide: BTreeSet<usize>,
+    pub shapes: Vec<(Rect, String)>,
+    pub contacts: Vec<(usize, usize, String)>,
+    pub pins: Vec<(String, i64, i64)>,
+    pub li_squares: usize,
+}
+
+impl Routing {
+    pub fn net(&self, column: usize, row: usize) -> Option<&str> {
+        match self.cells[column][row] {
+            0 => None,
+            n => Some(&self.nets[n - 1]),
+        }
+    }
+}
+
+fn x(i: usize, j: usize, net: usize) -> String {
+    format!("x_{}_{}_{}", i, j, net)
+}
+
+fn o(i: usize, j: usize) -> String {
+    format!("o_{}_{}", i, j)
+}
+
+fn d(i: usize, j: usize) -> String {
+    format!("d_{}_{}", i, j)
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Owner {
+    Square(usize, usize),
+}
+
+// A piece of li1 that the routing may draw: its rectangle, the literal that draws it and whose net it carries
+#[derive(Clone, Debug)]
+struct Piece {
+    name: String,
+    rect: Rect,
+    present: String,
+    owner: Owner,
+    other: Option<Owner>,
+    kind: Kind,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+enum Kind {
+    Square,
+    Segment,
+    Pad,
+    PolyPad,
+    Rail,
+    Tab(String, i64, i64),
+}
+
+fn gap(a: &Rect, b: &Rect) -> (i64, i64) {
+    let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0);
+    let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0);
+    (dx, dy)
+}
+
+fn overlaps(a: &Rect, b: &Rect) -> bool {
+    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
+}
+
+// li.3 as Magic checks it: a clash when both gaps are under the spacing (touching shapes merge)
+fn clash(a: &Rect, b: &Rect) -> bool {
+    let (dx, dy) = gap(a, b);
+    dx < LI_SPACE && dy < LI_SPACE
+}
+
+pub struct Encoding {
+    pub text: String,
+    pub nets: Vec<String>,
+    pieces: Vec<Piece>,
+    contacts: Vec<(usize, usize, usize)>,
+}
+
+fn square(grid: &Grid, i: usize, j: usize) -> Rect {
+    Rect::around(grid.xs[i], ROW_Y[j], LI_WIDTH / 2, LI_WIDTH / 2)
+}
+
+pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
+    let slots = grid.gates + 1;
+    if request.down.len() != slots || request.up.len() != slots || request.gates.len() != grid.gates {
+        return Err(format!(
+            "routing request has {} gates but {} and {} slots",
+            grid.gates,
+            request.down.len(),
+            request.up.len()
+        ));
+    }
+    let rows = ROW_Y.len();
+    let columns = grid.columns.len();
+
+    // nets that need li1: supplies, pins, gates and nets seen on more than one slot
+    let mut count: BTreeMap<&str, usize> = BTreeMap::new();
+    for n in request.down.iter().chain(&request.up) {
+        *count.entry(n).or_default() += 1;
+    }
+    let mut routed: BTreeSet<String> = BTreeSet::new();
+    routed.insert(request.ground.clone());
+    routed.insert(request.power.clone());
+    routed.extend(request.pins.iter().cloned());
+    routed.extend(request.gates.iter().cloned());
+    routed.extend(count.iter().filter(|(_, c)| **c > 1).map(|(n, _)| n.to_string()));
+    let nets: Vec<String> = routed.into_iter().collect();
+    let id = |n: &str| nets.iter().position(|m| m == n).unwrap() + 1;
+    let all: Vec<usize> = (1..=nets.len()).collect();
+
+    let mut fixed: BTreeMap<(usize, usize), usize> = BTreeMap::new();
+    for i in 0..columns {
+        fixed.insert((i, RAIL_LOW), id(&request.ground));
+        fixed.insert((i, RAIL_HIGH), id(&request.power));
+    }
+    for (k, gate) in request.gates.iter().enumerate() {
+        fixed.insert((grid.index(Column::Gate(k + 1)), CHANNEL_ROW), id(gate));
+    }
+
+    let mut s = String::new();
+    writeln!(s, "; restick routing problem, widened slots {:?}", grid.wide).unwrap();
+    for i in 0..columns {
+        for j in 0..rows {
+            for n in &all {
+                writeln!(s, "(declare-const {} Bool)", x(i, j, *n)).unwrap();
+            }
+            writeln!(s, "(declare-const {} Bool)\n(declare-const {} Int)", o(i, j), d(i, j)).unwrap();
+            let each: Vec<String> = all.iter().map(|n| x(i, j, *n)).collect();
+            writeln!(s, "(assert (= {} (or {})))", o(i, j), each.join(" ")).unwrap();
+            writeln!(s, "(assert ((_ at-most 1) {}))", each.join(" ")).unwrap();
+            if let Some(n) = fixed.get(&(i, j)) {
+                writeln!(s, "(assert {})", x(i, j, *n)).unwrap();
+            }
+        }
+    }
+
+    // every piece of li1 that may be drawn
+    let mut pieces: Vec<Piece> = Vec::new();
+    for i in 0..columns {
+        for j in 0..rows {
+            let kind = if j == RAIL_LOW || j == RAIL_HIGH { Kind::Rail } else { Kind::Square };
+            pieces.push(Piece { name: o(i, j), rect: square(grid, i, j), present: o(i, j), owner: Owner::Square(i, j), other: None, kind });
+        }
+    }
+    for (k, gate) in request.gates.iter().enumerate() {
+        let i = grid.index(Column::Gate(k + 1));
+        pieces.push(Piece {
+            name: format!("poly{}", k + 1),
+            rect: Rect::around(grid.xs[i], ROW_Y[CHANNEL_ROW], LI_WIDTH / 2, POLY_PAD_HALF),
+            present: "true".to_string(),
+            owner: Owner::Square(i, CHANNEL_ROW),
+            other: None,
+            kind: Kind::PolyPad,
+        });
+    }
+    let same_net = |a: (usize, usize), b: (usize, usize)| -> String {
+        let terms: Vec<String> = all.iter().map(|n| format!("(and {} {})", x(a.0, a.1, *n), x(b.0, b.1, *n))).collect();
+        format!("(or {})", terms.join(" "))
+    };
+    for i in 0..columns {
+        for j in 0..rows {
+            if i + 1 < columns {
+                let rect = square(grid, i, j).union(&square(grid, i + 1, j));
+                let name = format!("h_{}_{}", i, j);
+                writeln!(s, "(declare-const {} Bool)\n(assert (= {} {}))", name, name, same_net((i, j), (i + 1, j))).unwrap();
+                pieces.push(Piece {
+                    name: name.clone(),
+                    rect,
+                    present: name,
+                    owner: Owner::Square(i, j),
+                    other: Some(Owner::Square(i + 1, j)),
+                    kind: Kind::Segment,
+                });
+            }
+            if j + 1 < rows {
+                let rect = square(grid, i, j).union(&square(grid, i, j + 1));
+                let name = format!("u_{}_{}", i, j);
+                writeln!(s, "(declare-const {} Bool)\n(assert (= {} {}))", name, name, same_net((i, j), (i, j + 1))).unwrap();
+                pieces.push(Piece {
+                    name: name.clone(),
+                    rect,
+                    present: name,
+                    owner: Owner::Square(i, j),
+                    other: Some(Owner::Square(i, j + 1)),
+                    kind: Kind::Segment,
+                });
+            }
+        }
+    }
+
+    // contacts: a licon on a contact square needs li1 0.08 um past it on both sides in one direction
+    let mut contacts: Vec<(usize, usize, usize)> = Vec::new();
+    let mut terminals: BTreeMap<usize, Vec<Vec<String>>> = BTreeMap::new();
+    let mut roots: BTreeMap<(usize, usize), (usize, String)> = BTreeMap::new();
+    for (nodes, contact_rows) in [(&request.down, &request.down_rows), (&request.up, &request.up_rows)] {
+        if contact_rows.is_empty() {
+            return Err("a diffusion strip has no row for a contact".to_string());
+        }
+        for (slot, net) in nodes.iter().enumerate() {
+            if !nets.contains(net) {
+                continue;
+            }
+            let n = id(net);
+            let i = grid.index(Column::Contact(slot));
+            let mut options = Vec::new();
+            for j in contact_rows {
+                let j = *j;
+                let k = format!("k_{}_{}", i, j);
+                contacts.push((i, j, n));
+                let sq = square(grid, i, j);
+                let mut pad = |side: &str, rect: Rect| -> String {
+                    let name = format!("p{}_{}_{}", side, i, j);
+                    writeln!(s, "(declare-const {} Bool)\n(assert (=> {} {}))", name, name, x(i, j, n)).unwrap();
+                    pieces.push(Piece {
+                        name: name.clone(),
+                        rect,
+                        present: name.clone(),
+                        owner: Owner::Square(i, j),
+                        other: None,
+                        kind: Kind::Pad,
+                    });
+                    name
+                };
+                let up = pad("u", Rect::new(sq.x0, sq.y1, sq.x1, sq.y1 + LI_ENCLOSURE));
+                let down = pad("d", Rect::new(sq.x0, sq.y0 - LI_ENCLOSURE, sq.x1, sq.y0));
+                let left = pad("l", Rect::new(sq.x0 - LI_ENCLOSURE, sq.y0, sq.x0, sq.y1));
+                let right = pad("r", Rect::new(sq.x1, sq.y0, sq.x1 + LI_ENCLOSURE, sq.y1));
+                let vertical = format!("(and (or {} u_{}_{}) (or {} u_{}_{}))", up, i, j, down, i, j - 1);
+                let horizontal = format!(
+                    "(and (or {} {}) (or {} {}))",
+                    left,
+                    if i > 0 { format!("h_{}_{}", i - 1, j) } else { "false".into() },
+                    right,
+                    if i + 1 < columns { format!("h_{}_{}", i, j) } else { "false".into() }
+                );
+                writeln!(s, "(declare-const {} Bool)\n(assert (=> {} (and {} (or {} {}))))", k, k, x(i, j, n), vertical, horizontal).unwrap();
+                options.push(k);
+            }
+            let first = !terminals.contains_key(&n);
+            terminals.entry(n).or_default().push(options.clone());
+            if first && !request.gates.contains(net) && net != &request.ground && net != &request.power {
+                for j in contact_rows {
+                    roots.insert((i, *j), (n, format!("k_{}_{}", i, j)));
+                }
+            }
+        }
+    }
+    for (k, gate) in request.gates.iter().enumerate() {
+        let at = (grid.index(Column::Gate(k + 1)), CHANNEL_ROW);
+        let n = id(gate);
+        if !roots.values().any(|(r, _)| *r == n) {
+            roots.insert(at, (n, "true".to_string()));
+        }
+    }
+    for i in 0..columns {
+        roots.insert((i, RAIL_LOW), (id(&request.ground), "true".to_string()));
+        roots.insert((i, RAIL_HIGH), (id(&request.power), "true".to_string()));
+    }
+    for net in &nets {
+        if !roots.values().any(|(r, _)| *r == id(net)) {
+            return Err(format!("net {} reaches no diffusion and no gate", net));
+        }
+    }
+    for list in terminals.values() {
+        for options in list {
+            writeln!(s, "(assert (or {}))", options.join(" ")).unwrap();
+        }
+    }
+
+    // pins: a tab that covers one li1 track crossing with a whole mcon
+    let widest = grid.xs[columns - 1] + LI_WIDTH;
+    let mut tabs: BTreeMap<usize, Vec<String>> = BTreeMap::new();
+    for pin in &request.pins {
+        let n = id(pin);
+        let mut t = 0;
+        let mut track_x = TRACK_X0;
+        while track_x <= widest {
+            for track_y in PIN_TRACK_ROWS {
+                let via = Rect::around(track_x, track_y, LI_WIDTH / 2, LI_WIDTH / 2);
+                for i in 0..columns {
+                    for j in 1..rows - 1 {
+                        let sq = square(grid, i, j);
+                        let near = (grid.xs[i] - track_x).abs() <= LI_WIDTH && (ROW_Y[j] - track_y).abs() <= LI_WIDTH;
+                        if !near {
+                            continue;
+                        }
+                        let fixed_here = fixed.get(&(i, j));
+                        if fixed_here.is_some() && fixed_here != Some(&n) {
+                            continue;
+                        }
+                        let name = format!("t_{}_{}", n, t);
+                        t += 1;
+                        writeln!(s, "(declare-const {} Bool)\n(assert (=> {} {}))", name, name, x(i, j, n)).unwrap();
+                        pieces.push(Piece {
+                            name: name.clone(),
+                            rect: sq.union(&via),
+                            present: name.clone(),
+                            owner: Owner::Square(i, j),
+                            other: None,
+                            kind: Kind::Tab(pin.clone(), track_x, track_y),
+                        });
+                        tabs.entry(n).or_default().push(name);
+                    }
+                }
+            }
+            track_x += TRACK_PITCH;
+        }
+        let list = tabs.get(&n).ok_or_else(|| format!("pin {} has no track crossing in reach", pin))?;
+        writeln!(s, "(assert (or {}))", list.join(" ")).unwrap();
+    }
+
+    // li.3 between every two pieces that could be drawn: pieces that touch carry one net, and pieces
+    // that clash without touching may stand together only where a segment of one net bridges them
+    let net_of = |owner: Owner, n: usize| match owner {
+        Owner::Square(i, j) => x(i, j, n),
+    };
+    let bridge = |a: Owner, b: Owner| -> Option<String> {
+        let (Owner::Square(i, j), Owner::Square(k, l)) = (a, b);
+        if j == l && (i + 1 == k || k + 1 == i) {
+            Some(format!("h_{}_{}", i.min(k), j))
+        } else if i == k && (j + 1 == l || l + 1 == j) {
+            Some(format!("u_{}_{}", i, j.min(l)))
+        } else {
+            None
+        }
+    };
+    let rail = |o: Owner| {
+        let Owner::Square(_, j) = o;
+        j == RAIL_LOW || j == RAIL_HIGH
+    };
+    for a in 0..pieces.len() {
+        for b in a + 1..pieces.len() {
+            let (pa, pb) = (&pieces[a], &pieces[b]);
+            if !clash(&pa.rect, &pb.rect) {
+                continue;
+            }
+            let owners_a: Vec<Owner> = std::iter::once(pa.owner).chain(pa.other).collect();
+            let owners_b: Vec<Owner> = std::iter::once(pb.owner).chain(pb.other).collect();
+            if owners_a.iter().any(|o| owners_b.contains(o)) {
+                continue;
+            }
+            if owners_a.iter().chain(&owners_b).all(|o| rail(*o)) {
+                continue;
+            }
+            let (dx, dy) = gap(&pa.rect, &pb.rect);
+            let touching = dx == 0 && dy == 0;
+            let bridged = owners_a.iter().flat_map(|oa| owners_b.iter().filter_map(move |ob| bridge(*oa, *ob))).next();
+            let allowed = match (bridged, touching) {
+                (Some(segment), _) => segment,
+                (None, true) => {
+                    let same: Vec<String> =
+                        all.iter().map(|n| format!("(and {} {})", net_of(pa.owner, *n), net_of(pb.owner, *n))).collect();
+                    format!("(or {})", same.join(" "))
+                }
+                (None, false) => "false".to_string(),
+            };
+            writeln!(s, "(assert (or (not {}) (not {}) {}))", pa.present, pb.present, allowed).unwrap();
+        }
+    }
+
+    // li.6: a square joins a neighbour of its net
+    for i in 0..columns {
+        for j in 1..rows - 1 {
+            if fixed.contains_key(&(i, j)) {
+                continue;
+            }
+            let mut joins = vec![format!("u_{}_{}", i, j), format!("u_{}_{}", i, j - 1)];
+            if i > 0 {
+                joins.push(format!("h_{}_{}", i - 1, j));
+            }
+            if i + 1 < columns {
+                joins.push(format!("h_{}_{}", i, j));
+            }
+            writeln!(s, "(assert (=> {} (or {})))", o(i, j), joins.join(" ")).unwrap();
+        }
+    }
+
+    // connectivity: each square steps down in distance to a root of its net
+    for i in 0..columns {
+        for j in 0..rows {
+            let mut next = Vec::new();
+            if j > 0 {
+                next.push((i, j - 1));
+            }
+            if j + 1 < rows {
+                next.push((i, j + 1));
+            }
+            if i > 0 {
+                next.push((i - 1, j));
+            }
+            if i + 1 < columns {
+                next.push((i + 1, j));
+            }
+            for n in &all {
+                let mut ways: Vec<String> =
+                    next.iter().map(|(a, b)| format!("(and {} (< {} {}))", x(*a, *b, *n), d(*a, *b), d(i, j))).collect();
+                match roots.get(&(i, j)) {
+                    Some((r, condition)) if r == n => {
+                        if condition == "true" {
+                            continue;
+                        }
+                        ways.push(condition.clone());
+                    }
+                    _ => {}
+                }
+                writeln!(s, "(assert (or (not {}) {}))", x(i, j, *n), ways.join(" ")).unwrap();
+            }
+        }
+    }
+
+    // least li1
+    for i in 0..columns {
+        for j in 1..rows - 1 {
+            if !fixed.contains_key(&(i, j)) {
+                writeln!(s, "(assert-soft (not {}) :weight 4 :id cost)", o(i, j)).unwrap();
+            }
+        }
+    }
+    for p in pieces.iter().filter(|p| matches!(p.kind, Kind::Pad | Kind::Tab(..))) {
+        writeln!(s, "(assert-soft (not {}) :weight 1 :id cost)", p.present).unwrap();
+    }
+    Ok(Encoding { text: s, nets, pieces, contacts })
+}
+
+pub fn read(grid: &Grid, encoding: &Encoding, model: &smt::Model) -> Result<Routing, String> {
+    let nets = &encoding.nets;
+    let mut cells = vec![vec![0usize; ROW_Y.len()]; grid.columns.len()];
+    let mut squares = 0;
+    for (i, column) in cells.iter_mut().enumerate() {
+        for (j, cell) in column.iter_mut().enumerate() {
+            for n in 1..=nets.len() {
+                if model.bool(&x(i, j, n))? {
+                    *cell = n;
+                }
+            }
+            if *cell != 0 && j != RAIL_LOW && j != RAIL_HIGH {
+                squares += 1;
+            }
+        }
+    }
+    let net_name = |owner: Owner| -> String {
+        let n = match owner {
+            Owner::Square(i, j) => cells[i][j],
+        };
+        if n == 0 { String::new() } else { nets[n - 1].clone() }
+    };
+    let mut shapes = Vec::new();
+    let mut pins = Vec::new();
+    for p in &encoding.pieces {
+        let present = p.present == "true" || model.bool(&p.present)?;
+        if !present || p.kind == Kind::Rail {
+            continue;
+        }
+        shapes.push((p.rect, net_name(p.owner)));
+        if let Kind::Tab(pin, tx, ty) = &p.kind {
+            if !pins.iter().any(|(name, _, _): &(String, i64, i64)| name == pin) {
+                pins.push((pin.clone(), *tx, *ty));
+            }
+        }
+    }
+    let mut contacts = Vec::new();
+    for (i, j, n) in &encoding.contacts {
+        if model.bool(&format!("k_{}_{}", i, j))? {
+            contacts.push((*i, *j, nets[n - 1].clone()));
+        }
+    }
+    Ok(Routing {
+        grid: grid.clone(),
+        nets: nets.to_vec(),
+        cells,
+        xs: grid.xs.clone(),
+        wide: grid.wide.clone(),
+        shapes,
+        contacts,
+        pins,
+        li_squares: squares,
+    })
+}
+
+pub fn solve(grid: &Grid, request: &Request, file: &Path, rlimit: u64) -> Result<Routing, String> {
+    let encoding = write(grid, request)?;
+    std::fs::write(file, &encoding.text).map_err(|e| format!("{}: {}", file.display(), e))?;
+    let model = smt::solve(file, rlimit)?;
+    read(grid, &encoding, &model)
+}
+
+// Text picture of the li1 grid, top row first; each net is shown by one letter
+pub fn picture(routing: &Routing) -> String {
+    let letters: Vec<char> = "abcdefghijklmnopqrstuvwxyz".chars().collect();
+    let mut s = String::new();
+    for (n, net) in routing.nets.iter().enumerate() {
+        writeln!(s, "{} = {}", letters[n % 26], net).unwrap();
+    }
+    let heads: Vec<String> = routing
+        .grid
+        .columns
+        .iter()
+        .map(|c| match c {
+            Column::Left => "L".to_string(),
+            Column::Right => "R".to_string(),
+            Column::Contact(k) => format!("c{}", k),
+            Column::Gate(k) => format!("g{}", k),
+        })
+        .collect();
+    writeln!(s, "      {}", heads.iter().map(|h| format!("{:>4}", h)).collect::<String>()).unwrap();
+    for j in (0..ROW_Y.len()).rev() {
+        let row: String = (0..routing.xs.len())
+            .map(|i| {
+                let contact = routing.contacts.iter().any(|(a, b, _)| *a == i && *b == j);
+                match routing.cells[i][j] {
+                    0 => "   .".to_string(),
+                    n if contact => format!("  [{}", letters[(n - 1) % 26].to_ascii_uppercase()),
+                    n => format!("   {}", letters[(n - 1) % 26]),
+                }
+            })
+            .collect();
+        writeln!(s, "{:>5} {}", ROW_Y[j], row).unwrap();
+    }
+    s
+}
