@@ -210,3 +210,42 @@ mod tests {
         assert!(reduce(&g, "Y", "VGND").unwrap_err().contains("n9"));
     }
 }
+
+#[cfg(test)]
+mod cell_tests {
+    use super::*;
+    use crate::{config, netlist};
+    use std::path::Path;
+
+    fn load(name: &str) -> (Subckt, CellSpec) {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let spec = config::cell_spec(&root.join("cells/cells.toml"), name).unwrap();
+        let cell = netlist::read_cell(&root.join(format!("cells/{}.cdl", name)), name).unwrap();
+        (cell, spec)
+    }
+
+    #[test]
+    fn committed_cells_read_back_to_their_functions() {
+        for name in ["re_oai21_1", "re_aoi221_1"] {
+            let (cell, spec) = load(name);
+            read_back(&cell, &spec).unwrap();
+        }
+    }
+
+    #[test]
+    fn wrong_function_is_refused() {
+        let (cell, mut spec) = load("re_oai21_1");
+        spec.function = expr::parse("!((A1 & A2) | B1)").unwrap();
+        let error = read_back(&cell, &spec).err().unwrap();
+        assert!(error.contains("differs"), "{}", error);
+    }
+
+    #[test]
+    fn swapped_pull_up_is_refused() {
+        // the pull-up of re_aoi221_1 with B1 moved onto the A pair's node reads back wrong
+        let (mut cell, spec) = load("re_aoi221_1");
+        let device = cell.devices.iter_mut().find(|d| d.name == "MP3").unwrap();
+        device.source = "pa".into();
+        assert!(read_back(&cell, &spec).is_err());
+    }
+}

@@ -219,3 +219,42 @@ pub fn solve(problem: &Problem, excluded: &[Order], file: &Path, rlimit: u64) ->
     let model = smt::solve(file, rlimit)?;
     read(problem, &model)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::{checker, config, netlist};
+    use std::path::{Path, PathBuf};
+
+    fn solve_cell(name: &str) -> Order {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let spec = config::cell_spec(&root.join("cells/cells.toml"), name).unwrap();
+        let cell = netlist::read_cell(&root.join(format!("cells/{}.cdl", name)), name).unwrap();
+        let down = Graph::of(&cell.devices_of(Polarity::N), Polarity::N);
+        let up = Graph::of(&cell.devices_of(Polarity::P), Polarity::P);
+        let dir = PathBuf::from("build/test/order");
+        std::fs::create_dir_all(&dir).unwrap();
+        let problem = Problem { down: &down, up: &up, output: &spec.output };
+        let order = solve(&problem, &[], &dir.join(format!("{}.smt2", name)), 20_000_000).unwrap();
+        checker::check(&down, &up, &order, &spec.output).unwrap();
+        order
+    }
+
+    // Worked by hand: the pull-down VGND-A1-na-A2-VGND then na-B1-Y and the pull-up
+    // VPWR-A1-pa-A2-Y-B1-VPWR walk A1, A2, B1 in both rows, so no break is needed.
+    // Y touches one nfet region and one pfet region, the least possible.
+    #[test]
+    fn oai21_needs_no_break() {
+        let order = solve_cell("re_oai21_1");
+        assert_eq!((order.breaks, order.output_regions), (0, 2));
+    }
+
+    // Worked by hand: with C1 between the pairs, the pull-up pa|VPWR|pa|pc|Y|pc and the pull-down
+    // Y|na|VGND|Y|nb|VGND share the gate order A1 A2 C1 B1 B2, so no break is needed. Y sits on
+    // one pfet region and two nfet regions; two nfet stacks and C1 end on Y, so no order does better.
+    #[test]
+    fn aoi221_needs_no_break() {
+        let order = solve_cell("re_aoi221_1");
+        assert_eq!((order.breaks, order.output_regions), (0, 3));
+    }
+}

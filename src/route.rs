@@ -619,3 +619,93 @@ pub fn picture(routing: &Routing) -> String {
     }
     s
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    // re_oai21_1 in the order A1 A2 B1
+    fn request() -> Request {
+        let list = |v: &[&str]| v.iter().map(|s| s.to_string()).collect::<Vec<String>>();
+        Request {
+            gates: list(&["A1", "A2", "B1"]),
+            down: list(&["na", "VGND", "na", "Y"]),
+            up: list(&["VPWR", "pa", "Y", "VPWR"]),
+            down_rows: vec![1, 2],
+            up_rows: vec![4, 5, 6],
+            pins: list(&["A1", "A2", "B1", "Y"]),
+            ground: "VGND".into(),
+            power: "VPWR".into(),
+        }
+    }
+
+    fn solve_with(name: &str, wide: &[usize], extra: &dyn Fn(&Encoding, &Grid) -> String) -> Result<Routing, String> {
+        let grid = Grid::new(3, &wide.iter().copied().collect());
+        let mut encoding = write(&grid, &request()).unwrap();
+        encoding.text.push_str(&extra(&encoding, &grid));
+        let dir = PathBuf::from("build/test/route");
+        std::fs::create_dir_all(&dir).unwrap();
+        let file = dir.join(format!("{}.smt2", name));
+        std::fs::write(&file, &encoding.text).unwrap();
+        let model = smt::solve(&file, 400_000_000)?;
+        read(&grid, &encoding, &model)
+    }
+
+    // na on the contact column c1 and VGND on the gate column g1, in the same row
+    fn neighbours(encoding: &Encoding, grid: &Grid) -> String {
+        let net = |n: &str| encoding.nets.iter().position(|m| m == n).unwrap() + 1;
+        let c1 = grid.index(Column::Contact(1));
+        let g1 = grid.index(Column::Gate(1));
+        format!("(assert {})\n(assert {})\n", x(c1, 2, net("na")), x(g1, 2, net("VGND")))
+    }
+
+    #[test]
+    fn clash_is_li3() {
+        let a = Rect::new(0, 0, 170, 170);
+        assert!(clash(&a, &Rect::new(335, 0, 505, 170)));
+        assert!(!clash(&a, &Rect::new(340, 0, 510, 170)));
+        assert!(!clash(&a, &Rect::new(0, 340, 170, 510)));
+        assert!(clash(&a, &Rect::new(165, 165, 335, 335)));
+    }
+
+    #[test]
+    fn two_nets_in_neighbouring_columns_are_refused() {
+        // 0.24 um apart the squares are 0.07 um apart, under li.3
+        let error = solve_with("neighbours_narrow", &[], &neighbours).err().unwrap();
+        assert!(error.contains("unsat"), "{}", error);
+    }
+
+    #[test]
+    fn squares_a_full_spacing_apart_are_left_free() {
+        // widening slot 1 puts c1 0.34 um from g1, exactly li.3 apart, so no clause ties the two squares
+        let pair = |wide: &[usize]| {
+            let grid = Grid::new(3, &wide.iter().copied().collect());
+            let (c1, g1) = (grid.index(Column::Contact(1)), grid.index(Column::Gate(1)));
+            let text = write(&grid, &request()).unwrap().text;
+            let clause = format!("(assert (or (not {}) (not {}) h_{}_2))", o(g1, 2), o(c1, 2), g1);
+            text.contains(&clause)
+        };
+        assert!(pair(&[]));
+        assert!(!pair(&[1]));
+    }
+
+    #[test]
+    fn routing_reaches_every_terminal_and_pin() {
+        let routing = solve_with("plain", &[1], &|_, _| String::new()).unwrap();
+        for pin in ["A1", "A2", "B1", "Y"] {
+            assert!(routing.pins.iter().any(|(p, _, _)| p == pin), "{} has no pin", pin);
+        }
+        let mut contacts: Vec<&str> = routing.contacts.iter().map(|(_, _, n)| n.as_str()).collect();
+        contacts.sort();
+        contacts.dedup();
+        assert_eq!(contacts, vec!["VGND", "VPWR", "Y", "na"]);
+    }
+
+    #[test]
+    fn request_of_wrong_size_fails() {
+        let mut r = request();
+        r.down.pop();
+        assert!(write(&Grid::new(3, &BTreeSet::new()), &r).is_err());
+    }
+}

@@ -1,0 +1,57 @@
+# restick: build the library (cells, views, block) and run the tests
+CELLS := re_oai21_1 re_aoi221_1
+export CELLS
+
+export CARGO_TARGET_DIR := build/target
+VENV := build/venv
+RESTICK := $(CARGO_TARGET_DIR)/debug/restick
+export RESTICK_PYTHON := $(VENV)/bin/python
+
+SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
+
+.PHONY: all library cells views verilog test signoff clean
+.DELETE_ON_ERROR:
+
+all: library
+
+library: cells verilog build/lib/restick_stub.lib block
+
+$(VENV)/bin/python: python/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r python/requirements.txt
+	touch $@
+
+$(RESTICK): $(SOURCES)
+	cargo build --locked --quiet
+
+# layout
+cells: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/cells.toml python/restick_smt.py $(RESTICK) $(VENV)/bin/python
+	$(RESTICK) build $*
+
+# views
+verilog: $(CELLS:%=build/verilog/%.v)
+
+build/verilog/%.v: cells/%.cdl cells/cells.toml $(RESTICK)
+	$(RESTICK) verilog $*
+
+build/lib/restick_stub.lib: $(CELLS:%=build/gds/%.gds) cells/cells.toml
+	$(RESTICK) stub-liberty $(CELLS)
+
+# copies of the built views that are committed and compared by signoff's rebuilt check
+views: cells verilog
+	mkdir -p lef verilog
+	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
+
+include block/block.mk
+
+test: $(VENV)/bin/python
+	cargo test --locked
+
+signoff: library
+	signoff run signoff/restick.toml
+
+clean:
+	rm -rf build

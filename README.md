@@ -1,0 +1,40 @@
+# restick
+
+restick lays out static CMOS complex gates for sky130A by the Euler-path method and ships them as a small library, also called restick, that abuts sky130_fd_sc_hd. A cell starts as a hand-written CDL schematic in cells/. restick reads the function back from its pull-up and pull-down graphs, finds one gate order common to both rows, routes the cell on poly and li1, and writes Magic, GDS and LEF views. The order and the routing are posed in SMT-LIB2 and solved by z3 through python/restick_smt.py.
+
+Only a run of `signoff` that ends in SIGNOFF PASS is signed off. Everything that is not met yet is a row in signoff/pending, with its reason.
+
+## Cells
+
+| Cell | Function | Kit peer | Width (sites) |
+|---|---|---|---|
+| re_oai21_1 | Y = !((A1 + A2)·B1) | sky130_fd_sc_hd__o21ai_1 | 5 (peer 4) |
+| re_aoi221_1 | Y = !(A1·A2 + B1·B2 + C1) | sky130_fd_sc_hd__a221oi_1 | 7 (peer 7) |
+
+The widths are those of the layouts that `make library` builds from the committed sources. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit.
+
+## Commands
+
+On a fresh machine, from the repository root:
+
+| What | Command |
+|---|---|
+| Build the library (cells, views, routed block) | `make library` |
+| Run the tests | `make test` |
+| Sign off what was built | `signoff run signoff/restick.toml` |
+
+`make library` builds one cell with `build/target/debug/restick build CELL` and writes build/gds/CELL.gds, build/lef/CELL.lef and build/CELL/ (the SMT-LIB2 problems, the solver's models, the .mag view and a text picture of the routing). `make views` copies the built LEF and Verilog into lef/ and verilog/, which are committed and compared with fresh builds by signoff's rebuilt check. `.ci/run` does all of the above with the time of each step and prints signoff/pending last.
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off (DRC, abutment, LVS, extraction, LEF, originality, routed block, models, specification rows) |
+| Rust 1.95 with cargo | restick, using the gds21 and lef21 crates (3.0.0-pre.2, the version crates.io serves for both) |
+| Python 3 with venv | the z3 runner; `make` installs z3-solver 4.15.4.0 into build/venv |
+| OpenROAD flow scripts ($FLOW_HOME) | the routed block on the sky130hd platform |
+| sky130A ($PDK_ROOT) | the kit's rules, models and cells |
+
+## Layout
+
+The cells use the sky130_fd_sc_hd template: 2.72 um rows on the 0.46 um unithd site, 0.48 um met1 rails over li1, and nwell, implant and hvtp edges at the kit's heights. Gates run vertically at a 0.48 um pitch, which is the least that lets two polysilicon contact pads (0.27 um wide, poly.2 apart) share the one contact row that the channel has room for. doc/layout.md describes the routing grid and the rules it keeps.
