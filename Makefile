@@ -49,6 +49,7 @@ include block/block.mk
 
 test: $(VENV)/bin/python
 	cargo test --locked
+	python3 tests/bench/case_c1_rise_test.py
 
 signoff: library
 	signoff run signoff/restick.toml

@@ -120,9 +120,10 @@ covering test arrives with a later part of the project the row says so.
        while designing. Each ``[[rebuilt]]`` entry pairs a committed view
        with its built copy. The library configuration and the routed block
        read the built copies.
-     - Not built yet. The rebuilt check and a check case that edits one
-       committed LEF pin, and must make that check fail, come with the
-       committed views.
+     - The rebuilt check in every ``signoff run`` compares the committed LEF
+       and Verilog with the copies just built. The check case that edits one
+       committed LEF pin is a ``[[fault]]`` entry that must fail rebuilt.
+       Liberty and datasheets join the check when they are built.
    * - R7
      - As in the kit's a221oi_1, gate and diffusion contact columns alternate
        at 0.21 um. With li1 at its minimum width of 0.17 um, two nets on li1
@@ -131,9 +132,12 @@ covering test arrives with a later part of the project the row says so.
        pitch alone.
      - Medium
      - The routing problem bars two different nets on li1 wherever their
-       shapes would be closer than li.3 allows, which rules out neighbouring
-       and diagonal grid positions. Poly contacts are placed off the gate
-       line in the channel between the rows, as in the kit's cells.
+       shapes would be closer than li.3 allows. It computes the clash from
+       the real rectangles (squares, segments, contact pads and pin tabs),
+       so neighbouring columns 0.24 um apart never carry two nets, while a
+       pair 0.34 um apart may. Gates sit at a 0.48 um pitch so that two
+       polysilicon contact pads fit side by side in the channel, and where
+       a net must pass between two of them the router widens that slot.
      - A cargo test of the routing encoding, which must refuse two nets on
        li1 in neighbouring columns. Magic and KLayout DRC in
        ``signoff run`` on both cells, on abutted cells and on the routed
@@ -168,6 +172,61 @@ covering test arrives with a later part of the project the row says so.
        relative path, so the copy rebuilds incrementally. The faults get
        8 minutes of their own in the CI budget, and the block is routed once
        with every cell in the library.
-     - Not built yet. Comes with the planted-fault entries, when the
-       per-step CI times of each landing are held against the budget and
-       the specification's 60 minute limit for CI.
+     - .ci/run prints the time of each step and the number of cores, so each
+       landing shows where the budget went. The fault entries with build
+       lines and narrowed commands come with the planted faults.
+
+Cases from the second review
+----------------------------
+
+These cases came from a second reading of the plan. Each row says whether
+it held and what was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - In the dual form of re_mux2i_1 the pull-up is (S parallel A1) in
+       series with (A0 parallel S_N). With A0 = A1 = 1, a falling S leaves S
+       and S_N both low for one inverter delay, so both pull-down branches
+       are off while the S and S_N pfets pull Y up through the inner node. Y
+       shows a false high pulse that no delay or energy row sees. This
+       follows from the logic alone and has not been simulated, because
+       re_mux2i_1 is not built yet.
+     - High
+     - Each pull-up branch of the mux must hold a data pfet (for example
+       VPWR, A1, S_N, Y and VPWR, S, A0, Y with the gate order S, A1, S_N,
+       A0, S), and a bench must show Y's peak as S falls with A0 = A1 = 1.
+     - Not built yet. Listed in the pending list until re_mux2i_1 and its
+       bench exist.
+   * - C2
+     - The best form of re_aoi221_1 puts C1 between the two pairs of the
+       pull-up, so the node between C1 and the B pair can start low and
+       must charge with Y when C1 falls. The peer has C1 next to Y. The
+       widths are already at the strip limit.
+     - High
+     - Fold C1 into two fingers in this x1 cell (order A1, A2, C1, B1, B2,
+       C1 has no break), which needs folding and the sizing loop.
+     - Held. The bench case_aoi221_c1_rise in ``signoff run`` measures C1 to
+       Y rise at each cell's slowest side state. On the extracted layouts it
+       was 4 to 13% slower than the peer over tt and ss, both loads and both
+       ramps (13% at tt, 5 fF, 50 ps). The row stays in the pending list
+       until the fix is built.
+   * - C3
+     - On a routing grid of li1 tracks 0.34 um apart, re_mux2i_1 in the order
+       S, A1, A0, S_N, S has no room for S_N to pass Y and the pull-up's
+       strap, and an unsat routing ended the run with no other order tried.
+     - High
+     - The routing rows now follow the contacts and the channel rather than
+       the track grid, only pins must cover a track crossing, clashes are
+       computed from the real shapes, and an order whose routing is unsat is
+       excluded before the order problem is solved again.
+     - The retry of the next order is in restick now. Whether re_mux2i_1
+       routes on the present grid is untried, because the cell is not built
+       yet, and it stays in the pending list.

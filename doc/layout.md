@@ -1,0 +1,53 @@
+# Cell layout
+
+A restick cell is two diffusion strips crossed by vertical gates. The nfet strip runs from 0.235 um up (0.65 um at full width) and the pfet strip from 2.485 um down (1.00 um at full width), at the heights of sky130_fd_sc_hd, so that both strips line up with the kit's cells on either side. Every gate is one poly line through both strips, and the Euler order puts the same input at the same column in both rows. Between two gates lies a diffusion slot, which carries one net in each strip.
+
+## Columns
+
+| Column | Position | Use |
+|---|---|---|
+| L | 0.10 um left of the first slot | li1 only, for a net that must pass the first gate's contact |
+| slot k | 0.28 um, then 0.48 um apart | diffusion contacts of that slot in both strips |
+| gate k | 0.24 um right of slot k-1 | the poly line, its polysilicon contact at 1.165 um |
+| R | 0.10 um right of the last slot | li1 only |
+
+The 0.48 um gate pitch is set by the polysilicon contact pads. Each pad is 0.27 um wide (licon.8), two pads on neighbouring gates must be 0.21 um apart (poly.2), and the channel between the strips holds only one row of them. The contact must sit at 1.160 to 1.165 um, 0.19 um above the nfet strip (licon.14) and 0.235 um below the pfet strip (licon.9 with psdm.5a), so every pad is at 1.165 um. The end slots have 0.06 um of diffusion beyond the contact so that a contact may sit 0.04 um from the strip's edge (licon.5a and licon.5c).
+
+A slot between two gates can be widened from 0.48 um to 0.68 um. li1 in a slot is then 0.34 um from the contacts on both sides, exactly li.3 apart, which is the only way for a net to cross the channel between two gate contacts. The router tries no widening first, then one slot, then two, and keeps the first set that routes.
+
+## Rows
+
+| Row | y (um) | Use |
+|---|---|---|
+| 0 | 0.000 | VGND rail |
+| 1 | 0.360 | nfet contacts, low |
+| 2 | 0.700 | nfet contacts, high, and straps over them |
+| 3 | 1.165 | polysilicon contacts |
+| 4 | 1.615 | pfet contacts, low |
+| 5 | 1.955 | pfet contacts |
+| 6 | 2.295 | pfet contacts, high |
+| 7 | 2.720 | VPWR rail |
+
+The rows are at least 0.34 um apart, so li1 squares on neighbouring rows are always li.3 apart and only neighbouring columns can clash. A strap at row 2 passes over a VGND contact at row 1, which is how the kit's o21ai_1 and a221oi_1 pass one pull-down node over another.
+
+## What the router may draw
+
+Each grid point holds at most one net. A square of li1 (0.17 um) is drawn on every point that holds a net, and a segment joins two neighbouring points of one net. A diffusion contact needs li1 0.08 um past it on both sides in one direction (li.5 as Magic checks it), from a segment or from a pad of 0.08 um. A pin is a tab from one of its net's squares over a crossing of the sky130hd li1 tracks (x = 0.23 + 0.46k, y = 0.17 + 0.34j), large enough for a whole mcon. Every one of these pieces is a rectangle known before solving. Two pieces that could come closer than 0.17 um may both be drawn only if they touch and carry one net, or if a segment of one net bridges their squares.
+
+Connectivity is posed as a distance that falls along every net to its root (a rail, the first gate contact, or the first contact of a diffusion net). The objective is the least li1: four units a square and one unit a pad or tab.
+
+## Example
+
+build/CELL/route.txt holds a picture of each routing, top row first, with one letter a net and a bracket on each diffusion contact. re_oai21_1 in the order A1, A2, B1 routes as below, with slot 1 widened. The output crosses the channel on column R, outside the last gate's contact, and the pull-down node na is strapped at row 2 over the VGND contact in slot 1.
+
+```
+         L  c0  g1  c1  g2  c2  g3  c3   R
+ 2720    e   e   e   e   e   e   e   e   e      a = A1, b = A2, c = B1
+ 2295    .  [E   .   .   .   .   .  [E   .      d = VGND, e = VPWR
+ 1955    .   .   .   .   .   .   .   .   .      f = Y, g = na
+ 1615    .   .   .   .   .  [F   f   f   f
+ 1165    .   .   a   .   b   .   c   .   f
+  700    .  [G   g   g   g  [G   .   .   f
+  360    .   .   .  [D   .   .   .  [F   f
+    0    d   d   d   d   d   d   d   d   d
+```
