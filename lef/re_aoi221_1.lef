@@ -1,7 +1,7 @@
 VERSION 5.8 ; 
 BUSBITCHARS "[]" ; 
 DIVIDERCHAR "/" ; 
-MACRO re_aoi221_1 ; 
+MACRO re_aoi221_1
     CLASS CORE  ;
     FOREIGN re_aoi221_1 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;

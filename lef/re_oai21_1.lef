@@ -1,7 +1,7 @@
 VERSION 5.8 ; 
 BUSBITCHARS "[]" ; 
 DIVIDERCHAR "/" ; 
-MACRO re_oai21_1 ; 
+MACRO re_oai21_1
     CLASS CORE  ;
     FOREIGN re_oai21_1 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;

@@ -83,5 +83,34 @@ pub fn write(layout: &CellLayout, ports: &[String], outputs: &[String], path: &P
         macros: vec![macro_of(layout, ports, outputs)],
         ..Default::default()
     };
-    library.save(path).map_err(|e| format!("{}: {:?}", path.display(), e))
+    let text = library.to_string().map_err(|e| format!("{}: {:?}", path.display(), e))?;
+
+    // lef21 writes "MACRO name ;", which LEF does not allow and OpenROAD's reader refuses
+    let text = text.replace(&format!("MACRO {} ; ", layout.name), &format!("MACRO {}", layout.name));
+    std::fs::write(path, text).map_err(|e| format!("{}: {}", path.display(), e))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::geometry::{Layer, Shape};
+
+    #[test]
+    fn macro_line_has_no_semicolon() {
+        let layout = CellLayout {
+            name: "re_test_1".into(),
+            width: 920,
+            shapes: vec![Shape { layer: Layer::Li1, rect: Rect::new(100, 1000, 270, 1330), net: "A".into() }],
+            pins: Vec::new(),
+            gates: Vec::new(),
+        };
+        let dir = std::path::PathBuf::from("build/test/lef");
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("re_test_1.lef");
+        write(&layout, &["A".into(), "VGND".into(), "VPWR".into(), "Y".into()], &["Y".into()], &path).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains("MACRO re_test_1\n"), "{}", text);
+        assert!(!text.contains("MACRO re_test_1 ;"));
+        assert!(text.contains("SIZE 0.920 BY 2.720"));
+    }
 }
