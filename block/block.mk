@@ -10,9 +10,10 @@ block: $(BLOCK_WORK)/6_final.gds
 
 # The flow's own make misses changes to our sources and config, so start
 # each run from an empty work area; the whole run takes about a minute.
+# The flow's rules are not safe under make -j, so its make runs alone.
 $(BLOCK_WORK)/6_final.gds: $(BLOCK_VIEWS) $(BLOCK_SOURCES)
 	rm -rf $(addprefix $(BLOCK_WORK)/,logs objects reports results 6_final.odb 6_final.gds)
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) CELLS="$(CELLS)" NUM_CORES=$$(nproc)
+	$(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) CELLS="$(CELLS)" NUM_CORES=$$(nproc)
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_WORK)/6_final.odb
 	cp $(BLOCK_RESULTS)/6_final.gds $@
 

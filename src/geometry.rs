@@ -15,7 +15,6 @@ pub const DIFF_ENCLOSURE_SIDE: i64 = 60; // licon.5c, taken across the strip
 pub const POLY_PAD_X: i64 = 50; // licon.8
 pub const POLY_PAD_Y: i64 = 80; // licon.8a
 pub const NPC_ENCLOSURE: i64 = 100; // licon.15
-pub const LICON_LI_ENCLOSURE: i64 = 80; // li.5
 // licon.14 to the nfet strip and licon.9 with psdm.5a to the pfet strip leave 1.160 to 1.165 um
 pub const POLY_CONTACT_Y: i64 = 1165;
 pub const RAIL_LI: i64 = 85;
@@ -67,10 +66,6 @@ impl Rect {
     pub fn union(&self, other: &Rect) -> Rect {
         Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }
-
-    pub fn contains(&self, other: &Rect) -> bool {
-        self.x0 <= other.x0 && self.y0 <= other.y0 && self.x1 >= other.x1 && self.y1 >= other.y1
-    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
@@ -96,23 +91,14 @@ pub struct Shape {
 }
 
 #[derive(Clone, Debug)]
-pub struct Gate {
-    pub x: i64,
-    pub net: String,
-}
-
-#[derive(Clone, Debug)]
 pub struct CellLayout {
     pub name: String,
     pub width: i64,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
-    pub gates: Vec<Gate>,
 }
 
 pub struct Strips<'a> {
-    pub down: &'a [String],
-    pub up: &'a [String],
     pub gates: &'a [String],
     pub nfet_width: i64,
     pub pfet_width: i64,
@@ -175,13 +161,11 @@ pub fn draw(name: &str, strips: &Strips, routing: &Routing, pins: &[String]) -> 
     add(Layer::Pdiff, Rect::new(left, pbottom, right, PDIFF_TOP), "");
 
     // gates with their contacts in the middle channel
-    let mut gates = Vec::new();
     for (k, net) in strips.gates.iter().enumerate() {
         let gx = x(Column::Gate(k + 1));
         add(Layer::Poly, Rect::new(gx - GATE_LENGTH / 2, POLY_BOTTOM, gx + GATE_LENGTH / 2, POLY_TOP), net);
         add(Layer::Poly, Rect::around(gx, POLY_CONTACT_Y, CONTACT / 2 + POLY_PAD_X, CONTACT / 2 + POLY_PAD_Y), net);
         add(Layer::PolyContact, Rect::around(gx, POLY_CONTACT_Y, CONTACT / 2, CONTACT / 2), net);
-        gates.push(Gate { x: gx, net: net.clone() });
     }
     if !strips.gates.is_empty() {
         let first = x(Column::Gate(1));
@@ -216,7 +200,7 @@ pub fn draw(name: &str, strips: &Strips, routing: &Routing, pins: &[String]) -> 
 
     shapes.sort();
     shapes.dedup();
-    Ok(CellLayout { name: name.to_string(), width, shapes, pins: pin_shapes, gates })
+    Ok(CellLayout { name: name.to_string(), width, shapes, pins: pin_shapes })
 }
 
 // Merged li1 of each net, for LEF

@@ -31,17 +31,6 @@ impl Graph {
         Graph { polarity, edges }
     }
 
-    pub fn nets(&self) -> BTreeSet<String> {
-        self.edges.iter().flat_map(|e| [e.a.clone(), e.b.clone()]).collect()
-    }
-
-    pub fn degree(&self, net: &str) -> usize {
-        self.edges.iter().map(|e| (e.a == net) as usize + (e.b == net) as usize).sum()
-    }
-
-    pub fn odd_nodes(&self) -> Vec<String> {
-        self.nets().into_iter().filter(|n| self.degree(n) % 2 == 1).collect()
-    }
 }
 
 // Series-parallel reduction between two terminals; a bridge leaves nodes that name the fault

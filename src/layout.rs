@@ -26,6 +26,7 @@ pub struct Built {
     pub down: Graph,
     pub up: Graph,
     pub tried: usize,
+    pub read_back: graph::ReadBack,
 }
 
 fn row_width(cell: &Subckt, polarity: Polarity, least: i64, most: i64) -> Result<i64, String> {
@@ -54,7 +55,7 @@ pub fn strip_nets(graph: &Graph, row: &order::Row) -> Vec<String> {
 }
 
 pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnMut(&str)) -> Result<Built, String> {
-    graph::read_back(cell, spec)?;
+    let read_back = graph::read_back(cell, spec)?;
     let nfet_width = row_width(cell, Polarity::N, NFET_MIN, NFET_STRIP)?;
     let pfet_width = row_width(cell, Polarity::P, PFET_MIN, PFET_STRIP)?;
     let down = Graph::of(&cell.devices_of(Polarity::N), Polarity::N);
@@ -123,7 +124,7 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
                 continue;
             }
         };
-        let strips = Strips { down: &request.down, up: &request.up, gates: &gates, nfet_width, pfet_width };
+        let strips = Strips { gates: &gates, nfet_width, pfet_width };
         let layout = geometry::draw(&cell.name, &strips, &routing, &pins)?;
         progress(&format!(
             "{}: route {} width {} nm, {} widened slots, {} li1 squares",
@@ -146,7 +147,7 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
     }
     let count = tried.len();
     match best {
-        Some((order, routing, layout)) => Ok(Built { order, routing, layout, down, up, tried: count }),
+        Some((order, routing, layout)) => Ok(Built { order, routing, layout, down, up, tried: count, read_back }),
         None => Err(format!("{}: no order could be laid out:\n  {}", cell.name, failures.join("\n  "))),
     }
 }

@@ -102,7 +102,6 @@ mod tests {
             width: 920,
             shapes: vec![Shape { layer: Layer::Li1, rect: Rect::new(100, 1000, 270, 1330), net: "A".into() }],
             pins: Vec::new(),
-            gates: Vec::new(),
         };
         let dir = std::path::PathBuf::from("build/test/lef");
         std::fs::create_dir_all(&dir).unwrap();

@@ -71,8 +71,12 @@ fn build(o: &Options, name: &str) -> Result<(), String> {
     lef::write(&built.layout, &cell.ports, &outputs, &o.build.join("lef").join(format!("{}.lef", name)))?;
     let gates: Vec<String> = built.order.down.placed.iter().map(|p| built.down.edges[p.edge].gate.clone()).collect();
     let summary = format!(
-        "# Written by restick build\ncell = \"{}\"\nwidth_um = {:.3}\narea_um2 = {:.4}\ngates = {:?}\nnfet_row = {:?}\npfet_row = {:?}\nbreaks = {}\noutput_regions = {}\nwidened_slots = {}\nli1_squares = {}\norders_tried = {}\n",
+        "# Written by restick build\ncell = \"{}\"\npeer = \"{}\"\ndrive = {}\npull_down = \"{}\"\npull_up = \"{}\"\nwidth_um = {:.3}\narea_um2 = {:.4}\ngates = {:?}\nnfet_row = {:?}\npfet_row = {:?}\nbreaks = {}\noutput_regions = {}\nwidened_slots = {}\nli1_squares = {}\norders_tried = {}\n",
         name,
+        spec.peer,
+        spec.drive,
+        built.read_back.pull_down,
+        built.read_back.pull_up,
         built.layout.width as f64 / 1000.0,
         built.layout.width as f64 * geometry::HEIGHT as f64 / 1e6,
         gates,
@@ -140,5 +144,37 @@ fn main() -> ExitCode {
             eprintln!("restick: {}", e);
             ExitCode::FAILURE
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn two_builds_are_byte_equal() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let mut files = Vec::new();
+        for run in ["first", "second"] {
+            let o = Options {
+                cells: root.join("cells"),
+                build: PathBuf::from("build/test/repeat").join(run),
+                words: Vec::new(),
+            };
+            build(&o, "re_oai21_1").unwrap();
+            let read = |p: PathBuf| std::fs::read(&p).unwrap_or_else(|e| panic!("{}: {}", p.display(), e));
+            files.push((
+                read(o.build.join("gds/re_oai21_1.gds")),
+                read(o.build.join("lef/re_oai21_1.lef")),
+                read(o.build.join("re_oai21_1/re_oai21_1.mag")),
+            ));
+        }
+        assert!(files[0] == files[1], "two builds of re_oai21_1 differ");
+    }
+
+    #[test]
+    fn unknown_cell_and_option_fail() {
+        assert!(run(vec!["build".into(), "re_nokit_1".into()]).unwrap_err().contains("re_nokit_1"));
+        assert!(run(vec!["--fast".into()]).unwrap_err().contains("unknown option"));
     }
 }

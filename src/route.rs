@@ -24,8 +24,6 @@ pub const WIDE_HALF_PITCH: i64 = 340;
 pub const END_OFFSET: i64 = 100;
 pub const TRACK_X0: i64 = 230;
 pub const TRACK_PITCH: i64 = 460;
-pub const TRACK_Y0: i64 = 170;
-pub const TRACK_Y_PITCH: i64 = 340;
 pub const PIN_TRACK_ROWS: [i64; 6] = [510, 850, 1190, 1530, 1870, 2210];
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
@@ -136,7 +134,6 @@ enum Owner {
 // A piece of li1 that the routing may draw: its rectangle, the literal that draws it and whose net it carries
 #[derive(Clone, Debug)]
 struct Piece {
-    name: String,
     rect: Rect,
     present: String,
     owner: Owner,
@@ -158,10 +155,6 @@ fn gap(a: &Rect, b: &Rect) -> (i64, i64) {
     let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0);
     let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0);
     (dx, dy)
-}
-
-fn overlaps(a: &Rect, b: &Rect) -> bool {
-    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
 }
 
 // li.3 as Magic checks it: a clash when both gaps are under the spacing (touching shapes merge)
@@ -240,13 +233,12 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
     for i in 0..columns {
         for j in 0..rows {
             let kind = if j == RAIL_LOW || j == RAIL_HIGH { Kind::Rail } else { Kind::Square };
-            pieces.push(Piece { name: o(i, j), rect: square(grid, i, j), present: o(i, j), owner: Owner::Square(i, j), other: None, kind });
+            pieces.push(Piece { rect: square(grid, i, j), present: o(i, j), owner: Owner::Square(i, j), other: None, kind });
         }
     }
-    for (k, gate) in request.gates.iter().enumerate() {
+    for k in 0..request.gates.len() {
         let i = grid.index(Column::Gate(k + 1));
         pieces.push(Piece {
-            name: format!("poly{}", k + 1),
             rect: Rect::around(grid.xs[i], ROW_Y[CHANNEL_ROW], LI_WIDTH / 2, POLY_PAD_HALF),
             present: "true".to_string(),
             owner: Owner::Square(i, CHANNEL_ROW),
@@ -265,7 +257,6 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
                 let name = format!("h_{}_{}", i, j);
                 writeln!(s, "(declare-const {} Bool)\n(assert (= {} {}))", name, name, same_net((i, j), (i + 1, j))).unwrap();
                 pieces.push(Piece {
-                    name: name.clone(),
                     rect,
                     present: name,
                     owner: Owner::Square(i, j),
@@ -278,7 +269,6 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
                 let name = format!("u_{}_{}", i, j);
                 writeln!(s, "(declare-const {} Bool)\n(assert (= {} {}))", name, name, same_net((i, j), (i, j + 1))).unwrap();
                 pieces.push(Piece {
-                    name: name.clone(),
                     rect,
                     present: name,
                     owner: Owner::Square(i, j),
@@ -313,7 +303,6 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
                     let name = format!("p{}_{}_{}", side, i, j);
                     writeln!(s, "(declare-const {} Bool)\n(assert (=> {} {}))", name, name, x(i, j, n)).unwrap();
                     pieces.push(Piece {
-                        name: name.clone(),
                         rect,
                         present: name.clone(),
                         owner: Owner::Square(i, j),
@@ -393,7 +382,6 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
                         t += 1;
                         writeln!(s, "(declare-const {} Bool)\n(assert (=> {} {}))", name, name, x(i, j, n)).unwrap();
                         pieces.push(Piece {
-                            name: name.clone(),
                             rect: sq.union(&via),
                             present: name.clone(),
                             owner: Owner::Square(i, j),
@@ -608,10 +596,11 @@ pub fn picture(routing: &Routing) -> String {
         let row: String = (0..routing.xs.len())
             .map(|i| {
                 let contact = routing.contacts.iter().any(|(a, b, _)| *a == i && *b == j);
-                match routing.cells[i][j] {
-                    0 => "   .".to_string(),
-                    n if contact => format!("  [{}", letters[(n - 1) % 26].to_ascii_uppercase()),
-                    n => format!("   {}", letters[(n - 1) % 26]),
+                let letter = |n: usize| letters[(n - 1) % 26];
+                match (routing.net(i, j), routing.cells[i][j]) {
+                    (None, _) => "   .".to_string(),
+                    (Some(_), n) if contact => format!("  [{}", letter(n).to_ascii_uppercase()),
+                    (Some(_), n) => format!("   {}", letter(n)),
                 }
             })
             .collect();
