@@ -31,3 +31,7 @@ export REMOVE_ABC_BUFFERS = 1
 export DONT_BUFFER_PORTS = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
+
+# With no timing arcs the flow's metrics report can stop on a Tcl domain error;
+# nothing reads those metrics, so they are not written.
+export SKIP_REPORT_METRICS = 1
