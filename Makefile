@@ -9,7 +9,7 @@ export RESTICK_PYTHON := $(VENV)/bin/python
 
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all library cells views verilog test signoff clean
+.PHONY: all library cells views verilog test check-views signoff clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -46,6 +46,12 @@ views: cells verilog
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 include block/block.mk
+
+# the .mag view against the GDS on the drawn layers, and that comparison's own tests
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+check-views: cells
+	$(KLAYOUT_PYTHON) tests/views/mag_matches_gds.py $(foreach c,$(CELLS),build/$(c)/$(c).mag build/gds/$(c).gds)
+	$(KLAYOUT_PYTHON) tests/views/mag_matches_gds_test.py
 
 test: $(VENV)/bin/python
 	cargo test --locked

@@ -11,7 +11,7 @@ Only a run of `signoff` that ends in SIGNOFF PASS is signed off. Everything that
 | re_oai21_1 | Y = !((A1 + A2)·B1) | sky130_fd_sc_hd__o21ai_1 | 5 (peer 4) |
 | re_aoi221_1 | Y = !(A1·A2 + B1·B2 + C1) | sky130_fd_sc_hd__a221oi_1 | 7 (peer 7) |
 
-The widths are those of the layouts that `make library` builds from the committed sources. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit.
+The widths are those of the layouts that `make library` builds from the committed sources. re_oai21_1 cannot fit in four sites at our 0.48 um gate pitch, because three gates with their end contacts need 2.00 um; the kit's cell reaches 1.84 um with staggered polysilicon contacts and a narrower B1 pfet. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit.
 
 ## Commands
 
@@ -21,6 +21,7 @@ On a fresh machine, from the repository root:
 |---|---|
 | Build the library (cells, views, routed block) | `make library` |
 | Run the tests | `make test` |
+| Compare each .mag with its GDS (after `make library`) | `make check-views` |
 | Sign off what was built | `signoff run signoff/restick.toml` |
 
 `make library` builds one cell with `build/target/debug/restick build CELL` and writes build/gds/CELL.gds, build/lef/CELL.lef and build/CELL/ (the SMT-LIB2 problems, the solver's models, the .mag view and a text picture of the routing). `make views` copies the built LEF and Verilog into lef/ and verilog/, which are committed and compared with fresh builds by signoff's rebuilt check. `.ci/run` does all of the above with the time of each step and prints signoff/pending last.
@@ -34,6 +35,10 @@ On a fresh machine, from the repository root:
 | Python 3 with venv | the z3 runner; `make` installs z3-solver 4.15.4.0 into build/venv |
 | OpenROAD flow scripts ($FLOW_HOME) | the routed block on the sky130hd platform |
 | sky130A ($PDK_ROOT) | the kit's rules, models and cells |
+
+## Open items
+
+signoff/pending lists every item that is not met or not built yet, and .ci/run prints it last. Note that signoff's specification rows for area measure the bounding box of all drawn layers, which takes in the nwell overhang and the rails, so re_aoi221_1 reads 11.52 um2 there against the peer's 8.7584 um2 although its cell boundary is exactly the peer's. Those rows are stretch rows and gate nothing; the area that lvs reports (re_aoi221_1.area_um2) is the cell boundary.
 
 ## Layout
 
