@@ -38,7 +38,7 @@ On a fresh machine, from the repository root:
 
 ## Open items
 
-signoff/pending lists every item that is not met or not built yet, and .ci/run prints it last. Note that signoff's specification rows for area measure the bounding box of all drawn layers, which takes in the nwell overhang and the rails, so re_aoi221_1 reads 11.52 um2 there against the peer's 8.7584 um2 although its cell boundary is exactly the peer's. Those rows are stretch rows and gate nothing; the area that lvs reports (re_aoi221_1.area_um2) is the cell boundary.
+signoff/pending lists every item that is not met or not built yet, and .ci/run prints it last. Note that signoff's specification rows for area measure the bounding box of all drawn layers, which takes in the nwell overhang and the rails, so `signoff run signoff/restick.toml` reads re_aoi221_1 as 11.52 um2 there against the peer's 8.7584 um2 although its cell boundary is exactly the peer's. Those rows are stretch rows and gate nothing; the area that lvs reports (re_aoi221_1.area_um2) is the cell boundary.
 
 ## Layout
 

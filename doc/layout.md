@@ -38,7 +38,7 @@ Connectivity is posed as a distance that falls along every net to its root (a ra
 
 ## Example
 
-build/CELL/route.txt holds a picture of each routing, top row first, with one letter a net and a bracket on each diffusion contact. re_oai21_1 in the order A1, A2, B1 routes as below, with slot 1 widened. The output crosses the channel on column R, outside the last gate's contact, and the pull-down node na is strapped at row 2 over the VGND contact in slot 1.
+`make library` leaves a picture of each cell's routing in build/CELL/route.txt, top row first, with one letter a net and a bracket on each diffusion contact. re_oai21_1 in the order A1, A2, B1 routes as below, with slot 1 widened. The output crosses the channel on column R, outside the last gate's contact, and the pull-down node na is strapped at row 2 over the VGND contact in slot 1.
 
 ```
          L  c0  g1  c1  g2  c2  g3  c3   R
