@@ -64,7 +64,7 @@ pub fn stub_liberty(cells: &[StubCell]) -> String {
                     s,
                     "    pin ({}) {{ direction : output ; function : \"{}\" ; related_power_pin : VPWR ; related_ground_pin : VGND ; }}",
                     p,
-                    cell.spec.function_text.replace('!', "!")
+                    cell.spec.function_text
                 )
                 .unwrap(),
                 p => writeln!(
