@@ -88,8 +88,10 @@ fn build(o: &Options, name: &str) -> Result<(), String> {
         built.routing.li_squares,
         built.tried
     );
-    std::fs::write(work.join("summary.toml"), &summary).map_err(|e| e.to_string())?;
-    std::fs::write(work.join("route.txt"), route::picture(&built.routing)).map_err(|e| e.to_string())?;
+    for (file, text) in [("summary.toml", summary), ("route.txt", route::picture(&built.routing))] {
+        let path = work.join(file);
+        std::fs::write(&path, text).map_err(|e| format!("{}: {}", path.display(), e))?;
+    }
     eprintln!("restick: {} built, {:.3} um wide", name, built.layout.width as f64 / 1000.0);
     Ok(())
 }
