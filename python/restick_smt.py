@@ -7,7 +7,7 @@ import sys
 import z3
 
 SEED = 7
-EXIT_SAT, EXIT_UNSAT, EXIT_UNKNOWN, EXIT_INPUT = 0, 1, 2, 3
+EXIT_SAT, EXIT_UNSAT, EXIT_UNKNOWN, EXIT_INPUT, EXIT_RLIMIT = 0, 1, 2, 3, 4
 
 
 def value_text(value):
@@ -20,6 +20,18 @@ def value_text(value):
     if z3.is_rational_value(value) and value.denominator_as_long() == 1:
         return str(value.numerator_as_long())
     raise ValueError(f"unexpected value {value}")
+
+
+def rlimit_ran_out(solver, reason, rlimit):
+    # z3's optimiser reports an exhausted rlimit as "canceled", or as "unknown" when it stops
+    # before search starts; the step count tells the second case apart from a real unknown
+    if reason in ("canceled", "max. resource limit exceeded", "resource limits reached"):
+        return True
+    if reason != "unknown":
+        return False
+    statistics = solver.statistics()
+    count = statistics.get_key_value("rlimit count") if "rlimit count" in statistics.keys() else 0
+    return count >= rlimit
 
 
 def main():
@@ -51,7 +63,11 @@ def main():
         print(f"restick_smt: {args.problem}: unsat", file=sys.stderr)
         return EXIT_UNSAT
     if result != z3.sat:
-        print(f"restick_smt: {args.problem}: unknown ({solver.reason_unknown()}) within rlimit {args.rlimit}", file=sys.stderr)
+        reason = solver.reason_unknown()
+        if rlimit_ran_out(solver, reason, args.rlimit):
+            print(f"restick_smt: {args.problem}: the rlimit of {args.rlimit} steps ran out ({reason})", file=sys.stderr)
+            return EXIT_RLIMIT
+        print(f"restick_smt: {args.problem}: unknown ({reason}) within rlimit {args.rlimit}", file=sys.stderr)
         return EXIT_UNKNOWN
 
     model = solver.model()

@@ -127,30 +127,31 @@ pub struct ReadBack {
 
 // Reads the function back from both networks and compares it with the declared one by truth table
 pub fn read_back(cell: &Subckt, spec: &CellSpec) -> Result<ReadBack, String> {
+    let at = |line: usize| format!("{}:{}: {}", cell.file.display(), line, cell.name);
     for d in &cell.devices {
         let body = if d.polarity == Polarity::N { "VNB" } else { "VPB" };
         if d.body != body {
-            return Err(format!("{}: {} {} has body {}, not {}", cell.name, d.polarity, d.name, d.body, body));
+            return Err(format!("{}: {} {} has body {}, not {}", at(d.line), d.polarity, d.name, d.body, body));
         }
     }
     let output = spec.output.as_str();
     let down = Graph::of(&cell.devices_of(Polarity::N), Polarity::N);
     let up = Graph::of(&cell.devices_of(Polarity::P), Polarity::P);
-    let pull_down = reduce(&down, output, VGND).map_err(|e| format!("{}: {}", cell.name, e))?;
-    let pull_up = reduce(&up, VPWR, output).map_err(|e| format!("{}: {}", cell.name, e))?;
+    let pull_down = reduce(&down, output, VGND).map_err(|e| format!("{}: {}", at(cell.line), e))?;
+    let pull_up = reduce(&up, VPWR, output).map_err(|e| format!("{}: {}", at(cell.line), e))?;
     let from_down = pull_down.clone().not();
     let from_up = pull_up.invert_labels();
     for (what, got) in [("pull-down", &from_down), ("pull-up", &from_up)] {
-        if let Some(values) = expr::differ(got, &spec.function)? {
-            let at: Vec<String> = values.iter().map(|(k, v)| format!("{}={}", k, *v as u8)).collect();
+        if let Some(values) = expr::differ(got, &spec.function).map_err(|e| format!("{}: {}", at(cell.line), e))? {
+            let values: Vec<String> = values.iter().map(|(k, v)| format!("{}={}", k, *v as u8)).collect();
             return Err(format!(
-                "{}: {} reads back as {} = {}, which differs from {} at {}",
-                cell.name,
+                "{}: {} reads back as {} = {}, which differs from the function {} at {}",
+                at(cell.line),
                 what,
                 output,
                 got,
                 spec.function_text,
-                at.join(" ")
+                values.join(" ")
             ));
         }
     }

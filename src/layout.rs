@@ -2,9 +2,12 @@ use crate::checker;
 use crate::config::CellSpec;
 use crate::geometry::{self, CellLayout, Strips};
 use crate::graph::{self, Graph, VGND, VPWR};
-use crate::netlist::{Polarity, Subckt};
+use crate::netlist::{Device, Polarity, Subckt};
+use rust_decimal::prelude::ToPrimitive;
+use rust_decimal::Decimal;
 use crate::order::{self, Order, Problem};
 use crate::route::{self, Grid, Request, Routing};
+use crate::smt::Failure;
 use std::path::Path;
 
 pub const ORDER_RLIMIT: u64 = 20_000_000;
@@ -29,25 +32,49 @@ pub struct Built {
     pub read_back: graph::ReadBack,
 }
 
+fn nm(value: Decimal) -> Option<i64> {
+    let scaled = value * Decimal::from(1000);
+    if scaled.fract().is_zero() { scaled.to_i64() } else { None }
+}
+
+// One width for the whole row, on the 0.005 um grid and inside the strip; every refusal names the device's line
 fn row_width(cell: &Subckt, polarity: Polarity, least: i64, most: i64) -> Result<i64, String> {
-    let mut widths: Vec<i64> = cell.devices_of(polarity).iter().map(|d| (d.width * 1000.0).round() as i64).collect();
-    widths.dedup();
-    if widths.len() != 1 {
-        return Err(format!("{}: {} widths differ ({:?} nm); rows of unequal width are not drawn yet", cell.name, polarity, widths));
-    }
-    let w = widths[0];
+    let at = |line: usize| format!("{}:{}", cell.file.display(), line);
+    let mut first: Option<(i64, &Device)> = None;
     for d in cell.devices_of(polarity) {
-        if ((d.width * 1000.0) - (d.width * 1000.0).round()).abs() > 1e-6 || w % 5 != 0 {
-            return Err(format!("{}:{}: w={} is off the 0.005 um grid", cell.file.display(), d.line, d.width));
+        let width = nm(d.width).filter(|w| w % 5 == 0).ok_or_else(|| format!("{}: {} w={} is off the 0.005 um grid", at(d.line), d.name, d.width))?;
+        if nm(d.length) != Some(geometry::GATE_LENGTH) {
+            return Err(format!("{}: {} l={} but every device is drawn at L = 0.15 um exactly", at(d.line), d.name, d.length));
         }
-        if (d.length * 1000.0).round() as i64 != geometry::GATE_LENGTH {
-            return Err(format!("{}:{}: l={} but every device is drawn at L = 0.15 um", cell.file.display(), d.line, d.length));
+        if width < least || width > most {
+            return Err(format!(
+                "{}: {} {} w={} is outside {} to {} um",
+                at(d.line),
+                polarity,
+                d.name,
+                d.width,
+                Decimal::new(least, 3),
+                Decimal::new(most, 3)
+            ));
+        }
+        match first {
+            None => first = Some((width, d)),
+            Some((w0, d0)) if w0 != width => {
+                return Err(format!(
+                    "{}: {} {} is {} um wide but {} on line {} is {} um; rows of unequal width are not drawn yet",
+                    at(d.line),
+                    polarity,
+                    d.name,
+                    d.width,
+                    d0.name,
+                    d0.line,
+                    d0.width
+                ))
+            }
+            Some(_) => {}
         }
     }
-    if w < least || w > most {
-        return Err(format!("{}: {} width {} nm is outside {} to {} nm", cell.name, polarity, w, least, most));
-    }
-    Ok(w)
+    first.map(|(w, _)| w).ok_or_else(|| format!("{}: {} has no {}", at(cell.line), cell.name, polarity))
 }
 
 pub fn strip_nets(graph: &Graph, row: &order::Row) -> Vec<String> {
@@ -71,8 +98,8 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
         let file = work.join(format!("order{}.smt2", attempt));
         let found = match order::solve(&problem, &tried, &file, ORDER_RLIMIT) {
             Ok(o) => o,
-            Err(e) if attempt > 0 && e.contains("unsat") => break,
-            Err(e) => return Err(e),
+            Err(e) if attempt > 0 && e.failure == Failure::Unsat => break,
+            Err(e) => return Err(e.message),
         };
         checker::check(&down, &up, &found, &spec.output)
             .map_err(|e| format!("{}: checker refuses the solver's order: {}", file.display(), e))?;
@@ -113,8 +140,8 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
                     routed = Some(r);
                     break;
                 }
-                Err(e) if e.contains(": unsat") => continue,
-                Err(e) => return Err(e),
+                Err(e) if e.failure == Failure::Unsat => continue,
+                Err(e) => return Err(e.message),
             }
         }
         let routing = match routed {

@@ -103,9 +103,7 @@ mod tests {
             shapes: vec![Shape { layer: Layer::Li1, rect: Rect::new(100, 1000, 270, 1330), net: "A".into() }],
             pins: Vec::new(),
         };
-        let dir = std::path::PathBuf::from("build/test/lef");
-        std::fs::create_dir_all(&dir).unwrap();
-        let path = dir.join("re_test_1.lef");
+        let path = crate::test_folder("lef/macro_line").join("re_test_1.lef");
         write(&layout, &["A".into(), "VGND".into(), "VPWR".into(), "Y".into()], &["Y".into()], &path).unwrap();
         let text = std::fs::read_to_string(&path).unwrap();
         assert!(text.contains("MACRO re_test_1\n"), "{}", text);

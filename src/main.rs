@@ -47,14 +47,36 @@ fn create(path: &Path) -> Result<(), String> {
     std::fs::create_dir_all(path).map_err(|e| format!("{}: {}", path.display(), e))
 }
 
-fn load(o: &Options, name: &str) -> Result<(netlist::Subckt, config::CellSpec), String> {
-    let spec = config::cell_spec(&o.cells.join("cells.toml"), name)?;
-    let cell = netlist::read_cell(&o.cells.join(format!("{}.cdl", name)), name)?;
-    for port in spec.inputs().iter().chain([&spec.output]) {
-        if !cell.ports.contains(port) {
-            return Err(format!("{}: port {} of the function is not a port of the CDL", name, port));
+const SUPPLIES: [&str; 4] = ["VGND", "VNB", "VPB", "VPWR"];
+
+// The port list holds the function's inputs, its output and the four supplies, each exactly once
+fn check_ports(cell: &netlist::Subckt, spec: &config::CellSpec) -> Result<(), String> {
+    let at = format!("{}:{}: .SUBCKT {}", cell.file.display(), cell.line, cell.name);
+    let mut wanted: Vec<String> = spec.inputs();
+    wanted.push(spec.output.clone());
+    wanted.extend(SUPPLIES.iter().map(|s| s.to_string()));
+    let mut seen = std::collections::BTreeSet::new();
+    for port in &cell.ports {
+        if !seen.insert(port) {
+            return Err(format!("{}: port {} is listed twice", at, port));
+        }
+        if !wanted.contains(port) {
+            return Err(format!("{}: port {} is neither an input nor the output of {}, nor a supply", at, port, spec.function_text));
         }
     }
+    let missing: Vec<&String> = wanted.iter().filter(|w| !cell.ports.contains(w)).collect();
+    if !missing.is_empty() {
+        let names: Vec<&str> = missing.iter().map(|m| m.as_str()).collect();
+        return Err(format!("{}: port list lacks {}", at, names.join(" ")));
+    }
+    Ok(())
+}
+
+fn load(o: &Options, name: &str) -> Result<(netlist::Subckt, config::CellSpec), String> {
+    config::check_name(name)?;
+    let spec = config::cell_spec(&o.cells.join("cells.toml"), name)?;
+    let cell = netlist::read_cell(&o.cells.join(format!("{}.cdl", name)), name)?;
+    check_ports(&cell, &spec)?;
     Ok((cell, spec))
 }
 
@@ -98,6 +120,7 @@ fn build(o: &Options, name: &str) -> Result<(), String> {
 
 fn verilog(o: &Options, name: &str) -> Result<(), String> {
     let (cell, spec) = load(o, name)?;
+    graph::read_back(&cell, &spec)?;
     let dir = o.build.join("verilog");
     create(&dir)?;
     let path = dir.join(format!("{}.v", name));
@@ -149,20 +172,44 @@ fn main() -> ExitCode {
     }
 }
 
+// A folder of build/test for one test, emptied first, so no test reads what an earlier run left
+#[cfg(test)]
+pub fn test_folder(name: &str) -> PathBuf {
+    let dir = Path::new("build/test").join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap_or_else(|e| panic!("{}: {}", dir.display(), e));
+    dir
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
 
+    fn root() -> &'static Path {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    // A cells folder of one test: cells.toml and one CDL, both given as text
+    fn cells_folder(test: &str, toml: &str, name: &str, cdl: &str) -> Options {
+        let folder = test_folder(test);
+        std::fs::create_dir_all(folder.join("cells")).unwrap();
+        std::fs::write(folder.join("cells/cells.toml"), toml).unwrap();
+        std::fs::write(folder.join(format!("cells/{}.cdl", name)), cdl).unwrap();
+        Options { cells: folder.join("cells"), build: folder.join("build"), words: Vec::new() }
+    }
+
+    const OAI21_TOML: &str = "[re_oai21_1]\nfunction = \"!((A1 | A2) & B1)\"\npeer = \"sky130_fd_sc_hd__o21ai_1\"\ndrive = 1\n";
+
+    fn oai21_cdl() -> String {
+        std::fs::read_to_string(root().join("cells/re_oai21_1.cdl")).unwrap()
+    }
+
     #[test]
     fn two_builds_are_byte_equal() {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let folder = test_folder("repeat");
         let mut files = Vec::new();
         for run in ["first", "second"] {
-            let o = Options {
-                cells: root.join("cells"),
-                build: PathBuf::from("build/test/repeat").join(run),
-                words: Vec::new(),
-            };
+            let o = Options { cells: root().join("cells"), build: folder.join(run), words: Vec::new() };
             build(&o, "re_oai21_1").unwrap();
             let read = |p: PathBuf| std::fs::read(&p).unwrap_or_else(|e| panic!("{}: {}", p.display(), e));
             files.push((
@@ -178,5 +225,72 @@ mod tests {
     fn unknown_cell_and_option_fail() {
         assert!(run(vec!["build".into(), "re_nokit_1".into()]).unwrap_err().contains("re_nokit_1"));
         assert!(run(vec!["--fast".into()]).unwrap_err().contains("unknown option"));
+    }
+
+    #[test]
+    fn port_list_must_hold_each_port_once() {
+        let cases = [
+            ("extra", "A1 A2 A3 B1", "port A3"),
+            ("twice", "A1 A2 A1 B1", "port A1 is listed twice"),
+            ("no_wells", "A1 A2 B1", "lacks VNB VPB"),
+        ];
+        for (test, inputs, expected) in cases {
+            let ports = if test == "no_wells" { format!("{} VGND VPWR Y", inputs) } else { format!("{} VGND VNB VPB VPWR Y", inputs) };
+            let cdl = oai21_cdl().replace(".SUBCKT re_oai21_1 A1 A2 B1 VGND VNB VPB VPWR Y", &format!(".SUBCKT re_oai21_1 {}", ports));
+            let o = cells_folder(&format!("ports/{}", test), OAI21_TOML, "re_oai21_1", &cdl);
+            for command in [build as fn(&Options, &str) -> Result<(), String>, verilog] {
+                let error = command(&o, "re_oai21_1").unwrap_err();
+                assert!(error.contains(expected) && error.contains("re_oai21_1.cdl:2:"), "{}: {}", test, error);
+            }
+        }
+    }
+
+    #[test]
+    fn cell_names_keep_to_identifiers() {
+        for name in ["re-oai21.1", "../esc", "1re", ""] {
+            let toml = OAI21_TOML.replace("[re_oai21_1]", &format!("[\"{}\"]", name));
+            let o = cells_folder(&format!("names/{}", name.len()), &toml, "re_oai21_1", &oai21_cdl());
+            let error = run(vec!["--cells".into(), o.cells.display().to_string(), "--build".into(), o.build.display().to_string(), "build".into(), name.into()])
+                .unwrap_err();
+            assert!(error.contains("must match"), "{}: {}", name, error);
+            let error = config::read_cells(&o.cells.join("cells.toml")).unwrap_err();
+            assert!(error.contains("cells.toml:1:") && error.contains("must match"), "{}: {}", name, error);
+        }
+        assert!(!Path::new("build/test/esc.mag").exists() && !Path::new("build/esc.mag").exists());
+    }
+
+    #[test]
+    fn verilog_reads_the_function_back() {
+        let toml = OAI21_TOML.replace("!((A1 | A2) & B1)", "!((A1 & A2) | B1)");
+        let o = cells_folder("verilog_function", &toml, "re_oai21_1", &oai21_cdl());
+        let error = verilog(&o, "re_oai21_1").unwrap_err();
+        assert!(error.contains("re_oai21_1.cdl:2:") && error.contains("differs"), "{}", error);
+        assert!(!o.build.join("verilog/re_oai21_1.v").exists());
+    }
+
+    // Refusals of widths, lengths, the function and a bridge name the file and the line
+    #[test]
+    fn refusals_name_file_and_line() {
+        let cdl = oai21_cdl();
+        let n = "VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15";
+        let bridge = cdl.replace(
+            &format!("MN0 na A1 VGND {}\nMN1 na A2 VGND {}\nMN2 Y B1 na {}\n", n, n, n),
+            &format!("MN0 Y A1 n1 {n}\nMN1 Y A2 n2 {n}\nMN2 n1 B1 n2 {n}\nMN3 n1 A2 VGND {n}\nMN4 n2 A1 VGND {n}\n", n = n),
+        );
+        let cases = [
+            ("length", cdl.replacen("w=0.65 l=0.15", "w=0.65 l=0.1504", 1), "re_oai21_1.cdl:8:", "l=0.1504"),
+            ("off_grid", cdl.replacen("w=0.65 l=0.15", "w=0.652 l=0.15", 1), "re_oai21_1.cdl:8:", "off the 0.005 um grid"),
+            ("narrow", cdl.replacen("w=0.65 l=0.15", "w=0.355 l=0.15", 1), "re_oai21_1.cdl:8:", "outside 0.360 to 0.650 um"),
+            ("wide", cdl.replacen("w=1.0 l=0.15", "w=1.005 l=0.15", 1), "re_oai21_1.cdl:4:", "outside 0.420 to 1.000 um"),
+            ("unequal", cdl.replace("MN1 na A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65", "MN1 na A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.50"), "re_oai21_1.cdl:9:", "unequal width"),
+            ("function", cdl.replace("MN2 Y B1 na", "MN2 Y A1 na"), "re_oai21_1.cdl:2:", "differs"),
+            ("bridge", bridge, "re_oai21_1.cdl:2:", "does not reduce"),
+        ];
+        for (test, text, at, expected) in cases {
+            assert_ne!(text, cdl, "{}: the edit changed nothing", test);
+            let o = cells_folder(&format!("refusals/{}", test), OAI21_TOML, "re_oai21_1", &text);
+            let error = build(&o, "re_oai21_1").unwrap_err();
+            assert!(error.contains(at) && error.contains(expected), "{}: {}", test, error);
+        }
     }
 }

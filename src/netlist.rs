@@ -1,5 +1,7 @@
+use rust_decimal::Decimal;
 use std::fmt;
 use std::path::{Path, PathBuf};
+use std::str::FromStr;
 
 #[derive(Clone, Copy, PartialEq, Eq, Debug, PartialOrd, Ord, Hash)]
 pub enum Polarity {
@@ -27,8 +29,8 @@ pub struct Device {
     pub gate: String,
     pub source: String,
     pub body: String,
-    pub width: f64,
-    pub length: f64,
+    pub width: Decimal,
+    pub length: Decimal,
     pub line: usize,
 }
 
@@ -71,24 +73,24 @@ fn cards(text: &str) -> Vec<(usize, String)> {
     out
 }
 
-fn parse_length(path: &Path, line: usize, key: &str, value: &str) -> Result<f64, String> {
+// Lengths are kept as exact decimals in um, so 0.1504 never rounds to 0.15
+fn parse_length(path: &Path, line: usize, key: &str, value: &str) -> Result<Decimal, String> {
     let lower = value.to_ascii_lowercase();
     let (digits, scale) = if let Some(d) = lower.strip_suffix("um") {
-        (d, 1.0)
+        (d, Decimal::ONE)
     } else if let Some(d) = lower.strip_suffix('u') {
-        (d, 1.0)
+        (d, Decimal::ONE)
     } else if let Some(d) = lower.strip_suffix('n') {
-        (d, 1e-3)
+        (d, Decimal::new(1, 3))
     } else {
-        (lower.as_str(), 1.0)
+        (lower.as_str(), Decimal::ONE)
     };
-    let number: f64 = digits
-        .parse()
+    let number = Decimal::from_str(digits)
         .map_err(|_| fail(path, line, &format!("{}={} is not a length", key, value)))?;
-    if !(number > 0.0) || !number.is_finite() {
+    if number <= Decimal::ZERO {
         return Err(fail(path, line, &format!("{}={} must be positive", key, value)));
     }
-    Ok(number * scale)
+    Ok((number * scale).normalize())
 }
 
 pub fn parse_cdl(path: &Path, text: &str) -> Result<Vec<Subckt>, String> {
@@ -205,8 +207,8 @@ mod tests {
     fn reads_continuation_and_units() {
         let text = ".SUBCKT inv A VGND VNB VPB VPWR Y\nMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8\n+ w=650n l=0.15u\n.ENDS\n";
         let cells = parse_cdl(Path::new("t.cdl"), text).unwrap();
-        assert_eq!(cells[0].devices[0].width, 0.65);
-        assert_eq!(cells[0].devices[0].length, 0.15);
+        assert_eq!(cells[0].devices[0].width, Decimal::new(65, 2));
+        assert_eq!(cells[0].devices[0].length, Decimal::new(15, 2));
     }
 
     #[test]

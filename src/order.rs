@@ -1,6 +1,6 @@
 use crate::graph::{Edge, Graph};
 use crate::netlist::Polarity;
-use crate::smt;
+use crate::smt::{self, SolveError};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
@@ -213,11 +213,11 @@ pub fn read(problem: &Problem, model: &smt::Model) -> Result<Order, String> {
     })
 }
 
-pub fn solve(problem: &Problem, excluded: &[Order], file: &Path, rlimit: u64) -> Result<Order, String> {
-    let text = write(problem, excluded)?;
-    std::fs::write(file, text).map_err(|e| format!("{}: {}", file.display(), e))?;
+pub fn solve(problem: &Problem, excluded: &[Order], file: &Path, rlimit: u64) -> Result<Order, SolveError> {
+    let text = write(problem, excluded).map_err(SolveError::other)?;
+    std::fs::write(file, text).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
     let model = smt::solve(file, rlimit)?;
-    read(problem, &model)
+    read(problem, &model).map_err(SolveError::other)
 }
 
 #[cfg(test)]

@@ -1,5 +1,5 @@
 use crate::geometry::Rect;
-use crate::smt;
+use crate::smt::{self, SolveError};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::Path;
@@ -161,6 +161,41 @@ fn gap(a: &Rect, b: &Rect) -> (i64, i64) {
 fn clash(a: &Rect, b: &Rect) -> bool {
     let (dx, dy) = gap(a, b);
     dx < LI_SPACE && dy < LI_SPACE
+}
+
+// Overlap of two spans; negative where they stand apart
+fn overlap(a0: i64, a1: i64, b0: i64, b1: i64) -> i64 {
+    a1.min(b1) - a0.max(b0)
+}
+
+// Shapes that overlap or share an edge of some length merge into one; a corner alone does not join them
+fn joined(a: &Rect, b: &Rect) -> bool {
+    let ox = overlap(a.x0, a.x1, b.x0, b.x1);
+    let oy = overlap(a.y0, a.y1, b.y0, b.y1);
+    ox >= 0 && oy >= 0 && (ox > 0 || oy > 0)
+}
+
+// The space between two shapes: the gap along an axis where they stand apart, the common span where not
+fn between(a: &Rect, b: &Rect) -> Rect {
+    let span = |a0: i64, a1: i64, b0: i64, b1: i64| {
+        if a1 <= b0 {
+            (a1, b0)
+        } else if b1 <= a0 {
+            (b1, a0)
+        } else {
+            (a0.max(b0), a1.min(b1))
+        }
+    };
+    let (x0, x1) = span(a.x0, a.x1, b.x0, b.x1);
+    let (y0, y1) = span(a.y0, a.y1, b.y0, b.y1);
+    Rect::new(x0, y0, x1, y1)
+}
+
+// A filler covers the whole space between two shapes and merges with both, so no notch is left
+fn fills(filler: &Rect, a: &Rect, b: &Rect) -> bool {
+    let gap = between(a, b);
+    let covers = filler.x0 <= gap.x0 && filler.x1 >= gap.x1 && filler.y0 <= gap.y0 && filler.y1 >= gap.y1;
+    covers && joined(filler, a) && joined(filler, b)
 }
 
 pub struct Encoding {
@@ -398,8 +433,9 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
         writeln!(s, "(assert (or {}))", list.join(" ")).unwrap();
     }
 
-    // li.3 between every two pieces that could be drawn: pieces that touch carry one net, and pieces
-    // that clash without touching may stand together only where a segment of one net bridges them
+    // li.3 between every two pieces that could be drawn. Pieces that share an edge carry one net.
+    // Pieces closer than li.3 that do not touch leave a notch unless a third piece fills the gap
+    // between them and shares an edge with both, so such a pair is allowed only with that filler.
     let net_of = |owner: Owner, n: usize| match owner {
         Owner::Square(i, j) => x(i, j, n),
     };
@@ -431,17 +467,26 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
             if owners_a.iter().chain(&owners_b).all(|o| rail(*o)) {
                 continue;
             }
-            let (dx, dy) = gap(&pa.rect, &pb.rect);
-            let touching = dx == 0 && dy == 0;
-            let bridged = owners_a.iter().flat_map(|oa| owners_b.iter().filter_map(move |ob| bridge(*oa, *ob))).next();
-            let allowed = match (bridged, touching) {
-                (Some(segment), _) => segment,
-                (None, true) => {
-                    let same: Vec<String> =
-                        all.iter().map(|n| format!("(and {} {})", net_of(pa.owner, *n), net_of(pb.owner, *n))).collect();
-                    format!("(or {})", same.join(" "))
+            let allowed = if joined(&pa.rect, &pb.rect) {
+                match owners_a.iter().flat_map(|oa| owners_b.iter().filter_map(move |ob| bridge(*oa, *ob))).next() {
+                    Some(segment) => segment,
+                    None => {
+                        let same: Vec<String> =
+                            all.iter().map(|n| format!("(and {} {})", net_of(pa.owner, *n), net_of(pb.owner, *n))).collect();
+                        format!("(or {})", same.join(" "))
+                    }
                 }
-                (None, false) => "false".to_string(),
+            } else {
+                let fillers: Vec<&str> = pieces
+                    .iter()
+                    .enumerate()
+                    .filter(|(c, pc)| *c != a && *c != b && fills(&pc.rect, &pa.rect, &pb.rect))
+                    .map(|(_, pc)| pc.present.as_str())
+                    .collect();
+                match fillers.len() {
+                    0 => "false".to_string(),
+                    _ => format!("(or {})", fillers.join(" ")),
+                }
             };
             writeln!(s, "(assert (or (not {}) (not {}) {}))", pa.present, pb.present, allowed).unwrap();
         }
@@ -566,11 +611,11 @@ pub fn read(grid: &Grid, encoding: &Encoding, model: &smt::Model) -> Result<Rout
     })
 }
 
-pub fn solve(grid: &Grid, request: &Request, file: &Path, rlimit: u64) -> Result<Routing, String> {
-    let encoding = write(grid, request)?;
-    std::fs::write(file, &encoding.text).map_err(|e| format!("{}: {}", file.display(), e))?;
+pub fn solve(grid: &Grid, request: &Request, file: &Path, rlimit: u64) -> Result<Routing, SolveError> {
+    let encoding = write(grid, request).map_err(SolveError::other)?;
+    std::fs::write(file, &encoding.text).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
     let model = smt::solve(file, rlimit)?;
-    read(grid, &encoding, &model)
+    read(grid, &encoding, &model).map_err(SolveError::other)
 }
 
 // Text picture of the li1 grid, top row first; each net is shown by one letter
@@ -612,7 +657,6 @@ pub fn picture(routing: &Routing) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use std::path::PathBuf;
 
     // re_oai21_1 in the order A1 A2 B1
     fn request() -> Request {
@@ -629,16 +673,18 @@ mod tests {
         }
     }
 
-    fn solve_with(name: &str, wide: &[usize], extra: &dyn Fn(&Encoding, &Grid) -> String) -> Result<Routing, String> {
+    fn solve_encoding(name: &str, grid: &Grid, encoding: &Encoding) -> Result<Routing, smt::SolveError> {
+        let file = crate::test_folder(&format!("route/{}", name)).join("route.smt2");
+        std::fs::write(&file, &encoding.text).unwrap();
+        let model = smt::solve(&file, 400_000_000)?;
+        Ok(read(grid, encoding, &model).unwrap())
+    }
+
+    fn solve_with(name: &str, wide: &[usize], extra: &dyn Fn(&Encoding, &Grid) -> String) -> Result<Routing, smt::SolveError> {
         let grid = Grid::new(3, &wide.iter().copied().collect());
         let mut encoding = write(&grid, &request()).unwrap();
         encoding.text.push_str(&extra(&encoding, &grid));
-        let dir = PathBuf::from("build/test/route");
-        std::fs::create_dir_all(&dir).unwrap();
-        let file = dir.join(format!("{}.smt2", name));
-        std::fs::write(&file, &encoding.text).unwrap();
-        let model = smt::solve(&file, 400_000_000)?;
-        read(&grid, &encoding, &model)
+        solve_encoding(name, &grid, &encoding)
     }
 
     // na on the contact column c1 and VGND on the gate column g1, in the same row
@@ -659,10 +705,33 @@ mod tests {
     }
 
     #[test]
+    fn shapes_join_along_an_edge_and_not_at_a_corner() {
+        let a = Rect::new(0, 0, 170, 170);
+        assert!(joined(&a, &Rect::new(170, 0, 340, 170)));
+        assert!(joined(&a, &Rect::new(100, 100, 300, 300)));
+        assert!(!joined(&a, &Rect::new(170, 170, 340, 340)));
+        assert!(!joined(&a, &Rect::new(175, 0, 345, 170)));
+    }
+
+    // A tab 0.10 um beside a polysilicon pad, with a segment under both that stops 0.025 um short
+    // of the tab's top: the segment joins them but leaves the notch open, so it is no filler
+    #[test]
+    fn filler_must_cover_the_whole_gap() {
+        let tab = Rect::new(1455, 1080, 1695, 1275);
+        let pad = Rect::new(1795, 1000, 1965, 1330);
+        let segment = Rect::new(1455, 1080, 1965, 1250);
+        assert!(!fills(&segment, &tab, &pad));
+        assert!(fills(&Rect::new(1525, 1080, 1965, 1275), &tab, &pad));
+        assert!(fills(&Rect::new(1695, 1080, 1795, 1275), &tab, &pad));
+        assert!(!fills(&Rect::new(1695, 1080, 1795, 1250), &tab, &pad));
+    }
+
+    #[test]
     fn two_nets_in_neighbouring_columns_are_refused() {
-        // 0.24 um apart the squares are 0.07 um apart, under li.3
-        let error = solve_with("neighbours_narrow", &[], &neighbours).err().unwrap();
-        assert!(error.contains("unsat"), "{}", error);
+        // slot 1 is not widened, so c1 and g1 stand 0.24 um apart and their squares 0.07 um apart
+        solve_with("neighbours_free", &[2], &|_, _| String::new()).unwrap();
+        let error = solve_with("neighbours_narrow", &[2], &neighbours).err().unwrap();
+        assert_eq!(error.failure, smt::Failure::Unsat, "{}", error.message);
     }
 
     #[test]
@@ -672,11 +741,55 @@ mod tests {
             let grid = Grid::new(3, &wide.iter().copied().collect());
             let (c1, g1) = (grid.index(Column::Contact(1)), grid.index(Column::Gate(1)));
             let text = write(&grid, &request()).unwrap().text;
-            let clause = format!("(assert (or (not {}) (not {}) h_{}_2))", o(g1, 2), o(c1, 2), g1);
-            text.contains(&clause)
+            let head = format!("(assert (or (not {}) (not {}) ", o(g1, 2), o(c1, 2));
+            text.lines().find(|l| l.starts_with(&head)).map(|l| l.contains(&format!("h_{}_2", g1)))
         };
-        assert!(pair(&[]));
-        assert!(!pair(&[1]));
+        assert_eq!(pair(&[]), Some(true));
+        assert_eq!(pair(&[1]), None);
+    }
+
+    // With every nfet at 0.36 um the nfet strip has one contact row. A tab of B1 on the contact
+    // column beside B1's gate, reaching up to a track crossing, once stood 0.10 um from B1's
+    // polysilicon pad with only a narrower segment between them (li.3 in Magic's DRC).
+    #[test]
+    fn tab_beside_a_pad_leaves_no_notch() {
+        let mut narrow = request();
+        narrow.down_rows = vec![1];
+        let grid = Grid::new(3, &[1, 2].into_iter().collect());
+        let mut encoding = write(&grid, &narrow).unwrap();
+        let (c2, g3) = (grid.index(Column::Contact(2)), grid.index(Column::Gate(3)));
+        let pad = encoding
+            .pieces
+            .iter()
+            .find(|p| p.kind == Kind::PolyPad && p.owner == Owner::Square(g3, CHANNEL_ROW))
+            .unwrap()
+            .rect;
+        let tab = encoding
+            .pieces
+            .iter()
+            .find(|p| {
+                matches!(&p.kind, Kind::Tab(pin, _, _) if pin == "B1")
+                    && p.owner == Owner::Square(c2, CHANNEL_ROW)
+                    && p.rect.y1 > ROW_Y[CHANNEL_ROW] + LI_WIDTH / 2
+                    && pad.x0 - p.rect.x1 > 0
+                    && clash(&p.rect, &pad)
+            })
+            .cloned()
+            .unwrap();
+        encoding.text.push_str(&format!("(assert {})\n", tab.present));
+
+        // the tab may stand there only with li1 filling the whole gap; with no such filler it is barred
+        let gap = Rect::new(tab.rect.x1, tab.rect.y0.max(pad.y0), pad.x0, tab.rect.y1.min(pad.y1));
+        match solve_encoding("tab_beside_pad", &grid, &encoding) {
+            Ok(routing) => {
+                let covered = routing
+                    .shapes
+                    .iter()
+                    .any(|(r, net)| net == "B1" && r.x0 <= gap.x0 && r.x1 >= gap.x1 && r.y0 <= gap.y0 && r.y1 >= gap.y1);
+                assert!(covered, "the gap {:?} between B1's tab and pad is left open", gap);
+            }
+            Err(e) => assert_eq!(e.failure, smt::Failure::Unsat, "{}", e.message),
+        }
     }
 
     #[test]

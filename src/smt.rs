@@ -45,8 +45,40 @@ pub fn runner() -> String {
     std::env::var("RESTICK_SMT").unwrap_or_else(|_| "python/restick_smt.py".to_string())
 }
 
+// How a solve ended, as the runner's exit code tells it
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Failure {
+    Unsat,
+    Unknown,
+    Rlimit,
+    Other,
+}
+
+#[derive(Clone, Debug)]
+pub struct SolveError {
+    pub failure: Failure,
+    pub message: String,
+}
+
+impl SolveError {
+    pub fn other(message: String) -> SolveError {
+        SolveError { failure: Failure::Other, message }
+    }
+}
+
+impl From<SolveError> for String {
+    fn from(error: SolveError) -> String {
+        error.message
+    }
+}
+
+// Exit codes of python/restick_smt.py
+const EXIT_UNSAT: i32 = 1;
+const EXIT_UNKNOWN: i32 = 2;
+const EXIT_RLIMIT: i32 = 4;
+
 // Runs the z3 runner; unsat, unknown or an exhausted rlimit are errors that name the problem file
-pub fn solve(problem: &Path, rlimit: u64) -> Result<Model, String> {
+pub fn solve(problem: &Path, rlimit: u64) -> Result<Model, SolveError> {
     let model_path = problem.with_extension("model");
     let _ = std::fs::remove_file(&model_path);
     let output = Command::new(python())
@@ -56,57 +88,75 @@ pub fn solve(problem: &Path, rlimit: u64) -> Result<Model, String> {
         .arg("--rlimit")
         .arg(rlimit.to_string())
         .output()
-        .map_err(|e| format!("{}: cannot start the z3 runner {} {}: {}", problem.display(), python(), runner(), e))?;
+        .map_err(|e| {
+            SolveError::other(format!("{}: cannot start the z3 runner {} {}: {}", problem.display(), python(), runner(), e))
+        })?;
     if !output.status.success() {
         let stderr = String::from_utf8_lossy(&output.stderr);
-        return Err(format!(
-            "{}: z3 runner failed ({}): {}",
-            problem.display(),
-            output.status,
-            stderr.trim()
-        ));
+        let (failure, what) = match output.status.code() {
+            Some(EXIT_UNSAT) => (Failure::Unsat, "unsat".to_string()),
+            Some(EXIT_UNKNOWN) => (Failure::Unknown, "unknown".to_string()),
+            Some(EXIT_RLIMIT) => (Failure::Rlimit, format!("the rlimit of {} steps ran out", rlimit)),
+            _ => (Failure::Other, format!("z3 runner failed ({})", output.status)),
+        };
+        return Err(SolveError { failure, message: format!("{}: {}: {}", problem.display(), what, stderr.trim()) });
     }
-    let text = std::fs::read_to_string(&model_path).map_err(|e| format!("{}: {}", model_path.display(), e))?;
-    parse_model(&model_path, &text)
+    let text = std::fs::read_to_string(&model_path).map_err(|e| SolveError::other(format!("{}: {}", model_path.display(), e)))?;
+    parse_model(&model_path, &text).map_err(SolveError::other)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    fn problem(name: &str, text: &str) -> PathBuf {
-        let dir = PathBuf::from("build/test/smt");
-        std::fs::create_dir_all(&dir).unwrap();
-        let path = dir.join(name);
+    fn problem(folder: &str, name: &str, text: &str) -> PathBuf {
+        let path = crate::test_folder(&format!("smt/{}", folder)).join(name);
         std::fs::write(&path, text).unwrap();
         path
     }
 
+    const MINIMISE: &str = "(declare-const x Int)\n(assert (> x 2))\n(minimize x)\n";
+
     #[test]
     fn runner_solves_and_minimises() {
-        let p = problem("sat.smt2", "(declare-const x Int)\n(assert (> x 2))\n(minimize x)\n");
+        let p = problem("sat", "sat.smt2", MINIMISE);
         let model = solve(&p, 100_000).unwrap();
         assert_eq!(model.int("x").unwrap(), 3);
     }
 
     #[test]
     fn runner_fails_on_unsat() {
-        let p = problem("unsat.smt2", "(declare-const x Int)\n(assert (> x 2))\n(assert (< x 1))\n");
+        let p = problem("unsat", "unsat.smt2", "(declare-const x Int)\n(assert (> x 2))\n(assert (< x 1))\n");
         let error = solve(&p, 100_000).err().unwrap();
-        assert!(error.contains("unsat.smt2") && error.contains("unsat"), "{}", error);
+        assert_eq!(error.failure, Failure::Unsat, "{}", error.message);
+        assert!(error.message.contains("unsat.smt2"), "{}", error.message);
+    }
+
+    // The folder's name holds the word unsat, which must not make an exhausted rlimit read as unsat
+    #[test]
+    fn runner_fails_on_exhausted_rlimit() {
+        let p = problem("unsat_in_path", "limit.smt2", MINIMISE);
+        let error = solve(&p, 5).err().unwrap();
+        assert_eq!(error.failure, Failure::Rlimit, "{}", error.message);
+        assert!(error.message.contains("limit.smt2") && error.message.contains("rlimit of 5 steps ran out"), "{}", error.message);
     }
 
     #[test]
-    fn runner_fails_on_exhausted_rlimit() {
-        let p = problem("limit.smt2", "(declare-const x Int)\n(assert (> x 2))\n(minimize x)\n");
-        let error = solve(&p, 5).err().unwrap();
-        assert!(error.contains("limit.smt2") && error.contains("unknown"), "{}", error);
+    fn runner_tells_unknown_from_rlimit() {
+        let text = "(set-option :smt.mbqi false)\n(declare-fun f (Int) Int)\n(declare-const a Int)\n\
+                    (assert (forall ((x Int)) (> (f x) x)))\n(assert (> (f a) 3))\n";
+        let p = problem("unsat_unknown", "quantified.smt2", text);
+        let error = solve(&p, 1_000_000).err().unwrap();
+        assert_eq!(error.failure, Failure::Unknown, "{}", error.message);
+        assert!(error.message.contains("quantified.smt2") && error.message.contains("unknown"), "{}", error.message);
     }
 
     #[test]
     fn runner_fails_on_garbled_problem() {
-        let p = problem("garbled.smt2", "(declare-const x Int\n");
-        assert!(solve(&p, 100_000).err().unwrap().contains("garbled.smt2"));
+        let p = problem("garbled", "garbled.smt2", "(declare-const x Int\n");
+        let error = solve(&p, 100_000).err().unwrap();
+        assert_eq!(error.failure, Failure::Other, "{}", error.message);
+        assert!(error.message.contains("garbled.smt2"), "{}", error.message);
     }
 
     #[test]

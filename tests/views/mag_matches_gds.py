@@ -28,21 +28,29 @@ def magic_gds(mag, out):
             raise RuntimeError(f"{mag}: {line}")
 
 
-def differences(ours, theirs):
+def differences(ours, theirs, theirs_from=None):
     a, b = db.Layout(), db.Layout()
     a.read(ours)
     b.read(theirs)
     if len(a.top_cells()) != 1 or len(b.top_cells()) != 1:
         raise RuntimeError(f"{ours} or {theirs} does not hold exactly one top cell")
     out = []
+    ours_drawn = theirs_drawn = False
     for layer, datatype in DRAWN:
         first = db.Region(a.top_cell().begin_shapes_rec(a.layer(layer, datatype)))
         second = db.Region(b.top_cell().begin_shapes_rec(b.layer(layer, datatype)))
+        ours_drawn |= not first.is_empty()
+        theirs_drawn |= not second.is_empty()
         if first.is_empty() and second.is_empty():
             continue
         xor = first ^ second
         if not xor.is_empty():
             out.append(f"{layer}/{datatype}: {xor.area() / 1e6:.6f} um2 differ at {xor.bbox().to_dtype(0.001)}")
+
+    # two empty views agree on every layer, so an empty view is a failure of its own
+    for path, drawn in ((ours, ours_drawn), (theirs_from or theirs, theirs_drawn)):
+        if not drawn:
+            out.append(f"{path}: no shapes on any drawn layer")
     return out
 
 
@@ -62,7 +70,7 @@ def main(pairs):
                 written = os.path.join(folder, "magic.gds")
                 try:
                     magic_gds(mag, written)
-                    found = differences(gds, written)
+                    found = differences(gds, written, mag)
                 except RuntimeError as error:
                     found = [str(error)]
             print(("FAIL " if found else "ok   ") + mag + "".join("\n     " + f for f in found))

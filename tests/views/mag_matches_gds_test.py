@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Tests of mag_matches_gds.py on copies of a built cell: equal, one li1 edge 5 nm off, garbled and missing."""
+"""Tests of mag_matches_gds.py on copies of a built cell: equal, one li1 edge 5 nm off, garbled, missing and empty."""
 
 import os
 import shutil
 import subprocess
 import sys
 import tempfile
+
+import klayout.db as db
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
@@ -55,7 +57,19 @@ def main():
     ok = code == 1 and "no such file" in out
     failed += not ok
     print(("ok   " if ok else "FAIL ") + "missing file fails")
-    print(f"{len(cases) + 1 - failed} passed, {failed} failed")
+
+    # empty view on both sides
+    with tempfile.TemporaryDirectory() as folder:
+        mag = copy(folder, "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< end >>\n")
+        gds = os.path.join(folder, CELL + ".gds")
+        layout = db.Layout()
+        layout.create_cell(CELL)
+        layout.write(gds)
+        code, out = check(mag, gds)
+    ok = code == 1 and f"{mag}: no shapes" in out and f"{gds}: no shapes" in out
+    failed += not ok
+    print(("ok   " if ok else "FAIL ") + "empty mag and empty gds fail" + ("" if ok else "\n" + out))
+    print(f"{len(cases) + 2 - failed} passed, {failed} failed")
     return 1 if failed else 0
 
 
