@@ -9,7 +9,7 @@ export RESTICK_PYTHON := $(VENV)/bin/python
 
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all library cells views verilog test check-views signoff clean
+.PHONY: all library cells views verilog widths test check-views signoff clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -44,6 +44,19 @@ views: cells verilog
 	mkdir -p lef verilog
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
+
+# width sweep: each cell at its least widths (NAME_wmin) and at mixed widths (NAME_wmix), drawn
+# checks only; a variant that restick refuses leaves no GDS, and signoff fails it
+WIDTH_CELLS := $(foreach c,$(CELLS),$(c)_wmin $(c)_wmix)
+WIDTH_SOURCES := build/widths/cells/cells.toml $(WIDTH_CELLS:%=build/widths/cells/%.cdl)
+
+widths: $(WIDTH_CELLS:%=build/widths/gds/%.gds)
+
+$(WIDTH_SOURCES) &: $(CELLS:%=cells/%.cdl) cells/cells.toml $(RESTICK)
+	$(RESTICK) variants $(CELLS)
+
+build/widths/gds/%.gds build/widths/lef/%.lef: build/widths/cells/%.cdl build/widths/cells/cells.toml python/restick_smt.py $(RESTICK) $(VENV)/bin/python
+	$(RESTICK) --cells build/widths/cells --build build/widths build $*
 
 include block/block.mk
 

@@ -138,10 +138,15 @@ covering test arrives with a later part of the project the row says so.
        pair 0.34 um apart may. Gates sit at a 0.48 um pitch so that two
        polysilicon contact pads fit side by side in the channel, and where
        a net must pass between two of them the router widens that slot.
-     - A cargo test of the routing encoding, which must refuse two nets on
-       li1 in neighbouring columns. Magic and KLayout DRC in
-       ``signoff run`` on both cells, on abutted cells and on the routed
-       block.
+     - The cargo test ``two_nets_in_neighbouring_columns_are_refused``
+       solves a routing problem of re_oai21_1 that is sat as it stands and
+       requires it to turn unsat once two nets are put on neighbouring
+       columns. An earlier form of this test started from a problem that was
+       already unsat, so it could not fail, and was repaired. The cargo test
+       ``tab_beside_a_pad_leaves_no_notch`` covers two pieces of one net
+       closer than li.3. Magic and KLayout DRC in ``signoff run`` cover
+       both cells, abutted cells and the routed block, and the width sweep
+       (``signoff/widths.toml``) covers every cell at its least widths.
    * - R8
      - Every kit peer uses 0.65 um nfets and 1.00 um pfets. From the minimum
        widths of 0.36 um and 0.42 um, each of re_aoi221_1's six width

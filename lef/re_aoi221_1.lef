@@ -121,9 +121,9 @@ MACRO re_aoi221_1
                 RECT 2.795 1.530 3.065 1.700 ; 
                 RECT 2.895 0.615 3.065 0.785 ; 
                 RECT 2.895 0.615 3.065 1.250 ; 
+                RECT 2.895 0.615 3.075 0.935 ; 
                 RECT 2.895 1.080 3.065 1.250 ; 
                 RECT 2.895 1.080 3.065 1.700 ; 
-                RECT 2.895 1.445 3.075 1.700 ; 
                 RECT 2.895 1.530 3.065 1.700 ; 
         END 
     END Y 

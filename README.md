@@ -23,6 +23,8 @@ On a fresh machine, from the repository root:
 | Run the tests | `make test` |
 | Compare each .mag with its GDS (after `make library`) | `make check-views` |
 | Sign off what was built | `signoff run signoff/restick.toml` |
+| Lay out the width sweep (after `make test` or `make library`) | `make -k widths` |
+| Drawn checks of the width sweep | `signoff run signoff/widths.toml --only drc,abutment,lvs,lef` |
 
 `make library` builds one cell with `build/target/debug/restick build CELL` and writes build/gds/CELL.gds, build/lef/CELL.lef and build/CELL/ (the SMT-LIB2 problems, the solver's models, the .mag view and a text picture of the routing). `make views` copies the built LEF and Verilog into lef/ and verilog/, which are committed and compared with fresh builds by signoff's rebuilt check. `.ci/run` does all of the above with the time of each step and prints signoff/pending last.
 
@@ -36,9 +38,13 @@ On a fresh machine, from the repository root:
 | OpenROAD flow scripts ($FLOW_HOME) | the routed block on the sky130hd platform |
 | sky130A ($PDK_ROOT) | the kit's rules, models and cells |
 
+## Width sweep
+
+The sizing loop will ask for widths that no committed cell uses, so every cell is also drawn at two other sets of widths. `restick variants` writes, from the cell's own CDL, NAME_wmin with every nfet at 0.36 um and every pfet at 0.42 um, and NAME_wmix with no two devices of a strip at one width, so that neighbours differ in any order. Each variant's subcircuit and top cell carry the variant's name. The variants are built under build/widths/ and get only the drawn checks (drc, abutment, lvs, lef) of signoff/widths.toml. They are no part of the library. A variant that restick cannot draw yet leaves no layout, and its rows in signoff/pending give the reason.
+
 ## Open items
 
-signoff/pending lists every item that is not met or not built yet, and .ci/run prints it last. Note that signoff's specification rows for area measure the bounding box of all drawn layers, which takes in the nwell overhang and the rails, so `signoff run signoff/restick.toml` reads re_aoi221_1 as 11.52 um2 there against the peer's 8.7584 um2 although its cell boundary is exactly the peer's. Those rows are stretch rows and gate nothing; the area that lvs reports (re_aoi221_1.area_um2) is the cell boundary.
+signoff/pending lists every item that is not met or not built yet, and .ci/run prints it last. The specification's area rows compare the bounding box of every drawn layer of a cell with the peer's bounding box measured the same way, so the nwell overhang and the rails count on both sides. Those rows are stretch rows and gate nothing.
 
 ## Layout
 
