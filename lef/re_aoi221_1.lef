@@ -121,9 +121,9 @@ MACRO re_aoi221_1
                 RECT 2.795 1.530 3.065 1.700 ; 
                 RECT 2.895 0.615 3.065 0.785 ; 
                 RECT 2.895 0.615 3.065 1.250 ; 
-                RECT 2.895 0.615 3.075 0.935 ; 
                 RECT 2.895 1.080 3.065 1.250 ; 
                 RECT 2.895 1.080 3.065 1.700 ; 
+                RECT 2.895 1.080 3.075 1.275 ; 
                 RECT 2.895 1.530 3.065 1.700 ; 
         END 
     END Y 
@@ -176,17 +176,17 @@ MACRO re_aoi221_1
             RECT 1.115 1.530 1.525 1.700 ; 
             RECT 1.355 1.530 1.525 1.700 ; 
             RECT 1.525 1.530 1.605 1.700 ; 
-            RECT 1.755 2.210 1.835 2.380 ; 
-            RECT 1.835 2.210 2.005 2.380 ; 
-            RECT 1.835 2.210 2.245 2.380 ; 
-            RECT 2.075 2.210 2.245 2.380 ; 
-            RECT 2.075 2.210 2.485 2.380 ; 
-            RECT 2.315 2.210 2.485 2.380 ; 
-            RECT 2.315 2.210 2.725 2.380 ; 
-            RECT 2.555 2.210 2.725 2.380 ; 
-            RECT 2.555 2.210 2.965 2.380 ; 
-            RECT 2.795 2.210 2.965 2.380 ; 
-            RECT 2.965 2.210 3.045 2.380 ; 
+            RECT 1.755 1.870 1.835 2.040 ; 
+            RECT 1.835 1.870 2.005 2.040 ; 
+            RECT 1.835 1.870 2.245 2.040 ; 
+            RECT 2.075 1.870 2.245 2.040 ; 
+            RECT 2.075 1.870 2.485 2.040 ; 
+            RECT 2.315 1.870 2.485 2.040 ; 
+            RECT 2.315 1.870 2.725 2.040 ; 
+            RECT 2.555 1.870 2.725 2.040 ; 
+            RECT 2.555 1.870 2.965 2.040 ; 
+            RECT 2.795 1.870 2.965 2.040 ; 
+            RECT 2.965 1.870 3.045 2.040 ; 
     END 
 END re_aoi221_1 
 END LIBRARY 

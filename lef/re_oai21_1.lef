@@ -93,7 +93,7 @@ MACRO re_oai21_1
                 RECT 1.935 0.615 2.105 1.250 ; 
                 RECT 1.935 1.080 2.105 1.250 ; 
                 RECT 1.935 1.080 2.105 1.700 ; 
-                RECT 1.935 1.080 2.155 1.275 ; 
+                RECT 1.935 1.445 2.155 1.700 ; 
                 RECT 1.935 1.530 2.105 1.700 ; 
         END 
     END Y 

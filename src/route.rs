@@ -434,8 +434,9 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
     }
 
     // li.3 between every two pieces that could be drawn. Pieces that share an edge carry one net.
-    // Pieces closer than li.3 that do not touch leave a notch unless a third piece fills the gap
-    // between them and shares an edge with both, so such a pair is allowed only with that filler.
+    // Pieces closer than li.3 that do not touch may stand together only where their squares are
+    // neighbours of one net and a third piece fills the whole gap between them, sharing an edge
+    // with both; the segment between the squares alone can leave a notch where the pieces reach past it.
     let net_of = |owner: Owner, n: usize| match owner {
         Owner::Square(i, j) => x(i, j, n),
     };
@@ -467,8 +468,9 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
             if owners_a.iter().chain(&owners_b).all(|o| rail(*o)) {
                 continue;
             }
+            let bridged = owners_a.iter().flat_map(|oa| owners_b.iter().filter_map(move |ob| bridge(*oa, *ob))).next();
             let allowed = if joined(&pa.rect, &pb.rect) {
-                match owners_a.iter().flat_map(|oa| owners_b.iter().filter_map(move |ob| bridge(*oa, *ob))).next() {
+                match bridged {
                     Some(segment) => segment,
                     None => {
                         let same: Vec<String> =
@@ -476,17 +478,23 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
                         format!("(or {})", same.join(" "))
                     }
                 }
-            } else {
+            } else if let Some(segment) = bridged {
                 let fillers: Vec<&str> = pieces
                     .iter()
                     .enumerate()
                     .filter(|(c, pc)| *c != a && *c != b && fills(&pc.rect, &pa.rect, &pb.rect))
                     .map(|(_, pc)| pc.present.as_str())
                     .collect();
+
+                // a segment between the two owners that fills the gap is the only filler needed, because any
+                // other filler would put one net on both owners and so draw that segment too
                 match fillers.len() {
+                    _ if fillers.contains(&segment.as_str()) => segment,
                     0 => "false".to_string(),
                     _ => format!("(or {})", fillers.join(" ")),
                 }
+            } else {
+                "false".to_string()
             };
             writeln!(s, "(assert (or (not {}) (not {}) {}))", pa.present, pb.present, allowed).unwrap();
         }
