@@ -276,8 +276,10 @@ mod tests {
             assert!(error.contains("must match"), "{}: {}", name, error);
             let error = config::read_cells(&o.cells.join("cells.toml")).unwrap_err();
             assert!(error.contains("cells.toml:1:") && error.contains("must match"), "{}: {}", name, error);
+
+            // ../esc once laid out its work folder beside the build folder
+            assert!(!o.build.exists() && !o.build.join("../esc").exists(), "{}: files were written", name);
         }
-        assert!(!Path::new("build/test/esc.mag").exists() && !Path::new("build/esc.mag").exists());
     }
 
     #[test]

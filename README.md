@@ -44,7 +44,7 @@ The sizing loop will ask for widths that no committed cell uses, so every cell i
 
 ## Open items
 
-signoff/pending lists every item that is not met or not built yet, and .ci/run prints it last. The specification's area rows compare the bounding box of every drawn layer of a cell with the peer's bounding box measured the same way, so the nwell overhang and the rails count on both sides. Those rows are stretch rows and gate nothing.
+signoff/pending lists every item that is not met or not built yet, and .ci/run prints it last. The specification's area rows compare the bounding box of every drawn layer of a cell with the peer's bounding box measured the same way, so the nwell overhang and the rails count on both sides. In .ci/run on a clean clone of commit 9b513fd, re_aoi221_1 met its row at 11.52 um2 and re_oai21_1, one site wider than o21ai_1, read 8.576 um2 against 7.104 um2. Those rows are stretch rows and gate nothing.
 
 ## Layout
 
