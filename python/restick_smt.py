@@ -23,8 +23,8 @@ def value_text(value):
 
 
 def rlimit_ran_out(solver, reason, rlimit):
-    # z3's optimiser reports an exhausted rlimit as "canceled", or as "unknown" when it stops
-    # before search starts; the step count tells the second case apart from a real unknown
+    # z3's optimiser reported an exhausted rlimit as "canceled", and with an rlimit of a few steps
+    # as "unknown"; the step count tells that case apart from a real unknown
     if reason in ("canceled", "max. resource limit exceeded", "resource limits reached"):
         return True
     if reason != "unknown":

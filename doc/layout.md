@@ -32,7 +32,7 @@ The rows are at least 0.34 um apart, so li1 squares on neighbouring rows are alw
 
 ## What the router may draw
 
-Each grid point holds at most one net. A square of li1 (0.17 um) is drawn on every point that holds a net, and a segment joins two neighbouring points of one net. A diffusion contact needs li1 0.08 um past it on both sides in one direction (li.5 as Magic checks it), from a segment or from a pad of 0.08 um. A pin is a tab from one of its net's squares over a crossing of the sky130hd li1 tracks (x = 0.23 + 0.46k, y = 0.17 + 0.34j), large enough for a whole mcon. Every one of these pieces is a rectangle known before solving. Two pieces that could come closer than 0.17 um may both be drawn only if they share an edge and carry one net, or if their squares are neighbours on one net and a third piece is drawn that covers the whole gap between them and shares an edge with each. The segment between the two squares is such a piece only where the pieces reach no further than it does. For example, with every nfet of re_oai21_1 at 0.36 um, a tab of B1 that rose 0.025 um above the segment to B1's polysilicon pad left a notch 0.10 um wide, which Magic reports as li.3.
+Each grid point holds at most one net. A square of li1 (0.17 um) is drawn on every point that holds a net, and a segment joins two neighbouring points of one net. A diffusion contact needs li1 0.08 um past it on both sides in one direction (li.5 as Magic checks it), from a segment or from a pad of 0.08 um. A pin is a tab from one of its net's squares over a crossing of the sky130hd li1 tracks (x = 0.23 + 0.46k, y = 0.17 + 0.34j), large enough for a whole mcon. Every one of these pieces is a rectangle known before solving. Two pieces that could come closer than 0.17 um may both be drawn only if they share an edge and carry one net, or if their squares are neighbours on one net and a third piece is drawn that covers the whole gap between them and shares an edge with each. The segment between the two squares is such a piece only where the pieces reach no further than it does. For example, restick at commit fc6145b built re_oai21_1 with every nfet at 0.36 um with a tab of B1 that rose 0.025 um above the segment to B1's polysilicon pad, and signoff's drc of that build reported the 0.10 um notch as li.3 in both Magic and KLayout.
 
 Connectivity is posed as a distance that falls along every net to its root (a rail, the first gate contact, or the first contact of a diffusion net). The objective is the least li1: four units a square and one unit a pad or tab.
 
