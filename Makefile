@@ -9,7 +9,7 @@ export RESTICK_PYTHON := $(VENV)/bin/python
 
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all library cells views verilog widths test check-views signoff clean
+.PHONY: all library cells views verilog widths test test-checker bench-engine check-views signoff clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -69,6 +69,17 @@ check-views: cells
 test: $(VENV)/bin/python
 	cargo test --locked
 	python3 tests/bench/case_c1_rise_test.py
+
+# the Euler checker's tests alone, which the planted checker fault must make fail
+test-checker:
+	cargo test --locked checker::
+
+# the engine on every form of every cell and case, with brute force beside it; a benchmark, not a test
+BENCH_CASES := case_f_5_6 case_slide54 case_a_bc_d case_mux2i_dual case_mux2i_kit case_four_odd case_aoi21_2 case_oai222
+bench-engine: $(RESTICK) $(VENV)/bin/python
+	cargo build --locked --quiet --release
+	$(CARGO_TARGET_DIR)/release/restick --time forms $(CELLS)
+	$(CARGO_TARGET_DIR)/release/restick --cells tests/cases --build build/cases --time forms $(BENCH_CASES)
 
 signoff: library
 	signoff run signoff/restick.toml

@@ -7,10 +7,13 @@ use std::path::Path;
 #[serde(deny_unknown_fields)]
 struct RawCell {
     function: String,
-    peer: String,
+    #[serde(default)]
+    peer: Option<String>,
     drive: u32,
     #[serde(default)]
     output: Option<String>,
+    #[serde(default)]
+    internal: BTreeMap<String, String>,
 }
 
 #[derive(Debug, Clone)]
@@ -18,15 +21,40 @@ pub struct CellSpec {
     pub name: String,
     pub function: Expr,
     pub function_text: String,
-    pub peer: String,
+    // the kit cell it is held against; test cases may have none
+    pub peer: Option<String>,
     pub drive: u32,
     pub output: String,
+    // signals between stages, each as a function of the inputs (S_N = !S)
+    pub internal: BTreeMap<String, Expr>,
 }
 
 impl CellSpec {
     pub fn inputs(&self) -> Vec<String> {
         self.function.vars().into_iter().collect()
     }
+}
+
+// Internal signals are named like inputs, are no input, output or supply, and read only inputs
+fn internal_signals(cell: &RawCell, function: &Expr, output: &str) -> Result<BTreeMap<String, Expr>, String> {
+    let inputs = function.vars();
+    let mut out = BTreeMap::new();
+    for (name, text) in &cell.internal {
+        let mut chars = name.chars();
+        let good = chars.next().is_some_and(|c| c.is_ascii_alphabetic()) && chars.all(|c| c.is_ascii_alphanumeric() || c == '_');
+        if !good {
+            return Err(format!("internal signal '{}' must match [A-Za-z][A-Za-z0-9_]*", name));
+        }
+        if inputs.contains(name) || name == output || ["VGND", "VNB", "VPB", "VPWR"].contains(&name.as_str()) {
+            return Err(format!("internal signal {} is also an input, the output or a supply", name));
+        }
+        let expr = expr::parse(text).map_err(|e| format!("internal signal {}: {}", name, e))?;
+        if let Some(other) = expr.vars().iter().find(|v| !inputs.contains(*v)) {
+            return Err(format!("internal signal {} = {} reads {}, which is no input of {}", name, text, other, cell.function));
+        }
+        out.insert(name.clone(), expr);
+    }
+    Ok(out)
 }
 
 // Cell names become file names, Verilog modules and GDS cells, so they keep to [A-Za-z][A-Za-z0-9_]*
@@ -47,6 +75,8 @@ pub fn read_cells(path: &Path) -> Result<BTreeMap<String, CellSpec>, String> {
             format!("{}:{}: {}", path.display(), line, e)
         })?;
         let function = expr::parse(&cell.function).map_err(|e| format!("{}: [{}] {}", path.display(), name, e))?;
+        let output = cell.output.clone().unwrap_or_else(|| "Y".to_string());
+        let internal = internal_signals(&cell, &function, &output).map_err(|e| format!("{}: [{}] {}", path.display(), name, e))?;
         out.insert(
             name.clone(),
             CellSpec {
@@ -55,7 +85,8 @@ pub fn read_cells(path: &Path) -> Result<BTreeMap<String, CellSpec>, String> {
                 function_text: cell.function,
                 peer: cell.peer,
                 drive: cell.drive,
-                output: cell.output.unwrap_or_else(|| "Y".to_string()),
+                output,
+                internal,
             },
         );
     }
@@ -66,4 +97,42 @@ pub fn cell_spec(path: &Path, name: &str) -> Result<CellSpec, String> {
     read_cells(path)?
         .remove(name)
         .ok_or_else(|| format!("{}: no [{}]", path.display(), name))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn read(test: &str, text: &str) -> Result<BTreeMap<String, CellSpec>, String> {
+        let path = crate::test_folder(&format!("config/{}", test)).join("cells.toml");
+        std::fs::write(&path, text).unwrap();
+        read_cells(&path)
+    }
+
+    const MUX: &str = "[re_mux2i_1]\nfunction = \"!(S & A1 | !S & A0)\"\npeer = \"sky130_fd_sc_hd__mux2i_1\"\ndrive = 1\n";
+
+    #[test]
+    fn internal_signals_are_read() {
+        let cells = read("internal", &format!("{}internal = {{ S_N = \"!S\" }}\n", MUX)).unwrap();
+        let spec = &cells["re_mux2i_1"];
+        assert_eq!(spec.internal["S_N"].to_string(), "!S");
+        assert_eq!(spec.inputs(), vec!["A0", "A1", "S"]);
+    }
+
+    #[test]
+    fn bad_internal_signals_are_refused() {
+        let cases = [
+            ("input", "S = \"!A0\"", "also an input"),
+            ("output", "Y = \"!S\"", "also an input, the output"),
+            ("supply", "VPWR = \"!S\"", "supply"),
+            ("unknown", "S_N = \"!T\"", "reads T"),
+            ("itself", "S_N = \"!S_N\"", "reads S_N"),
+            ("garbled", "S_N = \"!(S\"", "expected ')'"),
+            ("name", "\"1S\" = \"!S\"", "must match"),
+        ];
+        for (test, line, expected) in cases {
+            let error = read(&format!("bad_{}", test), &format!("{}internal = {{ {} }}\n", MUX, line)).unwrap_err();
+            assert!(error.contains("[re_mux2i_1]") && error.contains(expected), "{}: {}", test, error);
+        }
+    }
 }

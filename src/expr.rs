@@ -54,6 +54,16 @@ impl Expr {
         }
     }
 
+    // Replaces each named signal by its expression, once; the expressions are not searched again
+    pub fn substitute(&self, with: &BTreeMap<String, Expr>) -> Expr {
+        match self {
+            Expr::Var(name) => with.get(name).cloned().unwrap_or_else(|| self.clone()),
+            Expr::Not(inner) => Expr::Not(Box::new(inner.substitute(with))),
+            Expr::And(terms) => Expr::And(terms.iter().map(|t| t.substitute(with)).collect()),
+            Expr::Or(terms) => Expr::Or(terms.iter().map(|t| t.substitute(with)).collect()),
+        }
+    }
+
     // Swaps every label for its complement, which turns a pull-up's conduction into the function
     pub fn invert_labels(&self) -> Expr {
         match self {
@@ -204,6 +214,15 @@ mod tests {
         assert!(parse("A1 & (B1").is_err());
         assert!(parse("A1 + B1").is_err());
         assert!(parse("").is_err());
+    }
+
+    #[test]
+    fn substitution_replaces_named_signals() {
+        let mut with = BTreeMap::new();
+        with.insert("S_N".to_string(), parse("!S").unwrap());
+        let f = parse("!(S & A1 | S_N & A0)").unwrap().substitute(&with);
+        assert_eq!(f.vars().into_iter().collect::<Vec<_>>(), vec!["A0", "A1", "S"]);
+        assert_eq!(differ(&f, &parse("!(S & A1 | !S & A0)").unwrap()).unwrap(), None);
     }
 
     #[test]

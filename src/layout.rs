@@ -1,5 +1,6 @@
 use crate::checker;
 use crate::config::CellSpec;
+use crate::forms;
 use crate::geometry::{self, CellLayout, Strips};
 use crate::graph::{self, Graph, VGND, VPWR};
 use crate::netlist::{Device, Polarity, Subckt};
@@ -29,6 +30,7 @@ pub struct Built {
     pub down: Graph,
     pub up: Graph,
     pub tried: usize,
+    pub forms: usize,
     pub read_back: graph::ReadBack,
 }
 
@@ -83,10 +85,23 @@ pub fn strip_nets(graph: &Graph, row: &order::Row) -> Vec<String> {
 
 pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnMut(&str)) -> Result<Built, String> {
     let read_back = graph::read_back(cell, spec)?;
+    let choice = forms::choose(cell, spec, &read_back, &work.join("forms"), ORDER_RLIMIT)?;
+    if !choice.written_is_best() {
+        return Err(forms::refusal(cell, &choice));
+    }
+    let written = forms::key(&choice.written().order);
+    progress(&format!(
+        "{}: best of {} forms as written, {} breaks, {} output regions, {} split slots",
+        cell.name,
+        choice.scored.len(),
+        written.0,
+        written.1,
+        written.2
+    ));
     let nfet_width = row_width(cell, Polarity::N, NFET_MIN, NFET_STRIP)?;
     let pfet_width = row_width(cell, Polarity::P, PFET_MIN, PFET_STRIP)?;
-    let down = Graph::of(&cell.devices_of(Polarity::N), Polarity::N);
-    let up = Graph::of(&cell.devices_of(Polarity::P), Polarity::P);
+    let down = Graph::of(cell, Polarity::N);
+    let up = Graph::of(cell, Polarity::P);
     let problem = Problem { down: &down, up: &up, output: &spec.output };
     let mut pins: Vec<String> = spec.inputs();
     pins.push(spec.output.clone());
@@ -174,7 +189,7 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
     }
     let count = tried.len();
     match best {
-        Some((order, routing, layout)) => Ok(Built { order, routing, layout, down, up, tried: count, read_back }),
+        Some((order, routing, layout)) => Ok(Built { order, routing, layout, down, up, tried: count, forms: choice.scored.len(), read_back }),
         None => Err(format!("{}: no order could be laid out:\n  {}", cell.name, failures.join("\n  "))),
     }
 }

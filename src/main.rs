@@ -1,6 +1,9 @@
+mod brute;
+mod cases;
 mod checker;
 mod config;
 mod expr;
+mod forms;
 mod gds;
 mod geometry;
 mod graph;
@@ -22,21 +25,25 @@ const USAGE: &str = "usage:
   restick verilog CELL               write build/verilog/CELL.v
   restick stub-liberty CELL...       write build/lib/restick_stub.lib (no timing)
   restick variants CELL...           write the width sweep's CDL and cells.toml into build/widths/cells
-options: --cells DIR (default cells), --build DIR (default build)";
+  restick forms CELL...              every form of each cell with its least breaks and output regions
+                                     (with --time only the written and best forms, and the times)
+options: --cells DIR (default cells), --build DIR (default build), --time (forms: time the engine and brute force)";
 
 struct Options {
     cells: PathBuf,
     build: PathBuf,
+    time: bool,
     words: Vec<String>,
 }
 
 fn options(args: Vec<String>) -> Result<Options, String> {
-    let mut o = Options { cells: PathBuf::from("cells"), build: PathBuf::from("build"), words: Vec::new() };
+    let mut o = Options { cells: PathBuf::from("cells"), build: PathBuf::from("build"), time: false, words: Vec::new() };
     let mut it = args.into_iter();
     while let Some(a) = it.next() {
         match a.as_str() {
             "--cells" => o.cells = PathBuf::from(it.next().ok_or("--cells needs a folder")?),
             "--build" => o.build = PathBuf::from(it.next().ok_or("--build needs a folder")?),
+            "--time" => o.time = true,
             "-h" | "--help" => return Err(USAGE.to_string()),
             s if s.starts_with('-') => return Err(format!("unknown option {}\n{}", s, USAGE)),
             _ => o.words.push(a),
@@ -95,12 +102,13 @@ fn build(o: &Options, name: &str) -> Result<(), String> {
     lef::write(&built.layout, &cell.ports, &outputs, &o.build.join("lef").join(format!("{}.lef", name)))?;
     let gates: Vec<String> = built.order.down.placed.iter().map(|p| built.down.edges[p.edge].gate.clone()).collect();
     let summary = format!(
-        "# Written by restick build\ncell = \"{}\"\npeer = \"{}\"\ndrive = {}\npull_down = \"{}\"\npull_up = \"{}\"\nwidth_um = {:.3}\narea_um2 = {:.4}\ngates = {:?}\nnfet_row = {:?}\npfet_row = {:?}\nbreaks = {}\noutput_regions = {}\nwidened_slots = {}\nli1_squares = {}\norders_tried = {}\n",
+        "# Written by restick build\ncell = \"{}\"\n{}drive = {}\npull_down = \"{}\"\npull_up = \"{}\"\nstages = {:?}\nwidth_um = {:.3}\narea_um2 = {:.4}\ngates = {:?}\nnfet_row = {:?}\npfet_row = {:?}\nbreaks = {}\noutput_regions = {}\nforms = {}\nwidened_slots = {}\nli1_squares = {}\norders_tried = {}\n",
         name,
-        spec.peer,
+        spec.peer.as_ref().map(|p| format!("peer = \"{}\"\n", p)).unwrap_or_default(),
         spec.drive,
         built.read_back.pull_down,
         built.read_back.pull_up,
+        built.read_back.stages.iter().map(|s| s.output.as_str()).collect::<Vec<_>>(),
         built.layout.width as f64 / 1000.0,
         built.layout.width as f64 * geometry::HEIGHT as f64 / 1e6,
         gates,
@@ -108,6 +116,7 @@ fn build(o: &Options, name: &str) -> Result<(), String> {
         layout::strip_nets(&built.up, &built.order.up),
         built.order.breaks,
         built.order.output_regions,
+        built.forms,
         built.routing.wide.len(),
         built.routing.li_squares,
         built.tried
@@ -171,6 +180,53 @@ fn variants(o: &Options, names: &[String]) -> Result<(), String> {
     std::fs::write(&path, specs).map_err(|e| format!("{}: {}", path.display(), e))
 }
 
+// The engine on every form of each cell, with the brute-force least beside it where rows allow
+fn forms_report(o: &Options, names: &[String]) -> Result<(), String> {
+    let mut refused = Vec::new();
+    for name in names {
+        let started = std::time::Instant::now();
+        let result = load(o, name).and_then(|(cell, spec)| {
+            let read_back = graph::read_back(&cell, &spec)?;
+            let choice = forms::choose(&cell, &spec, &read_back, &o.build.join(name).join("forms"), layout::ORDER_RLIMIT)?;
+            Ok((cell, spec, choice))
+        });
+        let engine = started.elapsed();
+        let (cell, spec, choice) = match result {
+            Ok(found) => found,
+            Err(e) => {
+                println!("{}: refused: {}", name, e);
+                refused.push(name.clone());
+                continue;
+            }
+        };
+        for (index, scored) in choice.scored.iter().enumerate().filter(|(i, _)| !o.time || *i == 0 || *i == choice.best) {
+            let (breaks, regions, splits) = forms::key(&scored.order);
+            let gates: Vec<&str> = scored.order.down.placed.iter().map(|p| scored.down.edges[p.edge].gate.as_str()).collect();
+            let mark = match (index == 0, index == choice.best) {
+                (true, true) => " (written, best)",
+                (true, false) => " (written)",
+                (false, true) => " (best)",
+                _ => "",
+            };
+            println!("{} form {}{}: {} breaks, {} output regions, {} split slots, gates {}", name, index, mark, breaks, regions, splits, gates.join(" "));
+        }
+        if !choice.written_is_best() {
+            println!("{}", forms::refusal(&cell, &choice));
+        }
+        if o.time {
+            let started = std::time::Instant::now();
+            let brute: Result<Vec<_>, String> = choice.scored.iter().map(|s| brute::least(&s.down, &s.up, &spec.output)).collect();
+            let brute_time = started.elapsed();
+            let brute_text = match brute {
+                Ok(_) => format!("{:.3} s", brute_time.as_secs_f64()),
+                Err(e) => format!("not run ({})", e),
+            };
+            println!("{} time: {} forms, engine {:.3} s, brute force {}", name, choice.scored.len(), engine.as_secs_f64(), brute_text);
+        }
+    }
+    if refused.is_empty() { Ok(()) } else { Err(format!("refused: {}", refused.join(" "))) }
+}
+
 fn run(args: Vec<String>) -> Result<(), String> {
     let o = options(args)?;
     let (command, rest) = o.words.split_first().ok_or_else(|| USAGE.to_string())?;
@@ -179,6 +235,7 @@ fn run(args: Vec<String>) -> Result<(), String> {
         ("verilog", [name]) => verilog(&o, name),
         ("stub-liberty", names) if !names.is_empty() => stub_liberty(&o, names),
         ("variants", names) if !names.is_empty() => variants(&o, names),
+        ("forms", names) if !names.is_empty() => forms_report(&o, names),
         _ => Err(USAGE.to_string()),
     }
 }
@@ -216,7 +273,7 @@ mod tests {
         std::fs::create_dir_all(folder.join("cells")).unwrap();
         std::fs::write(folder.join("cells/cells.toml"), toml).unwrap();
         std::fs::write(folder.join(format!("cells/{}.cdl", name)), cdl).unwrap();
-        Options { cells: folder.join("cells"), build: folder.join("build"), words: Vec::new() }
+        Options { cells: folder.join("cells"), build: folder.join("build"), time: false, words: Vec::new() }
     }
 
     const OAI21_TOML: &str = "[re_oai21_1]\nfunction = \"!((A1 | A2) & B1)\"\npeer = \"sky130_fd_sc_hd__o21ai_1\"\ndrive = 1\n";
@@ -230,7 +287,7 @@ mod tests {
         let folder = test_folder("repeat");
         let mut files = Vec::new();
         for run in ["first", "second"] {
-            let o = Options { cells: root().join("cells"), build: folder.join(run), words: Vec::new() };
+            let o = Options { cells: root().join("cells"), build: folder.join(run), time: false, words: Vec::new() };
             build(&o, "re_oai21_1").unwrap();
             let read = |p: PathBuf| std::fs::read(&p).unwrap_or_else(|e| panic!("{}: {}", p.display(), e));
             files.push((
@@ -315,5 +372,26 @@ mod tests {
             let error = build(&o, "re_oai21_1").unwrap_err();
             assert!(error.contains(at) && error.contains(expected), "{}: {}", test, error);
         }
+    }
+
+    // The kit's pull-up order for re_aoi221_1, C1 next to Y, needs a break where C1 between the pairs needs none
+    #[test]
+    fn build_refuses_a_form_that_is_not_best() {
+        let cdl = std::fs::read_to_string(root().join("cells/re_aoi221_1.cdl")).unwrap();
+        let kit_order = cdl
+            .replace("MP2 pc C1 pa", "MP2 Y C1 pb")
+            .replace("MP3 Y B1 pc", "MP3 pb B1 pa")
+            .replace("MP4 Y B2 pc", "MP4 pb B2 pa");
+        assert_ne!(kit_order, cdl);
+        let toml = "[re_aoi221_1]\nfunction = \"!(A1 & A2 | B1 & B2 | C1)\"\npeer = \"sky130_fd_sc_hd__a221oi_1\"\ndrive = 1\n";
+        let o = cells_folder("not_best", toml, "re_aoi221_1", &kit_order);
+        let error = build(&o, "re_aoi221_1").unwrap_err();
+        assert!(error.contains("re_aoi221_1.cdl:3:") && error.contains("not in its best form"), "{}", error);
+        assert!(error.contains("As written it needs 1 breaks") && error.contains("the form below needs 0"), "{}", error);
+
+        // the form to write puts C1 between the two pairs again
+        let c1 = error.lines().find(|l| l.starts_with("MP2 ")).unwrap();
+        assert!(!c1.contains(" Y ") && !c1.contains("VPWR"), "{}", c1);
+        assert!(!o.build.join("gds/re_aoi221_1.gds").exists());
     }
 }

@@ -142,7 +142,11 @@ pub fn write(problem: &Problem, excluded: &[Order]) -> Result<String, String> {
         writeln!(s, "(assert (= gn_{k} gp_{k}))", k = k).unwrap();
     }
 
-    // breaks first, then diffusion regions on the output
+    // breaks first, then diffusion regions on the output, then slots split by a break in either row
+    let mut splits = vec!["0".to_string()];
+    for k in 0..columns.saturating_sub(1) {
+        splits.push(format!("(ite (or bn_{k} bp_{k}) 1 0)", k = k));
+    }
     let mut breaks = vec!["0".to_string()];
     let mut regions = vec!["0".to_string()];
     for r in ["n", "p"] {
@@ -161,6 +165,7 @@ pub fn write(problem: &Problem, excluded: &[Order]) -> Result<String, String> {
     }
     writeln!(s, "(declare-const breaks Int)\n(assert (= breaks (+ {})))", breaks.join(" ")).unwrap();
     writeln!(s, "(declare-const regions Int)\n(assert (= regions (+ {})))", regions.join(" ")).unwrap();
+    writeln!(s, "(declare-const splits Int)\n(assert (= splits (+ {})))", splits.join(" ")).unwrap();
 
     // orders already tried, with their mirror images
     for order in excluded {
@@ -178,7 +183,7 @@ pub fn write(problem: &Problem, excluded: &[Order]) -> Result<String, String> {
             writeln!(s, "(assert (not (and {})))", terms.join(" ")).unwrap();
         }
     }
-    writeln!(s, "(minimize breaks)\n(minimize regions)").unwrap();
+    writeln!(s, "(minimize breaks)\n(minimize regions)\n(minimize splits)").unwrap();
     Ok(s)
 }
 
@@ -230,8 +235,8 @@ mod tests {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let spec = config::cell_spec(&root.join("cells/cells.toml"), name).unwrap();
         let cell = netlist::read_cell(&root.join(format!("cells/{}.cdl", name)), name).unwrap();
-        let down = Graph::of(&cell.devices_of(Polarity::N), Polarity::N);
-        let up = Graph::of(&cell.devices_of(Polarity::P), Polarity::P);
+        let down = Graph::of(&cell, Polarity::N);
+        let up = Graph::of(&cell, Polarity::P);
         let dir = PathBuf::from("build/test/order");
         std::fs::create_dir_all(&dir).unwrap();
         let problem = Problem { down: &down, up: &up, output: &spec.output };
@@ -256,5 +261,46 @@ mod tests {
     fn aoi221_needs_no_break() {
         let order = solve_cell("re_aoi221_1");
         assert_eq!((order.breaks, order.output_regions), (0, 3));
+    }
+
+    fn solve_text(test: &str, text: &str) -> Order {
+        let path = crate::test_folder(&format!("order/{}", test)).join("case.cdl");
+        std::fs::write(&path, text).unwrap();
+        let cell = netlist::read_cell(&path, "case").unwrap();
+        let (down, up) = (Graph::of(&cell, Polarity::N), Graph::of(&cell, Polarity::P));
+        let problem = Problem { down: &down, up: &up, output: "Y" };
+        let order = solve(&problem, &[], &path.with_extension("smt2"), 20_000_000).unwrap();
+        checker::check(&down, &up, &order, "Y").unwrap();
+        order
+    }
+
+    // Y = !((A + B + C + D + E) & F & G), the parallel group first or F first from the output.
+    // A diffusion region touches at most two devices, so Y needs at least half its device ends,
+    // rounded up, in each strip. With the group on Y that is 3 nfet and 2 pfet regions (five and
+    // three ends); with F on Y it is 1 and 2 (one and three ends). This is the drive optimisation
+    // of Lesson 3, slides 86 and 87, where the transistors on the output fall from 5 to 3.
+    #[test]
+    fn series_device_on_the_output_cuts_its_regions() {
+        let pfets = "MP0 p1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP1 p2 B p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP2 p3 C p2 VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP3 p4 D p3 VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP4 Y E p4 VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP5 Y F VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP6 Y G VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+";
+        let nfets = |group: (&str, &str), f: (&str, &str)| {
+            let mut s = String::new();
+            for (k, g) in ["A", "B", "C", "D", "E"].iter().enumerate() {
+                s += &format!("MN{} {} {} {} VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n", k, group.0, g, group.1);
+            }
+            s += &format!("MN5 {} F {} VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n", f.0, f.1);
+            s + "MN6 n2 G VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+        };
+        let cell = |nfets: String| format!(".SUBCKT case A B C D E F G VGND VNB VPB VPWR Y\n{}{}.ENDS case\n", pfets, nfets);
+        let group_first = solve_text("regions_group_first", &cell(nfets(("Y", "n1"), ("n1", "n2"))));
+        let f_first = solve_text("regions_f_first", &cell(nfets(("n1", "n2"), ("Y", "n1"))));
+        assert_eq!((group_first.breaks, group_first.output_regions), (0, 5));
+        assert_eq!((f_first.breaks, f_first.output_regions), (0, 3));
     }
 }

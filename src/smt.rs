@@ -72,37 +72,69 @@ impl From<SolveError> for String {
     }
 }
 
-// Exit codes of python/restick_smt.py
-const EXIT_UNSAT: i32 = 1;
-const EXIT_UNKNOWN: i32 = 2;
-const EXIT_RLIMIT: i32 = 4;
-
-// Runs the z3 runner; unsat, unknown or an exhausted rlimit are errors that name the problem file
+// Runs the z3 runner on one problem; unsat, unknown or an exhausted rlimit are errors that name the file
 pub fn solve(problem: &Path, rlimit: u64) -> Result<Model, SolveError> {
-    let model_path = problem.with_extension("model");
-    let _ = std::fs::remove_file(&model_path);
-    let output = Command::new(python())
-        .arg(runner())
-        .arg(problem)
-        .arg(&model_path)
-        .arg("--rlimit")
-        .arg(rlimit.to_string())
-        .output()
-        .map_err(|e| {
-            SolveError::other(format!("{}: cannot start the z3 runner {} {}: {}", problem.display(), python(), runner(), e))
-        })?;
-    if !output.status.success() {
-        let stderr = String::from_utf8_lossy(&output.stderr);
-        let (failure, what) = match output.status.code() {
-            Some(EXIT_UNSAT) => (Failure::Unsat, "unsat".to_string()),
-            Some(EXIT_UNKNOWN) => (Failure::Unknown, "unknown".to_string()),
-            Some(EXIT_RLIMIT) => (Failure::Rlimit, format!("the rlimit of {} steps ran out", rlimit)),
-            _ => (Failure::Other, format!("z3 runner failed ({})", output.status)),
-        };
-        return Err(SolveError { failure, message: format!("{}: {}: {}", problem.display(), what, stderr.trim()) });
+    solve_all(&[problem], rlimit).pop().unwrap_or_else(|| Err(SolveError::other(format!("{}: no result", problem.display()))))
+}
+
+// One runner process for several problems, so z3 is imported once; one result a problem, in order
+pub fn solve_all(problems: &[&Path], rlimit: u64) -> Vec<Result<Model, SolveError>> {
+    solve_all_with(&runner(), problems, rlimit)
+}
+
+fn solve_all_with(runner: &str, problems: &[&Path], rlimit: u64) -> Vec<Result<Model, SolveError>> {
+    let everything = |message: String| problems.iter().map(|_| Err(SolveError::other(message.clone()))).collect();
+    if problems.is_empty() {
+        return Vec::new();
     }
-    let text = std::fs::read_to_string(&model_path).map_err(|e| SolveError::other(format!("{}: {}", model_path.display(), e)))?;
-    parse_model(&model_path, &text).map_err(SolveError::other)
+    let mut command = Command::new(python());
+    command.arg(runner);
+    for problem in problems {
+        let _ = std::fs::remove_file(problem.with_extension("model"));
+        command.arg(problem).arg(problem.with_extension("model"));
+    }
+    let output = match command.arg("--rlimit").arg(rlimit.to_string()).output() {
+        Ok(output) => output,
+        Err(e) => {
+            return everything(format!("{}: cannot start the z3 runner {} {}: {}", problems[0].display(), python(), runner, e));
+        }
+    };
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    let statuses: Vec<(&str, &str)> = stdout.lines().filter_map(|line| line.split_once(' ')).collect();
+
+    // the runner answers every problem in turn; a short answer means it stopped on the way
+    if statuses.len() != problems.len() || statuses.iter().zip(problems).any(|((_, path), p)| Path::new(path) != *p) {
+        return everything(format!(
+            "{}: z3 runner failed ({}) after {} of {} problems: {}",
+            problems[0].display(),
+            output.status,
+            statuses.len(),
+            problems.len(),
+            stderr.trim()
+        ));
+    }
+    statuses
+        .iter()
+        .zip(problems)
+        .map(|((status, _), problem)| {
+            let said: Vec<&str> = stderr.lines().filter(|l| l.contains(&*problem.display().to_string())).collect();
+            let said = said.join(" ");
+            let failure = |failure: Failure, what: String| Err(SolveError { failure, message: format!("{}: {}: {}", problem.display(), what, said) });
+            match *status {
+                "sat" => {
+                    let model_path = problem.with_extension("model");
+                    let text = std::fs::read_to_string(&model_path)
+                        .map_err(|e| SolveError::other(format!("{}: {}", model_path.display(), e)))?;
+                    parse_model(&model_path, &text).map_err(SolveError::other)
+                }
+                "unsat" => failure(Failure::Unsat, "unsat".to_string()),
+                "unknown" => failure(Failure::Unknown, "unknown".to_string()),
+                "rlimit" => failure(Failure::Rlimit, format!("the rlimit of {} steps ran out", rlimit)),
+                other => failure(Failure::Other, format!("z3 runner says {}", other)),
+            }
+        })
+        .collect()
 }
 
 #[cfg(test)]
@@ -157,6 +189,31 @@ mod tests {
         let error = solve(&p, 100_000).err().unwrap();
         assert_eq!(error.failure, Failure::Other, "{}", error.message);
         assert!(error.message.contains("garbled.smt2"), "{}", error.message);
+    }
+
+    // Several problems in one runner: each keeps its own result, in order
+    #[test]
+    fn one_runner_answers_each_problem() {
+        let sat = problem("batch", "first.smt2", MINIMISE);
+        let unsat = sat.with_file_name("second.smt2");
+        std::fs::write(&unsat, "(declare-const x Int)\n(assert (> x 2))\n(assert (< x 1))\n").unwrap();
+        let garbled = sat.with_file_name("third.smt2");
+        std::fs::write(&garbled, "(declare-const x Int\n").unwrap();
+        let results = solve_all(&[&sat, &unsat, &garbled, &sat], 100_000);
+        assert_eq!(results.len(), 4);
+        assert_eq!(results[0].as_ref().unwrap().int("x").unwrap(), 3);
+        assert_eq!(results[1].as_ref().err().unwrap().failure, Failure::Unsat);
+        let error = results[2].as_ref().err().unwrap();
+        assert!(error.failure == Failure::Other && error.message.contains("third.smt2"), "{}", error.message);
+        assert_eq!(results[3].as_ref().unwrap().int("x").unwrap(), 3);
+    }
+
+    #[test]
+    fn missing_runner_fails_every_problem() {
+        let p = problem("no_runner", "p.smt2", MINIMISE);
+        let results = solve_all_with("build/test/smt/no_runner/absent.py", &[&p, &p], 100_000);
+        assert_eq!(results.len(), 2);
+        assert!(results.iter().all(|r| r.as_ref().err().is_some_and(|e| e.failure == Failure::Other)));
     }
 
     #[test]

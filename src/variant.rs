@@ -117,16 +117,18 @@ pub fn cdl(text: &str, cell: &Subckt, sweep: Sweep) -> Result<String, String> {
     Ok(out)
 }
 
-// The cells.toml entry of a variant: the cell's own function, peer and drive
+// The cells.toml entry of a variant: the cell's own function, peer, drive and internal signals
 pub fn spec_entry(spec: &CellSpec, sweep: Sweep) -> String {
-    format!(
-        "[{}]\nfunction = \"{}\"\npeer = \"{}\"\ndrive = {}\noutput = \"{}\"\n",
-        name(&spec.name, sweep),
-        spec.function_text,
-        spec.peer,
-        spec.drive,
-        spec.output
-    )
+    let mut s = format!("[{}]\nfunction = \"{}\"\n", name(&spec.name, sweep), spec.function_text);
+    if let Some(peer) = &spec.peer {
+        writeln!(s, "peer = \"{}\"", peer).unwrap();
+    }
+    writeln!(s, "drive = {}\noutput = \"{}\"", spec.drive, spec.output).unwrap();
+    if !spec.internal.is_empty() {
+        let signals: Vec<String> = spec.internal.iter().map(|(name, e)| format!("{} = \"{}\"", name, e)).collect();
+        writeln!(s, "internal = {{ {} }}", signals.join(", ")).unwrap();
+    }
+    s
 }
 
 #[cfg(test)]

@@ -1,0 +1,158 @@
+// The engine against brute force on every committed cell and every graph of tests/cases
+#[cfg(test)]
+mod tests {
+    use crate::{brute, config, forms, graph, layout, netlist};
+    use serde::Deserialize;
+    use std::collections::{BTreeMap, BTreeSet};
+    use std::path::{Path, PathBuf};
+
+    #[derive(Deserialize, Debug)]
+    #[serde(deny_unknown_fields)]
+    struct Expected {
+        written: Option<usize>,
+        best: Option<usize>,
+        refused: Option<String>,
+    }
+
+    fn root() -> &'static Path {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    fn minima(path: &Path) -> Result<BTreeMap<String, Expected>, String> {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
+        toml::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e))
+    }
+
+    // Cases that fail stay in and are listed in signoff/pending as open:case:NAME
+    fn misses(path: &Path) -> Result<BTreeSet<String>, String> {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
+        Ok(text.lines().filter_map(|l| l.strip_prefix("open:case:")).filter_map(|l| l.split_whitespace().next()).map(String::from).collect())
+    }
+
+    // Breaks and output regions of the engine's order on one form, and of brute force on the same graphs
+    fn compare(name: &str, what: &str, scored: &forms::Scored, output: &str) -> Result<usize, String> {
+        let engine = (scored.order.breaks, scored.order.output_regions);
+        let least = brute::least(&scored.down, &scored.up, output).map_err(|e| format!("{} {}: {}", name, what, e))?;
+        crate::checker::check(&scored.down, &scored.up, &least, output).map_err(|e| format!("{} {}: brute force: {}", name, what, e))?;
+        if engine != (least.breaks, least.output_regions) {
+            return Err(format!(
+                "{} {}: the engine gives {} breaks and {} output regions, brute force {} and {}",
+                name, what, engine.0, engine.1, least.breaks, least.output_regions
+            ));
+        }
+        Ok(engine.0)
+    }
+
+    fn check(cells: &Path, name: &str, expected: &Expected, work: &str) -> Result<(), String> {
+        let spec = config::cell_spec(&cells.join("cells.toml"), name)?;
+        let cell = netlist::read_cell(&cells.join(format!("{}.cdl", name)), name)?;
+        let read_back = graph::read_back(&cell, &spec);
+        if let Some(refusal) = &expected.refused {
+            return match read_back {
+                Err(e) if e.contains(refusal.as_str()) => Ok(()),
+                Err(e) => Err(format!("{}: refused, but not with '{}': {}", name, refusal, e)),
+                Ok(_) => Err(format!("{}: read back, but should be refused with '{}'", name, refusal)),
+            };
+        }
+        let choice = forms::choose(&cell, &spec, &read_back?, &crate::test_folder(work), layout::ORDER_RLIMIT)?;
+        let written = compare(name, "as written", choice.written(), &spec.output)?;
+        let best = compare(name, "best form", choice.best(), &spec.output)?;
+        for (what, stated, found) in [("as written", expected.written, written), ("over every form", expected.best, best)] {
+            let stated = stated.ok_or_else(|| format!("{}: no least break count {} is stated", name, what))?;
+            if stated != found {
+                return Err(format!("{}: {} the least is stated as {} breaks, but the engine and brute force give {}", name, what, stated, found));
+            }
+        }
+        Ok(())
+    }
+
+    fn run(name: &str) {
+        let expected = minima(&root().join("tests/cases/minima.toml")).unwrap();
+        let listed = misses(&root().join("signoff/pending")).unwrap();
+        let case = expected.get(name).unwrap_or_else(|| panic!("{} has no entry in tests/cases/minima.toml", name));
+        let result = check(&root().join("tests/cases"), name, case, &format!("cases/{}", name));
+        match (result, listed.contains(name)) {
+            (Ok(()), false) => {}
+            (Err(e), true) => eprintln!("listed miss: {}", e),
+            (Err(e), false) => panic!("{}", e),
+            (Ok(()), true) => panic!("{} passes, so its open:case row must leave signoff/pending", name),
+        }
+    }
+
+    macro_rules! cases {
+        ($($name:ident),*) => {
+            $( #[test] fn $name() { run(stringify!($name)) } )*
+            const CASES: &[&str] = &[$(stringify!($name)),*];
+        };
+    }
+
+    cases!(case_f_5_6, case_slide54, case_a_bc_d, case_mux2i_dual, case_mux2i_kit, case_four_odd, case_aoi21_2, case_oai222, case_bridge);
+
+    // Every CDL in tests/cases has stated minima and a test above, and every stated case has its CDL
+    #[test]
+    fn every_case_is_run() {
+        let folder = root().join("tests/cases");
+        let files: BTreeSet<String> = std::fs::read_dir(&folder)
+            .unwrap()
+            .filter_map(|e| e.ok().map(|e| e.path()))
+            .filter(|p| p.extension().is_some_and(|x| x == "cdl"))
+            .map(|p| p.file_stem().unwrap().to_string_lossy().to_string())
+            .collect();
+        let stated: BTreeSet<String> = minima(&folder.join("minima.toml")).unwrap().into_keys().collect();
+        let tested: BTreeSet<String> = CASES.iter().map(|c| c.to_string()).collect();
+        assert_eq!(files, stated, "CDL files against tests/cases/minima.toml");
+        assert_eq!(files, tested, "CDL files against the tests in src/cases.rs");
+    }
+
+    // Every committed cell is in its best form, and the engine equals brute force on it
+    #[test]
+    fn committed_cells_are_in_their_best_form() {
+        let cells = root().join("cells");
+        for name in config::read_cells(&cells.join("cells.toml")).unwrap().keys() {
+            let spec = config::cell_spec(&cells.join("cells.toml"), name).unwrap();
+            let cell = netlist::read_cell(&cells.join(format!("{}.cdl", name)), name).unwrap();
+            let read_back = graph::read_back(&cell, &spec).unwrap();
+            let work = crate::test_folder(&format!("cases/cells/{}", name));
+            let choice = forms::choose(&cell, &spec, &read_back, &work, layout::ORDER_RLIMIT).unwrap();
+            assert!(choice.written_is_best(), "{}", forms::refusal(&cell, &choice));
+            compare(name, "as written", choice.written(), &spec.output).unwrap();
+            compare(name, "best form", choice.best(), &spec.output).unwrap();
+        }
+    }
+
+    // The comparison itself: a stated count off by one either way, a missing statement and a wrong refusal fail
+    #[test]
+    fn wrong_statements_fail() {
+        let cases = root().join("tests/cases");
+        let stated = |written, best| Expected { written, best, refused: None };
+        check(&cases, "case_a_bc_d", &stated(Some(1), Some(0)), "cases/wrong/right").unwrap();
+        for (index, (written, best, expected)) in [
+            (Some(0), Some(0), "as written the least is stated as 0"),
+            (Some(2), Some(0), "as written the least is stated as 2"),
+            (Some(1), Some(1), "over every form the least is stated as 1"),
+            (None, Some(0), "no least break count as written"),
+        ]
+        .into_iter()
+        .enumerate()
+        {
+            let error = check(&cases, "case_a_bc_d", &stated(written, best), &format!("cases/wrong/{}", index)).unwrap_err();
+            assert!(error.contains(expected), "{:?} {:?}: {}", written, best, error);
+        }
+        let refusal = |text: &str| Expected { written: None, best: None, refused: Some(text.to_string()) };
+        assert!(check(&cases, "case_bridge", &refusal("leads nowhere"), "cases/wrong/bridge").unwrap_err().contains("not with"));
+        let error = check(&cases, "case_slide54", &refusal("does not reduce"), "cases/wrong/slide54").unwrap_err();
+        assert!(error.contains("should be refused"), "{}", error);
+    }
+
+    #[test]
+    fn garbled_or_missing_lists_fail() {
+        let folder = crate::test_folder("cases/garbled");
+        let path: PathBuf = folder.join("minima.toml");
+        std::fs::write(&path, "[case_x]\nwritten = 1\nleast = 0\n").unwrap();
+        assert!(minima(&path).unwrap_err().contains("least"));
+        assert!(minima(&folder.join("none.toml")).is_err());
+        assert!(misses(&folder.join("none")).is_err());
+        std::fs::write(folder.join("pending"), "open:case:case_x  fails\nopen:cell:re_x  not built\n").unwrap();
+        assert_eq!(misses(&folder.join("pending")).unwrap(), ["case_x".to_string()].into_iter().collect());
+    }
+}

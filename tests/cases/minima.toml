@@ -1,0 +1,37 @@
+# Least breaks of each graph in tests/cases: as written, and over every form that reorders its
+# series stacks. Each CDL works out its own figures or names the reference they come from.
+
+[case_f_5_6]
+written = 0
+best = 0
+
+[case_slide54]
+written = 0
+best = 0
+
+[case_a_bc_d]
+written = 1
+best = 0
+
+[case_mux2i_dual]
+written = 0
+best = 0
+
+[case_mux2i_kit]
+written = 2
+best = 0
+
+[case_four_odd]
+written = 1
+best = 0
+
+[case_aoi21_2]
+written = 0
+best = 0
+
+[case_oai222]
+written = 1
+best = 1
+
+[case_bridge]
+refused = "does not reduce"

@@ -25,6 +25,8 @@ On a fresh machine, from the repository root:
 | Sign off what was built | `signoff run signoff/restick.toml` |
 | Lay out the width sweep (after `make test` or `make library`) | `make -k widths` |
 | Drawn checks of the width sweep | `signoff run signoff/widths.toml --only drc,abutment,lvs,lef` |
+| List every form of a cell with its breaks and output regions | `build/target/debug/restick forms CELL` |
+| Time the Euler engine and brute force on every cell and case | `make bench-engine` |
 
 `make library` builds one cell with `build/target/debug/restick build CELL` and writes build/gds/CELL.gds, build/lef/CELL.lef and build/CELL/ (the SMT-LIB2 problems, the solver's models, the .mag view and a text picture of the routing). `make views` copies the built LEF and Verilog into lef/ and verilog/, which are committed and compared with fresh builds by signoff's rebuilt check. `.ci/run` does all of the above with the time of each step and prints signoff/pending last.
 
@@ -37,6 +39,10 @@ On a fresh machine, from the repository root:
 | Python 3 with venv | the z3 runner; `make` installs z3-solver 4.15.4.0 into build/venv |
 | OpenROAD flow scripts ($FLOW_HOME) | the routed block on the sky130hd platform |
 | sky130A ($PDK_ROOT) | the kit's rules, models and cells |
+
+## Euler engine
+
+restick reads the function back from every stage of a cell, tries every order of every series stack, and lays out a netlist only if it is already in its best form: the fewest breaks, then the fewest diffusion regions on the output, then the fewest slots split by a break. Otherwise it prints the devices as they should be written. A brute-force enumerator of every order and flip checks the engine in `make test` on every committed cell and on the graphs of tests/cases, whose least break counts are worked out in their files. doc/engine.md describes the engine and gives its benchmark.
 
 ## Width sweep
 

@@ -1,0 +1,66 @@
+# Euler engine
+
+restick lays a cell out as two diffusion strips crossed by vertical gates, so it needs one gate order that both strips can follow. Each strip is a multigraph whose nodes are source/drain nets and whose edges are transistors labelled by their gates. A strip with no break is an Euler path of its graph, and a common gate order for both paths lets every input run as one poly line through both rows. This is the method of CMOS Circuit Design Processes, section 5-6, and of Lesson 3, slides 51 to 54.
+
+## Read-back
+
+Before any ordering, restick reads the function back from the netlist. Devices joined through their channels (the rails apart) form a stage, and every stage must drive exactly one of the cell's output and its internal signals. Each stage's pull-down and pull-up are reduced by series-parallel merging: parallel edges become an OR of their labels, and an inner node of degree two merges its two edges into an AND. Internal signals are then replaced by the functions that cells.toml gives them, and the result is compared with the declared function by truth table. The pull-up is judged by its function, so a pull-up that is correct but not the structural dual of the pull-down is accepted. A network that does not reduce, such as a bridge, is refused with the nodes that were left.
+
+A cell of more than one stage declares its internal signals in cells.toml:
+
+```toml
+[case_mux2i_dual]
+function = "!(S & A1 | !S & A0)"
+internal = { S_N = "!S" }
+```
+
+Every device of one polarity lands in one strip, whatever its stage, so the select inverter of a mux shares the strips with the data stage.
+
+## Forms
+
+A series stack can be written in any order without changing the function, but the order changes the inner nets, and with them the Euler paths. Reordering parallel branches leaves the graph as it is. restick therefore takes the series-parallel tree of every network, tries every order of every series group (keeping inner net names by position), and solves the order problem on each form. The forms are ranked by the fewest breaks, then the fewest diffusion regions on the output node (Lesson 3, slides 83 to 88), then the fewest slots split by a break, which is what makes one form's cell wider than another's while every strip has one width.
+
+Because netgen does not swap series devices, restick lays out only a netlist that is already in its best form. For any other it stops and prints the devices as they should be written. For example, re_aoi221_1 with its pull-up in the kit's order (VPWR, A1 ∥ A2, B1 ∥ B2, C1, Y) needs one break, and restick prints the pull-up with C1 between the two pairs, which needs none. `restick forms CELL` lists every form with its counts.
+
+A cell with more than 720 forms (six devices in one stack) is refused rather than cut short.
+
+## Order problem
+
+The order problem has one column for each pair of an nfet and a pfet on the same gate, so a gate may own several columns (S in the mux, both fingers of a folded input). Each device has a column and a flip, and each neighbour pair in a strip has a break flag that is set exactly when the two devices share no net. z3 minimises the breaks, then the output regions, then the split slots. The checker confirms every order apart from the search: each device once in its row, neighbours sharing a net unless a break stands between them, the same gate in both rows at each column, and the counts as claimed.
+
+An output region is a diffusion region that carries the output. A region touches at most two devices, so a strip needs at least half of the output's device ends in it, rounded up. `order::tests::series_device_on_the_output_cuts_its_regions` shows the effect that Lesson 3 shows on slides 86 and 87. For Y = !((A + B + C + D + E)·F·G), the five parallel nfets on the output give 3 nfet and 2 pfet regions, while F on the output gives 1 and 2. The count falls from 5 to 3.
+
+## Brute force
+
+For rows of up to six devices, src/brute.rs tries every order and every flip of each row, 6! × 2^6 = 46080 a row, and keeps the best breaks and output regions for each gate sequence. Rows meet only through their gate sequence, so pairing the two lists sequence by sequence gives the least over every pair of orders. A row of seven devices is refused. Brute force is the reference in the tests and is never used to lay out a cell.
+
+## Cases
+
+tests/cases holds graphs with known least breaks, in restick's own cells format. Each CDL works out its figures in its header or names the reference they come from, and tests/cases/minima.toml states them. For every case and every committed cell, `cargo test` runs form choice, checks the engine's breaks and output regions against brute force on the form as written and on the best form, and checks both break counts against the stated ones. A case that fails stays in and is listed in signoff/pending as open:case:NAME.
+
+| Case | Function | Least breaks as written | Over every form | Source |
+|---|---|---|---|---|
+| case_f_5_6 | F = !(A·B + C·D + E) | 0 | 0 | CMOS Circuit Design Processes, section 5-6 |
+| case_slide54 | Y = !(a·b + c + d) | 0 | 0 | Lesson 3, slide 54 |
+| case_a_bc_d | Y = !(A·(B + C)·D) | 1 | 0 | worked in the file |
+| case_mux2i_dual | Y = !(S ? A1 : A0), dual pull-up | 0 | 0 | worked in the file |
+| case_mux2i_kit | the same with the kit's pull-up | 2 | 0 | worked in the file |
+| case_four_odd | Y = !((A + B + C)·(D + E)·F), four odd nodes | 1 | 0 | worked in the file |
+| case_aoi21_2 | Y = !(A1·A2 + B1), two fingers a device | 0 | 0 | worked in the file |
+| case_oai222 | Y = !((A1 + A2)·(B1 + B2)·(C1 + C2)) | 1 | 1 | worked in the file |
+| case_bridge | a bridge in the pull-down | refused | refused | CMOS Circuit Design Processes, section 5-6, note 2 |
+
+case_oai222 needs a break in every form, so it is also built and taken through the drawn checks of signoff/breaks.toml.
+
+## Cells
+
+| Cell | Forms | Breaks | Output regions | Gate order |
+|---|---|---|---|---|
+| re_oai21_1 | 4 | 0 | 2 | B1 A2 A1 |
+| re_aoi221_1 | 24 | 0 | 3 | A1 A2 C1 B1 B2 |
+
+Each build also writes these figures to build/NAME/summary.toml.
+
+## Benchmark
+
+`make bench-engine` runs form choice on every cell and case with a release build and prints the time of the engine (every form's order problem, solved by one z3 runner process) and of brute force on the same forms. It is a benchmark and gates nothing.
