@@ -181,4 +181,20 @@ mod tests {
         let error = cdl(&TEXT.replace(" w=1.0", ""), &parsed, Sweep::Least).unwrap_err();
         assert!(error.contains("cells/re_inv.cdl:3:") && error.contains("0 w= values"), "{}", error);
     }
+
+    // A variant keeps the cell's internal signals, so its read-back sees the same stages
+    #[test]
+    fn entry_keeps_internal_signals() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let spec = crate::config::cell_spec(&root.join("tests/cases/cells.toml"), "case_mux2i_dual").unwrap();
+        let entry = spec_entry(&spec, Sweep::Least);
+        assert!(entry.contains("internal = { S_N = \"!S\" }\n") && entry.contains("peer = \"sky130_fd_sc_hd__mux2i_1\""), "{}", entry);
+        let path = crate::test_folder("variant/entry").join("cells.toml");
+        std::fs::write(&path, &entry).unwrap();
+        let read = crate::config::cell_spec(&path, "case_mux2i_dual_wmin").unwrap();
+        assert_eq!(read.internal, spec.internal);
+
+        let no_peer = crate::config::cell_spec(&root.join("tests/cases/cells.toml"), "case_a_bc_d").unwrap();
+        assert!(!spec_entry(&no_peer, Sweep::Mixed).contains("peer"));
+    }
 }
