@@ -9,7 +9,7 @@ export RESTICK_PYTHON := $(VENV)/bin/python
 
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all library cells views verilog widths test check-views signoff clean
+.PHONY: all library cells views verilog widths breaks test check-views signoff clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -57,6 +57,12 @@ $(WIDTH_SOURCES) &: $(CELLS:%=cells/%.cdl) cells/cells.toml $(RESTICK)
 
 build/widths/gds/%.gds build/widths/lef/%.lef: build/widths/cells/%.cdl build/widths/cells/cells.toml python/restick_smt.py $(RESTICK) $(VENV)/bin/python
 	$(RESTICK) --cells build/widths/cells --build build/widths build $*
+
+# a drawn diffusion break: case_oai222 needs one in every form, drawn checks only (signoff/breaks.toml)
+breaks: build/breaks/gds/case_oai222.gds
+
+build/breaks/gds/%.gds build/breaks/lef/%.lef: tests/cases/%.cdl tests/cases/cells.toml python/restick_smt.py $(RESTICK) $(VENV)/bin/python
+	$(RESTICK) --cells tests/cases --build build/breaks build $*
 
 include block/block.mk
 

@@ -1,5 +1,5 @@
 use crate::route::{Column, Routing, LI_WIDTH, NFET_ROWS, PFET_ROWS, ROW_Y, TRACK_X0};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 // Template of sky130_fd_sc_hd, in nm
 pub const HEIGHT: i64 = 2720;
@@ -24,7 +24,8 @@ pub const NWELL_OVERHANG: i64 = 190;
 pub const HVTP_BOTTOM: i64 = 1250;
 pub const NSDM_TOP: i64 = 1015;
 pub const PSDM_BOTTOM: i64 = 1355;
-pub const EDGE_MARGIN: i64 = 135; // half of difftap.3 to the next cell's diffusion
+pub const DIFF_SPACE: i64 = 270; // difftap.3
+pub const EDGE_MARGIN: i64 = DIFF_SPACE / 2; // to the next cell's diffusion
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Layer {
@@ -102,6 +103,8 @@ pub struct Strips<'a> {
     pub gates: &'a [String],
     pub nfet_width: i64,
     pub pfet_width: i64,
+    pub nfet_breaks: &'a BTreeSet<usize>,
+    pub pfet_breaks: &'a BTreeSet<usize>,
 }
 
 // Rows whose licon fits the strip with licon.5a above and below; across the strip every slot gives licon.5c
@@ -152,13 +155,24 @@ pub fn draw(name: &str, strips: &Strips, routing: &Routing, pins: &[String]) -> 
         rail_x += SITE;
     }
 
-    // diffusion strips
-    let left = x(Column::Contact(0)) - CONTACT / 2 - DIFF_ENCLOSURE_SIDE;
-    let right = x(Column::Contact(grid.gates)) + CONTACT / 2 + DIFF_ENCLOSURE_SIDE;
+    // diffusion strips, one rectangle a region
+    let reach = CONTACT / 2 + DIFF_ENCLOSURE_SIDE;
+    let right = x(Column::Contact(grid.gates)) + reach;
     let ntop = NDIFF_BOTTOM + strips.nfet_width;
     let pbottom = PDIFF_TOP - strips.pfet_width;
-    add(Layer::Ndiff, Rect::new(left, NDIFF_BOTTOM, right, ntop), "");
-    add(Layer::Pdiff, Rect::new(left, pbottom, right, PDIFF_TOP), "");
+    for (layer, y0, y1, breaks) in
+        [(Layer::Ndiff, NDIFF_BOTTOM, ntop, strips.nfet_breaks), (Layer::Pdiff, pbottom, PDIFF_TOP, strips.pfet_breaks)]
+    {
+        let mut start = x(Column::Contact(0)) - reach;
+        for slot in breaks {
+            if !grid.splits.contains(slot) {
+                return Err(format!("{}: a strip breaks at slot {}, which the routing grid does not split", name, slot));
+            }
+            add(layer, Rect::new(start, y0, x(Column::Contact(*slot)) + reach, y1), "");
+            start = x(Column::Split(*slot)) - reach;
+        }
+        add(layer, Rect::new(start, y0, right, y1), "");
+    }
 
     // gates with their contacts in the middle channel
     for (k, net) in strips.gates.iter().enumerate() {
@@ -210,4 +224,79 @@ pub fn li1_by_net(layout: &CellLayout) -> BTreeMap<String, Vec<Rect>> {
         out.entry(s.net.clone()).or_default().push(s.rect);
     }
     out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::route::Grid;
+
+    // poly.7: diffusion reaches 0.25 um past a gate
+    const DIFF_PAST_GATE: i64 = 250;
+
+    // The routing adds only li1 and contacts, so the strips are drawn over a grid with nothing routed
+    fn unrouted(grid: Grid) -> Routing {
+        Routing {
+            nets: Vec::new(),
+            cells: vec![vec![0; ROW_Y.len()]; grid.columns.len()],
+            xs: grid.xs.clone(),
+            wide: grid.wide.clone(),
+            shapes: Vec::new(),
+            contacts: Vec::new(),
+            pins: Vec::new(),
+            li_squares: 0,
+            grid,
+        }
+    }
+
+    fn strips_of(layout: &CellLayout, layer: Layer) -> Vec<Rect> {
+        layout.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
+    }
+
+    #[test]
+    fn broken_strip_leaves_a_difftap3_gap_and_keeps_poly7() {
+        let gates: Vec<String> = ["A", "B", "C"].iter().map(|g| g.to_string()).collect();
+        let split: BTreeSet<usize> = [2].into_iter().collect();
+        let routing = unrouted(Grid::new(3, &BTreeSet::new(), &split));
+        let strips =
+            Strips { gates: &gates, nfet_width: 650, pfet_width: 1000, nfet_breaks: &split, pfet_breaks: &BTreeSet::new() };
+        let layout = draw("broken", &strips, &routing, &[]).unwrap();
+        let at = |c: Column| routing.xs[routing.grid.index(c)];
+
+        // the nfet strip stops 0.145 um past c2 and starts again 0.145 um before s2
+        let ndiff = strips_of(&layout, Layer::Ndiff);
+        assert_eq!(ndiff.len(), 2);
+        let (left, right) = (ndiff[0], ndiff[1]);
+        assert_eq!(right.x0 - left.x1, 270);
+        assert_eq!(right.x0 - left.x1, DIFF_SPACE);
+        assert_eq!(left.x1 - at(Column::Contact(2)), CONTACT / 2 + DIFF_ENCLOSURE_SIDE);
+        assert_eq!(at(Column::Split(2)) - right.x0, CONTACT / 2 + DIFF_ENCLOSURE_SIDE);
+
+        // the pfet strip runs on through the split slot
+        let pdiff = strips_of(&layout, Layer::Pdiff);
+        assert_eq!(pdiff.len(), 1);
+        assert_eq!((pdiff[0].x0, pdiff[0].x1), (ndiff[0].x0, ndiff[1].x1));
+
+        // poly.7 on both sides of every gate in every region, the break's ends included
+        let gate_lines: Vec<Rect> =
+            strips_of(&layout, Layer::Poly).into_iter().filter(|r| r.x1 - r.x0 == GATE_LENGTH).collect();
+        assert_eq!(gate_lines.len(), 3);
+        for diff in ndiff.iter().chain(&pdiff) {
+            for gate in gate_lines.iter().filter(|g| g.x0 < diff.x1 && g.x1 > diff.x0) {
+                assert!(gate.x0 - diff.x0 >= DIFF_PAST_GATE && diff.x1 - gate.x1 >= DIFF_PAST_GATE, "{:?} over {:?}", gate, diff);
+            }
+        }
+        assert_eq!(left.x1 - (at(Column::Gate(2)) + GATE_LENGTH / 2), 310);
+        assert_eq!((at(Column::Gate(3)) - GATE_LENGTH / 2) - right.x0, 310);
+    }
+
+    #[test]
+    fn break_on_a_slot_that_is_not_split_is_refused() {
+        let gates: Vec<String> = ["A", "B", "C"].iter().map(|g| g.to_string()).collect();
+        let routing = unrouted(Grid::new(3, &BTreeSet::new(), &BTreeSet::new()));
+        let breaks: BTreeSet<usize> = [1].into_iter().collect();
+        let strips = Strips { gates: &gates, nfet_width: 650, pfet_width: 1000, nfet_breaks: &BTreeSet::new(), pfet_breaks: &breaks };
+        let error = draw("unsplit", &strips, &routing, &[]).unwrap_err();
+        assert!(error.contains("slot 1"), "{}", error);
+    }
 }

@@ -6,14 +6,18 @@ use crate::netlist::{Device, Polarity, Subckt};
 use rust_decimal::prelude::ToPrimitive;
 use rust_decimal::Decimal;
 use crate::order::{self, Order, Problem};
-use crate::route::{self, Grid, Request, Routing};
-use crate::smt::Failure;
+use crate::route::{self, Grid, Request, Routing, Slot};
+use crate::smt::{self, Failure, SolveError};
+use std::fmt::Write;
 use std::path::Path;
 
 pub const ORDER_RLIMIT: u64 = 20_000_000;
 pub const ROUTE_RLIMIT: u64 = 400_000_000;
-// Orders of equal breaks and output regions that are routed before the narrowest is kept
+// Orders of equal breaks and output regions that are routed before the narrowest is kept, and
+// orders of one break count that may fail to route before the search moves to more breaks
 pub const ORDER_TRIES: usize = 6;
+// Orders tried in all, over every break count
+pub const ORDER_LIMIT: usize = 4 * ORDER_TRIES;
 // Sets of widened slots tried for one order, fewest first
 pub const WIDE_TRIES: usize = 16;
 
@@ -81,6 +85,38 @@ pub fn strip_nets(graph: &Graph, row: &order::Row) -> Vec<String> {
     row.regions(graph).into_iter().map(|s| s.to_string()).collect()
 }
 
+// The nets of each slot of a row, both of them where the row breaks
+fn strip_slots(graph: &Graph, row: &order::Row) -> Vec<Slot> {
+    let columns = row.placed.len();
+    if columns == 0 {
+        return Vec::new();
+    }
+    let slot = |k: usize| {
+        if k == 0 {
+            return Slot::Through(row.ends(graph, 0).0.to_string());
+        }
+        let left = row.ends(graph, k - 1).1.to_string();
+        if k < columns && row.breaks[k - 1] {
+            Slot::Broken(left, row.ends(graph, k).0.to_string())
+        } else {
+            Slot::Through(left)
+        }
+    };
+    (0..=columns).map(slot).collect()
+}
+
+// The best order not yet tried that has at least the given number of breaks
+fn next_order(problem: &Problem, tried: &[Order], least_breaks: usize, file: &Path) -> Result<Order, SolveError> {
+    if least_breaks == 0 {
+        return order::solve(problem, tried, file, ORDER_RLIMIT);
+    }
+    let mut text = order::write(problem, tried).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
+    writeln!(text, "(assert (>= breaks {}))", least_breaks).unwrap();
+    std::fs::write(file, text).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
+    let model = smt::solve(file, ORDER_RLIMIT)?;
+    order::read(problem, &model).map_err(SolveError::other)
+}
+
 pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnMut(&str)) -> Result<Built, String> {
     let read_back = graph::read_back(cell, spec)?;
     let nfet_width = row_width(cell, Polarity::N, NFET_MIN, NFET_STRIP)?;
@@ -94,9 +130,14 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
     let mut tried: Vec<Order> = Vec::new();
     let mut best: Option<(Order, Routing, CellLayout)> = None;
     let mut failures = Vec::new();
-    for attempt in 0..ORDER_TRIES {
+    let mut least_breaks = 0;
+    let (mut breaks_now, mut orders_now) = (0, 0);
+    for attempt in 0..ORDER_LIMIT {
+        if best.is_some() && orders_now == ORDER_TRIES {
+            break;
+        }
         let file = work.join(format!("order{}.smt2", attempt));
-        let found = match order::solve(&problem, &tried, &file, ORDER_RLIMIT) {
+        let found = match next_order(&problem, &tried, least_breaks, &file) {
             Ok(o) => o,
             Err(e) if attempt > 0 && e.failure == Failure::Unsat => break,
             Err(e) => return Err(e.message),
@@ -109,21 +150,28 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
             }
         }
         tried.push(found.clone());
-        if found.breaks > 0 {
-            failures.push(format!("{}: {} breaks; a broken strip is not drawn yet", file.display(), found.breaks));
-            continue;
+
+        // orders of one break count, counted so that a count whose orders all fail gives way to the next
+        if found.breaks != breaks_now {
+            (breaks_now, orders_now) = (found.breaks, 0);
         }
+        orders_now += 1;
+        if orders_now == ORDER_TRIES {
+            least_breaks = found.breaks + 1;
+        }
+
         let gates: Vec<String> = found.down.placed.iter().map(|p| down.edges[p.edge].gate.clone()).collect();
         let request = Request {
             gates: gates.clone(),
-            down: strip_nets(&down, &found.down),
-            up: strip_nets(&up, &found.up),
+            down: strip_slots(&down, &found.down),
+            up: strip_slots(&up, &found.up),
             down_rows: geometry::nfet_rows(nfet_width),
             up_rows: geometry::pfet_rows(pfet_width),
             pins: pins.clone(),
             ground: VGND.to_string(),
             power: VPWR.to_string(),
         };
+        let splits = request.splits();
         progress(&format!(
             "{}: order {} gates {} breaks {} output regions {}",
             cell.name,
@@ -133,9 +181,9 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
             found.output_regions
         ));
         let mut routed = None;
-        for (option, wide) in Grid::wide_options(gates.len()).iter().enumerate().take(WIDE_TRIES) {
+        for (option, wide) in Grid::wide_options(gates.len(), &splits).iter().enumerate().take(WIDE_TRIES) {
             let route_file = work.join(format!("route{}_{}.smt2", attempt, option));
-            match route::solve(&Grid::new(gates.len(), wide), &request, &route_file, ROUTE_RLIMIT) {
+            match route::solve(&Grid::new(gates.len(), wide, &splits), &request, &route_file, ROUTE_RLIMIT) {
                 Ok(r) => {
                     routed = Some(r);
                     break;
@@ -147,18 +195,26 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
         let routing = match routed {
             Some(r) => r,
             None => {
-                failures.push(format!("order {}: no routing with up to {} widenings tried", attempt, WIDE_TRIES));
+                failures.push(format!(
+                    "{}: gates {} with {} breaks: no routing with up to {} sets of widened slots",
+                    file.display(),
+                    gates.join(" "),
+                    found.breaks,
+                    WIDE_TRIES
+                ));
                 continue;
             }
         };
-        let strips = Strips { gates: &gates, nfet_width, pfet_width };
+        let (nfet_breaks, pfet_breaks) = (route::broken(&request.down), route::broken(&request.up));
+        let strips = Strips { gates: &gates, nfet_width, pfet_width, nfet_breaks: &nfet_breaks, pfet_breaks: &pfet_breaks };
         let layout = geometry::draw(&cell.name, &strips, &routing, &pins)?;
         progress(&format!(
-            "{}: route {} width {} nm, {} widened slots, {} li1 squares",
+            "{}: route {} width {} nm, {} widened slots, {} split slots, {} li1 squares",
             cell.name,
             attempt,
             layout.width,
             routing.wide.len(),
+            routing.grid.splits.len(),
             routing.li_squares
         ));
         let better = match &best {

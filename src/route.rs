@@ -1,4 +1,4 @@
-use crate::geometry::Rect;
+use crate::geometry::{Rect, CONTACT, DIFF_ENCLOSURE_SIDE, DIFF_SPACE};
 use crate::smt::{self, SolveError};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
@@ -21,6 +21,8 @@ pub const POLY_PAD_HALF: i64 = 165; // li1 over the polysilicon contact, li.5 ab
 pub const FIRST_CONTACT_X: i64 = 280;
 pub const HALF_PITCH: i64 = 240;
 pub const WIDE_HALF_PITCH: i64 = 340;
+// difftap.3 between the two diffusion ends of a broken strip, each as far past its contact as at the cell's ends
+pub const SPLIT_GAP: i64 = 2 * (CONTACT / 2 + DIFF_ENCLOSURE_SIDE) + DIFF_SPACE;
 pub const END_OFFSET: i64 = 100;
 pub const TRACK_X0: i64 = 230;
 pub const TRACK_PITCH: i64 = 460;
@@ -30,16 +32,42 @@ pub const PIN_TRACK_ROWS: [i64; 6] = [510, 850, 1190, 1530, 1870, 2210];
 pub enum Column {
     Left,
     Contact(usize),
+    Split(usize),
     Gate(usize),
     Right,
+}
+
+// The nets of one diffusion slot: one where the strip runs on, two where it breaks
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Slot {
+    Through(String),
+    Broken(String, String),
+}
+
+impl Slot {
+    pub fn is_broken(&self) -> bool {
+        matches!(self, Slot::Broken(..))
+    }
+
+    pub fn regions(&self) -> Vec<&str> {
+        match self {
+            Slot::Through(net) => vec![net],
+            Slot::Broken(left, right) => vec![left, right],
+        }
+    }
+}
+
+// Slots where a strip breaks
+pub fn broken(slots: &[Slot]) -> BTreeSet<usize> {
+    slots.iter().enumerate().filter(|(_, slot)| slot.is_broken()).map(|(s, _)| s).collect()
 }
 
 // What the routing needs to know of a cell: nets on each diffusion slot, gate nets, contact rows
 #[derive(Clone, Debug)]
 pub struct Request {
     pub gates: Vec<String>,
-    pub down: Vec<String>,
-    pub up: Vec<String>,
+    pub down: Vec<Slot>,
+    pub up: Vec<Slot>,
     pub down_rows: Vec<usize>,
     pub up_rows: Vec<usize>,
     pub pins: Vec<String>,
@@ -47,27 +75,41 @@ pub struct Request {
     pub power: String,
 }
 
+impl Request {
+    // Slots where either strip breaks, which take a second contact column
+    pub fn splits(&self) -> BTreeSet<usize> {
+        broken(&self.down).union(&broken(&self.up)).copied().collect()
+    }
+}
+
 #[derive(Clone, Debug)]
 pub struct Grid {
     pub columns: Vec<Column>,
     pub gates: usize,
     pub wide: BTreeSet<usize>,
+    pub splits: BTreeSet<usize>,
     pub xs: Vec<i64>,
 }
 
 impl Grid {
-    // Interior contact slots 1..gates-1 may be widened so that li1 fits between two polysilicon contacts
-    pub fn new(gates: usize, wide: &BTreeSet<usize>) -> Grid {
+    // Interior contact slots 1..gates-1 may be widened so that li1 fits between two polysilicon contacts,
+    // or split into two contact columns where a strip breaks
+    pub fn new(gates: usize, wide: &BTreeSet<usize>, splits: &BTreeSet<usize>) -> Grid {
+        assert!(wide.is_disjoint(splits), "slots {:?} are both widened and split", wide.intersection(splits).collect::<Vec<_>>());
         let mut columns = vec![Column::Left, Column::Contact(0)];
         for k in 1..=gates {
             columns.push(Column::Gate(k));
             columns.push(Column::Contact(k));
+            if splits.contains(&k) {
+                columns.push(Column::Split(k));
+            }
         }
         columns.push(Column::Right);
         let mut xs = vec![FIRST_CONTACT_X - END_OFFSET];
         for left in 0..columns.len() - 1 {
             let gap = match (columns[left], columns[left + 1]) {
                 (Column::Left, _) | (_, Column::Right) => END_OFFSET,
+                (Column::Contact(_), Column::Split(_)) => SPLIT_GAP,
                 (Column::Contact(s), Column::Gate(_)) | (Column::Gate(_), Column::Contact(s)) if wide.contains(&s) => {
                     WIDE_HALF_PITCH
                 }
@@ -75,15 +117,16 @@ impl Grid {
             };
             xs.push(xs[left] + gap);
         }
-        Grid { columns, gates, wide: wide.clone(), xs }
+        Grid { columns, gates, wide: wide.clone(), splits: splits.clone(), xs }
     }
 
     pub fn index(&self, column: Column) -> usize {
         self.columns.iter().position(|c| *c == column).unwrap()
     }
 
-    pub fn wide_options(gates: usize) -> Vec<BTreeSet<usize>> {
-        let slots: Vec<usize> = (1..gates).collect();
+    // Split slots have their polysilicon contacts far apart already, so they are never widened
+    pub fn wide_options(gates: usize, splits: &BTreeSet<usize>) -> Vec<BTreeSet<usize>> {
+        let slots: Vec<usize> = (1..gates).filter(|s| !splits.contains(s)).collect();
         let mut options: Vec<BTreeSet<usize>> = (0u32..1 << slots.len())
             .map(|mask| slots.iter().enumerate().filter(|(b, _)| mask >> b & 1 == 1).map(|(_, s)| *s).collect())
             .collect();
@@ -219,12 +262,20 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
             request.up.len()
         ));
     }
+    for (strip, list) in [("nfet", &request.down), ("pfet", &request.up)] {
+        if list.first().is_some_and(Slot::is_broken) || list.last().is_some_and(Slot::is_broken) {
+            return Err(format!("the {} strip breaks at the cell's end", strip));
+        }
+    }
+    if request.splits() != grid.splits {
+        return Err(format!("the strips break at slots {:?} but the grid splits slots {:?}", request.splits(), grid.splits));
+    }
     let rows = ROW_Y.len();
     let columns = grid.columns.len();
 
-    // nets that need li1: supplies, pins, gates and nets seen on more than one slot
+    // nets that need li1: supplies, pins, gates and nets seen on more than one diffusion region
     let mut count: BTreeMap<&str, usize> = BTreeMap::new();
-    for n in request.down.iter().chain(&request.up) {
+    for n in request.down.iter().chain(&request.up).flat_map(Slot::regions) {
         *count.entry(n).or_default() += 1;
     }
     let mut routed: BTreeSet<String> = BTreeSet::new();
@@ -248,6 +299,9 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
 
     let mut s = String::new();
     writeln!(s, "; restick routing problem, widened slots {:?}", grid.wide).unwrap();
+    if !grid.splits.is_empty() {
+        writeln!(s, "; split slots {:?}", grid.splits).unwrap();
+    }
     for i in 0..columns {
         for j in 0..rows {
             for n in &all {
@@ -314,59 +368,75 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
         }
     }
 
+    // diffusion regions: a broken slot has one region on each contact column, and a strip that runs
+    // on through a split slot may take its contact on either column
+    let mut regions: Vec<(&String, Vec<usize>, &Vec<usize>)> = Vec::new();
+    for (list, contact_rows) in [(&request.down, &request.down_rows), (&request.up, &request.up_rows)] {
+        if contact_rows.is_empty() {
+            return Err("a diffusion strip has no row for a contact".to_string());
+        }
+        for (slot, nodes) in list.iter().enumerate() {
+            let left = grid.index(Column::Contact(slot));
+            match nodes {
+                Slot::Through(net) if grid.splits.contains(&slot) => {
+                    regions.push((net, vec![left, grid.index(Column::Split(slot))], contact_rows))
+                }
+                Slot::Through(net) => regions.push((net, vec![left], contact_rows)),
+                Slot::Broken(left_net, right_net) => {
+                    regions.push((left_net, vec![left], contact_rows));
+                    regions.push((right_net, vec![grid.index(Column::Split(slot))], contact_rows));
+                }
+            }
+        }
+    }
+
     // contacts: a licon on a contact square needs li1 0.08 um past it on both sides in one direction
     let mut contacts: Vec<(usize, usize, usize)> = Vec::new();
     let mut terminals: BTreeMap<usize, Vec<Vec<String>>> = BTreeMap::new();
     let mut roots: BTreeMap<(usize, usize), (usize, String)> = BTreeMap::new();
-    for (nodes, contact_rows) in [(&request.down, &request.down_rows), (&request.up, &request.up_rows)] {
-        if contact_rows.is_empty() {
-            return Err("a diffusion strip has no row for a contact".to_string());
+    for (net, at, contact_rows) in regions {
+        if !nets.contains(net) {
+            continue;
         }
-        for (slot, net) in nodes.iter().enumerate() {
-            if !nets.contains(net) {
-                continue;
-            }
-            let n = id(net);
-            let i = grid.index(Column::Contact(slot));
-            let mut options = Vec::new();
-            for j in contact_rows {
-                let j = *j;
-                let k = format!("k_{}_{}", i, j);
-                contacts.push((i, j, n));
-                let sq = square(grid, i, j);
-                let mut pad = |side: &str, rect: Rect| -> String {
-                    let name = format!("p{}_{}_{}", side, i, j);
-                    writeln!(s, "(declare-const {} Bool)\n(assert (=> {} {}))", name, name, x(i, j, n)).unwrap();
-                    pieces.push(Piece {
-                        rect,
-                        present: name.clone(),
-                        owner: Owner::Square(i, j),
-                        other: None,
-                        kind: Kind::Pad,
-                    });
-                    name
-                };
-                let up = pad("u", Rect::new(sq.x0, sq.y1, sq.x1, sq.y1 + LI_ENCLOSURE));
-                let down = pad("d", Rect::new(sq.x0, sq.y0 - LI_ENCLOSURE, sq.x1, sq.y0));
-                let left = pad("l", Rect::new(sq.x0 - LI_ENCLOSURE, sq.y0, sq.x0, sq.y1));
-                let right = pad("r", Rect::new(sq.x1, sq.y0, sq.x1 + LI_ENCLOSURE, sq.y1));
-                let vertical = format!("(and (or {} u_{}_{}) (or {} u_{}_{}))", up, i, j, down, i, j - 1);
-                let horizontal = format!(
-                    "(and (or {} {}) (or {} {}))",
-                    left,
-                    if i > 0 { format!("h_{}_{}", i - 1, j) } else { "false".into() },
-                    right,
-                    if i + 1 < columns { format!("h_{}_{}", i, j) } else { "false".into() }
-                );
-                writeln!(s, "(declare-const {} Bool)\n(assert (=> {} (and {} (or {} {}))))", k, k, x(i, j, n), vertical, horizontal).unwrap();
-                options.push(k);
-            }
-            let first = !terminals.contains_key(&n);
-            terminals.entry(n).or_default().push(options.clone());
-            if first && !request.gates.contains(net) && net != &request.ground && net != &request.power {
-                for j in contact_rows {
-                    roots.insert((i, *j), (n, format!("k_{}_{}", i, j)));
-                }
+        let n = id(net);
+        let spots: Vec<(usize, usize)> = at.iter().flat_map(|i| contact_rows.iter().map(move |j| (*i, *j))).collect();
+        let mut options = Vec::new();
+        for &(i, j) in &spots {
+            let k = format!("k_{}_{}", i, j);
+            contacts.push((i, j, n));
+            let sq = square(grid, i, j);
+            let mut pad = |side: &str, rect: Rect| -> String {
+                let name = format!("p{}_{}_{}", side, i, j);
+                writeln!(s, "(declare-const {} Bool)\n(assert (=> {} {}))", name, name, x(i, j, n)).unwrap();
+                pieces.push(Piece {
+                    rect,
+                    present: name.clone(),
+                    owner: Owner::Square(i, j),
+                    other: None,
+                    kind: Kind::Pad,
+                });
+                name
+            };
+            let up = pad("u", Rect::new(sq.x0, sq.y1, sq.x1, sq.y1 + LI_ENCLOSURE));
+            let down = pad("d", Rect::new(sq.x0, sq.y0 - LI_ENCLOSURE, sq.x1, sq.y0));
+            let left = pad("l", Rect::new(sq.x0 - LI_ENCLOSURE, sq.y0, sq.x0, sq.y1));
+            let right = pad("r", Rect::new(sq.x1, sq.y0, sq.x1 + LI_ENCLOSURE, sq.y1));
+            let vertical = format!("(and (or {} u_{}_{}) (or {} u_{}_{}))", up, i, j, down, i, j - 1);
+            let horizontal = format!(
+                "(and (or {} {}) (or {} {}))",
+                left,
+                if i > 0 { format!("h_{}_{}", i - 1, j) } else { "false".into() },
+                right,
+                if i + 1 < columns { format!("h_{}_{}", i, j) } else { "false".into() }
+            );
+            writeln!(s, "(declare-const {} Bool)\n(assert (=> {} (and {} (or {} {}))))", k, k, x(i, j, n), vertical, horizontal).unwrap();
+            options.push(k);
+        }
+        let first = !terminals.contains_key(&n);
+        terminals.entry(n).or_default().push(options);
+        if first && !request.gates.contains(net) && net != &request.ground && net != &request.power {
+            for (i, j) in spots {
+                roots.insert((i, j), (n, format!("k_{}_{}", i, j)));
             }
         }
     }
@@ -620,7 +690,7 @@ pub fn read(grid: &Grid, encoding: &Encoding, model: &smt::Model) -> Result<Rout
 }
 
 pub fn solve(grid: &Grid, request: &Request, file: &Path, rlimit: u64) -> Result<Routing, SolveError> {
-    let encoding = write(grid, request).map_err(SolveError::other)?;
+    let encoding = write(grid, request).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
     std::fs::write(file, &encoding.text).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
     let model = smt::solve(file, rlimit)?;
     read(grid, &encoding, &model).map_err(SolveError::other)
@@ -641,6 +711,7 @@ pub fn picture(routing: &Routing) -> String {
             Column::Left => "L".to_string(),
             Column::Right => "R".to_string(),
             Column::Contact(k) => format!("c{}", k),
+            Column::Split(k) => format!("s{}", k),
             Column::Gate(k) => format!("g{}", k),
         })
         .collect();
@@ -666,13 +737,24 @@ pub fn picture(routing: &Routing) -> String {
 mod tests {
     use super::*;
 
+    fn list(v: &[&str]) -> Vec<String> {
+        v.iter().map(|s| s.to_string()).collect()
+    }
+
+    fn through(v: &[&str]) -> Vec<Slot> {
+        v.iter().map(|s| Slot::Through(s.to_string())).collect()
+    }
+
+    fn none() -> BTreeSet<usize> {
+        BTreeSet::new()
+    }
+
     // re_oai21_1 in the order A1 A2 B1
     fn request() -> Request {
-        let list = |v: &[&str]| v.iter().map(|s| s.to_string()).collect::<Vec<String>>();
         Request {
             gates: list(&["A1", "A2", "B1"]),
-            down: list(&["na", "VGND", "na", "Y"]),
-            up: list(&["VPWR", "pa", "Y", "VPWR"]),
+            down: through(&["na", "VGND", "na", "Y"]),
+            up: through(&["VPWR", "pa", "Y", "VPWR"]),
             down_rows: vec![1, 2],
             up_rows: vec![4, 5, 6],
             pins: list(&["A1", "A2", "B1", "Y"]),
@@ -689,7 +771,7 @@ mod tests {
     }
 
     fn solve_with(name: &str, wide: &[usize], extra: &dyn Fn(&Encoding, &Grid) -> String) -> Result<Routing, smt::SolveError> {
-        let grid = Grid::new(3, &wide.iter().copied().collect());
+        let grid = Grid::new(3, &wide.iter().copied().collect(), &none());
         let mut encoding = write(&grid, &request()).unwrap();
         encoding.text.push_str(&extra(&encoding, &grid));
         solve_encoding(name, &grid, &encoding)
@@ -746,7 +828,7 @@ mod tests {
     fn squares_a_full_spacing_apart_are_left_free() {
         // widening slot 1 puts c1 0.34 um from g1, exactly li.3 apart, so no clause ties the two squares
         let pair = |wide: &[usize]| {
-            let grid = Grid::new(3, &wide.iter().copied().collect());
+            let grid = Grid::new(3, &wide.iter().copied().collect(), &none());
             let (c1, g1) = (grid.index(Column::Contact(1)), grid.index(Column::Gate(1)));
             let text = write(&grid, &request()).unwrap().text;
             let head = format!("(assert (or (not {}) (not {}) ", o(g1, 2), o(c1, 2));
@@ -763,7 +845,7 @@ mod tests {
     fn tab_beside_a_pad_leaves_no_notch() {
         let mut narrow = request();
         narrow.down_rows = vec![1];
-        let grid = Grid::new(3, &[1, 2].into_iter().collect());
+        let grid = Grid::new(3, &[1, 2].into_iter().collect(), &none());
         let mut encoding = write(&grid, &narrow).unwrap();
         let (c2, g3) = (grid.index(Column::Contact(2)), grid.index(Column::Gate(3)));
         let pad = encoding
@@ -816,6 +898,139 @@ mod tests {
     fn request_of_wrong_size_fails() {
         let mut r = request();
         r.down.pop();
-        assert!(write(&Grid::new(3, &BTreeSet::new()), &r).is_err());
+        assert!(write(&Grid::new(3, &none(), &none()), &r).is_err());
+    }
+
+    #[test]
+    fn split_slot_has_two_contact_columns_0_56_um_apart() {
+        let grid = Grid::new(4, &[1].into_iter().collect(), &[2].into_iter().collect());
+        let at = |c: Column| grid.xs[grid.index(c)];
+        assert_eq!(at(Column::Split(2)) - at(Column::Contact(2)), 560);
+        assert_eq!(at(Column::Contact(2)) - at(Column::Gate(2)), HALF_PITCH);
+        assert_eq!(at(Column::Gate(3)) - at(Column::Split(2)), HALF_PITCH);
+        assert_eq!(at(Column::Contact(1)) - at(Column::Gate(1)), WIDE_HALF_PITCH);
+        assert_eq!(at(Column::Contact(3)) - at(Column::Gate(3)), HALF_PITCH);
+        assert_eq!(grid.columns.iter().filter(|c| matches!(c, Column::Split(_))).count(), 1);
+        assert!(!grid.columns.contains(&Column::Split(1)));
+    }
+
+    #[test]
+    fn split_slots_are_never_widened() {
+        let options = Grid::wide_options(4, &[2].into_iter().collect());
+        assert_eq!(options.len(), 4);
+        assert!(options.iter().all(|o| !o.contains(&2)));
+        assert_eq!(options[0], none());
+    }
+
+    // Y = !((A | C) & B) with the nfet row broken at slot 2 and the pfet row running on through it:
+    // nfet Y A n1 B VGND | n1 C Y, pfet pa A VPWR B Y C pa
+    fn broken_request() -> Request {
+        Request {
+            gates: list(&["A", "B", "C"]),
+            down: vec![
+                Slot::Through("Y".into()),
+                Slot::Through("n1".into()),
+                Slot::Broken("VGND".into(), "n1".into()),
+                Slot::Through("Y".into()),
+            ],
+            up: through(&["pa", "VPWR", "Y", "pa"]),
+            down_rows: vec![1, 2],
+            up_rows: vec![4, 5, 6],
+            pins: list(&["A", "B", "C", "Y"]),
+            ground: "VGND".into(),
+            power: "VPWR".into(),
+        }
+    }
+
+    #[test]
+    fn break_in_one_row_gives_each_region_its_own_terminal() {
+        let request = broken_request();
+        assert_eq!(request.splits(), [2].into_iter().collect());
+        let grid = Grid::new(3, &none(), &request.splits());
+        let encoding = write(&grid, &request).unwrap();
+        let (c2, s2) = (grid.index(Column::Contact(2)), grid.index(Column::Split(2)));
+
+        // n1 and pa lie on two regions each, so both need li1
+        for net in ["n1", "pa", "Y", "VGND"] {
+            assert!(encoding.nets.contains(&net.to_string()), "{} is not routed", net);
+        }
+        let net_at = |i: usize, j: usize| -> Vec<&str> {
+            encoding.contacts.iter().filter(|(a, b, _)| *a == i && *b == j).map(|(_, _, n)| encoding.nets[n - 1].as_str()).collect()
+        };
+        for j in [1, 2] {
+            assert_eq!(net_at(c2, j), vec!["VGND"]);
+            assert_eq!(net_at(s2, j), vec!["n1"]);
+        }
+        for j in [4, 5, 6] {
+            assert_eq!(net_at(c2, j), vec!["Y"]);
+            assert_eq!(net_at(s2, j), vec!["Y"]);
+        }
+
+        // the two nfet regions are separate terminals, and the pfet region takes its contact on either column
+        let k = |i: usize, rows: &[usize]| rows.iter().map(|j| format!("k_{}_{}", i, j)).collect::<Vec<_>>().join(" ");
+        assert!(encoding.text.contains(&format!("(assert (or {}))\n", k(c2, &[1, 2]))));
+        assert!(encoding.text.contains(&format!("(assert (or {}))\n", k(s2, &[1, 2]))));
+        assert!(encoding.text.contains(&format!("(assert (or {} {}))\n", k(c2, &[4, 5, 6]), k(s2, &[4, 5, 6]))));
+    }
+
+    #[test]
+    fn break_needs_a_split_grid_and_an_inner_slot() {
+        let request = broken_request();
+        let error = write(&Grid::new(3, &none(), &none()), &request).err().unwrap();
+        assert!(error.contains("slots {2}"), "{}", error);
+        let mut end = broken_request();
+        end.down[3] = Slot::Broken("Y".into(), "n1".into());
+        let error = write(&Grid::new(3, &none(), &request.splits()), &end).err().unwrap();
+        assert!(error.contains("cell's end"), "{}", error);
+    }
+
+    // Squares of one net that are neighbours are always joined by a segment, so a walk over them follows li1
+    fn joined_by_li1(routing: &Routing, from: (usize, usize), to: (usize, usize)) -> bool {
+        let net = routing.cells[from.0][from.1];
+        let mut seen = BTreeSet::from([from]);
+        let mut next = vec![from];
+        while let Some((i, j)) = next.pop() {
+            if (i, j) == to {
+                return true;
+            }
+            let around = [(i.wrapping_sub(1), j), (i + 1, j), (i, j.wrapping_sub(1)), (i, j + 1)];
+            for (a, b) in around {
+                if a < routing.cells.len() && b < ROW_Y.len() && routing.cells[a][b] == net && seen.insert((a, b)) {
+                    next.push((a, b));
+                }
+            }
+        }
+        false
+    }
+
+    #[test]
+    fn broken_request_routes_and_joins_both_regions() {
+        let request = broken_request();
+        let splits = request.splits();
+        let mut routed = None;
+        for (option, wide) in Grid::wide_options(3, &splits).iter().enumerate() {
+            let grid = Grid::new(3, wide, &splits);
+            let encoding = write(&grid, &request).unwrap();
+            match solve_encoding(&format!("broken_{}", option), &grid, &encoding) {
+                Ok(r) => {
+                    routed = Some(r);
+                    break;
+                }
+                Err(e) => assert_eq!(e.failure, smt::Failure::Unsat, "{}", e.message),
+            }
+        }
+        let routing = routed.expect("no set of widened slots routes the broken request");
+        let grid = &routing.grid;
+        let nfet = |net: &str, column: Column| {
+            routing.contacts.iter().find(|(i, j, n)| n == net && *i == grid.index(column) && NFET_ROWS.contains(j)).map(|(i, j, _)| (*i, *j))
+        };
+        let left = nfet("n1", Column::Contact(1)).expect("n1 has no contact left of the break");
+        let right = nfet("n1", Column::Split(2)).expect("n1 has no contact right of the break");
+        assert!(joined_by_li1(&routing, left, right), "li1 does not join the two regions of n1");
+        assert!(nfet("VGND", Column::Contact(2)).is_some(), "VGND has no contact left of the break");
+        let y = routing.contacts.iter().find(|(_, j, n)| n == "Y" && PFET_ROWS.contains(j)).expect("Y has no pfet contact");
+        assert!([grid.index(Column::Contact(2)), grid.index(Column::Split(2))].contains(&y.0));
+        let picture = picture(&routing);
+        assert!(picture.lines().any(|l| l.contains("c2") && l.contains("s2")), "{}", picture);
     }
 }

@@ -9,6 +9,7 @@ A restick cell is two diffusion strips crossed by vertical gates. The nfet strip
 | L | 0.10 um left of the first slot | li1 only, for a net that must pass the first gate's contact |
 | slot k | 0.28 um, then 0.48 um apart | diffusion contacts of that slot in both strips |
 | gate k | 0.24 um right of slot k-1 | the poly line, its polysilicon contact at 1.165 um |
+| split k | 0.56 um right of slot k, where a strip breaks | diffusion contacts right of the break |
 | R | 0.10 um right of the last slot | li1 only |
 
 The 0.48 um gate pitch is set by the polysilicon contact pads. Each pad is 0.27 um wide (licon.8), two pads on neighbouring gates must be 0.21 um apart (poly.2), and the channel between the strips holds only one row of them. The contact must sit at 1.160 to 1.165 um, 0.19 um above the nfet strip (licon.14) and 0.235 um below the pfet strip (licon.9 with psdm.5a), so every pad is at 1.165 um. The end slots have 0.06 um of diffusion beyond the contact so that a contact may sit 0.04 um from the strip's edge (licon.5a and licon.5c).
@@ -50,4 +51,26 @@ Connectivity is posed as a distance that falls along every net to its root (a ra
   700    .  [G   g   g   g  [G   .   .   f
   360    .   .   .  [D   .   .   .  [F   f
     0    d   d   d   d   d   d   d   d   d
+```
+
+## Broken strips
+
+Some functions have no order that walks both rows without a break. tests/cases/case_oai222.cdl is one, and its comment shows why. Where either row breaks at slot k, the slot is split into two contact columns. Slot k keeps its place 0.24 um right of gate k, and a second column, split k, stands 0.56 um further right and 0.24 um left of gate k+1. The broken row's diffusion ends 0.145 um past the contact on slot k, as it does at the cell's ends (licon.5c), and starts again 0.145 um before split k. That leaves 0.27 um between the two ends, which is difftap.3, and 0.31 um of diffusion beyond each gate, more than the 0.25 um of poly.7. The other row runs on through the slot.
+
+In the broken row, slot k carries the left region's net and split k the right region's net, and each is a terminal of its own. In the unbroken row the slot's one net may take its contact on either column. A net on more than one region needs li1, as it does without a break, so the two sides of a break are joined by li1 wherever they carry one net. A split slot is never widened, because its polysilicon pads are already 0.77 um apart. Note that li1 cannot cross the channel there either, because each contact column stands 0.24 um from a gate's pad.
+
+Orders come from the solver with the fewest breaks first and then the fewest output regions. Up to six orders of one break count are routed. When none of them routes, the search asks for orders with more breaks, with at most 24 orders in all.
+
+For example, `make breaks` builds case_oai222 in the order A2, A1, B1, B2, C2, C1. The nfet strip breaks at slot 4 between n1 and VGND, while the pfet strip runs on with Y, whose contact the router put on c4. In route.txt the split column is headed s4, and n2 joins its regions on both sides of the break at row 2.
+
+```
+         L  c0  g1  c1  g2  c2  g3  c3  g4  c4  s4  g5  c5  g6  c6   R
+ 2720    h   h   h   h   h   h   h   h   h   h   h   h   h   h   h   h      a = A1, b = A2, c = B1
+ 2295    .   .   .   .   .  [H   .   .   .   .   f   .   .   .  [H   .      d = B2, e = C1, f = C2
+ 1955    .   .   .   .   .   .   .   i   i  [I   f   .   .   .   .   e      g = VGND, h = VPWR
+ 1615    i  [I   i   i   i   i   i   i   .   .   f   f   .   .   .   e      i = Y, j = n1, k = n2
+ 1165    i   .   b   .   a   .   c   .   d   .   .   f   .   e   e   e
+  700    i   i   i  [I   .   .   .  [K   k   k   k   k  [K   .   .   .
+  360    .  [J   j   j   j  [J   j   j   j  [J  [G   .   .   .  [G   .
+    0    g   g   g   g   g   g   g   g   g   g   g   g   g   g   g   g
 ```
