@@ -7,8 +7,8 @@
 * nfet walk stays on one node between pairs. The A pair touches Y and n1 only and the C pair n2 and
 * VGND only, so no node serves both and one strip must break. The order A1 A2 B2 B1 C1 C2 gives
 * the pfet strip VPWR pa Y pb VPWR pc Y and the nfet strip n1 Y n1 n2 n1, break, n2 VGND n2, so one
-* break is enough. Reordering the series groups
-* or the chains keeps every one of these degrees, so every form needs the one break.
+* break is enough. Reordering the series groups or the chains keeps every one of these degrees, so
+* every form needs the one break.
 .SUBCKT case_oai222 A1 A2 B1 B2 C1 C2 VGND VNB VPB VPWR Y
 * pull-up
 MP0 pa A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
