@@ -36,9 +36,15 @@ covering test arrives with a later part of the project the row says so.
        form has the common order S, A1, A0, S_N, S in both rows with no
        break, and S and S_N each stay on one vertical poly line as in
        *CMOS Circuit Design Processes*, figure 5-33.
-     - Not built yet. Comes with re_mux2i_1 in a later issue, as a case in
-       ``tests/cases`` for the mux graphs with a known minimum of 0 breaks
-       and as re_mux2i_1 taken through ``signoff run``.
+     - ``cases::tests::case_mux2i_dual`` (the dual form, 0 breaks as written
+       in the order S, A1, A0, S_N, S) and ``cases::tests::case_mux2i_kit``
+       (the kit's pull-up, 2 breaks as written and 0 over every form), each
+       checked against brute force. ``graph::cell_tests`` reads the
+       two-stage mux back with S_N = !S and refuses an undeclared, wrongly
+       declared, undriven or unused internal signal.
+       ``config::tests::internal_signals_are_read`` reads the declaration.
+       re_mux2i_1 itself, taken through ``signoff run``, comes with the
+       central cells that are not built yet.
    * - R2
      - The strips are 0.65 um (nfet) and 1.00 um (pfet) tall, and the x2 kit
        peers put two devices of that width on every input. Left unfolded,
@@ -53,9 +59,12 @@ covering test arrives with a later part of the project the row says so.
        Every finger is a device of its own with its own column, and both rows
        get the same number of fingers for a gate. An x2 cell uses at most two
        fingers per gate, which keeps each row at six devices or fewer.
-     - Not built yet. Comes with folding and the x2 cells, as re_aoi21_2 and
-       re_oai21_2 through ``signoff run`` with their delay rows met, and a
-       folded graph in ``tests/cases``.
+     - The folded graph is in ``tests/cases`` (``case_aoi21_2``, two
+       fingers a device, six devices a row, 0 breaks), and
+       ``cases::tests::case_aoi21_2`` compares the engine with brute force on
+       it. re_aoi21_2 and re_oai21_2 through ``signoff run`` with their delay
+       rows met come with folding and the x2 cells, which are not built
+       yet.
    * - R3
      - The sizing loop extracted layout with a Magic script of its own, while
        the re-simulation, the peer rows and the Liberty all use the netlist
@@ -101,14 +110,16 @@ covering test arrives with a later part of the project the row says so.
        Hand-written CDL is kept in the best form. The engine is compared
        with brute force one form at a time, on the graph as written and on
        the best form.
-     - re_aoi221_1's CDL is written by hand in the best form, with C1
-       between the two parallel pairs. The cargo test of its order problem
-       compares the break count with one worked by hand, and the LVS check
-       of ``signoff run`` covers the cell. The check that every committed CDL
-       is in its best form, the refusal of one that is not, and the cases
-       with a written-form minimum of 1 and a best-form minimum of 0
-       (Y = !(A·(B + C)·D) is one) are not built yet. They come with the
-       Euler engine's form choice and brute-force enumerator.
+     - ``cases::tests::committed_cells_are_in_their_best_form`` runs form
+       choice on every committed CDL and compares the engine with brute
+       force on the written and the best form.
+       ``tests::build_refuses_a_form_that_is_not_best`` writes re_aoi221_1's
+       pull-up in the kit's order and expects the refusal, with C1 between
+       the pairs in the form it prints. ``cases::tests::case_a_bc_d``
+       (Y = !(A·(B + C)·D), 1 break as written and 0 over every form),
+       ``case_mux2i_kit`` and ``case_four_odd`` compare the engine with
+       brute force and with the minima worked in their files, form by form.
+       The LVS check of ``signoff run`` covers re_aoi221_1.
    * - R6
      - The build wrote LEF, Liberty and Verilog straight over the committed
        views. If a routing change moves re_oai21_1's A2 pin by one track and

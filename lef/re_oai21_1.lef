@@ -13,9 +13,9 @@ MACRO re_oai21_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.435 1.000 0.605 1.330 ; 
-                RECT 0.435 1.080 0.605 1.250 ; 
-                RECT 0.435 1.080 0.775 1.275 ; 
+                RECT 1.525 1.080 1.765 1.275 ; 
+                RECT 1.595 1.000 1.765 1.330 ; 
+                RECT 1.595 1.080 1.765 1.250 ; 
         END 
     END A1 
     PIN A2 
@@ -33,9 +33,9 @@ MACRO re_oai21_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.525 1.080 1.765 1.275 ; 
-                RECT 1.595 1.000 1.765 1.330 ; 
-                RECT 1.595 1.080 1.765 1.250 ; 
+                RECT 0.435 1.000 0.605 1.330 ; 
+                RECT 0.435 1.080 0.605 1.250 ; 
+                RECT 0.435 1.080 0.775 1.275 ; 
         END 
     END B1 
     PIN VGND 
@@ -77,24 +77,24 @@ MACRO re_oai21_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.275 1.530 1.355 1.700 ; 
-                RECT 1.355 1.530 1.525 1.700 ; 
-                RECT 1.355 1.530 1.765 1.700 ; 
-                RECT 1.595 1.530 1.765 1.700 ; 
-                RECT 1.595 1.530 2.005 1.700 ; 
-                RECT 1.755 0.275 1.835 0.445 ; 
-                RECT 1.835 0.275 2.005 0.445 ; 
-                RECT 1.835 0.275 2.105 0.445 ; 
-                RECT 1.835 1.530 2.005 1.700 ; 
-                RECT 1.835 1.530 2.105 1.700 ; 
-                RECT 1.935 0.275 2.105 0.445 ; 
-                RECT 1.935 0.275 2.105 0.785 ; 
-                RECT 1.935 0.615 2.105 0.785 ; 
-                RECT 1.935 0.615 2.105 1.250 ; 
-                RECT 1.935 1.080 2.105 1.250 ; 
-                RECT 1.935 1.080 2.105 1.700 ; 
-                RECT 1.935 1.445 2.155 1.700 ; 
-                RECT 1.935 1.530 2.105 1.700 ; 
+                RECT 0.095 0.275 0.265 0.445 ; 
+                RECT 0.095 0.275 0.265 0.785 ; 
+                RECT 0.095 0.275 0.315 0.595 ; 
+                RECT 0.095 0.275 0.365 0.445 ; 
+                RECT 0.095 0.615 0.265 0.785 ; 
+                RECT 0.095 0.615 0.265 1.250 ; 
+                RECT 0.095 1.080 0.265 1.250 ; 
+                RECT 0.095 1.080 0.265 1.700 ; 
+                RECT 0.095 1.530 0.265 1.700 ; 
+                RECT 0.095 1.530 0.365 1.700 ; 
+                RECT 0.195 0.275 0.365 0.445 ; 
+                RECT 0.195 1.530 0.365 1.700 ; 
+                RECT 0.195 1.530 0.605 1.700 ; 
+                RECT 0.365 0.275 0.445 0.445 ; 
+                RECT 0.435 1.530 0.605 1.700 ; 
+                RECT 0.435 1.530 0.945 1.700 ; 
+                RECT 0.775 1.530 0.945 1.700 ; 
+                RECT 0.945 1.530 1.025 1.700 ; 
         END 
     END Y 
     OBS 
@@ -103,13 +103,13 @@ MACRO re_oai21_1
             RECT 0.095 -0.085 0.365 0.085 ; 
             RECT 0.195 -0.085 0.605 0.085 ; 
             RECT 0.435 -0.085 0.945 0.085 ; 
-            RECT 0.695 0.275 0.775 0.445 ; 
-            RECT 0.775 -0.085 0.945 0.445 ; 
             RECT 0.775 -0.085 1.285 0.085 ; 
-            RECT 0.775 0.275 0.945 0.445 ; 
-            RECT 0.945 0.275 1.025 0.445 ; 
             RECT 1.115 -0.085 1.525 0.085 ; 
+            RECT 1.275 0.275 1.355 0.445 ; 
+            RECT 1.355 -0.085 1.525 0.445 ; 
             RECT 1.355 -0.085 1.765 0.085 ; 
+            RECT 1.355 0.275 1.525 0.445 ; 
+            RECT 1.525 0.275 1.605 0.445 ; 
             RECT 1.595 -0.085 2.005 0.085 ; 
             RECT 1.835 -0.085 2.105 0.085 ; 
             RECT 0.000 2.635 2.300 2.805 ; 
@@ -127,17 +127,17 @@ MACRO re_oai21_1
             RECT 1.835 2.210 2.005 2.380 ; 
             RECT 1.835 2.210 2.005 2.805 ; 
             RECT 1.835 2.635 2.105 2.805 ; 
-            RECT 0.115 0.615 0.195 0.785 ; 
-            RECT 0.195 0.615 0.365 0.785 ; 
-            RECT 0.195 0.615 0.605 0.785 ; 
-            RECT 0.435 0.615 0.605 0.785 ; 
-            RECT 0.435 0.615 0.945 0.785 ; 
+            RECT 0.695 0.615 0.775 0.785 ; 
             RECT 0.775 0.615 0.945 0.785 ; 
             RECT 0.775 0.615 1.285 0.785 ; 
             RECT 1.115 0.615 1.285 0.785 ; 
             RECT 1.115 0.615 1.525 0.785 ; 
             RECT 1.355 0.615 1.525 0.785 ; 
-            RECT 1.525 0.615 1.605 0.785 ; 
+            RECT 1.355 0.615 1.765 0.785 ; 
+            RECT 1.595 0.615 1.765 0.785 ; 
+            RECT 1.595 0.615 2.005 0.785 ; 
+            RECT 1.835 0.615 2.005 0.785 ; 
+            RECT 2.005 0.615 2.085 0.785 ; 
     END 
 END re_oai21_1 
 END LIBRARY 

@@ -25,6 +25,7 @@ On a fresh machine, from the repository root:
 | Sign off what was built | `signoff run signoff/restick.toml` |
 | Lay out the width sweep (after `make test` or `make library`) | `make -k widths` |
 | Drawn checks of the width sweep | `signoff run signoff/widths.toml --only drc,abutment,lvs,lef` |
+| Build case_oai222, whose strip must break, and its drawn checks | `make breaks`, then `signoff run signoff/breaks.toml --only drc,abutment,lvs,lef` |
 | List every form of a cell with its breaks and output regions | `build/target/debug/restick forms CELL` |
 | Time the Euler engine and brute force on every cell and case | `make bench-engine` |
 

@@ -54,12 +54,13 @@ case_oai222 needs a break in every form, so it is also built and taken through t
 
 ## Cells
 
-| Cell | Forms | Breaks | Output regions | Gate order |
+| Cell | Forms | Breaks | Output regions | Gate order of the layout |
 |---|---|---|---|---|
 | re_oai21_1 | 4 | 0 | 2 | B1 A2 A1 |
-| re_aoi221_1 | 24 | 0 | 3 | A1 A2 C1 B1 B2 |
+| re_aoi221_1 | 24 | 0 | 3 | A2 A1 C1 B2 B1 |
+| case_oai222 | 48 | 1 | 3 | A2 A1 B1 B2 C2 C1 |
 
-Each build also writes these figures to build/NAME/summary.toml.
+These are the figures of `make library breaks` at commit 591acd6, which every build also writes to build/NAME/summary.toml. Both library cells are written in their best forms, which need no break. case_oai222 is a test case, not a library cell, and its drawn break is shown in doc/layout.md.
 
 ## Benchmark
 

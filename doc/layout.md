@@ -39,17 +39,17 @@ Connectivity is posed as a distance that falls along every net to its root (a ra
 
 ## Example
 
-`make library` leaves a picture of each cell's routing in build/CELL/route.txt, top row first, with one letter a net and a bracket on each diffusion contact. re_oai21_1 in the order A1, A2, B1 routes as below, with slot 1 widened. The output crosses the channel on column R, outside the last gate's contact, and the pull-down node na is strapped at row 2 over the VGND contact in slot 1.
+`make library` leaves a picture of each cell's routing in build/CELL/route.txt, top row first, with one letter a net and a bracket on each diffusion contact. At commit 591acd6, re_oai21_1 was built in the order B1, A2, A1 and routed as below, with slot 1 widened. The output crosses the channel on column L, outside the first gate's contact, and the pull-down node na is strapped at row 2 from slot 1 to slot 3 over the VGND contact in slot 2.
 
 ```
          L  c0  g1  c1  g2  c2  g3  c3   R
  2720    e   e   e   e   e   e   e   e   e      a = A1, b = A2, c = B1
  2295    .  [E   .   .   .   .   .  [E   .      d = VGND, e = VPWR
  1955    .   .   .   .   .   .   .   .   .      f = Y, g = na
- 1615    .   .   .   .   .  [F   f   f   f
- 1165    .   .   a   .   b   .   c   .   f
-  700    .  [G   g   g   g  [G   .   .   f
-  360    .   .   .  [D   .   .   .  [F   f
+ 1615    f   f   f  [F   .   .   .   .   .
+ 1165    f   .   c   .   b   .   a   .   .
+  700    f   .   .  [G   g   g   g  [G   .
+  360    f  [F   .   .   .  [D   .   .   .
     0    d   d   d   d   d   d   d   d   d
 ```
 
@@ -61,16 +61,16 @@ In the broken row, slot k carries the left region's net and split k the right re
 
 Orders come from the solver with the fewest breaks first and then the fewest output regions. Up to six orders of one break count are routed. When none of them routes, the search asks for orders with more breaks, with at most 24 orders in all.
 
-For example, `make breaks` builds case_oai222 in the order A2, A1, B1, B2, C2, C1. The nfet strip breaks at slot 4 between n1 and VGND, while the pfet strip runs on with Y, whose contact the router put on c4. In route.txt the split column is headed s4, and n2 joins its regions on both sides of the break at row 2.
+For example, at commit 591acd6 `make breaks` built case_oai222 in the order A2, A1, B1, B2, C2, C1. The nfet strip breaks at slot 3, with n2 on the left and n1 on the right, and the pfet strip runs on through the split slot, where pb needs no contact because it has only that one region. In route.txt the split column is headed s3. n1 runs along row 1 from slot 0 to split 3, under the contacts of Y and n2, and n2 joins its three regions along row 2.
 
 ```
-         L  c0  g1  c1  g2  c2  g3  c3  g4  c4  s4  g5  c5  g6  c6   R
+         L  c0  g1  c1  g2  c2  g3  c3  s3  g4  c4  g5  c5  g6  c6   R
  2720    h   h   h   h   h   h   h   h   h   h   h   h   h   h   h   h      a = A1, b = A2, c = B1
- 2295    .   .   .   .   .  [H   .   .   .   .   f   .   .   .  [H   .      d = B2, e = C1, f = C2
- 1955    .   .   .   .   .   .   .   i   i  [I   f   .   .   .   .   e      g = VGND, h = VPWR
- 1615    i  [I   i   i   i   i   i   i   .   .   f   f   .   .   .   e      i = Y, j = n1, k = n2
- 1165    i   .   b   .   a   .   c   .   d   .   .   f   .   e   e   e
-  700    i   i   i  [I   .   .   .  [K   k   k   k   k  [K   .   .   .
-  360    .  [J   j   j   j  [J   j   j   j  [J  [G   .   .   .  [G   .
+ 2295    .   .   .   .   .  [H   .   i   i   i  [I   .   .   .  [H   .      d = B2, e = C1, f = C2
+ 1955    .  [I   i   i   i   i   i   i   c   c   c   c   .   .   .   .      g = VGND, h = VPWR
+ 1615    .   .   .   .   .   i   c   c   c   .   .   .   .   .   .   .      i = Y, j = n1, k = n2
+ 1165    .   .   b   .   a   i   c   .   .   d   .   f   .   e   .   .
+  700    .   .   .  [I   i   i   .  [K   k   k  [K   k   k   k  [K   .
+  360    .  [J   j   j   j  [J   j   j  [J   .   .   .  [G   .   .   .
     0    g   g   g   g   g   g   g   g   g   g   g   g   g   g   g   g
 ```
