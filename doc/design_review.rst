@@ -32,7 +32,7 @@ covering test arrives with a later part of the project the row says so.
        signals of a cell with more than one stage (S_N = !S). Graphs are built stage
        by stage, and read-back replaces each internal signal by its
        expression before the truth tables are compared. The pull-up is
-       checked for its function, not its structure. Worked by hand, the dual
+       checked for its function, not its structure. Worked out on the graphs, the dual
        form has the common order S, A1, A0, S_N, S in both rows with no
        break, and S and S_N each stay on one vertical poly line as in
        *CMOS Circuit Design Processes*, figure 5-33.

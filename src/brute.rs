@@ -129,7 +129,7 @@ mod tests {
         }
     }
 
-    // Worked by hand: the nand2 pull-down Y-A-n-B-VGND and pull-up VPWR-A-Y-B-VPWR share A, B
+    // Worked out: the nand2 pull-down Y-A-n-B-VGND and pull-up VPWR-A-Y-B-VPWR share A, B
     // with no break; Y touches the end of the nfet strip and the middle of the pfet strip
     #[test]
     fn nand2_has_one_strip() {
@@ -140,7 +140,7 @@ mod tests {
         checker::check(&down, &up, &order, "Y").unwrap();
     }
 
-    // Worked by hand: two devices with no common net need one break, whatever the order
+    // Worked out: two devices with no common net need one break, whatever the order
     #[test]
     fn disjoint_devices_need_a_break() {
         let down = graph(Polarity::N, &[("Y", "n", "A"), ("m", "VGND", "B")]);

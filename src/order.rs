@@ -245,7 +245,7 @@ mod tests {
         order
     }
 
-    // Worked by hand: the pull-down VGND-A1-na-A2-VGND then na-B1-Y and the pull-up
+    // Worked out: the pull-down VGND-A1-na-A2-VGND then na-B1-Y and the pull-up
     // VPWR-A1-pa-A2-Y-B1-VPWR walk A1, A2, B1 in both rows, so no break is needed.
     // Y touches one nfet region and one pfet region, the least possible.
     #[test]
@@ -254,7 +254,7 @@ mod tests {
         assert_eq!((order.breaks, order.output_regions), (0, 2));
     }
 
-    // Worked by hand: with C1 between the pairs, the pull-up pa|VPWR|pa|pc|Y|pc and the pull-down
+    // Worked out: with C1 between the pairs, the pull-up pa|VPWR|pa|pc|Y|pc and the pull-down
     // Y|na|VGND|Y|nb|VGND share the gate order A1 A2 C1 B1 B2, so no break is needed. Y sits on
     // one pfet region and two nfet regions; two nfet stacks and C1 end on Y, so no order does better.
     #[test]

@@ -65,3 +65,21 @@ These are the figures of `make library breaks` at commit 591acd6, which every bu
 ## Benchmark
 
 `make bench-engine` runs form choice on every cell and case with a release build and prints the time of the engine (every form's order problem, solved by one z3 runner process) and of brute force on the same forms. It is a benchmark and gates nothing.
+
+The figures below come from `make bench-engine` at commit c5a6481, pinned to one core with `taskset -c 6`.
+
+| Cell or case | Forms | Engine (s) | Brute force (s) |
+|---|---|---|---|
+| re_oai21_1 | 4 | 0.216 | 0.000 |
+| re_aoi221_1 | 24 | 2.298 | 0.037 |
+| case_f_5_6 | 24 | 2.294 | 0.037 |
+| case_slide54 | 12 | 0.588 | 0.003 |
+| case_a_bc_d | 12 | 0.713 | 0.002 |
+| case_mux2i_dual | 8 | 0.903 | 0.016 |
+| case_mux2i_kit | 16 | 2.337 | 0.021 |
+| case_four_odd | 72 | 10.123 | 1.724 |
+| case_aoi21_2 | 4 | 0.470 | 0.072 |
+| case_oai222 | 48 | 12.532 | 1.276 |
+
+The engine's time is nearly all z3. The runner imports z3 once (0.16 s when `import z3` was timed alone on this machine), and the totals above come to 0.1 to 0.26 s a form, while brute force in a release build takes under 2 s on the largest case. The order problem is therefore where form choice can be made faster, not the enumeration of forms. Form choice adds 2.3 s to the layout of re_aoi221_1.
+
