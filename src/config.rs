@@ -40,9 +40,7 @@ fn internal_signals(cell: &RawCell, function: &Expr, output: &str) -> Result<BTr
     let inputs = function.vars();
     let mut out = BTreeMap::new();
     for (name, text) in &cell.internal {
-        let mut chars = name.chars();
-        let good = chars.next().is_some_and(|c| c.is_ascii_alphabetic()) && chars.all(|c| c.is_ascii_alphanumeric() || c == '_');
-        if !good {
+        if !identifier(name) {
             return Err(format!("internal signal '{}' must match [A-Za-z][A-Za-z0-9_]*", name));
         }
         if inputs.contains(name) || name == output || ["VGND", "VNB", "VPB", "VPWR"].contains(&name.as_str()) {
@@ -59,9 +57,12 @@ fn internal_signals(cell: &RawCell, function: &Expr, output: &str) -> Result<BTr
 
 // Cell names become file names, Verilog modules and GDS cells, so they keep to [A-Za-z][A-Za-z0-9_]*
 pub fn check_name(name: &str) -> Result<(), String> {
+    if identifier(name) { Ok(()) } else { Err(format!("cell name '{}' must match [A-Za-z][A-Za-z0-9_]*", name)) }
+}
+
+fn identifier(name: &str) -> bool {
     let mut chars = name.chars();
-    let good = chars.next().is_some_and(|c| c.is_ascii_alphabetic()) && chars.all(|c| c.is_ascii_alphanumeric() || c == '_');
-    if good { Ok(()) } else { Err(format!("cell name '{}' must match [A-Za-z][A-Za-z0-9_]*", name)) }
+    chars.next().is_some_and(|c| c.is_ascii_alphabetic()) && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 
 pub fn read_cells(path: &Path) -> Result<BTreeMap<String, CellSpec>, String> {

@@ -22,7 +22,7 @@ A series stack can be written in any order without changing the function, but th
 
 Because netgen does not swap series devices, restick lays out only a netlist that is already in its best form. For any other it stops and prints the devices as they should be written. For example, re_aoi221_1 with its pull-up in the kit's order (VPWR, A1 ∥ A2, B1 ∥ B2, C1, Y) needs one break, and restick prints the pull-up with C1 between the two pairs, which needs none. `restick forms CELL` lists every form with its counts.
 
-A cell with more than 720 forms (six devices in one stack) is refused rather than cut short.
+A cell with more than 720 forms is refused rather than cut short. Six devices in one stack give exactly 720.
 
 ## Order problem
 
