@@ -45,7 +45,7 @@ pub fn runner() -> String {
     std::env::var("RESTICK_SMT").unwrap_or_else(|_| "python/restick_smt.py".to_string())
 }
 
-// How a solve ended, as the runner's exit code tells it
+// How a solve ended, as the runner's status line tells it
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Failure {
     Unsat,
@@ -70,6 +70,11 @@ impl From<SolveError> for String {
     fn from(error: SolveError) -> String {
         error.message
     }
+}
+
+// Exit codes of python/restick_smt.py, by status
+fn exit_code(status: &str) -> Option<i32> {
+    ["sat", "unsat", "unknown", "input", "rlimit"].iter().position(|s| *s == status).map(|code| code as i32)
 }
 
 // Runs the z3 runner on one problem; unsat, unknown or an exhausted rlimit are errors that name the file
@@ -103,8 +108,11 @@ fn solve_all_with(runner: &str, problems: &[&Path], rlimit: u64) -> Vec<Result<M
     let stderr = String::from_utf8_lossy(&output.stderr);
     let statuses: Vec<(&str, &str)> = stdout.lines().filter_map(|line| line.split_once(' ')).collect();
 
-    // the runner answers every problem in turn; a short answer means it stopped on the way
-    if statuses.len() != problems.len() || statuses.iter().zip(problems).any(|((_, path), p)| Path::new(path) != *p) {
+    // the runner answers every problem in turn and exits with the code of its first failure; a short
+    // answer or another exit code means it stopped on the way
+    let first_failure = statuses.iter().map(|(status, _)| exit_code(status)).find(|code| *code != Some(0)).unwrap_or(Some(0));
+    let answered = statuses.len() == problems.len() && statuses.iter().zip(problems).all(|((_, path), p)| Path::new(path) == *p);
+    if !answered || output.status.code() != first_failure {
         return everything(format!(
             "{}: z3 runner failed ({}) after {} of {} problems: {}",
             problems[0].display(),
@@ -206,6 +214,26 @@ mod tests {
         let error = results[2].as_ref().err().unwrap();
         assert!(error.failure == Failure::Other && error.message.contains("third.smt2"), "{}", error.message);
         assert_eq!(results[3].as_ref().unwrap().int("x").unwrap(), 3);
+    }
+
+    // A runner that answers every problem but then exits with a code its answers do not give has failed
+    #[test]
+    fn runner_exit_must_match_its_answers() {
+        let p = problem("exit_code", "p.smt2", MINIMISE);
+        let fake = p.with_file_name("fake_runner.py");
+        let body = "import sys\nfiles = sys.argv[1:-2]\nfor problem in files[0::2]:\n    open(problem[:-5] + '.model', 'w').write('x 3\\n')\n    print('sat ' + problem)\nsys.exit(int(open(files[0][:-5] + '.code').read()))\n";
+        std::fs::write(&fake, body).unwrap();
+        for (code, fine) in [("0", true), ("1", false), ("139", false)] {
+            std::fs::write(p.with_extension("code"), code).unwrap();
+            let results = solve_all_with(&fake.display().to_string(), &[&p, &p], 100_000);
+            assert_eq!(results.len(), 2);
+            for r in &results {
+                match r {
+                    Ok(model) => assert!(fine && model.int("x").unwrap() == 3, "exit {} passed", code),
+                    Err(e) => assert!(!fine && e.message.contains("z3 runner failed"), "exit {}: {}", code, e.message),
+                }
+            }
+        }
     }
 
     #[test]

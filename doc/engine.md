@@ -81,5 +81,5 @@ The figures below come from `make bench-engine` at commit c5a6481, pinned to one
 | case_aoi21_2 | 4 | 0.470 | 0.072 |
 | case_oai222 | 48 | 12.532 | 1.276 |
 
-The engine's time is nearly all z3. The runner imports z3 once (0.16 s when `import z3` was timed alone on this machine), and the totals above come to 0.1 to 0.26 s a form, while brute force in a release build takes under 2 s on the largest case. The order problem is therefore where form choice can be made faster, not the enumeration of forms. Form choice adds 2.3 s to the layout of re_aoi221_1.
+The engine's time is nearly all z3. The runner imports z3 once (0.16 s when `import z3` was timed alone in build/venv at commit 9783a9e), and the totals above come to 0.1 to 0.26 s a form, while brute force in a release build takes under 2 s on the largest case. The order problem is therefore where form choice can be made faster, not the enumeration of forms. Form choice adds 2.3 s to the layout of re_aoi221_1.
 
