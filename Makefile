@@ -1,5 +1,5 @@
 # restick: build the library (cells, views, block) and run the tests
-CELLS := re_oai21_1 re_aoi221_1
+CELLS := re_oai21_1 re_aoi221_1 re_aoi211_1 re_mux2i_1
 export CELLS
 
 export CARGO_TARGET_DIR := build/target
@@ -75,6 +75,7 @@ check-views: cells
 test: $(VENV)/bin/python
 	cargo test --locked
 	python3 tests/bench/case_c1_rise_test.py
+	python3 tests/bench/case_mux2i_pulse_test.py
 
 # the Euler checker's tests alone, which the planted checker fault must make fail
 test-checker:

@@ -1,4 +1,4 @@
-CELLS ?= re_oai21_1 re_aoi221_1
+CELLS ?= re_oai21_1 re_aoi221_1 re_aoi211_1 re_mux2i_1
 
 BLOCK_WORK := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/restick_block/base
