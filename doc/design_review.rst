@@ -6,8 +6,9 @@ routes the cell on poly and li1, sizes its devices against the kit peer and
 signs the library off with ``signoff``. The plan for this flow was
 reviewed before design work began, and the table below gives every fault that
 was found, its severity, the change made to the plan and the test or run that
-covers it. Only re_oai21_1 and re_aoi221_1 are built so far, and where the
-covering test arrives with a later part of the project the row says so.
+covers it. The four central cells (re_oai21_1, re_aoi221_1, re_aoi211_1 and
+re_mux2i_1) are built so far, and where the covering test arrives with a
+later part of the project the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +44,12 @@ covering test arrives with a later part of the project the row says so.
        two-stage mux back with S_N = !S and refuses an undeclared, wrongly
        declared, undriven or unused internal signal.
        ``config::tests::internal_signals_are_read`` reads the declaration.
-       re_mux2i_1 itself, taken through ``signoff run``, comes with the
-       central cells that are not built yet.
+       re_mux2i_1 itself is built from cells/re_mux2i_1.cdl with
+       S_N = !S declared, in the order S, A0, S_N, A1, S with no break, S on
+       two vertical poly lines and S_N on one, each through both rows. In
+       the .ci/run on a clean clone of commit f759b00, ``signoff run``
+       passed it in lock, drc, abutment, lvs, pex, lef, original and
+       routed, and in logic with the select inverter inside.
    * - R2
      - The strips are 0.65 um (nfet) and 1.00 um (pfet) tall, and the x2 kit
        peers put two devices of that width on every input. Left unfolded,
@@ -212,15 +217,32 @@ it held and what was run.
        series with (A0 parallel S_N). With A0 = A1 = 1, a falling S leaves S
        and S_N both low for one inverter delay, so both pull-down branches
        are off while the S and S_N pfets pull Y up through the inner node. Y
-       shows a false high pulse that no delay or energy row sees. This
-       follows from the logic alone and has not been simulated, because
-       re_mux2i_1 is not built yet.
+       shows a false high pulse that no delay or energy row sees.
      - High
      - Each pull-up branch of the mux must hold a data pfet (for example
        VPWR, A1, S_N, Y and VPWR, S, A0, Y with the gate order S, A1, S_N,
        A0, S), and a bench must show Y's peak as S falls with A0 = A1 = 1.
-     - Not built yet. Listed in the pending list until re_mux2i_1 and its
-       bench exist.
+     - Fixed by the form, and the pulse itself was found small. re_mux2i_1
+       has the pull-up VPWR, A1, S_N, Y and VPWR, S, A0, Y and the pull-down
+       Y, A1, S, VGND and Y, S_N, A0, VGND, in the order S, A0, S_N, A1, S,
+       with no break. The bench case_mux2i_select_pulse in ``signoff run``
+       switches S both ways with A0 = A1 high and with both low and takes
+       Y's largest excursion from its held level over vdd; its row allows
+       0.1. In the .ci/run on a clean clone of commit f759b00, on the
+       extracted layout, it read 0.012 to 0.038 over both corners, loads and ramps (0.038 at tt, 5 fF, 200 ps). Simulated on the schematics
+       with ``signoff sim --schematic`` at commit f759b00 on a copy whose
+       re_mux2i_1.cdl held the dual form of tests/cases, the dual form read
+       0.048 against 0.040 for the built form and 0.013 for
+       sky130_fd_sc_hd__mux2i_1 (tt, 5 fF, 50 ps), and with the select
+       inverter narrowed to 0.42 um in both rows the dual form read
+       0.046. While S and S_N cross near half swing both
+       pull-down branches still conduct in part, so the dual form's pull-up
+       does not carry Y far. The built form's excursion is about three
+       times the peer's because S_N's two devices sit next to Y and couple
+       its edge onto Y. The kit's form keeps data devices next to Y, which
+       costs two breaks here; of the 16 forms that ``restick forms
+       re_mux2i_1`` lists, the built one is the only one with no break. tests/bench/case_mux2i_pulse_test.py tests the bench's
+       arithmetic on stand-in cells.
    * - C2
      - The best form of re_aoi221_1 puts C1 between the two pairs of the
        pull-up, so the node between C1 and the B pair can start low and
@@ -243,6 +265,9 @@ it held and what was run.
        the track grid, only pins must cover a track crossing, clashes are
        computed from the real shapes, and an order whose routing is unsat is
        excluded before the order problem is solved again.
-     - The retry of the next order is in restick now. Whether re_mux2i_1
-       routes on the present grid is untried, because the cell is not built
-       yet, and it stays in the pending list.
+     - Not seen in the built cell. The case is about the dual form's order,
+       which case C1 set aside. re_mux2i_1 routes in its first order,
+       S, A0, S_N, A1, S, in eight sites: S_N passes under Y's nfet contact
+       on the lower nfet row (doc/layout.md shows the routing). The drc,
+       lvs and routed checks of ``signoff run`` in the .ci/run on a clean
+       clone of commit f759b00 passed it.

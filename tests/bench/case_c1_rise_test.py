@@ -4,9 +4,8 @@
 import math
 import os
 import re
-import subprocess
-import sys
-import tempfile
+
+from stand_in import run_tests, simulate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DECK = os.path.join(ROOT, "bench", "case_aoi221_c1_rise.sp")
@@ -29,19 +28,9 @@ bout drive Y i = (v(drive) - v(Y)) / ({base} + {a1} * v(A1) + {a2} * v(A2) + {b1
 
 def run(dut, peer, body=None):
     text = body if body is not None else open(DECK, encoding="utf-8").read()
-    lines = text.splitlines()
-    deck = [lines[0], f".param vdd={VDD} tin={TIN} cload={CLOAD}",
-            STAND_IN.format(name="re_aoi221_1", **dut),
-            STAND_IN.format(name="sky130_fd_sc_hd__a221oi_1", **peer)] + lines[1:]
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "deck.sp")
-        with open(path, "w", encoding="utf-8") as handle:
-            handle.write("\n".join(deck) + "\n")
-        result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder, check=False)
-    values = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M):
-        values[name] = float(value)
-    return values
+    return simulate(text, dict(vdd=VDD, tin=TIN, cload=CLOAD),
+                    [STAND_IN.format(name="re_aoi221_1", **dut),
+                     STAND_IN.format(name="sky130_fd_sc_hd__a221oi_1", **peer)])
 
 
 def close(a, b, tolerance=0.01):
@@ -176,21 +165,8 @@ def test_garbled_deck_gives_no_ratio():
 
 
 if __name__ == "__main__":
-    failed = 0
-    tests = [test_worst_state_in_both_orders, test_each_state_has_its_own_delay,
-             test_dut0_tied_low_fails, test_peer3_tied_low_fails,
-             test_dut_and_peer_exchanged_at_one_k_fail, test_dut_states_out_of_peer_order_fail,
-             test_equal_cells_give_one, test_cell_that_never_rises_gives_no_ratio,
-             test_garbled_deck_gives_no_ratio]
-    for test in tests:
-        try:
-            test()
-            print(f"ok   {test.__name__}")
-        except AssertionError as error:
-            failed += 1
-            print(f"FAIL {test.__name__}: {error}")
-        except Exception as error:
-            failed += 1
-            print(f"FAIL {test.__name__}: {type(error).__name__}: {error}")
-    print(f"{len(tests) - failed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    run_tests([test_worst_state_in_both_orders, test_each_state_has_its_own_delay,
+               test_dut0_tied_low_fails, test_peer3_tied_low_fails,
+               test_dut_and_peer_exchanged_at_one_k_fail, test_dut_states_out_of_peer_order_fail,
+               test_equal_cells_give_one, test_cell_that_never_rises_gives_no_ratio,
+               test_garbled_deck_gives_no_ratio])

@@ -2,10 +2,8 @@
 """Tests of bench/case_mux2i_select_pulse.sp on stand-in cells whose Y moves by a set amount as S switches."""
 
 import os
-import re
-import subprocess
-import sys
-import tempfile
+
+from stand_in import run_tests, simulate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DECK = os.path.join(ROOT, "bench", "case_mux2i_select_pulse.sp")
@@ -25,19 +23,9 @@ bout Y 0 v = v(VPWR) - v(A0) + (v(A0) / v(VPWR) * {high} - (1 - v(A0) / v(VPWR))
 
 def run(dut, peer, body=None, tin=50e-12, cload=5e-15):
     text = body if body is not None else open(DECK, encoding="utf-8").read()
-    lines = text.splitlines()
-    deck = [lines[0], f".param vdd={VDD} tin={tin} cload={cload}",
-            STAND_IN.format(name="re_mux2i_1", **dut),
-            STAND_IN.format(name="sky130_fd_sc_hd__mux2i_1", **peer)] + lines[1:]
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "deck.sp")
-        with open(path, "w", encoding="utf-8") as handle:
-            handle.write("\n".join(deck) + "\n")
-        result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder, check=False)
-    values = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M):
-        values[name] = float(value)
-    return values
+    return simulate(text, dict(vdd=VDD, tin=tin, cload=cload),
+                    [STAND_IN.format(name="re_mux2i_1", **dut),
+                     STAND_IN.format(name="sky130_fd_sc_hd__mux2i_1", **peer)])
 
 
 def close(a, b, tolerance=0.002):
@@ -95,20 +83,7 @@ def test_garbled_deck_gives_no_figure():
 
 
 if __name__ == "__main__":
-    failed = 0
-    tests = [test_high_data_bump_is_measured, test_larger_excursion_wins_in_both_orders,
-             test_just_past_the_limit_and_just_under, test_dut_and_peer_are_kept_apart,
-             test_slow_edge_and_heavy_load_still_reach_the_bump, test_missing_cell_gives_no_figure,
-             test_garbled_deck_gives_no_figure]
-    for test in tests:
-        try:
-            test()
-            print(f"ok   {test.__name__}")
-        except AssertionError as error:
-            failed += 1
-            print(f"FAIL {test.__name__}: {error}")
-        except Exception as error:
-            failed += 1
-            print(f"FAIL {test.__name__}: {type(error).__name__}: {error}")
-    print(f"{len(tests) - failed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    run_tests([test_high_data_bump_is_measured, test_larger_excursion_wins_in_both_orders,
+               test_just_past_the_limit_and_just_under, test_dut_and_peer_are_kept_apart,
+               test_slow_edge_and_heavy_load_still_reach_the_bump, test_missing_cell_gives_no_figure,
+               test_garbled_deck_gives_no_figure])

@@ -13,7 +13,7 @@ Only a run of `signoff` that ends in SIGNOFF PASS is signed off. Everything that
 | re_aoi211_1 | Y = !(A1·A2 + B1 + C1) | sky130_fd_sc_hd__a211oi_1 | 6 (peer 6) |
 | re_mux2i_1 | Y = !(S ? A1 : A0), with its select inverter | sky130_fd_sc_hd__mux2i_1 | 8 (peer 8) |
 
-The widths are those of the layouts that `make library` builds from the committed sources. re_oai21_1 cannot fit in four sites at our 0.48 um gate pitch, because three gates with their end contacts need 2.00 um; the kit's cell reaches 1.84 um with staggered polysilicon contacts and a narrower B1 pfet. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit.
+The widths are those of the layouts that `make library` built from the committed sources in the .ci/run on a clean clone of commit f759b00. re_oai21_1 cannot fit in four sites at our 0.48 um gate pitch, because three gates with their end contacts need 2.00 um; the kit's cell reaches 1.84 um with staggered polysilicon contacts and a narrower B1 pfet. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit.
 
 ## Commands
 

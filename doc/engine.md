@@ -58,20 +58,24 @@ case_oai222 needs a break in every form, so it is also built and taken through t
 |---|---|---|---|---|
 | re_oai21_1 | 4 | 0 | 2 | B1 A2 A1 |
 | re_aoi221_1 | 24 | 0 | 3 | A2 A1 C1 B2 B1 |
+| re_aoi211_1 | 12 | 0 | 3 | A2 A1 B1 C1 |
+| re_mux2i_1 | 16 | 0 | 2 | S A0 S_N A1 S |
 | case_oai222 | 48 | 1 | 3 | A2 A1 B1 B2 C2 C1 |
 
-These are the figures of `make library breaks` at commit 591acd6, which every build also writes to build/NAME/summary.toml. Both library cells are written in their best forms, which need no break. case_oai222 is a test case, not a library cell, and its drawn break is shown in doc/layout.md.
+These are the figures of `make library breaks`, at commit 591acd6 for re_oai21_1, re_aoi221_1 and case_oai222 and at commit f759b00 for re_aoi211_1 and re_mux2i_1, which every build also writes to build/NAME/summary.toml. Every library cell is written in its best form, which needs no break. re_mux2i_1 has two stages, and its forms are the orders of the series pairs of its second stage; the select inverter has none. case_oai222 is a test case, not a library cell, and its drawn break is shown in doc/layout.md.
 
 ## Benchmark
 
 `make bench-engine` runs form choice on every cell and case with a release build and prints the time of the engine (every form's order problem, solved by one z3 runner process) and of brute force on the same forms. It is a benchmark and gates nothing.
 
-The figures below come from `make bench-engine` at commit c5a6481, pinned to one core with `taskset -c 6`.
+The figures below come from `make bench-engine` at commit c5a6481, pinned to one core with `taskset -c 6`, except those of re_aoi211_1 and re_mux2i_1, which come from the same release build's `restick --time forms re_aoi211_1 re_mux2i_1` at commit f759b00, pinned in the same way.
 
 | Cell or case | Forms | Engine (s) | Brute force (s) |
 |---|---|---|---|
 | re_oai21_1 | 4 | 0.216 | 0.000 |
 | re_aoi221_1 | 24 | 2.298 | 0.037 |
+| re_aoi211_1 | 12 | 0.765 | 0.003 |
+| re_mux2i_1 | 16 | 2.722 | 0.021 |
 | case_f_5_6 | 24 | 2.294 | 0.037 |
 | case_slide54 | 12 | 0.588 | 0.003 |
 | case_a_bc_d | 12 | 0.713 | 0.002 |
@@ -81,5 +85,5 @@ The figures below come from `make bench-engine` at commit c5a6481, pinned to one
 | case_aoi21_2 | 4 | 0.470 | 0.072 |
 | case_oai222 | 48 | 12.532 | 1.276 |
 
-The engine's time is nearly all z3. The runner imports z3 once (0.16 s when `import z3` was timed alone in build/venv at commit 9783a9e), and the totals above come to 0.1 to 0.26 s a form, while brute force in a release build takes under 2 s on the largest case. The order problem is therefore where form choice can be made faster, not the enumeration of forms. Form choice adds 2.3 s to the layout of re_aoi221_1.
+The engine's time is nearly all z3. The runner imports z3 once (0.16 s when `import z3` was timed alone in build/venv at commit 9783a9e), and the totals above come to 0.06 to 0.26 s a form, while brute force in a release build takes under 2 s on the largest case. The order problem is therefore where form choice can be made faster, not the enumeration of forms. Form choice adds 2.3 s to the layout of re_aoi221_1.
 

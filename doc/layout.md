@@ -74,3 +74,21 @@ For example, at commit 591acd6 `make breaks` built case_oai222 in the order A2, 
   360    .  [J   j   j   j  [J   j   j  [J   .   .   .  [G   .   .   .
     0    g   g   g   g   g   g   g   g   g   g   g   g   g   g   g   g
 ```
+
+## A net that is both a diffusion net and a gate
+
+In re_mux2i_1 the select inverter's output S_N is a diffusion net at the two ends of the strips and the gate of the middle column. The router needs nothing special for it: S_N's polysilicon contact is one more terminal of the net, beside its two diffusion contacts, and the distance that falls along the net reaches all three. The same holds for a signal that owns two columns, as S does here; its two polysilicon contacts are joined by li1 like any two terminals of one net.
+
+At commit f759b00, `make library` built re_mux2i_1 in the order S, A0, S_N, A1, S, in the kit peer's eight sites, with slots 2, 3 and 4 widened to 0.68 um. S_N joins the nfet contact at slot 0 to its gate in column g3 along row 2, and passes under Y's nfet contact at slot 3 along row 1 to reach the pfet contact at slot 5 through column R. Y crosses the channel in the widened slot 3. S joins its two gates over the pfet strip along row 6, above Y's pfet contact. The second review of the plan (case C3 in doc/design_review.rst) expected no room for S_N to pass Y on a grid of li1 tracks; on rows that follow the contacts, the lower nfet row gives it that room.
+
+```
+         L  c0  g1  c1  g2  c2  g3  c3  g4  c4  g5  c5   R
+ 2720    f   f   f   f   f   f   f   f   f   f   f   f   f      a = A0, b = A1, c = S
+ 2295    .  [F   .   c   c   c   c   c   .  [F   .   .   .      d = S_N, e = VGND, f = VPWR
+ 1955    .   .   c   c   .  [G   g   c   c   .   .  [D   d      g = Y
+ 1615    .   .   c   .   a   .   g   g   c   c   c   .   d
+ 1165    .   .   c   .   a   d   d   g   b   .   c   .   d
+  700    .  [D   d   d   d   d   .  [G   .   d   d   d   d
+  360    .   .   .  [E   .   d   d   d   d   d   .  [E   .
+    0    e   e   e   e   e   e   e   e   e   e   e   e   e
+```
