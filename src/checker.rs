@@ -111,15 +111,25 @@ mod tests {
         check(&down, &up, &good(), "Y").unwrap();
     }
 
+    // A1 walked a second time at a fourth column of both rows. The nfet row breaks before it
+    // (Y against na) and the pfet row runs on through VPWR, so the break flags, the columns, the
+    // break count of 1 and the 2 output regions are all true, and only the repeated edge is wrong.
+    fn a1_walked_twice() -> Order {
+        Order {
+            down: row(Polarity::N, &[(0, false), (1, true), (2, true), (0, false)], &[false, false, true]),
+            up: row(Polarity::P, &[(0, false), (1, false), (2, true), (0, false)], &[false, false, false]),
+            breaks: 1,
+            output_regions: 2,
+        }
+    }
+
     #[test]
     fn refuses_an_edge_walked_twice() {
-        // every edge is present, and A1 is walked a second time at the end
         let (down, up) = oai21();
-        let mut order = good();
-        order.down.placed.push(Placed { edge: 0, flipped: false });
-        order.down.breaks.push(false);
-        let error = check(&down, &up, &order, "Y").unwrap_err();
-        assert!(error.contains("gate A1") && error.contains("2 times"), "{}", error);
+        match check(&down, &up, &a1_walked_twice(), "Y") {
+            Ok(()) => panic!("an order that walks A1 twice in both rows was accepted"),
+            Err(error) => assert!(error.contains("nfet row walks the device on gate A1 (na to VGND) 2 times"), "{}", error),
+        }
     }
 
     #[test]
@@ -143,11 +153,32 @@ mod tests {
         assert!(check(&down, &up, &order, "Y").unwrap_err().contains("claims 1 breaks"));
     }
 
+    // A2 A1 B1 in the pfet row, the reverse path Y|pa|VPWR|Y: each row is an unbroken path on its
+    // own and the counts (0 breaks, 1 + 2 output regions) are true, but columns 0 and 1 differ
+    fn unaligned() -> Order {
+        Order {
+            down: good().down,
+            up: row(Polarity::P, &[(1, true), (0, true), (2, false)], &[false, false]),
+            breaks: 0,
+            output_regions: 3,
+        }
+    }
+
     #[test]
     fn refuses_unaligned_gates() {
         let (down, up) = oai21();
-        let mut order = good();
-        order.up.placed.swap(0, 1);
-        assert!(check(&down, &up, &order, "Y").is_err());
+        let error = check(&down, &up, &unaligned(), "Y").unwrap_err();
+        assert_eq!(error, "column 0 has gate A1 in the nfet row and A2 in the pfet row");
+    }
+
+    #[test]
+    fn refuses_a_wrong_output_region_count() {
+        let (down, up) = oai21();
+        for claimed in [1, 3] {
+            let mut order = good();
+            order.output_regions = claimed;
+            let error = check(&down, &up, &order, "Y").unwrap_err();
+            assert_eq!(error, format!("order claims {} output regions but has 2", claimed));
+        }
     }
 }
