@@ -82,7 +82,7 @@ test-checker:
 	cargo test --locked checker::
 
 # the engine on every form of every cell and case, with brute force beside it; a benchmark, not a test
-BENCH_CASES := case_f_5_6 case_slide54 case_a_bc_d case_mux2i_dual case_mux2i_kit case_four_odd case_aoi21_2 case_oai222
+BENCH_CASES := case_f_5_6 case_slide54 case_a_bc_d case_mux2i_dual case_mux2i_kit case_four_odd case_aoi21_2 case_oai222 case_two_inverters case_aoi221_c1_folded
 bench-engine: $(RESTICK) $(VENV)/bin/python
 	cargo build --locked --quiet --release
 	$(CARGO_TARGET_DIR)/release/restick --time forms $(CELLS)

@@ -11,6 +11,7 @@ mod tests {
     struct Expected {
         written: Option<usize>,
         best: Option<usize>,
+        split_slots: Option<usize>,
         refused: Option<String>,
     }
 
@@ -29,18 +30,20 @@ mod tests {
         Ok(text.lines().filter_map(|l| l.strip_prefix("open:case:")).filter_map(|l| l.split_whitespace().next()).map(String::from).collect())
     }
 
-    // Breaks and output regions of the engine's order on one form, and of brute force on the same graphs
-    fn compare(name: &str, what: &str, scored: &forms::Scored, output: &str) -> Result<usize, String> {
-        let engine = (scored.order.breaks, scored.order.output_regions);
+    // Breaks, output regions and split slots of the engine's order on one form, and of brute force
+    // on the same graphs
+    fn compare(name: &str, what: &str, scored: &forms::Scored, output: &str) -> Result<(usize, usize, usize), String> {
+        let engine = forms::key(&scored.order);
         let least = brute::least(&scored.down, &scored.up, output).map_err(|e| format!("{} {}: {}", name, what, e))?;
-        crate::checker::check(&scored.down, &scored.up, &least, output).map_err(|e| format!("{} {}: brute force: {}", name, what, e))?;
-        if engine != (least.breaks, least.output_regions) {
+        crate::checker::check(&scored.down, &scored.up, &least.order, output).map_err(|e| format!("{} {}: brute force: {}", name, what, e))?;
+        let reference = (least.order.breaks, least.order.output_regions, least.split_slots);
+        if engine != reference {
             return Err(format!(
-                "{} {}: the engine gives {} breaks and {} output regions, brute force {} and {}",
-                name, what, engine.0, engine.1, least.breaks, least.output_regions
+                "{} {}: the engine gives {} breaks, {} output regions and {} split slots, brute force {}, {} and {}",
+                name, what, engine.0, engine.1, engine.2, reference.0, reference.1, reference.2
             ));
         }
-        Ok(engine.0)
+        Ok(engine)
     }
 
     fn check(cells: &Path, name: &str, expected: &Expected, work: &str) -> Result<(), String> {
@@ -55,13 +58,36 @@ mod tests {
             };
         }
         let choice = forms::choose(&cell, &spec, &read_back?, &crate::test_folder(work), layout::ORDER_RLIMIT)?;
-        let written = compare(name, "as written", choice.written(), &spec.output)?;
-        let best = compare(name, "best form", choice.best(), &spec.output)?;
+        let written = compare(name, "as written", choice.written(), &spec.output)?.0;
+        let best = compare(name, "best form", choice.best(), &spec.output)?.0;
         for (what, stated, found) in [("as written", expected.written, written), ("over every form", expected.best, best)] {
             let stated = stated.ok_or_else(|| format!("{}: no least break count {} is stated", name, what))?;
             if stated != found {
                 return Err(format!("{}: {} the least is stated as {} breaks, but the engine and brute force give {}", name, what, stated, found));
             }
+        }
+        if let Some(stated) = expected.split_slots {
+            ranking(name, &choice, &spec.output, stated)?;
+        }
+        Ok(())
+    }
+
+    // Every form against brute force, and the engine's pick against the first form that brute
+    // force ranks best; too slow in a debug build for the six-device cases, so only where stated
+    fn ranking(name: &str, choice: &forms::Choice, output: &str, stated: usize) -> Result<(), String> {
+        let mut least: Option<((usize, usize, usize), usize)> = None;
+        for (index, scored) in choice.scored.iter().enumerate() {
+            let key = compare(name, &format!("form {}", index), scored, output)?;
+            if least.is_none_or(|(k, _)| key < k) {
+                least = Some((key, index));
+            }
+        }
+        let (key, index) = least.ok_or_else(|| format!("{}: no form", name))?;
+        if choice.best != index {
+            return Err(format!("{}: the engine ranks form {} best, brute force form {}", name, choice.best, index));
+        }
+        if key.2 != stated {
+            return Err(format!("{}: the least split slots are stated as {}, but the engine and brute force give {}", name, stated, key.2));
         }
         Ok(())
     }
@@ -86,7 +112,19 @@ mod tests {
         };
     }
 
-    cases!(case_f_5_6, case_slide54, case_a_bc_d, case_mux2i_dual, case_mux2i_kit, case_four_odd, case_aoi21_2, case_oai222, case_bridge);
+    cases!(
+        case_f_5_6,
+        case_slide54,
+        case_a_bc_d,
+        case_mux2i_dual,
+        case_mux2i_kit,
+        case_four_odd,
+        case_aoi21_2,
+        case_oai222,
+        case_bridge,
+        case_two_inverters,
+        case_aoi221_c1_folded
+    );
 
     // Every CDL in tests/cases has stated minima and a test above, and every stated case has its CDL
     #[test]
@@ -124,7 +162,7 @@ mod tests {
     #[test]
     fn wrong_statements_fail() {
         let cases = root().join("tests/cases");
-        let stated = |written, best| Expected { written, best, refused: None };
+        let stated = |written, best| Expected { written, best, split_slots: None, refused: None };
         check(&cases, "case_a_bc_d", &stated(Some(1), Some(0)), "cases/wrong/right").unwrap();
         for (index, (written, best, expected)) in [
             (Some(0), Some(0), "as written the least is stated as 0"),
@@ -138,10 +176,18 @@ mod tests {
             let error = check(&cases, "case_a_bc_d", &stated(written, best), &format!("cases/wrong/{}", index)).unwrap_err();
             assert!(error.contains(expected), "{:?} {:?}: {}", written, best, error);
         }
-        let refusal = |text: &str| Expected { written: None, best: None, refused: Some(text.to_string()) };
+        let refusal = |text: &str| Expected { written: None, best: None, split_slots: None, refused: Some(text.to_string()) };
         assert!(check(&cases, "case_bridge", &refusal("leads nowhere"), "cases/wrong/bridge").unwrap_err().contains("not with"));
         let error = check(&cases, "case_slide54", &refusal("does not reduce"), "cases/wrong/slide54").unwrap_err();
         assert!(error.contains("should be refused"), "{}", error);
+
+        // the split-slot figure one off either way
+        let split = |split_slots| Expected { written: Some(2), best: Some(2), split_slots, refused: None };
+        check(&cases, "case_two_inverters", &split(Some(1)), "cases/wrong/split_right").unwrap();
+        for (index, wrong) in [0, 2].into_iter().enumerate() {
+            let error = check(&cases, "case_two_inverters", &split(Some(wrong)), &format!("cases/wrong/split{}", index)).unwrap_err();
+            assert!(error.contains(&format!("least split slots are stated as {}", wrong)), "{}", error);
+        }
     }
 
     #[test]

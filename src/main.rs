@@ -219,7 +219,14 @@ fn forms_report(o: &Options, names: &[String]) -> Result<(), String> {
             let brute: Result<Vec<_>, String> = choice.scored.iter().map(|s| brute::least(&s.down, &s.up, &spec.output)).collect();
             let brute_time = started.elapsed();
             let brute_text = match brute {
-                Ok(_) => format!("{:.3} s", brute_time.as_secs_f64()),
+                Ok(least) => {
+                    let same = least
+                        .iter()
+                        .zip(&choice.scored)
+                        .filter(|(l, s)| (l.order.breaks, l.order.output_regions, l.split_slots) == forms::key(&s.order))
+                        .count();
+                    format!("{:.3} s, same counts as the engine on {} of {} forms", brute_time.as_secs_f64(), same, least.len())
+                }
                 Err(e) => format!("not run ({})", e),
             };
             println!("{} time: {} forms, engine {:.3} s, brute force {}", name, choice.scored.len(), engine.as_secs_f64(), brute_text);

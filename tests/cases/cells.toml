@@ -41,3 +41,13 @@ drive = 1
 [case_oai222]
 function = "!((A1 | A2) & (B1 | B2) & (C1 | C2))"
 drive = 1
+
+[case_two_inverters]
+function = "!(!A & !B & C)"
+drive = 1
+internal = { A_N = "!A", B_N = "!B" }
+
+[case_aoi221_c1_folded]
+function = "!(A1 & A2 | B1 & B2 | C1)"
+peer = "sky130_fd_sc_hd__a221oi_1"
+drive = 1

@@ -35,3 +35,13 @@ best = 1
 
 [case_bridge]
 refused = "does not reduce"
+
+# split_slots: the least slots split by a break in the best form, stated where the ranking turns on it
+[case_two_inverters]
+written = 2
+best = 2
+split_slots = 1
+
+[case_aoi221_c1_folded]
+written = 1
+best = 0

@@ -36,7 +36,11 @@ For rows of up to six devices, src/brute.rs tries every order and every flip of 
 
 ## Cases
 
-tests/cases holds graphs with known least breaks, in restick's own cells format. Each CDL works out its figures in its header or names the reference they come from, and tests/cases/minima.toml states them. For every case and every committed cell, `cargo test` runs form choice, checks the engine's breaks and output regions against brute force on the form as written and on the best form, and checks both break counts against the stated ones. A case that fails stays in and is listed in signoff/pending as open:case:NAME.
+tests/cases holds graphs with known least breaks, in restick's own cells format. Each CDL works out its figures in its header or names the reference they come from, and tests/cases/minima.toml states them. For every case and every committed cell, `cargo test` runs form choice, checks the engine's breaks, output regions and split slots against brute force on the form as written and on the best form, and checks both break counts against the stated ones. Brute force counts the split slots itself, from the break positions of both rows, and keeps the fewest over every pair of orders.
+
+Where minima.toml also states split_slots, every form is compared with brute force, not only the written and the best one, and the form that the engine ranks best must be the first that brute force ranks best. case_two_inverters is that case. Each of its rows needs one break, and the two can share a slot, so every one of its six forms reaches 1 split slot. Without the split-slot objective z3 returns 2 for two of them. A debug build takes too long to run brute force on every form of the six-device cases, so only cases with a stated split-slot figure get the full comparison.
+
+A case that fails stays in and is listed in signoff/pending as open:case:NAME.
 
 | Case | Function | Least breaks as written | Over every form | Source |
 |---|---|---|---|---|
@@ -48,6 +52,8 @@ tests/cases holds graphs with known least breaks, in restick's own cells format.
 | case_four_odd | Y = !((A + B + C)·(D + E)·F), four odd nodes | 1 | 0 | worked in the file |
 | case_aoi21_2 | Y = !(A1·A2 + B1), two fingers a device | 0 | 0 | worked in the file |
 | case_oai222 | Y = !((A1 + A2)·(B1 + B2)·(C1 + C2)) | 1 | 1 | worked in the file |
+| case_two_inverters | Y = !(!A·!B·C), three stages, 1 split slot | 2 | 2 | worked in the file |
+| case_aoi221_c1_folded | Y = !(A1·A2 + B1·B2 + C1), C1 folded next to Y | 1 | 0 | worked in the file |
 | case_bridge | a bridge in the pull-down | refused | refused | CMOS Circuit Design Processes, section 5-6, note 2 |
 
 case_oai222 needs a break in every form, so it is also built and taken through the drawn checks of signoff/breaks.toml.
