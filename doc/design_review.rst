@@ -249,13 +249,18 @@ it held and what was run.
        must charge with Y when C1 falls. The peer has C1 next to Y. The
        widths are already at the strip limit.
      - High
-     - Fold C1 into two fingers in this x1 cell (order A1, A2, C1, B1, B2,
-       C1 has no break), which needs folding and the sizing loop.
+     - Use the form with C1 next to Y, as the peer does. It needs one
+       break, and the sizing loop chooses it where the delay row needs it
+       (R16). Folding C1 does not help: a folded C1 next to Y still needs a
+       break, and with the folded pair between the pairs its inner node
+       still moves with Y.
      - Held. The bench case_aoi221_c1_rise in ``signoff run`` measures C1 to
        Y rise at each cell's slowest side state. On the extracted layouts it
        was 4 to 13% slower than the peer over tt and ss, both loads and both
        ramps (13% at tt, 5 fF, 50 ps). The row stays in the pending list
-       until the fix is built.
+       until the sizing loop is built. ``cases::tests::case_aoi221_c1_folded``
+       holds the folded form with C1 next to Y at 1 break as written, worked
+       in its file and checked against brute force.
    * - C3
      - On a routing grid of li1 tracks 0.34 um apart, re_mux2i_1 in the order
        S, A1, A0, S_N, S has no room for S_N to pass Y and the pull-up's
@@ -271,3 +276,151 @@ it held and what was run.
        on the lower nfet row (doc/layout.md shows the routing). The drc,
        lvs and routed checks of ``signoff run`` in the .ci/run on a clean
        clone of commit f759b00 passed it.
+
+Findings on the geometry amendment
+----------------------------------
+
+The plan was amended once the first cells showed that the geometry core
+draws only the kit's full widths at a fixed 0.48 um pitch. R10 and R15 came
+from measuring the built cells rather than from reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - signoff's area figure is the bounding box of every drawn layer, with
+       the nwell overhang and the rails, while the area rows took the peer's
+       boundary from its LEF. re_aoi221_1, exactly as wide as a221oi_1, read
+       11.52 um2 against 8.7584 um2.
+     - Medium
+     - Each area row's limit is the peer's bounding box by the same measure.
+     - The spec check of every ``signoff run``. In the .ci/run on a clean
+       clone of commit 9b513fd re_aoi221_1 met its row at 11.52 um2, and
+       re_oai21_1, one site wider than its peer, read 8.576 um2 against
+       7.104 um2.
+   * - R11
+     - An nfet at 0.65 um beside one at 0.50 um, 0.42 um apart. The step in
+       the diffusion must stand poly.7 0.25 um past the wider gate and poly.4
+       0.075 um clear of the narrower one, so the least pitch is 0.475 um.
+     - High
+     - A slot between devices of different widths is 0.475 um (0.485 um
+       where the wider device's licons rise above the narrower one).
+     - Not built yet (open:step:unequal-widths). The NAME_wmix variants of
+       the width sweep stand in signoff/pending as listed misses until it is.
+   * - R12
+     - A licon raised over a 0.42 um pfet between two 1.00 um pfets passes a
+       test of its own column, but the neighbours' diffusion ends 0.065 um
+       from it (licon.14, poly.4), and psdm must keep 0.11 um from it
+       (licon.9), which neither deck checks against psdm.
+     - Medium
+     - A pad rises only at a cell's end, jogged outward and clear of every
+       neighbouring slot's diffusion, with psdm stepped round it. restick
+       keeps licon.9 by construction.
+     - Not built yet. Comes with the pitch and pad work of the geometry core.
+   * - R13
+     - A cells configuration of width variants ends in ERROR for liberty,
+       arcs and routed, and variants renamed only in their configuration
+       keep the subcircuit name, so LVS finds no match.
+     - High
+     - CI runs ``signoff run signoff/widths.toml --only
+       drc,abutment,lvs,lef``, and the subcircuit and top cell carry the
+       variant's name.
+     - The widths step of .ci/run, with its time printed, and
+       ``variant::tests``, which check the renamed subcircuit.
+   * - R14
+     - With pitch as a solver variable, a piece's place depends on every
+       pitch to its left and the clause count grows with every slot a run
+       spans, while today's routing problems of re_aoi221_1 already take 11
+       to 14 s on one core.
+     - Medium
+     - Least pitches are derived outside the solver, an outer loop tries
+       site counts with the few pitch vectors that fit, and one runner
+       process serves a build.
+     - Not built yet. Comes with the geometry core's pitch work and
+       ``make bench-layout``.
+   * - R15
+     - With parasitics = "rc", ``signoff extract`` gave re_oai21_1 32 wire and
+       contact resistors but gave o21ai_1 capacitance only, and re_oai21_1's
+       worst tt arc rose from 171 ps to 190 ps while the peer stayed at
+       170 ps.
+     - Medium
+     - The library keeps capacitance-only extraction for every comparison
+       with a peer, and contact resistance is met by stacked licons.
+     - signoff/restick.toml sets no parasitics, so every extraction is
+       capacitance only. The peer benches and stacked licons are not built
+       yet.
+
+Findings on the sizing amendment
+--------------------------------
+
+At the peers' widths three of the four central cells missed the binding
+delay row on one arc, so the plan was amended to let the sizing loop choose
+forms as well as widths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - With C1 folded next to Y, re_aoi221_1's pull-up is VPWR,
+       (A1∥A2), (B1∥B2), (C1∥C1), Y, and every common order of it has at
+       least one break. The order that the amendment gave has no break only
+       with C1 between the pairs, where its inner node still moves with Y.
+     - High
+     - Folding stays for drive only. The loop's screen takes the engine's
+       best forms, the form in the peer's stack order, and for each arc
+       that misses the best form with that input next to Y.
+     - ``cases::tests::case_aoi221_c1_folded`` states 1 break as written
+       and 0 over every form, worked in its file, and compares the engine
+       with brute force on both. The screen's own test and the sizing
+       report come with the sizing loop.
+   * - R17
+     - The plan described re_mux2i_1 with the dual pull-up, in which no
+       reordering puts both data pfets next to Y, while the built cell has
+       the kit's network.
+     - Medium
+     - The text describes the built network and its order S, A0, S_N, A1, S.
+       A cell whose fast topology is not a reordering of its CDL needs a
+       second hand-written CDL.
+     - ``cases::tests::case_mux2i_kit`` (2 breaks as written, 0 over every
+       form). The form screen of re_mux2i_1 comes with the sizing loop.
+   * - R18
+     - A Yosys and ABC mapping of gcd used restick's inv, oai21, aoi21,
+       aoi211 and oai22 and none of aoi221, mux2i, aoi22 or the x2 cells,
+       so a routed check on gcd would miss cells.
+     - High
+     - The routed check stays on the hand-written block, and gcd is a make
+       target with a report of the cells it used.
+     - The routed check of every ``signoff run`` on block/block.v. ``make
+       gcd`` and its report are not built yet.
+   * - R19
+     - The budget rows added up to 56 minutes, past the amendment's own
+       limit, and the sizing check's 3 minutes held 40 ngspice runs.
+     - Low
+     - gcd leaves CI, and the sizing check runs at tt only.
+     - The step times that .ci/run prints on every landing.
+   * - R20
+     - Five halving steps from 0.08 um move a width at most 0.155 um, so the
+       loop never tries below 0.495 um (nfet) or 0.845 um (pfet).
+     - Medium
+     - Each variable is bisected over its whole range, from 0.42 um to the
+       strip, and the pass is repeated once.
+     - Not built yet. Comes with the sizing loop and its report of every
+       width evaluated.
+   * - R21
+     - Measured figures were given under gate orders that did not produce
+       them.
+     - Low
+     - Every measured figure names the gate order behind it.
+     - The cells table of doc/engine.md gives each layout's gate order.

@@ -38,7 +38,7 @@ For rows of up to six devices, src/brute.rs tries every order and every flip of 
 
 tests/cases holds graphs with known least breaks, in restick's own cells format. Each CDL works out its figures in its header or names the reference they come from, and tests/cases/minima.toml states them. For every case and every committed cell, `cargo test` runs form choice, checks the engine's breaks, output regions and split slots against brute force on the form as written and on the best form, and checks both break counts against the stated ones. Brute force counts the split slots itself, from the break positions of both rows, and keeps the fewest over every pair of orders.
 
-Where minima.toml also states split_slots, every form is compared with brute force, not only the written and the best one, and the form that the engine ranks best must be the first that brute force ranks best. case_two_inverters is that case. Each of its rows needs one break, and the two can share a slot, so every one of its six forms reaches 1 split slot. Without the split-slot objective z3 returns 2 for two of them. A debug build takes too long to run brute force on every form of the six-device cases, so only cases with a stated split-slot figure get the full comparison.
+Where minima.toml also states split_slots, every form is compared with brute force, not only the written and the best one, and the form that the engine ranks best must be the first that brute force ranks best. case_two_inverters is that case. Each of its rows needs one break, and the two can share a slot, so every one of its six forms reaches 1 split slot. With `(minimize splits)` deleted from the order problem in a copy of commit 1d42010, `cargo test` failed on form 1 of this case, where z3 returned 2 split slots. A debug build takes too long to run brute force on every form of the six-device cases, so only cases with a stated split-slot figure get the full comparison.
 
 A case that fails stays in and is listed in signoff/pending as open:case:NAME.
 
@@ -74,22 +74,23 @@ These are the figures of `make library breaks`, at commit 591acd6 for re_oai21_1
 
 `make bench-engine` runs form choice on every cell and case with a release build and prints the time of the engine (every form's order problem, solved by one z3 runner process) and of brute force on the same forms. It is a benchmark and gates nothing.
 
-The figures below come from `make bench-engine` at commit c5a6481, pinned to one core with `taskset -c 6`, except those of re_aoi211_1 and re_mux2i_1, which come from the same release build's `restick --time forms re_aoi211_1 re_mux2i_1` at commit f759b00, pinned in the same way.
+The figures below come from `make bench-engine` at commit 1d42010, pinned to one core with `taskset -c 6`. Every line of that run also reported brute force with the same breaks, output regions and split slots as the engine on every form.
 
 | Cell or case | Forms | Engine (s) | Brute force (s) |
 |---|---|---|---|
-| re_oai21_1 | 4 | 0.216 | 0.000 |
-| re_aoi221_1 | 24 | 2.298 | 0.037 |
-| re_aoi211_1 | 12 | 0.765 | 0.003 |
-| re_mux2i_1 | 16 | 2.722 | 0.021 |
-| case_f_5_6 | 24 | 2.294 | 0.037 |
-| case_slide54 | 12 | 0.588 | 0.003 |
-| case_a_bc_d | 12 | 0.713 | 0.002 |
-| case_mux2i_dual | 8 | 0.903 | 0.016 |
-| case_mux2i_kit | 16 | 2.337 | 0.021 |
-| case_four_odd | 72 | 10.123 | 1.724 |
-| case_aoi21_2 | 4 | 0.470 | 0.072 |
-| case_oai222 | 48 | 12.532 | 1.276 |
+| re_oai21_1 | 4 | 0.340 | 0.000 |
+| re_aoi221_1 | 24 | 3.125 | 0.079 |
+| re_aoi211_1 | 12 | 0.668 | 0.003 |
+| re_mux2i_1 | 16 | 2.070 | 0.035 |
+| case_f_5_6 | 24 | 2.219 | 0.076 |
+| case_slide54 | 12 | 0.550 | 0.006 |
+| case_a_bc_d | 12 | 0.590 | 0.003 |
+| case_mux2i_dual | 8 | 0.949 | 0.052 |
+| case_mux2i_kit | 16 | 2.483 | 0.034 |
+| case_four_odd | 72 | 11.671 | 3.278 |
+| case_aoi21_2 | 4 | 0.468 | 0.126 |
+| case_oai222 | 48 | 16.636 | 2.581 |
+| case_two_inverters | 6 | 0.946 | 0.016 |
+| case_aoi221_c1_folded | 24 | 5.749 | 1.415 |
 
-The engine's time is nearly all z3. The runner imports z3 once (0.16 s when `import z3` was timed alone in build/venv at commit 9783a9e), and the totals above come to 0.06 to 0.26 s a form, while brute force in a release build takes under 2 s on the largest case. The order problem is therefore where form choice can be made faster, not the enumeration of forms. Form choice adds 2.3 s to the layout of re_aoi221_1.
-
+The engine's time is nearly all z3. The runner imports z3 once (0.16 s when `import z3` was timed alone in build/venv at commit 9783a9e), and the totals above come to 0.05 to 0.35 s a form. Brute force keeps every set of break positions of each row so that it can count split slots, which made it about twice as slow as at commit c5a6481, and it still takes under 3.5 s on the largest case in a release build. The order problem is therefore where form choice can be made faster, not the enumeration of forms.
