@@ -9,7 +9,7 @@ export RESTICK_PYTHON := $(VENV)/bin/python
 
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all library cells views verilog widths breaks test test-checker bench-engine check-views signoff clean
+.PHONY: all library cells views verilog widths least-width breaks test test-checker bench-engine check-views signoff clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -58,6 +58,17 @@ $(WIDTH_SOURCES) &: $(CELLS:%=cells/%.cdl) cells/cells.toml $(RESTICK)
 build/widths/gds/%.gds build/widths/lef/%.lef: build/widths/cells/%.cdl build/widths/cells/cells.toml python/restick_smt.py $(RESTICK) $(VENV)/bin/python
 	$(RESTICK) --cells build/widths/cells --build build/widths build $*
 
+# re_oai21_1_wmin's 0.36 um nfets through every input state, with the kit's older ngspice models:
+# signoff's combined models have no bin below 0.42 um (signoff/pending, open:tool:least-nfet-width)
+LEAST_WIDTH_CELL := re_oai21_1_wmin
+LEAST_WIDTH_MODELS := $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice
+
+least-width: build/widths/gds/$(LEAST_WIDTH_CELL).gds build/widths/cells/cells.toml
+	rm -f build/least-width/extracted/$(LEAST_WIDTH_CELL).spice
+	signoff extract signoff/widths.toml $(LEAST_WIDTH_CELL) --out build/signoff/least-width --to build/least-width/extracted
+	python3 bench/least_width.py $(LEAST_WIDTH_CELL) build/least-width/extracted/$(LEAST_WIDTH_CELL).spice \
+		build/widths/cells/cells.toml "$(LEAST_WIDTH_MODELS)" tt --run build/least-width/run
+
 # a drawn diffusion break: case_oai222 needs one in every form, drawn checks only (signoff/breaks.toml)
 breaks: build/breaks/gds/case_oai222.gds
 
@@ -76,6 +87,7 @@ test: $(VENV)/bin/python
 	cargo test --locked
 	python3 tests/bench/case_c1_rise_test.py
 	python3 tests/bench/case_mux2i_pulse_test.py
+	python3 tests/bench/least_width_test.py
 
 # the Euler checker's tests alone, which the planted checker fault must make fail
 test-checker:

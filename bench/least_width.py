@@ -1,0 +1,315 @@
+#!/usr/bin/env python3
+"""Walks every input state of a cell's extracted netlist in ngspice and checks that its output settles near the rail."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+VDD = 1.8
+MARGIN = 0.1
+TEMPERATURE = 25
+SUPPLIES = {"VPWR": VDD, "VPB": VDD, "VGND": 0.0, "VNB": 0.0}
+HOLD = 2e-9
+EDGE = 20e-12
+SETTLED = 0.1e-9
+LOAD = 5e-15
+STEP = 10e-12
+
+# ngspice may print these and still exit 0, for example when a device has no model bin
+TROUBLE = re.compile(r"error|could not find|not found|failed|interrupted|fatal|abort|cannot|singular|too small",
+                     re.IGNORECASE)
+LEVEL = re.compile(r"^\s*(level\d+)\b(.*)$", re.IGNORECASE)
+VALUE = re.compile(r"^\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+# function text
+TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&|()])")
+
+
+def parse_function(text):
+    """Parse an expression of ! & | and parentheses, ! binding tightest and | loosest, into nested tuples."""
+    tokens = []
+    at = 0
+    while at < len(text.rstrip()):
+        match = TOKEN.match(text, at)
+        if not match:
+            raise BenchError(f"function {text!r}: cannot read {text[at:].strip()!r}")
+        tokens.append(match.group(1))
+        at = match.end()
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take(expected=None):
+        nonlocal position
+        token = peek()
+        if token is None or (expected is not None and token != expected):
+            raise BenchError(f"function {text!r}: expected {expected or 'more'} at token {position + 1}")
+        position += 1
+        return token
+
+    def either():
+        node = both()
+        while peek() == "|":
+            take("|")
+            node = ("or", node, both())
+        return node
+
+    def both():
+        node = single()
+        while peek() == "&":
+            take("&")
+            node = ("and", node, single())
+        return node
+
+    def single():
+        token = take()
+        if token == "!":
+            return ("not", single())
+        if token == "(":
+            node = either()
+            take(")")
+            return node
+        if token in ("&", "|", ")"):
+            raise BenchError(f"function {text!r}: unexpected {token!r} at token {position}")
+        return ("name", token)
+
+    tree = either()
+    if position != len(tokens):
+        raise BenchError(f"function {text!r}: unexpected {tokens[position]!r} at token {position + 1}")
+    return tree
+
+
+def names_in(tree):
+    if tree[0] == "name":
+        return {tree[1]}
+    return set().union(*(names_in(branch) for branch in tree[1:]))
+
+
+def evaluate(tree, values):
+    kind = tree[0]
+    if kind == "name":
+        return values[tree[1]]
+    if kind == "not":
+        return not evaluate(tree[1], values)
+    if kind == "and":
+        return evaluate(tree[1], values) and evaluate(tree[2], values)
+    return evaluate(tree[1], values) or evaluate(tree[2], values)
+
+
+# inputs
+def read_cell(cells_toml, cell):
+    try:
+        with open(cells_toml, "rb") as handle:
+            cells = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{cells_toml}: {error}") from error
+    entry = cells.get(cell)
+    if not isinstance(entry, dict) or not isinstance(entry.get("function"), str):
+        raise BenchError(f"{cells_toml}: no function for {cell}")
+    text = entry["function"]
+    output = entry.get("output", "Y")
+    return parse_function(text), text, output
+
+
+def read_ports(netlist, cell):
+    try:
+        with open(netlist, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"netlist {netlist}: {error}") from error
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports = None
+    ended = False
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            if ports is not None:
+                raise BenchError(f"netlist {netlist}: {cell} is defined twice")
+            ports = [word for word in words[2:] if "=" not in word]
+        elif ports is not None and words and words[0].lower() == ".ends":
+            ended = True
+    if ports is None:
+        raise BenchError(f"netlist {netlist}: no .subckt {cell}")
+    if not ended:
+        raise BenchError(f"netlist {netlist}: .subckt {cell} has no .ends")
+    return ports
+
+
+def check_ports(ports, inputs, output):
+    upper = [port.upper() for port in ports]
+    if len(set(upper)) != len(upper):
+        raise BenchError(f"ports {' '.join(ports)}: a port is listed twice")
+    known = {name.upper() for name in inputs} | {output.upper()} | set(SUPPLIES)
+    for port in ports:
+        if port.upper() not in known:
+            raise BenchError(f"port {port} is neither an input of the function, the output nor a supply")
+    for name in sorted(inputs) + [output] + sorted(SUPPLIES):
+        if name.upper() not in upper:
+            raise BenchError(f"the netlist has no port {name}")
+    if output.upper() in {name.upper() for name in inputs}:
+        raise BenchError(f"output {output} is also an input of the function")
+
+
+# deck
+def states_of(inputs):
+    count = len(inputs)
+    return [tuple(bool(index >> (count - 1 - bit) & 1) for bit in range(count)) for index in range(2 ** count)]
+
+
+def waveform(levels):
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        points.append((index * HOLD, levels[index - 1]))
+        points.append((index * HOLD + EDGE, levels[index]))
+    return " ".join(f"{time:.6g} {VDD if level else 0}" for time, level in points)
+
+
+def write_deck(path, cell, ports, inputs, output, states, netlist, library, section):
+    lines = [f"* least-width bench: {cell} over {len(states)} input states, {section}, {TEMPERATURE} C, {VDD} V",
+             f'.lib "{os.path.abspath(library)}" {section}',
+             f'.include "{os.path.abspath(netlist)}"',
+             f".temp {TEMPERATURE}",
+             ".options seed=1"]
+    for name, level in SUPPLIES.items():
+        lines.append(f"v{name.lower()} {name.lower()} 0 {level}")
+    for position, name in enumerate(inputs):
+        lines.append(f"v{name.lower()} {name.lower()} 0 pwl({waveform([state[position] for state in states])})")
+    lines.append(f"xcell {' '.join(port.lower() for port in ports)} {cell}")
+    lines.append(f"cload {output.lower()} 0 {LOAD:g}")
+    lines.append(f".tran {STEP:g} {len(states) * HOLD:g}")
+    for index in range(len(states)):
+        lines.append(f".meas tran level{index} find v({output.lower()}) at={(index + 1) * HOLD - SETTLED:.6g}")
+
+    # only settings here: a run command in this block would run the analysis a second time in batch mode
+    lines += [".control", "set num_threads=1", ".endc", ".end"]
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+# ngspice output
+def trouble(text):
+    lines = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
+    return " / ".join(lines[:3]) if lines else ""
+
+
+def parse_levels(text, count):
+    """Return the count levels that ngspice printed as levelK = number, or raise on anything else."""
+    if trouble(text):
+        raise BenchError(f"ngspice: {trouble(text)}")
+    levels = {}
+    for line in text.splitlines():
+        match = LEVEL.match(line)
+        if not match:
+            continue
+        name = match.group(1).lower()
+        value = VALUE.match(match.group(2))
+        if not value:
+            raise BenchError(f"cannot read ngspice line {line.strip()!r}")
+        number = float(value.group(1))
+        if not math.isfinite(number):
+            raise BenchError(f"cannot read ngspice line {line.strip()!r}")
+        index = int(name[len("level"):])
+        if index >= count:
+            raise BenchError(f"ngspice printed {name}, but there are only {count} states")
+        if index in levels:
+            raise BenchError(f"ngspice printed {name} twice")
+        levels[index] = number
+    missing = [f"level{index}" for index in range(count) if index not in levels]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    return [levels[index] for index in range(count)]
+
+
+def simulate(deck, folder, ngspice):
+    log = os.path.join(folder, "ngspice.log")
+    try:
+        result = subprocess.run([ngspice, "-b", os.path.basename(deck)], cwd=folder, capture_output=True, text=True,
+                                errors="replace", check=False)
+    except OSError as error:
+        raise BenchError(f"cannot start {ngspice}: {error}") from error
+    with open(log, "w", encoding="utf-8") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode < 0:
+        raise BenchError(f"ngspice was killed by signal {-result.returncode} (log {log})")
+    if result.returncode != 0:
+        message = trouble(result.stdout + result.stderr) or "no message"
+        raise BenchError(f"ngspice exited with {result.returncode}: {message} (log {log})")
+    return result.stdout + "\n" + result.stderr
+
+
+# the check
+def run(arguments):
+    needed = ((arguments.netlist, "netlist"), (arguments.cells, "cells file"), (arguments.library, "model library"))
+    for path, what in needed:
+        if not os.path.isfile(path):
+            raise BenchError(f"no {what} {path}")
+    tree, function, output = read_cell(arguments.cells, arguments.cell)
+    ports = read_ports(arguments.netlist, arguments.cell)
+    check_ports(ports, names_in(tree), output)
+    by_upper = {name.upper(): name for name in names_in(tree)}
+    inputs = [port for port in ports if port.upper() in by_upper]
+    states = states_of(inputs)
+
+    os.makedirs(arguments.run, exist_ok=True)
+    deck = os.path.join(arguments.run, "deck.sp")
+    for name in ("deck.sp", "ngspice.log"):
+        if os.path.exists(os.path.join(arguments.run, name)):
+            os.remove(os.path.join(arguments.run, name))
+    write_deck(deck, arguments.cell, ports, inputs, output, states, arguments.netlist, arguments.library,
+               arguments.section)
+    levels = parse_levels(simulate(deck, arguments.run, arguments.ngspice), len(states))
+
+    high, low = (1 - MARGIN) * VDD, MARGIN * VDD
+    print(f"{arguments.cell}: {output} = {function}, section {arguments.section}, {TEMPERATURE} C, VDD {VDD:.2f} V")
+    print(f"a 1 must settle above {high:.3f} V and a 0 below {low:.3f} V")
+    print(" ".join(f"{name:>3}" for name in inputs) + f" {output:>3}  level (V)")
+    missed = 0
+    for state, level in zip(states, levels):
+        expected = evaluate(tree, {by_upper[name.upper()]: value for name, value in zip(inputs, state)})
+        good = level > high if expected else level < low
+        missed += not good
+        verdict = "ok" if good else "MISS"
+        print(" ".join(f"{int(value):>3}" for value in state) + f" {int(expected):>3}  {level:8.4f}  {verdict}")
+    if missed:
+        print(f"FAIL {arguments.cell}: {missed} of {len(states)} input states miss their rail "
+              f"by more than {MARGIN:.0%} of VDD")
+        return 1
+    print(f"PASS {arguments.cell}: all {len(states)} input states settle within {MARGIN:.0%} of VDD of their rail")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cell")
+    parser.add_argument("netlist", help="the cell's extracted netlist")
+    parser.add_argument("cells", help="cells.toml that gives the cell's function")
+    parser.add_argument("library", help="model library for .lib")
+    parser.add_argument("section", help="section of the model library, such as tt")
+    parser.add_argument("--run", help="run folder (default build/least-width/CELL)")
+    parser.add_argument("--ngspice", default="ngspice")
+    arguments = parser.parse_args()
+    arguments.run = arguments.run or os.path.join("build", "least-width", arguments.cell)
+    try:
+        return run(arguments)
+    except BenchError as error:
+        print(f"FAIL {arguments.cell}: {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
