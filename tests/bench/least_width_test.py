@@ -40,7 +40,8 @@ NO_MODELS = """* no models: the stand-ins are behavioural
 .endl tt
 """
 
-# one 0.36 um nfet, which the combined models have no bin for
+# One 0.36 um nfet_01v8, which the combined models have no bin for. Magic extracts such an nfet in a
+# standard cell as special_nfet_01v8, which they do bin, so this case keeps the schematic's name.
 INVERTER = """* inverter at the least widths
 .subckt case_inv_least A VGND VNB VPB VPWR Y
 X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.36 l=0.15
@@ -249,7 +250,7 @@ def test_missing_ngspice_fails():
     fails(bench(stand_in(), program=os.path.join(ROOT, "build", "nokit", "ngspice")), "cannot start")
 
 
-def test_combined_models_cannot_simulate_a_036_um_nfet():
+def test_combined_models_refuse_a_036_um_nfet_01v8():
     library = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     assert os.path.isfile(library), f"no combined library at {library}"
     toml = CELLS_TOML.format(cell="case_inv_least", function="!A")
@@ -282,5 +283,5 @@ if __name__ == "__main__":
                test_garbled_level_fails, test_level_not_a_number_fails, test_missing_level_fails,
                test_level_printed_twice_fails, test_error_with_exit_zero_fails, test_nonzero_exit_fails,
                test_crash_fails, test_empty_output_fails, test_missing_ngspice_fails,
-               test_combined_models_cannot_simulate_a_036_um_nfet,
+               test_combined_models_refuse_a_036_um_nfet_01v8,
                test_functions_read_with_precedence])
