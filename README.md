@@ -26,6 +26,7 @@ On a fresh machine, from the repository root:
 | Compare each .mag with its GDS (after `make library`) | `make check-views` |
 | Sign off what was built | `signoff run signoff/restick.toml` |
 | Lay out the width sweep (after `make test` or `make library`) | `make -k widths` |
+| Simulate re_oai21_1_wmin's 0.36 um nfets in every input state | `make least-width` |
 | Drawn checks of the width sweep | `signoff run signoff/widths.toml --only drc,abutment,lvs,lef` |
 | Build case_oai222, whose strip must break, and its drawn checks | `make breaks`, then `signoff run signoff/breaks.toml --only drc,abutment,lvs,lef` |
 | List every form of a cell with its breaks and output regions | `build/target/debug/restick forms CELL` |
@@ -50,6 +51,8 @@ restick reads the function back from every stage of a cell, tries every order of
 ## Width sweep
 
 The sizing loop will ask for widths that no committed cell uses, so every cell is also drawn at two other sets of widths. `restick variants` writes, from the cell's own CDL, NAME_wmin with every nfet at 0.36 um and every pfet at 0.42 um, and NAME_wmix with no two devices of a strip at one width, so that neighbours differ in any order. Each variant's subcircuit and top cell carry the variant's name. The variants are built under build/widths/ and get only the drawn checks (drc, abutment, lvs, lef) of signoff/widths.toml. They are no part of the library. A variant that restick cannot draw yet leaves no layout, and its rows in signoff/pending give the reason.
+
+The specification allows nfets from 0.36 um, but the sizing loop's least width is 0.42 um for both devices. `signoff` simulates with the kit's combined models, which have no nfet_01v8 or pfet_01v8_hvt bin below 0.42 um at L = 0.15 um, and ngspice stops on a 0.36 um nfet_01v8 with "could not find a valid modelname". Meanwhile CI runs `make least-width`, a small bench of our own that extracts re_oai21_1_wmin and checks with the kit's older ngspice models at tt that its output settles at the right rail in every input state. The row open:tool:least-nfet-width in signoff/pending stands in the way of a release for as long as the specification's range is not met. Note that Magic extracts these narrow nfets as special_nfet_01v8, which the combined models do bin from 0.36 um. The note Least nfet width in doc/ gives the bench, its levels and the runs behind them.
 
 ## Open items
 
