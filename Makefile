@@ -59,7 +59,7 @@ build/widths/gds/%.gds build/widths/lef/%.lef: build/widths/cells/%.cdl build/wi
 	$(RESTICK) --cells build/widths/cells --build build/widths build $*
 
 # re_oai21_1_wmin's 0.36 um nfets through every input state, with the kit's older ngspice models:
-# signoff's combined models have no bin below 0.42 um (signoff/pending, open:tool:least-nfet-width)
+# signoff's combined models have no nfet_01v8 bin below 0.42 um (signoff/pending, open:tool:least-nfet-width)
 LEAST_WIDTH_CELL := re_oai21_1_wmin
 LEAST_WIDTH_MODELS := $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice
 
