@@ -424,3 +424,21 @@ forms as well as widths.
      - Low
      - Every measured figure names the gate order behind it.
      - The cells table of doc/engine.md gives each layout's gate order.
+   * - R22
+     - Nothing that restick.toml runs simulates a 0.36 um nfet, so a row
+       under a ``signoff`` check would have nothing failing under it, while
+       the kit's combined models have no nfet_01v8 bin below 0.42 um.
+     - Low
+     - The row open:tool:least-nfet-width uses the project's own key and
+       stands in the way of a release. A stand-in simulation of the width
+       sweep's 0.36 um variant with the kit's older models runs in CI, and
+       the README states the limit. Note that Magic extracts a 0.36 um nfet
+       as special_nfet_01v8, which the combined models do bin, so only a
+       schematic at that width fails to simulate (the note on the least
+       nfet width gives the runs).
+     - ``make least-width`` in .ci/run walks the truth table of the
+       extracted re_oai21_1_wmin with the older models at tt, and
+       tests/bench/least_width_test.py holds its own tests, among them a
+       mid-rail output, levels just past and just inside 10% of the rail,
+       a missing netlist and the combined library, each of which must fail
+       or pass as stated.

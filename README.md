@@ -52,7 +52,7 @@ restick reads the function back from every stage of a cell, tries every order of
 
 The sizing loop will ask for widths that no committed cell uses, so every cell is also drawn at two other sets of widths. `restick variants` writes, from the cell's own CDL, NAME_wmin with every nfet at 0.36 um and every pfet at 0.42 um, and NAME_wmix with no two devices of a strip at one width, so that neighbours differ in any order. Each variant's subcircuit and top cell carry the variant's name. The variants are built under build/widths/ and get only the drawn checks (drc, abutment, lvs, lef) of signoff/widths.toml. They are no part of the library. A variant that restick cannot draw yet leaves no layout, and its rows in signoff/pending give the reason.
 
-The specification allows nfets from 0.36 um, but the sizing loop's least width is 0.42 um for both devices. `signoff` simulates with the kit's combined models, which have no nfet_01v8 or pfet_01v8_hvt bin below 0.42 um at L = 0.15 um, and ngspice stops on a 0.36 um nfet_01v8 with "could not find a valid modelname". Meanwhile CI runs `make least-width`, a small bench of our own that extracts re_oai21_1_wmin and checks with the kit's older ngspice models at tt that its output settles at the right rail in every input state. The row open:tool:least-nfet-width in signoff/pending stands in the way of a release for as long as the specification's range is not met. Note that Magic extracts these narrow nfets as special_nfet_01v8, which the combined models do bin from 0.36 um. The note Least nfet width in doc/ gives the bench, its levels and the runs behind them.
+The specification allows nfets from 0.36 um, but the sizing loop's least width is 0.42 um for both devices. `signoff` simulates with the kit's combined models, which have no nfet_01v8 or pfet_01v8_hvt bin below 0.42 um at L = 0.15 um, so ngspice stops with "could not find a valid modelname" on a schematic that holds a 0.36 um nfet_01v8. Magic extracts such an nfet as special_nfet_01v8, which the combined models do bin from 0.36 um, and `signoff sim` on the extracted re_oai21_1_wmin ran, so the floor can come down once the sizing loop, which scores extracted netlists, is built. Meanwhile CI runs `make least-width`, a small bench of our own that extracts re_oai21_1_wmin and checks with the kit's older ngspice models at tt that its output settles at the right rail in every input state. The row open:tool:least-nfet-width in signoff/pending stands in the way of a release for as long as the specification's range is not met. The note Least nfet width in doc/ gives the bench, its levels and the runs behind them.
 
 ## Open items
 

@@ -1,8 +1,10 @@
 # Least nfet width
 
-The specification allows nfets from 0.36 um and pfets from 0.42 um, but the sizing loop's least width is 0.42 um for both devices. `signoff` simulates with the kit's combined models, and their sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt bins at L = 0.15 um start at 0.42 um. On a 0.36 um nfet_01v8, ngspice stops with "could not find a valid modelname". This was seen with `signoff sim --schematic`, and with plain ngspice on the combined library at tt. The kit's older ngspice models (the ngspice library under $PDK_ROOT/sky130A/libs.tech, section tt) do hold a 0.36 um bin.
+The specification allows nfets from 0.36 um and pfets from 0.42 um, but the sizing loop's least width is 0.42 um for both devices, as the plan sets it. `signoff` simulates with the kit's combined models, and their sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt bins at L = 0.15 um start at 0.42 um. On a 0.36 um nfet_01v8, ngspice stops with "could not find a valid modelname". This was seen with plain ngspice on the combined library at tt, and with `signoff sim --schematic` on re_oai21_1_wmin at tt. The kit's older ngspice models (the ngspice library under $PDK_ROOT/sky130A/libs.tech, section tt) do hold a 0.36 um bin.
 
-Until `signoff` can simulate the least nfet width, a small bench of our own stands in for that simulation. It runs in CI on re_oai21_1_wmin from the width sweep, whose nfets are all 0.36 um, and simulates its extracted netlist with the older models. The row open:tool:least-nfet-width in signoff/pending records the limit. Like every row, it stands in the way of a release for as long as the specification's range of nfet widths is not met.
+The missing bin is a limit of the schematic only. Magic names a standard-cell nfet narrower than 0.42 um sky130_fd_pr__special_nfet_01v8, the device that the kit's own cells use at 0.36 um, and the combined models bin that device from 0.36 um. Every `signoff` check that simulates a cell reads the extracted netlist, and `signoff sim` on the extracted re_oai21_1_wmin ran at tt where the same bench with `--schematic` stopped on the missing bin (both at commit 30c99e0, with a one-state probe deck under build/ whose Y read 33 nV for A1 = B1 = 1 and A2 = 0). Since the sizing loop will score extracted netlists as well, the 0.42 um floor can be lowered once the loop is built and shown to simulate nothing else.
+
+Until then a small bench of our own stands in. It runs in CI on re_oai21_1_wmin from the width sweep, whose nfets are all 0.36 um, and simulates its extracted netlist with the older models. The row open:tool:least-nfet-width in signoff/pending records the limit. Like every row, it stands in the way of a release for as long as the specification's range of nfet widths is not met.
 
 ## Bench
 
