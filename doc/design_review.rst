@@ -438,7 +438,6 @@ forms as well as widths.
        nfet width gives the runs).
      - ``make least-width`` in .ci/run walks the truth table of the
        extracted re_oai21_1_wmin with the older models at tt, and
-       tests/bench/least_width_test.py holds its own tests, among them a
-       mid-rail output, levels just past and just inside 10% of the rail,
-       a missing netlist and the combined library, each of which must fail
-       or pass as stated.
+       tests/bench/least_width_test.py holds its own tests: a mid-rail
+       output, a missing netlist and the combined library must fail, and a
+       level just past 10% of a rail fails where one just inside passes.
