@@ -46,7 +46,7 @@ On a fresh machine, from the repository root:
 
 ## Euler engine
 
-restick reads the function back from every stage of a cell, tries every order of every series stack, and lays out a netlist only if it is already in its best form: the fewest breaks, then the fewest diffusion regions on the output, then the fewest slots split by a break. Otherwise it prints the devices as they should be written. A brute-force enumerator of every order and flip checks the engine in `make test` on every committed cell and on the graphs of tests/cases, whose least break counts are worked out in their files. doc/engine.md describes the engine and gives its benchmark.
+restick reads the function back from every stage of a cell, tries every order of every series stack, and lays out a netlist only if it is already in its best form: the fewest breaks, then the fewest diffusion regions on the output, then the fewest slots split by a break. Otherwise it prints the devices as they should be written. A brute-force enumerator of every order and flip checks the engine's three counts in `make test` on every committed cell and on the graphs of tests/cases, whose least break counts are worked out in their files. doc/engine.md describes the engine and gives its benchmark.
 
 ## Width sweep
 
