@@ -181,6 +181,17 @@ mod tests {
         let error = check(&cases, "case_slide54", &refusal("does not reduce"), "cases/wrong/slide54").unwrap_err();
         assert!(error.contains("should be refused"), "{}", error);
 
+        // an engine pick that is not brute force's first best form
+        let spec = config::cell_spec(&cases.join("cells.toml"), "case_a_bc_d").unwrap();
+        let cell = netlist::read_cell(&cases.join("case_a_bc_d.cdl"), "case_a_bc_d").unwrap();
+        let read_back = graph::read_back(&cell, &spec).unwrap();
+        let work = crate::test_folder("cases/wrong/ranking");
+        let mut choice = forms::choose(&cell, &spec, &read_back, &work, layout::ORDER_RLIMIT).unwrap();
+        ranking("case_a_bc_d", &choice, &spec.output, 0).unwrap();
+        choice.best = 0;
+        let error = ranking("case_a_bc_d", &choice, &spec.output, 0).unwrap_err();
+        assert!(error.contains("ranks form 0 best, brute force form 2"), "{}", error);
+
         // the split-slot figure one off either way
         let split = |split_slots| Expected { written: Some(2), best: Some(2), split_slots, refused: None };
         check(&cases, "case_two_inverters", &split(Some(1)), "cases/wrong/split_right").unwrap();

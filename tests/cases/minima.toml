@@ -8,10 +8,12 @@ best = 0
 [case_slide54]
 written = 0
 best = 0
+split_slots = 0
 
 [case_a_bc_d]
 written = 1
 best = 0
+split_slots = 0
 
 [case_mux2i_dual]
 written = 0
@@ -36,7 +38,8 @@ best = 1
 [case_bridge]
 refused = "does not reduce"
 
-# split_slots: the least slots split by a break in the best form, stated where the ranking turns on it
+# split_slots: the least slots split by a break in the best form; a best form with no break has
+# none. Every form of a case that states it is compared with brute force.
 [case_two_inverters]
 written = 2
 best = 2

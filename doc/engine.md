@@ -38,7 +38,7 @@ For rows of up to six devices, src/brute.rs tries every order and every flip of 
 
 tests/cases holds graphs with known least breaks, in restick's own cells format. Each CDL works out its figures in its header or names the reference they come from, and tests/cases/minima.toml states them. For every case and every committed cell, `cargo test` runs form choice, checks the engine's breaks, output regions and split slots against brute force on the form as written and on the best form, and checks both break counts against the stated ones. Brute force counts the split slots itself, from the break positions of both rows, and keeps the fewest over every pair of orders.
 
-Where minima.toml also states split_slots, every form is compared with brute force, not only the written and the best one, and the form that the engine ranks best must be the first that brute force ranks best. case_two_inverters is that case. Each of its rows needs one break, and the two can share a slot, so every one of its six forms reaches 1 split slot. With `(minimize splits)` deleted from the order problem in a copy of commit 1d42010, `cargo test` failed on form 1 of this case, where z3 returned 2 split slots. A debug build takes too long to run brute force on every form of the six-device cases, so only cases with a stated split-slot figure get the full comparison.
+Where minima.toml also states split_slots, every form is compared with brute force, not only the written and the best one, and the form that the engine ranks best must be the first that brute force ranks best. case_slide54, whose written form is the best, case_a_bc_d, whose best form comes third, and case_two_inverters are those cases. Each row of case_two_inverters needs one break, and the two can share a slot, so every one of its six forms reaches 1 split slot. With `(minimize splits)` deleted from the order problem in a copy of commit 1d42010, `cargo test` failed on form 1 of case_two_inverters, where z3 returned 2 split slots. A debug build takes too long to run brute force on every form of the six-device cases, so only cases with a stated split-slot figure get the full comparison.
 
 A case that fails stays in and is listed in signoff/pending as open:case:NAME.
 
