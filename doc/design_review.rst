@@ -282,7 +282,10 @@ Findings on the geometry amendment
 
 The plan was amended once the first cells showed that the geometry core
 draws only the kit's full widths at a fixed 0.48 um pitch. R10 and R15 came
-from measuring the built cells rather than from reading the plan.
+from measuring the built cells rather than from reading the plan. The
+figures in the failing cases of this table and the next are the review's
+own, as the design review of the plan gives them. Only the figures under
+"Covered by" come from runs of ours, and each names its run.
 
 .. list-table::
    :header-rows: 1
