@@ -9,12 +9,12 @@ export RESTICK_PYTHON := $(VENV)/bin/python
 
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all library cells views verilog widths least-width breaks test test-checker bench-engine check-views signoff clean
+.PHONY: all library cells views verilog peer-benches peer-check peer-report widths least-width breaks test test-checker bench-engine check-views signoff clean
 .DELETE_ON_ERROR:
 
 all: library
 
-library: cells verilog build/lib/restick_stub.lib block
+library: cells verilog peer-benches build/lib/restick_stub.lib block
 
 $(VENV)/bin/python: python/requirements.txt
 	python3 -m venv $(VENV)
@@ -36,14 +36,34 @@ verilog: $(CELLS:%=build/verilog/%.v)
 build/verilog/%.v: cells/%.cdl cells/cells.toml $(RESTICK)
 	$(RESTICK) verilog $*
 
+# each cell beside its kit peer, for signoff's delay and energy rows
+peer-benches: $(CELLS:%=build/bench/peer_%.sp)
+
+build/bench/peer_%.sp: cells/%.cdl cells/cells.toml $(RESTICK)
+	$(RESTICK) peer-bench $*
+
 build/lib/restick_stub.lib: $(CELLS:%=build/gds/%.gds) cells/cells.toml
 	$(RESTICK) stub-liberty $(CELLS)
 
 # copies of the built views that are committed and compared by signoff's rebuilt check
-views: cells verilog
+views: cells verilog peer-benches
 	mkdir -p lef verilog
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
+	cp $(CELLS:%=build/bench/peer_%.sp) bench/
+
+# one arc of peer_re_oai21_1 again, in a deck written by hand, timed and integrated from the raw waveforms.
+# signoff sim exits 1 when a row is missed, which re_oai21_1_delay is, so its status is ignored here;
+# its folder is emptied first, and hand_check.py fails on a missing or short log
+PEER_CHECK_RUN := build/signoff/peer-check/spec/peer_re_oai21_1/tt_cload_5f_tin_50p
+peer-check: bench/peer_re_oai21_1.sp
+	-signoff sim signoff/restick.toml peer_re_oai21_1 --corner tt --at cload=5f --at tin=50p --out build/signoff/peer-check -j 1
+	python3 bench/hand_check.py $(PEER_CHECK_RUN) --run build/peer-check
+
+# the peer benches of the last whole signoff run, per cell and corner
+RUN_NAME ?= signoff run signoff/restick.toml
+peer-report:
+	python3 bench/peer_report.py build/signoff/restick --out build/reports/peer.md --run-name "$(RUN_NAME)" --cells $(CELLS)
 
 # width sweep: each cell at its least widths (NAME_wmin) and at mixed widths (NAME_wmix), drawn
 # checks only; a variant that restick refuses leaves no GDS, and signoff fails it
@@ -88,6 +108,9 @@ test: $(VENV)/bin/python
 	python3 tests/bench/case_c1_rise_test.py
 	python3 tests/bench/case_mux2i_pulse_test.py
 	python3 tests/bench/least_width_test.py
+	python3 tests/bench/peer_test.py
+	python3 tests/bench/hand_check_test.py
+	python3 tests/bench/peer_report_test.py
 
 # the Euler checker's tests alone, which the planted checker fault must make fail
 test-checker:

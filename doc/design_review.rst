@@ -356,8 +356,8 @@ own, as the design review of the plan gives them. Only the figures under
      - The library keeps capacitance-only extraction for every comparison
        with a peer, and contact resistance is met by stacked licons.
      - signoff/restick.toml sets no parasitics, so every extraction is
-       capacitance only. The peer benches and stacked licons are not built
-       yet.
+       capacitance only, the peer benches' included. Stacked licons are not
+       built yet.
 
 Findings on the sizing amendment
 --------------------------------

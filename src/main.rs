@@ -12,6 +12,7 @@ mod lef;
 mod mag;
 mod netlist;
 mod order;
+mod peer;
 mod route;
 mod smt;
 mod variant;
@@ -25,6 +26,7 @@ const USAGE: &str = "usage:
   restick verilog CELL               write build/verilog/CELL.v
   restick stub-liberty CELL...       write build/lib/restick_stub.lib (no timing)
   restick variants CELL...           write the width sweep's CDL and cells.toml into build/widths/cells
+  restick peer-bench CELL...         write build/bench/peer_CELL.sp, each cell beside its kit peer
   restick forms CELL...              every form of each cell with its least breaks and output regions
                                      (with --time only the written and best forms, and the times)
 options: --cells DIR (default cells), --build DIR (default build), --time (forms: time the engine and brute force)";
@@ -181,6 +183,23 @@ fn variants(o: &Options, names: &[String]) -> Result<(), String> {
     std::fs::write(&path, specs).map_err(|e| format!("{}: {}", path.display(), e))
 }
 
+fn peer_bench(o: &Options, names: &[String]) -> Result<(), String> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set; the bench reads the kit's netlist for each peer's ports".to_string())?;
+    let kit = Path::new(&root).join(peer::KIT_NETLIST);
+    let kit_text = std::fs::read_to_string(&kit).map_err(|e| format!("{}: {}", kit.display(), e))?;
+    let dir = o.build.join("bench");
+    create(&dir)?;
+    for name in names {
+        let (cell, spec) = load(o, name)?;
+        let peer = spec.peer.as_deref().ok_or_else(|| format!("{} names no peer in cells.toml", name))?;
+        let peer_ports = peer::kit_ports(&kit, &kit_text, peer)?;
+        let text = peer::deck(&spec, &cell.ports, &peer_ports)?;
+        let path = dir.join(format!("peer_{}.sp", name));
+        std::fs::write(&path, text).map_err(|e| format!("{}: {}", path.display(), e))?;
+    }
+    Ok(())
+}
+
 // The engine on every form of each cell, with the brute-force least beside it where rows allow
 fn forms_report(o: &Options, names: &[String]) -> Result<(), String> {
     let mut refused = Vec::new();
@@ -244,6 +263,7 @@ fn run(args: Vec<String>) -> Result<(), String> {
         ("stub-liberty", names) if !names.is_empty() => stub_liberty(&o, names),
         ("variants", names) if !names.is_empty() => variants(&o, names),
         ("forms", names) if !names.is_empty() => forms_report(&o, names),
+        ("peer-bench", names) if !names.is_empty() => peer_bench(&o, names),
         _ => Err(USAGE.to_string()),
     }
 }

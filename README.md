@@ -26,13 +26,15 @@ On a fresh machine, from the repository root:
 | Compare each .mag with its GDS (after `make library`) | `make check-views` |
 | Sign off what was built | `signoff run signoff/restick.toml` |
 | Lay out the width sweep (after `make test` or `make library`) | `make -k widths` |
+| One arc of peer_re_oai21_1 again, in a deck written by hand (after `make library`) | `make peer-check` |
+| The peer bench report of the last whole signoff run | `make peer-report` |
 | Simulate re_oai21_1_wmin's 0.36 um nfets in every input state | `make least-width` |
 | Drawn checks of the width sweep | `signoff run signoff/widths.toml --only drc,abutment,lvs,lef` |
 | Build case_oai222, whose strip must break, and its drawn checks | `make breaks`, then `signoff run signoff/breaks.toml --only drc,abutment,lvs,lef` |
 | List every form of a cell with its breaks and output regions | `build/target/debug/restick forms CELL` |
 | Time the Euler engine and brute force on every cell and case | `make bench-engine` |
 
-`make library` builds one cell with `build/target/debug/restick build CELL` and writes build/gds/CELL.gds, build/lef/CELL.lef and build/CELL/ (the SMT-LIB2 problems, the solver's models, the .mag view and a text picture of the routing). `make views` copies the built LEF and Verilog into lef/ and verilog/, which are committed and compared with fresh builds by signoff's rebuilt check. `.ci/run` does all of the above with the time of each step and prints signoff/pending last.
+`make library` builds one cell with `build/target/debug/restick build CELL` and writes build/gds/CELL.gds, build/lef/CELL.lef and build/CELL/ (the SMT-LIB2 problems, the solver's models, the .mag view and a text picture of the routing). `make views` copies the built LEF, Verilog and peer bench decks into lef/, verilog/ and bench/, which are committed and compared with fresh builds by signoff's rebuilt check. `.ci/run` does all of the above with the time of each step and prints signoff/pending last.
 
 ## Tools the project needs
 
@@ -47,6 +49,10 @@ On a fresh machine, from the repository root:
 ## Euler engine
 
 restick reads the function back from every stage of a cell, tries every order of every series stack, and lays out a netlist only if it is already in its best form: the fewest breaks, then the fewest diffusion regions on the output, then the fewest slots split by a break. Otherwise it prints the devices as they should be written. A brute-force enumerator of every order and flip checks the engine's three counts in `make test` on every committed cell and on the graphs of tests/cases, whose least break counts are worked out in their files. doc/engine.md describes the engine and gives its benchmark.
+
+## Peer benches
+
+Each cell is held against its sky130_fd_sc_hd peer by the bench peer_CELL, a deck that `restick peer-bench` writes and that signoff runs at tt and ss, at 5 and 20 fF and 50 and 200 ps, on the extracted netlists of both cells. It times every input, both edges, at every side state that moves the output, and integrates each copy's own supply current. bench/peer.py gives delay_ratio, the largest over all arcs of the cell's slowest side state against the peer's, and energy_ratio, the mean energy per output transition less leakage and the load's C·V², against the peer's. `make peer-check` simulates re_oai21_1's A1 falling again in a deck written by hand and requires the bench's figures within 2%. doc/peer_bench.md gives the method and reports/peer.md the figures of the last CI run.
 
 ## Width sweep
 
