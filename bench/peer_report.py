@@ -75,7 +75,7 @@ def cell_results(spec_folder, cell, corner, points):
             raise ReportError(f"{log} is missing")
         with open(log, encoding="utf-8") as handle:
             figures, arc = peer.figures(bench, peer.read_log(handle.read()))
-        out.append((f"{corner}, {cload}, {tin}", dict(figures), arc))
+        out.append(((corner, cload, tin), dict(figures), arc))
     return out
 
 
@@ -109,20 +109,20 @@ def render(run_name, cells, table, slow, area):
              f"Made by `bench/peer_report.py` from {run_name}. Each cell runs beside its sky130_fd_sc_hd peer in "
              "one deck per corner and point, on the netlists that `signoff extract` writes, and the figures are "
              "those of `bench/peer.py`. A ratio above 1 is slower or costlier than the peer.", "",
-             "| Cell | Peer | Corner | Worst arc | Delay ratio | At | Energy ratio | At | Area um2 | Peer um2 |",
+             "| Cell | Peer | Corner | Worst arc | Delay ratio | At cload, tin | Energy ratio | At cload, tin | Area um2 | Peer um2 |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for cell in cells:
         for corner, (by_delay, by_energy) in table[cell]:
             lines.append(f"| {cell} | {peer_of(cell).removeprefix('sky130_fd_sc_hd__')} | {corner} | "
-                         f"{peer.arc_name(by_delay[2])} | {by_delay[1]['delay_ratio']:.3f} | {by_delay[0]} | "
-                         f"{by_energy[1]['energy_ratio']:.3f} | {by_energy[0]} | {area[cell][0]:.3f} | {area[cell][1]:.3f} |")
+                         f"{peer.arc_name(by_delay[2])} | {by_delay[1]['delay_ratio']:.3f} | {', '.join(by_delay[0][1:])} | "
+                         f"{by_energy[1]['energy_ratio']:.3f} | {', '.join(by_energy[0][1:])} | {area[cell][0]:.3f} | {area[cell][1]:.3f} |")
     lines += ["", "Each area is the bounding box of every drawn layer, as the specification's area rows measure it: "
               "signoff's figure for the cell, and the row's bound for the peer.", "",
               "Arcs that are slower than the peer's at some corner and point, each at its slowest side state:", "",
               "| Cell | Arc | Least ratio | Greatest ratio | At |", "|---|---|---|---|---|"]
     for cell in cells:
         for arc, least, greatest, where in slow[cell]:
-            lines.append(f"| {cell} | {arc} | {least:.3f} | {greatest:.3f} | {where} |")
+            lines.append(f"| {cell} | {arc} | {least:.3f} | {greatest:.3f} | {', '.join(where)} |")
     lines.append("")
     return "\n".join(lines)
 

@@ -4,22 +4,13 @@
 import os
 import sys
 
-from stand_in import run_tests
+from stand_in import expect_error, run_tests
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import hand_check  # noqa: E402
 
 VDD = hand_check.VDD
-
-
-def expect_error(call, words):
-    try:
-        call()
-    except hand_check.CheckError as error:
-        assert words in str(error), f"error {error!r} lacks {words!r}"
-        return
-    raise AssertionError(f"no error; expected one with {words!r}")
 
 
 def close(a, b, tolerance=1e-9):
@@ -59,14 +50,14 @@ def test_crossings_by_interpolation():
     assert close(hand_check.crossing(time, [0, 0, 2, 2], 0.5, rising=True), 1.25)
     assert close(hand_check.crossing(time, [2, 2, 0, 0], 0.5, rising=False), 1.75)
     assert close(hand_check.crossing(time, [0, 2, 0, 2], 1.0, rising=True, after=1.5), 2.5)
-    expect_error(lambda: hand_check.crossing(time, [0, 0, 2, 2], 0.5, rising=False), "never falls")
+    expect_error(hand_check.CheckError, lambda: hand_check.crossing(time, [0, 0, 2, 2], 0.5, rising=False), "never falls")
 
 
 def test_integral_with_ends_between_points():
     time = [0.0, 1.0, 2.0, 3.0]
     values = [0.0, 1.0, 2.0, 3.0]
     assert close(hand_check.integral(time, values, 0.5, 2.5), (2.5 ** 2 - 0.5 ** 2) / 2)
-    expect_error(lambda: hand_check.integral(time, values, 0.5, 3.5), "outside")
+    expect_error(hand_check.CheckError, lambda: hand_check.integral(time, values, 0.5, 3.5), "outside")
 
 
 def test_figures_of_made_up_waves():
@@ -83,7 +74,7 @@ def test_a_waveform_that_never_rises_fails():
     rows = made_up_waves()
     rows = [(t, values[:2] + [0.0] + values[3:]) for t, values in rows]
     time, waves = hand_check.read_waves(waves_text(rows))
-    expect_error(lambda: hand_check.hand_figures(time, waves), "never rises")
+    expect_error(hand_check.CheckError, lambda: hand_check.hand_figures(time, waves), "never rises")
 
 
 def test_garbled_waves_fail():
@@ -97,7 +88,7 @@ def test_garbled_waves_fail():
         ("\n".join([lines[1], lines[0]] + lines[2:]), "does not increase"),
     ]
     for text, words in cases:
-        expect_error(lambda: hand_check.read_waves(text), words)
+        expect_error(hand_check.CheckError, lambda: hand_check.read_waves(text), words)
 
 
 def test_agreement_just_inside_and_past_two_percent_both_ways():
@@ -128,7 +119,7 @@ def test_the_bench_must_hold_the_arc():
     pairs = [line for line in deck.splitlines() if line.startswith("*@ pair") and "switch A1 " not in line]
     assert len(pairs) == len([line for line in deck.splitlines() if line.startswith("*@ pair")]) - 1
     without = "*@ window 3e-9\n" + "".join(f"*@ pair {k} {line.split(' ', 3)[3]}\n" for k, line in enumerate(pairs))
-    expect_error(lambda: hand_check.bench_figures(without, made_up_log(without)), "0 transitions of A1 falling")
+    expect_error(hand_check.CheckError, lambda: hand_check.bench_figures(without, made_up_log(without)), "0 transitions of A1 falling")
 
 
 if __name__ == "__main__":

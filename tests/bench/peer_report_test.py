@@ -6,7 +6,7 @@ import os
 import sys
 import tempfile
 
-from stand_in import run_tests
+from stand_in import expect_error, run_tests
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
@@ -22,15 +22,6 @@ LIMITS = {
 }
 
 
-def expect_error(call, words):
-    try:
-        call()
-    except peer_report.ReportError as error:
-        assert words in str(error), f"error {error!r} lacks {words!r}"
-        return
-    raise AssertionError(f"no error; expected one with {words!r}")
-
-
 def result(where, delay, energy, a1_dut=100.0, b1_dut=100.0):
     figures = {"delay_ratio": delay, "energy_ratio": energy,
                "a1_fall_yrise_dut_ps": a1_dut, "a1_fall_yrise_peer_ps": 100.0,
@@ -42,15 +33,15 @@ def test_points_come_from_the_limits():
     corners, points = peer_report.expected_points(LIMITS)
     assert corners == ["tt", "ss"], corners
     assert points == [("20f", "200p"), ("20f", "50p"), ("5f", "200p"), ("5f", "50p")], points
-    expect_error(lambda: peer_report.expected_points({"corner": [{"name": "tt"}], "spec": []}), "no delay rows")
+    expect_error(peer_report.ReportError, lambda: peer_report.expected_points({"corner": [{"name": "tt"}], "spec": []}), "no delay rows")
 
 
 def test_worst_point_in_both_orders():
-    first, second = result("5f, 50p", 1.05, 0.90), result("20f, 200p", 1.02, 0.95)
+    first, second = result(("tt", "5f", "50p"), 1.05, 0.90), result(("tt", "20f", "200p"), 1.02, 0.95)
     for results in ([first, second], [second, first]):
         by_delay, by_energy = peer_report.worst(results)
-        assert by_delay[0] == "5f, 50p" and by_energy[0] == "20f, 200p", (by_delay[0], by_energy[0])
-    expect_error(lambda: peer_report.worst([]), "no runs")
+        assert by_delay[0][1] == "5f" and by_energy[0][1] == "20f", (by_delay[0], by_energy[0])
+    expect_error(peer_report.ReportError, lambda: peer_report.worst([]), "no runs")
 
 
 def test_slow_arcs_keep_only_those_past_one():
@@ -64,7 +55,7 @@ def test_slow_arcs_keep_only_those_past_one():
 
 def test_a_missing_run_fails():
     with tempfile.TemporaryDirectory() as folder:
-        expect_error(lambda: peer_report.cell_results(folder, "re_oai21_1", "tt", [("5f", "50p")]), "is missing")
+        expect_error(peer_report.ReportError, lambda: peer_report.cell_results(folder, "re_oai21_1", "tt", [("5f", "50p")]), "is missing")
 
 
 def test_areas_need_the_figure_and_the_bound():
@@ -73,12 +64,12 @@ def test_areas_need_the_figure_and_the_bound():
         with open(path, "w", encoding="utf-8") as handle:
             json.dump({"figures": {"spec.re_oai21_1_area": 8.576}}, handle)
         assert peer_report.areas(path, LIMITS, ["re_oai21_1"]) == {"re_oai21_1": (8.576, 7.104)}
-        expect_error(lambda: peer_report.areas(path, LIMITS, ["re_mux2i_1"]), "no figure spec.re_mux2i_1_area")
-        expect_error(lambda: peer_report.areas(path, {"spec": []}, ["re_oai21_1"]), "no bound")
+        expect_error(peer_report.ReportError, lambda: peer_report.areas(path, LIMITS, ["re_mux2i_1"]), "no figure spec.re_mux2i_1_area")
+        expect_error(peer_report.ReportError, lambda: peer_report.areas(path, {"spec": []}, ["re_oai21_1"]), "no bound")
         with open(path, "w", encoding="utf-8") as handle:
             handle.write("{ not json")
-        expect_error(lambda: peer_report.areas(path, LIMITS, ["re_oai21_1"]), "no figures")
-        expect_error(lambda: peer_report.areas(os.path.join(folder, "none.json"), LIMITS, ["re_oai21_1"]), "no figures")
+        expect_error(peer_report.ReportError, lambda: peer_report.areas(path, LIMITS, ["re_oai21_1"]), "no figures")
+        expect_error(peer_report.ReportError, lambda: peer_report.areas(os.path.join(folder, "none.json"), LIMITS, ["re_oai21_1"]), "no figures")
 
 
 if __name__ == "__main__":

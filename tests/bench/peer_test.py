@@ -8,7 +8,7 @@ import subprocess
 import sys
 import tempfile
 
-from stand_in import run_tests, simulate
+from stand_in import expect_error, run_tests, simulate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
@@ -19,15 +19,6 @@ VDD = 1.8
 CLOAD = 5e-15
 TIN = 50e-12
 WINDOW = 3e-9
-
-
-def expect_error(call, words):
-    try:
-        call()
-    except peer.PeerError as error:
-        assert words in str(error), f"error {error!r} lacks {words!r}"
-        return
-    raise AssertionError(f"no error; expected one with {words!r}")
 
 
 def close(a, b, tolerance=1e-9):
@@ -108,7 +99,7 @@ def test_energy_is_the_mean_over_every_transition():
 
 def test_a_peer_with_no_energy_gives_no_ratio():
     bench, values = measures(INVERTER, {}, energy=0)
-    expect_error(lambda: peer.energy_ratio(peer.transitions(bench, values)), "gives no ratio")
+    expect_error(peer.PeerError, lambda: peer.energy_ratio(peer.transitions(bench, values)), "gives no ratio")
 
 
 # delay ratio
@@ -144,7 +135,7 @@ def test_largest_arc_in_both_orders():
 
 def test_a_delay_that_is_not_positive_is_refused():
     bench, values = measures(INVERTER, {("peer", 0, "rise"): 0.0})
-    expect_error(lambda: peer.transitions(bench, values), "peer0_rise_tp = 0.0")
+    expect_error(peer.PeerError, lambda: peer.transitions(bench, values), "peer0_rise_tp = 0.0")
     bench, values = measures(INVERTER, {("peer", 0, "rise"): 1e-15})
     assert len(peer.transitions(bench, values)) == 4
 
@@ -155,14 +146,14 @@ def test_a_missing_peer_figure_fails():
     for name in ("peer0_fall_tp", "peer0_rise_q", "peer0_rise_i", "peer0_fall_i", "cload_farads"):
         bench, values = measures(INVERTER, {})
         del values[name]
-        expect_error(lambda: peer.transitions(bench, values), f"no {name}")
+        expect_error(peer.PeerError, lambda: peer.transitions(bench, values), f"no {name}")
 
 
 def test_a_garbled_peer_figure_fails():
     for garbled in ("failed", "1.2.3", "nan", "inf"):
         bench, values = measures(INVERTER, {})
         values["peer0_fall_tp"] = garbled
-        expect_error(lambda: peer.transitions(bench, values), "peer0_fall_tp")
+        expect_error(peer.PeerError, lambda: peer.transitions(bench, values), "peer0_fall_tp")
 
 
 def test_side_states_crossed_between_cell_and_peer_fail():
@@ -171,10 +162,10 @@ def test_side_states_crossed_between_cell_and_peer_fail():
     crossed = [t for t in found if not (t.who == "peer" and t.pair == 2)]
     crossed += [peer.Transition("peer", 2, "B1", t.input_edge, t.output_edge, (("A1", 0), ("A2", 1)), t.delay, t.energy)
                 for t in found if t.who == "peer" and t.pair == 2]
-    expect_error(lambda: peer.delay_ratio(crossed), "side states")
-    expect_error(lambda: peer.energy_ratio(crossed), "side states")
+    expect_error(peer.PeerError, lambda: peer.delay_ratio(crossed), "side states")
+    expect_error(peer.PeerError, lambda: peer.energy_ratio(crossed), "side states")
     left_out = [t for t in found if not (t.who == "peer" and t.pair == 2)]
-    expect_error(lambda: peer.delay_ratio(left_out), "side states")
+    expect_error(peer.PeerError, lambda: peer.delay_ratio(left_out), "side states")
 
 
 def test_a_side_state_left_out_of_the_deck_changes_the_result():
@@ -200,7 +191,7 @@ def test_garbled_deck_lines_fail():
         ("* no pairs\n*@ window 1e-9\n", "no *@ pair"),
     ]
     for text, words in cases:
-        expect_error(lambda: peer.read_deck(text), words)
+        expect_error(peer.PeerError, lambda: peer.read_deck(text), words)
 
 
 def test_the_command_fails_on_a_missing_log():

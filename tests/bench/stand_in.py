@@ -25,6 +25,16 @@ def simulate(body, params, cells):
     return values
 
 
+def expect_error(kind, call, words):
+    """Call must raise kind with words in its message."""
+    try:
+        call()
+    except kind as error:
+        assert words in str(error), f"error {error!r} lacks {words!r}"
+        return
+    raise AssertionError(f"no error; expected one with {words!r}")
+
+
 def run_tests(tests):
     """Run each test function, print one line for each and a count, and exit non-zero if any failed."""
     failed = 0
