@@ -4,13 +4,12 @@ with those of the same arc in a signoff run of peer_re_oai21_1."""
 
 import argparse
 import os
-import re
 import shutil
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
+import least_width  # noqa: E402
 import peer  # noqa: E402
 
 DECK = os.path.join(ROOT, "bench", "hand", "oai21_a1_fall.sp")
@@ -22,7 +21,6 @@ EDGE_AT = 1e-9
 WINDOW = 3e-9
 TOLERANCE = 0.02
 COLUMNS = ["a1", "y_dut", "y_peer", "i_dut", "i_peer", "i_dut_held", "i_peer_held"]
-TROUBLE = re.compile(r"error|could not find|not found|failed|fatal|abort|cannot|singular|too small", re.IGNORECASE)
 
 
 class CheckError(Exception):
@@ -139,13 +137,13 @@ def run_hand_deck(cells, folder):
     waves = os.path.join(folder, "waves.txt")
     if os.path.exists(waves):
         os.remove(waves)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=False)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "deck.log"), "w", encoding="utf-8") as handle:
-        handle.write(log)
-    trouble = [line for line in log.splitlines() if TROUBLE.search(line)]
-    if result.returncode != 0 or trouble or not os.path.exists(waves):
-        raise CheckError(f"ngspice on {DECK} failed (exit {result.returncode}): {'; '.join(trouble[:3])}; see {folder}/deck.log")
+    try:
+        output = least_width.simulate(os.path.join(folder, "deck.sp"), folder, "ngspice")
+    except least_width.BenchError as error:
+        raise CheckError(f"{DECK}: {error}") from None
+    # ngspice may print such lines and still exit 0, for example when a device has no model bin
+    if least_width.trouble(output) or not os.path.exists(waves):
+        raise CheckError(f"ngspice on {DECK}: {least_width.trouble(output) or 'no waves.txt'} (log {folder}/ngspice.log)")
     with open(waves, encoding="utf-8") as handle:
         return read_waves(handle.read())
 

@@ -65,16 +65,13 @@ def slow_arcs(results):
 
 
 def cell_results(spec_folder, cell, corner, points):
-    deck_path = os.path.join(ROOT, "bench", f"peer_{cell}.sp")
-    with open(deck_path, encoding="utf-8") as handle:
-        bench = peer.read_deck(handle.read())
+    bench = peer.read_deck(peer.read(os.path.join(ROOT, "bench", f"peer_{cell}.sp")))
     out = []
     for cload, tin in points:
         log = os.path.join(spec_folder, f"peer_{cell}", run_folder(corner, cload, tin), "run.log")
         if not os.path.exists(log):
             raise ReportError(f"{log} is missing")
-        with open(log, encoding="utf-8") as handle:
-            figures, arc = peer.figures(bench, peer.read_log(handle.read()))
+        figures, arc = peer.figures(bench, peer.read_log(peer.read(log)))
         out.append(((corner, cload, tin), dict(figures), arc))
     return out
 
