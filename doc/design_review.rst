@@ -314,8 +314,10 @@ own, as the design review of the plan gives them. Only the figures under
      - High
      - A slot between devices of different widths is 0.475 um (0.485 um
        where the wider device's licons rise above the narrower one).
-     - Not built yet (open:step:unequal-widths). The NAME_wmix variants of
-       the width sweep stand in signoff/pending as listed misses until it is.
+     - ``place::tests::a_width_step_at_0_42_um_is_refused_and_at_0_475_um_drawn``
+       (a 0.005 um step at 0.42 um is refused, at 0.475 um drawn), and the
+       NAME_wmix variants through the drawn checks of signoff/widths.toml in
+       .ci/run.
    * - R12
      - A licon raised over a 0.42 um pfet between two 1.00 um pfets passes a
        test of its own column, but the neighbours' diffusion ends 0.065 um
@@ -325,7 +327,10 @@ own, as the design review of the plan gives them. Only the figures under
      - A pad rises only at a cell's end, jogged outward and clear of every
        neighbouring slot's diffusion, with psdm stepped round it. restick
        keeps licon.9 by construction.
-     - Not built yet. Comes with the pitch and pad work of the geometry core.
+     - ``place::tests::a_pad_rises_only_over_a_pfet_narrowed_enough`` and
+       ``place::tests::psdm_steps_round_a_raised_pad_at_licon_9`` (psdm
+       0.11 um and 0.105 um from the licon, beside it and above it), and the
+       drawn checks of re_oai21_1, whose B1 pad is raised.
    * - R13
      - A cells configuration of width variants ends in ERROR for liberty,
        arcs and routed, and variants renamed only in their configuration
@@ -345,8 +350,11 @@ own, as the design review of the plan gives them. Only the figures under
      - Least pitches are derived outside the solver, an outer loop tries
        site counts with the few pitch vectors that fit, and one runner
        process serves a build.
-     - Not built yet. Comes with the geometry core's pitch work and
-       ``make bench-layout``.
+     - The pitch work is built (``place::vectors`` and the site loop in
+       src/layout.rs, with ``place::tests::roomier_shapes_come_first``).
+       One runner process a build and ``make bench-layout`` are not built
+       yet; the layout times of the .ci/run that landed this work are in
+       its closing note.
    * - R15
      - With parasitics = "rc", ``signoff extract`` gave re_oai21_1 32 wire and
        contact resistors but gave o21ai_1 capacitance only, and re_oai21_1's

@@ -13,9 +13,9 @@ MACRO re_aoi211_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.065 1.080 1.285 1.275 ; 
-                RECT 1.115 1.000 1.285 1.330 ; 
-                RECT 1.115 1.080 1.285 1.250 ; 
+                RECT 0.145 0.955 0.345 1.275 ; 
+                RECT 0.175 0.955 0.345 1.125 ; 
+                RECT 0.175 0.995 0.345 1.325 ; 
         END 
     END A1 
     PIN A2 
@@ -23,9 +23,9 @@ MACRO re_aoi211_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.435 1.000 0.605 1.330 ; 
-                RECT 0.435 1.080 0.605 1.250 ; 
-                RECT 0.435 1.080 0.775 1.275 ; 
+                RECT 0.605 0.955 0.975 1.275 ; 
+                RECT 0.805 0.955 0.975 1.125 ; 
+                RECT 0.805 0.995 0.975 1.325 ; 
         END 
     END A2 
     PIN B1 
@@ -33,9 +33,17 @@ MACRO re_aoi211_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.525 1.080 1.765 1.275 ; 
-                RECT 1.595 1.000 1.765 1.330 ; 
-                RECT 1.595 1.080 1.765 1.250 ; 
+                RECT 1.285 0.955 1.455 1.125 ; 
+                RECT 1.285 0.955 1.455 1.725 ; 
+                RECT 1.285 0.995 1.455 1.325 ; 
+                RECT 1.285 1.555 1.455 1.725 ; 
+                RECT 1.285 1.555 1.665 1.725 ; 
+                RECT 1.495 1.555 1.665 1.725 ; 
+                RECT 1.495 1.555 1.665 2.065 ; 
+                RECT 1.495 1.895 1.665 2.065 ; 
+                RECT 1.495 1.895 1.665 2.405 ; 
+                RECT 1.495 2.125 1.695 2.405 ; 
+                RECT 1.495 2.235 1.665 2.405 ; 
         END 
     END B1 
     PIN C1 
@@ -43,9 +51,9 @@ MACRO re_aoi211_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.985 1.080 2.245 1.275 ; 
-                RECT 2.075 1.000 2.245 1.330 ; 
-                RECT 2.075 1.080 2.245 1.250 ; 
+                RECT 1.915 0.955 2.085 1.125 ; 
+                RECT 1.915 0.955 2.155 1.275 ; 
+                RECT 1.915 0.995 2.085 1.325 ; 
         END 
     END C1 
     PIN VGND 
@@ -87,73 +95,83 @@ MACRO re_aoi211_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.275 0.615 1.355 0.785 ; 
-                RECT 1.355 0.615 1.525 0.785 ; 
-                RECT 1.355 0.615 1.765 0.785 ; 
-                RECT 1.595 0.615 1.765 0.785 ; 
-                RECT 1.595 0.615 2.005 0.785 ; 
-                RECT 1.835 0.615 2.005 0.785 ; 
-                RECT 1.835 0.615 2.245 0.785 ; 
-                RECT 2.075 0.615 2.245 0.785 ; 
-                RECT 2.075 0.615 2.485 0.785 ; 
-                RECT 2.235 1.530 2.315 1.700 ; 
-                RECT 2.315 0.615 2.485 0.785 ; 
-                RECT 2.315 0.615 2.585 0.785 ; 
-                RECT 2.315 1.530 2.485 1.700 ; 
-                RECT 2.315 1.530 2.585 1.700 ; 
-                RECT 2.415 0.615 2.585 0.785 ; 
-                RECT 2.415 0.615 2.585 1.250 ; 
-                RECT 2.415 0.615 2.615 0.935 ; 
-                RECT 2.415 1.080 2.585 1.250 ; 
-                RECT 2.415 1.080 2.585 1.700 ; 
-                RECT 2.415 1.530 2.585 1.700 ; 
+                RECT 0.095 0.615 0.175 0.785 ; 
+                RECT 0.175 0.615 0.345 0.785 ; 
+                RECT 0.175 0.615 0.555 0.785 ; 
+                RECT 0.385 0.615 0.555 0.785 ; 
+                RECT 0.385 0.615 0.765 0.785 ; 
+                RECT 0.595 0.615 0.765 0.785 ; 
+                RECT 0.595 0.615 0.975 0.785 ; 
+                RECT 0.805 0.615 0.975 0.785 ; 
+                RECT 0.805 0.615 1.215 0.785 ; 
+                RECT 1.045 0.615 1.215 0.785 ; 
+                RECT 1.045 0.615 1.455 0.785 ; 
+                RECT 1.285 0.615 1.455 0.785 ; 
+                RECT 1.285 0.615 1.665 0.785 ; 
+                RECT 1.495 0.615 1.665 0.785 ; 
+                RECT 1.495 0.615 1.875 0.785 ; 
+                RECT 1.705 0.615 1.875 0.785 ; 
+                RECT 1.705 0.615 2.085 0.785 ; 
+                RECT 1.835 1.555 1.915 1.725 ; 
+                RECT 1.915 0.615 2.085 0.785 ; 
+                RECT 1.915 0.615 2.675 0.785 ; 
+                RECT 1.915 1.555 2.085 1.725 ; 
+                RECT 1.915 1.555 2.675 1.725 ; 
+                RECT 2.445 0.615 2.675 0.935 ; 
+                RECT 2.505 0.615 2.675 0.785 ; 
+                RECT 2.505 0.615 2.675 1.125 ; 
+                RECT 2.505 0.955 2.675 1.125 ; 
+                RECT 2.505 0.955 2.675 1.725 ; 
+                RECT 2.505 1.555 2.675 1.725 ; 
         END 
     END Y 
     OBS 
         LAYER li1 ;
             RECT 0.000 -0.085 2.760 0.085 ; 
-            RECT 0.095 -0.085 0.365 0.085 ; 
-            RECT 0.195 -0.085 0.365 0.445 ; 
-            RECT 0.195 -0.085 0.605 0.085 ; 
-            RECT 0.195 0.275 0.365 0.445 ; 
-            RECT 0.195 0.445 0.365 0.525 ; 
-            RECT 0.435 -0.085 0.945 0.085 ; 
-            RECT 0.775 -0.085 1.285 0.085 ; 
-            RECT 1.115 -0.085 1.525 0.085 ; 
-            RECT 1.355 -0.085 1.765 0.085 ; 
-            RECT 1.595 -0.085 2.005 0.085 ; 
-            RECT 1.755 0.275 1.835 0.445 ; 
-            RECT 1.835 -0.085 2.005 0.445 ; 
-            RECT 1.835 -0.085 2.245 0.085 ; 
-            RECT 1.835 0.275 2.005 0.445 ; 
-            RECT 2.005 0.275 2.085 0.445 ; 
-            RECT 2.075 -0.085 2.485 0.085 ; 
-            RECT 2.315 -0.085 2.585 0.085 ; 
+            RECT 0.085 -0.085 0.345 0.085 ; 
+            RECT 0.175 -0.085 0.555 0.085 ; 
+            RECT 0.385 -0.085 0.765 0.085 ; 
+            RECT 0.595 -0.085 0.975 0.085 ; 
+            RECT 0.805 -0.085 1.215 0.085 ; 
+            RECT 0.965 0.275 1.045 0.445 ; 
+            RECT 1.045 -0.085 1.215 0.445 ; 
+            RECT 1.045 -0.085 1.455 0.085 ; 
+            RECT 1.045 0.275 1.215 0.445 ; 
+            RECT 1.215 0.275 1.295 0.445 ; 
+            RECT 1.285 -0.085 1.665 0.085 ; 
+            RECT 1.495 -0.085 1.875 0.085 ; 
+            RECT 1.705 -0.085 2.085 0.085 ; 
+            RECT 1.835 0.275 1.915 0.445 ; 
+            RECT 1.915 -0.085 2.085 0.445 ; 
+            RECT 1.915 -0.085 2.675 0.085 ; 
+            RECT 1.915 0.275 2.085 0.445 ; 
+            RECT 2.085 0.275 2.165 0.445 ; 
             RECT 0.000 2.635 2.760 2.805 ; 
-            RECT 0.095 2.635 0.365 2.805 ; 
-            RECT 0.195 2.635 0.605 2.805 ; 
-            RECT 0.435 2.635 0.945 2.805 ; 
-            RECT 0.775 2.130 0.945 2.210 ; 
-            RECT 0.775 2.210 0.945 2.380 ; 
-            RECT 0.775 2.210 0.945 2.805 ; 
-            RECT 0.775 2.635 1.285 2.805 ; 
-            RECT 1.115 2.635 1.525 2.805 ; 
-            RECT 1.355 2.635 1.765 2.805 ; 
-            RECT 1.595 2.635 2.005 2.805 ; 
-            RECT 1.835 2.635 2.245 2.805 ; 
-            RECT 2.075 2.635 2.485 2.805 ; 
-            RECT 2.315 2.635 2.585 2.805 ; 
-            RECT 0.115 1.530 0.195 1.700 ; 
-            RECT 0.195 1.530 0.365 1.700 ; 
-            RECT 0.195 1.530 0.605 1.700 ; 
-            RECT 0.435 1.530 0.605 1.700 ; 
-            RECT 0.435 1.530 0.945 1.700 ; 
-            RECT 0.775 1.530 0.945 1.700 ; 
-            RECT 0.775 1.530 1.285 1.700 ; 
-            RECT 1.115 1.530 1.285 1.700 ; 
-            RECT 1.115 1.530 1.525 1.700 ; 
-            RECT 1.355 1.530 1.525 1.700 ; 
-            RECT 1.525 1.530 1.605 1.700 ; 
+            RECT 0.085 2.635 0.345 2.805 ; 
+            RECT 0.175 2.635 0.555 2.805 ; 
+            RECT 0.385 2.635 0.765 2.805 ; 
+            RECT 0.515 2.235 0.595 2.405 ; 
+            RECT 0.595 2.235 0.765 2.405 ; 
+            RECT 0.595 2.235 0.765 2.805 ; 
+            RECT 0.595 2.635 0.975 2.805 ; 
+            RECT 0.765 2.235 0.845 2.405 ; 
+            RECT 0.805 2.635 1.215 2.805 ; 
+            RECT 1.045 2.635 1.455 2.805 ; 
+            RECT 1.285 2.635 1.665 2.805 ; 
+            RECT 1.495 2.635 1.875 2.805 ; 
+            RECT 1.705 2.635 2.085 2.805 ; 
+            RECT 1.915 2.635 2.675 2.805 ; 
+            RECT 0.095 1.895 0.175 2.065 ; 
+            RECT 0.175 1.895 0.345 2.065 ; 
+            RECT 0.175 1.895 0.555 2.065 ; 
+            RECT 0.385 1.895 0.555 2.065 ; 
+            RECT 0.385 1.895 0.765 2.065 ; 
+            RECT 0.595 1.895 0.765 2.065 ; 
+            RECT 0.595 1.895 0.975 2.065 ; 
+            RECT 0.805 1.895 0.975 2.065 ; 
+            RECT 0.805 1.895 1.215 2.065 ; 
+            RECT 1.045 1.895 1.215 2.065 ; 
+            RECT 1.215 1.895 1.295 2.065 ; 
     END 
 END re_aoi211_1 
 END LIBRARY 

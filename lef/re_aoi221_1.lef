@@ -13,9 +13,15 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.065 1.080 1.285 1.275 ; 
-                RECT 1.115 1.000 1.285 1.330 ; 
-                RECT 1.115 1.080 1.285 1.250 ; 
+                RECT 0.605 0.275 0.805 0.595 ; 
+                RECT 0.635 0.275 0.805 0.445 ; 
+                RECT 0.635 0.275 0.805 0.785 ; 
+                RECT 0.635 0.615 0.805 0.785 ; 
+                RECT 0.635 0.615 0.805 1.125 ; 
+                RECT 0.635 0.955 0.805 1.125 ; 
+                RECT 0.635 0.955 1.015 1.125 ; 
+                RECT 0.845 0.955 1.015 1.125 ; 
+                RECT 0.845 0.995 1.015 1.325 ; 
         END 
     END A1 
     PIN A2 
@@ -23,9 +29,9 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.435 1.000 0.605 1.330 ; 
-                RECT 0.435 1.080 0.605 1.250 ; 
-                RECT 0.435 1.080 0.775 1.275 ; 
+                RECT 0.145 0.955 0.385 1.275 ; 
+                RECT 0.215 0.955 0.385 1.125 ; 
+                RECT 0.215 0.995 0.385 1.325 ; 
         END 
     END A2 
     PIN B1 
@@ -33,9 +39,9 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.445 1.080 2.725 1.275 ; 
-                RECT 2.555 1.000 2.725 1.330 ; 
-                RECT 2.555 1.080 2.725 1.250 ; 
+                RECT 2.835 0.955 3.005 1.125 ; 
+                RECT 2.835 0.955 3.075 1.275 ; 
+                RECT 2.835 0.995 3.005 1.325 ; 
         END 
     END B1 
     PIN B2 
@@ -43,9 +49,9 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.985 1.080 2.245 1.275 ; 
-                RECT 2.075 1.000 2.245 1.330 ; 
-                RECT 2.075 1.080 2.245 1.250 ; 
+                RECT 1.985 0.955 2.375 1.275 ; 
+                RECT 2.205 0.955 2.375 1.125 ; 
+                RECT 2.205 0.995 2.375 1.325 ; 
         END 
     END B2 
     PIN C1 
@@ -53,9 +59,9 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.525 1.080 1.765 1.275 ; 
-                RECT 1.595 1.000 1.765 1.330 ; 
-                RECT 1.595 1.080 1.765 1.250 ; 
+                RECT 1.525 0.955 1.695 1.125 ; 
+                RECT 1.525 0.955 1.695 1.275 ; 
+                RECT 1.525 0.995 1.695 1.325 ; 
         END 
     END C1 
     PIN VGND 
@@ -97,96 +103,99 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.275 0.615 1.355 0.785 ; 
-                RECT 1.355 0.615 1.525 0.785 ; 
-                RECT 1.355 0.615 1.765 0.785 ; 
-                RECT 1.595 0.615 1.765 0.785 ; 
-                RECT 1.595 0.615 2.005 0.785 ; 
-                RECT 1.835 0.615 2.005 0.785 ; 
-                RECT 1.835 0.615 2.245 0.785 ; 
-                RECT 2.075 0.615 2.245 0.785 ; 
-                RECT 2.075 0.615 2.485 0.785 ; 
-                RECT 2.235 1.530 2.315 1.700 ; 
-                RECT 2.315 0.615 2.485 0.785 ; 
-                RECT 2.315 0.615 2.725 0.785 ; 
-                RECT 2.315 1.530 2.485 1.700 ; 
-                RECT 2.315 1.530 2.725 1.700 ; 
-                RECT 2.555 0.615 2.725 0.785 ; 
-                RECT 2.555 0.615 2.965 0.785 ; 
-                RECT 2.555 1.530 2.725 1.700 ; 
-                RECT 2.555 1.530 2.965 1.700 ; 
-                RECT 2.795 0.615 2.965 0.785 ; 
-                RECT 2.795 0.615 3.065 0.785 ; 
-                RECT 2.795 1.530 2.965 1.700 ; 
-                RECT 2.795 1.530 3.065 1.700 ; 
-                RECT 2.895 0.615 3.065 0.785 ; 
-                RECT 2.895 0.615 3.065 1.250 ; 
-                RECT 2.895 1.080 3.065 1.250 ; 
-                RECT 2.895 1.080 3.065 1.700 ; 
-                RECT 2.895 1.080 3.075 1.275 ; 
-                RECT 2.895 1.530 3.065 1.700 ; 
+                RECT 1.065 0.275 1.355 0.595 ; 
+                RECT 1.185 0.275 1.355 0.445 ; 
+                RECT 1.185 0.275 1.355 0.785 ; 
+                RECT 1.185 0.615 1.355 0.785 ; 
+                RECT 1.185 0.615 1.355 1.125 ; 
+                RECT 1.185 0.615 1.695 0.785 ; 
+                RECT 1.185 0.955 1.355 1.125 ; 
+                RECT 1.185 0.955 1.355 1.725 ; 
+                RECT 1.185 1.555 1.355 1.725 ; 
+                RECT 1.185 1.555 1.695 1.725 ; 
+                RECT 1.525 0.615 1.695 0.785 ; 
+                RECT 1.525 0.615 2.035 0.785 ; 
+                RECT 1.525 1.555 1.695 1.725 ; 
+                RECT 1.525 1.555 2.035 1.725 ; 
+                RECT 1.865 0.615 2.035 0.785 ; 
+                RECT 1.865 0.615 2.375 0.785 ; 
+                RECT 1.865 1.555 2.035 1.725 ; 
+                RECT 1.865 1.555 2.375 1.725 ; 
+                RECT 2.205 0.615 2.375 0.785 ; 
+                RECT 2.205 0.615 2.585 0.785 ; 
+                RECT 2.205 1.555 2.375 1.725 ; 
+                RECT 2.205 1.555 2.585 1.725 ; 
+                RECT 2.415 0.615 2.585 0.785 ; 
+                RECT 2.415 0.615 2.795 0.785 ; 
+                RECT 2.415 1.555 2.585 1.725 ; 
+                RECT 2.585 1.555 2.665 1.725 ; 
+                RECT 2.625 0.615 2.795 0.785 ; 
+                RECT 2.625 0.615 3.005 0.785 ; 
+                RECT 2.835 0.615 3.005 0.785 ; 
+                RECT 3.005 0.615 3.085 0.785 ; 
         END 
     END Y 
     OBS 
         LAYER li1 ;
             RECT 0.000 -0.085 3.220 0.085 ; 
-            RECT 0.095 -0.085 0.365 0.085 ; 
-            RECT 0.195 -0.085 0.365 0.445 ; 
-            RECT 0.195 -0.085 0.605 0.085 ; 
-            RECT 0.195 0.275 0.365 0.445 ; 
-            RECT 0.195 0.445 0.365 0.525 ; 
-            RECT 0.435 -0.085 0.945 0.085 ; 
-            RECT 0.775 -0.085 1.285 0.085 ; 
-            RECT 1.115 -0.085 1.525 0.085 ; 
-            RECT 1.355 -0.085 1.765 0.085 ; 
-            RECT 1.595 -0.085 2.005 0.085 ; 
-            RECT 1.755 0.275 1.835 0.445 ; 
-            RECT 1.835 -0.085 2.005 0.445 ; 
-            RECT 1.835 -0.085 2.245 0.085 ; 
-            RECT 1.835 0.275 2.005 0.445 ; 
-            RECT 2.005 0.275 2.085 0.445 ; 
-            RECT 2.075 -0.085 2.485 0.085 ; 
-            RECT 2.315 -0.085 2.725 0.085 ; 
-            RECT 2.555 -0.085 2.965 0.085 ; 
-            RECT 2.795 -0.085 3.065 0.085 ; 
+            RECT 0.085 -0.085 0.385 0.085 ; 
+            RECT 0.215 -0.085 0.385 0.445 ; 
+            RECT 0.215 -0.085 0.595 0.085 ; 
+            RECT 0.215 0.275 0.385 0.445 ; 
+            RECT 0.215 0.445 0.385 0.525 ; 
+            RECT 0.425 -0.085 0.805 0.085 ; 
+            RECT 0.635 -0.085 1.015 0.085 ; 
+            RECT 0.845 -0.085 1.355 0.085 ; 
+            RECT 1.185 -0.085 1.695 0.085 ; 
+            RECT 1.525 -0.085 2.035 0.085 ; 
+            RECT 1.785 0.275 1.865 0.445 ; 
+            RECT 1.865 -0.085 2.035 0.445 ; 
+            RECT 1.865 -0.085 2.375 0.085 ; 
+            RECT 1.865 0.275 2.035 0.445 ; 
+            RECT 2.035 0.275 2.115 0.445 ; 
+            RECT 2.205 -0.085 2.585 0.085 ; 
+            RECT 2.415 -0.085 2.795 0.085 ; 
+            RECT 2.625 -0.085 3.005 0.085 ; 
+            RECT 2.835 -0.085 3.135 0.085 ; 
             RECT 0.000 2.635 3.220 2.805 ; 
-            RECT 0.095 2.635 0.365 2.805 ; 
-            RECT 0.195 2.635 0.605 2.805 ; 
-            RECT 0.435 2.635 0.945 2.805 ; 
-            RECT 0.775 2.130 0.945 2.210 ; 
-            RECT 0.775 2.210 0.945 2.380 ; 
-            RECT 0.775 2.210 0.945 2.805 ; 
-            RECT 0.775 2.635 1.285 2.805 ; 
-            RECT 1.115 2.635 1.525 2.805 ; 
-            RECT 1.355 2.635 1.765 2.805 ; 
-            RECT 1.595 2.635 2.005 2.805 ; 
-            RECT 1.835 2.635 2.245 2.805 ; 
-            RECT 2.075 2.635 2.485 2.805 ; 
-            RECT 2.315 2.635 2.725 2.805 ; 
-            RECT 2.555 2.635 2.965 2.805 ; 
-            RECT 2.795 2.635 3.065 2.805 ; 
-            RECT 0.115 1.530 0.195 1.700 ; 
-            RECT 0.195 1.530 0.365 1.700 ; 
-            RECT 0.195 1.530 0.605 1.700 ; 
-            RECT 0.435 1.530 0.605 1.700 ; 
-            RECT 0.435 1.530 0.945 1.700 ; 
-            RECT 0.775 1.530 0.945 1.700 ; 
-            RECT 0.775 1.530 1.285 1.700 ; 
-            RECT 1.115 1.530 1.285 1.700 ; 
-            RECT 1.115 1.530 1.525 1.700 ; 
-            RECT 1.355 1.530 1.525 1.700 ; 
-            RECT 1.525 1.530 1.605 1.700 ; 
-            RECT 1.755 1.870 1.835 2.040 ; 
-            RECT 1.835 1.870 2.005 2.040 ; 
-            RECT 1.835 1.870 2.245 2.040 ; 
-            RECT 2.075 1.870 2.245 2.040 ; 
-            RECT 2.075 1.870 2.485 2.040 ; 
-            RECT 2.315 1.870 2.485 2.040 ; 
-            RECT 2.315 1.870 2.725 2.040 ; 
-            RECT 2.555 1.870 2.725 2.040 ; 
-            RECT 2.555 1.870 2.965 2.040 ; 
-            RECT 2.795 1.870 2.965 2.040 ; 
-            RECT 2.965 1.870 3.045 2.040 ; 
+            RECT 0.085 2.635 0.385 2.805 ; 
+            RECT 0.215 2.635 0.595 2.805 ; 
+            RECT 0.425 2.635 0.805 2.805 ; 
+            RECT 0.555 2.235 0.635 2.405 ; 
+            RECT 0.635 2.235 0.805 2.405 ; 
+            RECT 0.635 2.235 0.805 2.805 ; 
+            RECT 0.635 2.635 1.015 2.805 ; 
+            RECT 0.805 2.235 0.885 2.405 ; 
+            RECT 0.845 2.635 1.355 2.805 ; 
+            RECT 1.185 2.635 1.695 2.805 ; 
+            RECT 1.525 2.635 2.035 2.805 ; 
+            RECT 1.865 2.635 2.375 2.805 ; 
+            RECT 2.205 2.635 2.585 2.805 ; 
+            RECT 2.415 2.635 2.795 2.805 ; 
+            RECT 2.625 2.635 3.005 2.805 ; 
+            RECT 2.835 2.635 3.135 2.805 ; 
+            RECT 0.135 1.895 0.215 2.065 ; 
+            RECT 0.215 1.895 0.385 2.065 ; 
+            RECT 0.215 1.895 0.595 2.065 ; 
+            RECT 0.425 1.895 0.595 2.065 ; 
+            RECT 0.425 1.895 0.805 2.065 ; 
+            RECT 0.635 1.895 0.805 2.065 ; 
+            RECT 0.635 1.895 1.015 2.065 ; 
+            RECT 0.845 1.895 1.015 2.065 ; 
+            RECT 0.845 1.895 1.355 2.065 ; 
+            RECT 1.185 1.895 1.355 2.065 ; 
+            RECT 1.355 1.895 1.435 2.065 ; 
+            RECT 1.785 2.235 1.865 2.405 ; 
+            RECT 1.865 2.235 2.035 2.405 ; 
+            RECT 1.865 2.235 2.375 2.405 ; 
+            RECT 2.205 2.235 2.375 2.405 ; 
+            RECT 2.205 2.235 2.585 2.405 ; 
+            RECT 2.415 2.235 2.585 2.405 ; 
+            RECT 2.415 2.235 2.795 2.405 ; 
+            RECT 2.625 2.235 2.795 2.405 ; 
+            RECT 2.625 2.235 3.005 2.405 ; 
+            RECT 2.835 2.235 3.005 2.405 ; 
+            RECT 3.005 2.235 3.085 2.405 ; 
     END 
 END re_aoi221_1 
 END LIBRARY 

@@ -13,11 +13,11 @@ MACRO re_mux2i_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.915 1.000 1.085 1.330 ; 
-                RECT 0.915 1.080 1.085 1.250 ; 
-                RECT 0.915 1.080 1.085 1.700 ; 
-                RECT 0.915 1.445 1.235 1.700 ; 
-                RECT 0.915 1.530 1.085 1.700 ; 
+                RECT 0.905 0.955 1.075 1.125 ; 
+                RECT 0.905 0.955 1.075 1.725 ; 
+                RECT 0.905 0.995 1.075 1.325 ; 
+                RECT 0.905 1.445 1.235 1.725 ; 
+                RECT 0.905 1.555 1.075 1.725 ; 
         END 
     END A0 
     PIN A1 
@@ -25,9 +25,9 @@ MACRO re_mux2i_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.275 1.000 2.445 1.330 ; 
-                RECT 2.275 1.080 2.445 1.250 ; 
-                RECT 2.275 1.080 2.615 1.275 ; 
+                RECT 2.265 0.955 2.435 1.125 ; 
+                RECT 2.265 0.955 2.615 1.275 ; 
+                RECT 2.265 0.995 2.435 1.325 ; 
         END 
     END A1 
     PIN S 
@@ -35,38 +35,38 @@ MACRO re_mux2i_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.435 1.000 0.605 1.330 ; 
-                RECT 0.435 1.080 0.605 1.250 ; 
-                RECT 0.435 1.080 0.605 1.700 ; 
-                RECT 0.435 1.530 0.605 1.700 ; 
-                RECT 0.435 1.530 0.605 2.040 ; 
-                RECT 0.435 1.870 0.605 2.040 ; 
-                RECT 0.435 1.870 0.845 2.040 ; 
-                RECT 0.675 1.870 0.845 2.040 ; 
-                RECT 0.675 1.870 0.845 2.380 ; 
-                RECT 0.675 2.210 0.845 2.380 ; 
-                RECT 0.675 2.210 1.085 2.380 ; 
-                RECT 0.915 2.210 1.085 2.380 ; 
-                RECT 0.915 2.210 1.425 2.380 ; 
-                RECT 1.255 2.210 1.425 2.380 ; 
-                RECT 1.255 2.210 1.765 2.380 ; 
-                RECT 1.595 2.210 1.765 2.380 ; 
-                RECT 1.595 2.210 2.105 2.380 ; 
-                RECT 1.935 1.870 2.105 2.040 ; 
-                RECT 1.935 1.870 2.105 2.380 ; 
-                RECT 1.935 1.870 2.445 2.040 ; 
-                RECT 1.935 2.210 2.105 2.380 ; 
-                RECT 2.275 1.530 2.445 1.700 ; 
-                RECT 2.275 1.530 2.445 2.040 ; 
-                RECT 2.275 1.530 2.785 1.700 ; 
-                RECT 2.275 1.870 2.445 2.040 ; 
-                RECT 2.615 1.530 2.785 1.700 ; 
-                RECT 2.615 1.530 3.125 1.700 ; 
-                RECT 2.905 1.445 3.125 1.700 ; 
-                RECT 2.955 1.000 3.125 1.330 ; 
-                RECT 2.955 1.080 3.125 1.250 ; 
-                RECT 2.955 1.080 3.125 1.700 ; 
-                RECT 2.955 1.530 3.125 1.700 ; 
+                RECT 0.425 0.955 0.595 1.125 ; 
+                RECT 0.425 0.955 0.595 1.725 ; 
+                RECT 0.425 0.995 0.595 1.325 ; 
+                RECT 0.425 1.555 0.595 1.725 ; 
+                RECT 0.425 1.555 0.595 2.065 ; 
+                RECT 0.425 1.895 0.595 2.065 ; 
+                RECT 0.425 1.895 0.835 2.065 ; 
+                RECT 0.665 1.895 0.835 2.065 ; 
+                RECT 0.665 1.895 0.835 2.405 ; 
+                RECT 0.665 2.235 0.835 2.405 ; 
+                RECT 0.665 2.235 1.075 2.405 ; 
+                RECT 0.905 2.235 1.075 2.405 ; 
+                RECT 0.905 2.235 1.415 2.405 ; 
+                RECT 1.245 2.235 1.415 2.405 ; 
+                RECT 1.245 2.235 1.755 2.405 ; 
+                RECT 1.585 2.235 1.755 2.405 ; 
+                RECT 1.585 2.235 2.095 2.405 ; 
+                RECT 1.925 1.895 2.095 2.065 ; 
+                RECT 1.925 1.895 2.095 2.405 ; 
+                RECT 1.925 1.895 2.435 2.065 ; 
+                RECT 1.925 2.235 2.095 2.405 ; 
+                RECT 2.265 1.555 2.435 1.725 ; 
+                RECT 2.265 1.555 2.435 2.065 ; 
+                RECT 2.265 1.555 2.775 1.725 ; 
+                RECT 2.265 1.895 2.435 2.065 ; 
+                RECT 2.605 1.555 2.775 1.725 ; 
+                RECT 2.605 1.555 3.115 1.725 ; 
+                RECT 2.905 0.955 3.115 1.275 ; 
+                RECT 2.945 0.955 3.115 1.125 ; 
+                RECT 2.945 0.955 3.115 1.725 ; 
+                RECT 2.945 0.995 3.115 1.325 ; 
+                RECT 2.945 1.555 3.115 1.725 ; 
         END 
     END S 
     PIN VGND 
@@ -108,108 +108,108 @@ MACRO re_mux2i_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.175 1.870 1.255 2.040 ; 
-                RECT 1.255 1.870 1.425 2.040 ; 
-                RECT 1.255 1.870 1.765 2.040 ; 
-                RECT 1.525 1.785 1.765 2.040 ; 
-                RECT 1.595 1.530 1.765 1.700 ; 
-                RECT 1.595 1.530 1.765 2.040 ; 
-                RECT 1.595 1.530 2.105 1.700 ; 
-                RECT 1.595 1.870 1.765 2.040 ; 
-                RECT 1.855 0.615 1.935 0.785 ; 
-                RECT 1.935 0.615 2.105 0.785 ; 
-                RECT 1.935 0.615 2.105 1.250 ; 
-                RECT 1.935 1.080 2.105 1.250 ; 
-                RECT 1.935 1.080 2.105 1.700 ; 
-                RECT 1.935 1.530 2.105 1.700 ; 
-                RECT 2.105 0.615 2.185 0.785 ; 
+                RECT 1.165 1.895 1.245 2.065 ; 
+                RECT 1.245 1.895 1.415 2.065 ; 
+                RECT 1.245 1.895 1.755 2.065 ; 
+                RECT 1.525 1.785 1.755 2.065 ; 
+                RECT 1.585 1.555 1.755 1.725 ; 
+                RECT 1.585 1.555 1.755 2.065 ; 
+                RECT 1.585 1.555 2.095 1.725 ; 
+                RECT 1.585 1.895 1.755 2.065 ; 
+                RECT 1.845 0.615 1.925 0.785 ; 
+                RECT 1.925 0.615 2.095 0.785 ; 
+                RECT 1.925 0.615 2.095 1.125 ; 
+                RECT 1.925 0.955 2.095 1.125 ; 
+                RECT 1.925 0.955 2.095 1.725 ; 
+                RECT 1.925 1.555 2.095 1.725 ; 
+                RECT 2.095 0.615 2.175 0.785 ; 
         END 
     END Y 
     OBS 
         LAYER li1 ;
-            RECT 0.115 0.615 0.195 0.785 ; 
-            RECT 0.195 0.615 0.365 0.785 ; 
-            RECT 0.195 0.615 0.605 0.785 ; 
-            RECT 0.435 0.615 0.605 0.785 ; 
-            RECT 0.435 0.615 0.845 0.785 ; 
-            RECT 0.675 0.615 0.845 0.785 ; 
-            RECT 0.675 0.615 1.085 0.785 ; 
-            RECT 0.915 0.615 1.085 0.785 ; 
-            RECT 0.915 0.615 1.425 0.785 ; 
-            RECT 1.255 0.275 1.425 0.445 ; 
-            RECT 1.255 0.275 1.425 0.785 ; 
-            RECT 1.255 0.275 1.765 0.445 ; 
-            RECT 1.255 0.615 1.425 0.785 ; 
-            RECT 1.255 0.615 1.425 1.250 ; 
-            RECT 1.255 1.080 1.425 1.250 ; 
-            RECT 1.255 1.080 1.765 1.250 ; 
-            RECT 1.595 0.275 1.765 0.445 ; 
-            RECT 1.595 0.275 2.105 0.445 ; 
-            RECT 1.595 1.000 1.765 1.330 ; 
-            RECT 1.595 1.080 1.765 1.250 ; 
-            RECT 1.935 0.275 2.105 0.445 ; 
-            RECT 1.935 0.275 2.445 0.445 ; 
-            RECT 2.275 0.275 2.445 0.445 ; 
-            RECT 2.275 0.275 2.785 0.445 ; 
-            RECT 2.615 0.275 2.785 0.445 ; 
-            RECT 2.615 0.275 2.785 0.785 ; 
-            RECT 2.615 0.615 2.785 0.785 ; 
-            RECT 2.615 0.615 3.125 0.785 ; 
-            RECT 2.955 0.615 3.125 0.785 ; 
-            RECT 2.955 0.615 3.365 0.785 ; 
-            RECT 3.115 1.870 3.195 2.040 ; 
-            RECT 3.195 0.615 3.365 0.785 ; 
-            RECT 3.195 0.615 3.465 0.785 ; 
-            RECT 3.195 1.870 3.365 2.040 ; 
-            RECT 3.195 1.870 3.465 2.040 ; 
-            RECT 3.295 0.615 3.465 0.785 ; 
-            RECT 3.295 0.615 3.465 1.250 ; 
-            RECT 3.295 1.080 3.465 1.250 ; 
-            RECT 3.295 1.080 3.465 1.700 ; 
-            RECT 3.295 1.530 3.465 1.700 ; 
-            RECT 3.295 1.530 3.465 2.040 ; 
-            RECT 3.295 1.870 3.465 2.040 ; 
+            RECT 0.135 0.615 0.215 0.785 ; 
+            RECT 0.215 0.615 0.385 0.785 ; 
+            RECT 0.215 0.615 0.595 0.785 ; 
+            RECT 0.425 0.615 0.595 0.785 ; 
+            RECT 0.425 0.615 0.835 0.785 ; 
+            RECT 0.665 0.615 0.835 0.785 ; 
+            RECT 0.665 0.615 1.075 0.785 ; 
+            RECT 0.905 0.615 1.075 0.785 ; 
+            RECT 0.905 0.615 1.415 0.785 ; 
+            RECT 1.245 0.275 1.415 0.445 ; 
+            RECT 1.245 0.275 1.415 0.785 ; 
+            RECT 1.245 0.275 1.755 0.445 ; 
+            RECT 1.245 0.615 1.415 0.785 ; 
+            RECT 1.245 0.615 1.415 1.125 ; 
+            RECT 1.245 0.955 1.415 1.125 ; 
+            RECT 1.245 0.955 1.755 1.125 ; 
+            RECT 1.585 0.275 1.755 0.445 ; 
+            RECT 1.585 0.275 2.095 0.445 ; 
+            RECT 1.585 0.955 1.755 1.125 ; 
+            RECT 1.585 0.995 1.755 1.325 ; 
+            RECT 1.925 0.275 2.095 0.445 ; 
+            RECT 1.925 0.275 2.435 0.445 ; 
+            RECT 2.265 0.275 2.435 0.445 ; 
+            RECT 2.265 0.275 2.775 0.445 ; 
+            RECT 2.605 0.275 2.775 0.445 ; 
+            RECT 2.605 0.275 2.775 0.785 ; 
+            RECT 2.605 0.615 2.775 0.785 ; 
+            RECT 2.605 0.615 3.115 0.785 ; 
+            RECT 2.945 0.615 3.115 0.785 ; 
+            RECT 2.945 0.615 3.325 0.785 ; 
+            RECT 3.075 1.895 3.155 2.065 ; 
+            RECT 3.155 0.615 3.325 0.785 ; 
+            RECT 3.155 0.615 3.595 0.785 ; 
+            RECT 3.155 1.895 3.325 2.065 ; 
+            RECT 3.155 1.895 3.595 2.065 ; 
+            RECT 3.425 0.615 3.595 0.785 ; 
+            RECT 3.425 0.615 3.595 1.125 ; 
+            RECT 3.425 0.955 3.595 1.125 ; 
+            RECT 3.425 0.955 3.595 1.725 ; 
+            RECT 3.425 1.555 3.595 1.725 ; 
+            RECT 3.425 1.555 3.595 2.065 ; 
+            RECT 3.425 1.895 3.595 2.065 ; 
             RECT 0.000 -0.085 3.680 0.085 ; 
-            RECT 0.095 -0.085 0.365 0.085 ; 
-            RECT 0.195 -0.085 0.605 0.085 ; 
-            RECT 0.435 -0.085 0.845 0.085 ; 
-            RECT 0.595 0.275 0.675 0.445 ; 
-            RECT 0.675 -0.085 0.845 0.445 ; 
-            RECT 0.675 -0.085 1.085 0.085 ; 
-            RECT 0.675 0.275 0.845 0.445 ; 
-            RECT 0.845 0.275 0.925 0.445 ; 
-            RECT 0.915 -0.085 1.425 0.085 ; 
-            RECT 1.255 -0.085 1.765 0.085 ; 
-            RECT 1.595 -0.085 2.105 0.085 ; 
-            RECT 1.935 -0.085 2.445 0.085 ; 
-            RECT 2.275 -0.085 2.785 0.085 ; 
-            RECT 2.615 -0.085 3.125 0.085 ; 
-            RECT 2.955 -0.085 3.365 0.085 ; 
-            RECT 3.115 0.275 3.195 0.445 ; 
-            RECT 3.195 -0.085 3.365 0.445 ; 
-            RECT 3.195 -0.085 3.465 0.085 ; 
-            RECT 3.195 0.275 3.365 0.445 ; 
-            RECT 3.365 0.275 3.445 0.445 ; 
+            RECT 0.085 -0.085 0.385 0.085 ; 
+            RECT 0.215 -0.085 0.595 0.085 ; 
+            RECT 0.425 -0.085 0.835 0.085 ; 
+            RECT 0.585 0.275 0.665 0.445 ; 
+            RECT 0.665 -0.085 0.835 0.445 ; 
+            RECT 0.665 -0.085 1.075 0.085 ; 
+            RECT 0.665 0.275 0.835 0.445 ; 
+            RECT 0.835 0.275 0.915 0.445 ; 
+            RECT 0.905 -0.085 1.415 0.085 ; 
+            RECT 1.245 -0.085 1.755 0.085 ; 
+            RECT 1.585 -0.085 2.095 0.085 ; 
+            RECT 1.925 -0.085 2.435 0.085 ; 
+            RECT 2.265 -0.085 2.775 0.085 ; 
+            RECT 2.605 -0.085 3.115 0.085 ; 
+            RECT 2.945 -0.085 3.325 0.085 ; 
+            RECT 3.075 0.275 3.155 0.445 ; 
+            RECT 3.155 -0.085 3.325 0.445 ; 
+            RECT 3.155 -0.085 3.595 0.085 ; 
+            RECT 3.155 0.275 3.325 0.445 ; 
+            RECT 3.325 0.275 3.405 0.445 ; 
             RECT 0.000 2.635 3.680 2.805 ; 
-            RECT 0.095 2.635 0.365 2.805 ; 
-            RECT 0.115 2.210 0.195 2.380 ; 
-            RECT 0.195 2.210 0.365 2.380 ; 
-            RECT 0.195 2.210 0.365 2.805 ; 
-            RECT 0.195 2.635 0.605 2.805 ; 
-            RECT 0.365 2.210 0.445 2.380 ; 
-            RECT 0.435 2.635 0.845 2.805 ; 
-            RECT 0.675 2.635 1.085 2.805 ; 
-            RECT 0.915 2.635 1.425 2.805 ; 
-            RECT 1.255 2.635 1.765 2.805 ; 
-            RECT 1.595 2.635 2.105 2.805 ; 
-            RECT 1.935 2.635 2.445 2.805 ; 
-            RECT 2.275 2.635 2.785 2.805 ; 
-            RECT 2.615 2.130 2.785 2.210 ; 
-            RECT 2.615 2.210 2.785 2.380 ; 
-            RECT 2.615 2.210 2.785 2.805 ; 
-            RECT 2.615 2.635 3.125 2.805 ; 
-            RECT 2.955 2.635 3.365 2.805 ; 
-            RECT 3.195 2.635 3.465 2.805 ; 
+            RECT 0.085 2.635 0.385 2.805 ; 
+            RECT 0.135 2.235 0.215 2.405 ; 
+            RECT 0.215 2.235 0.385 2.405 ; 
+            RECT 0.215 2.235 0.385 2.805 ; 
+            RECT 0.215 2.635 0.595 2.805 ; 
+            RECT 0.385 2.235 0.465 2.405 ; 
+            RECT 0.425 2.635 0.835 2.805 ; 
+            RECT 0.665 2.635 1.075 2.805 ; 
+            RECT 0.905 2.635 1.415 2.805 ; 
+            RECT 1.245 2.635 1.755 2.805 ; 
+            RECT 1.585 2.635 2.095 2.805 ; 
+            RECT 1.925 2.635 2.435 2.805 ; 
+            RECT 2.265 2.635 2.775 2.805 ; 
+            RECT 2.605 2.155 2.775 2.235 ; 
+            RECT 2.605 2.235 2.775 2.405 ; 
+            RECT 2.605 2.235 2.775 2.805 ; 
+            RECT 2.605 2.635 3.115 2.805 ; 
+            RECT 2.945 2.635 3.325 2.805 ; 
+            RECT 3.155 2.635 3.595 2.805 ; 
     END 
 END re_mux2i_1 
 END LIBRARY 

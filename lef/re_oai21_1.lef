@@ -5,7 +5,7 @@ MACRO re_oai21_1
     CLASS CORE  ;
     FOREIGN re_oai21_1 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 2.300 BY 2.720 ;
+    SIZE 1.840 BY 2.720 ;
     SYMMETRY X Y R90 ;
     SITE unithd ;
     PIN A1 
@@ -13,9 +13,9 @@ MACRO re_oai21_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.525 1.080 1.765 1.275 ; 
-                RECT 1.595 1.000 1.765 1.330 ; 
-                RECT 1.595 1.080 1.765 1.250 ; 
+                RECT 1.490 0.955 1.660 1.125 ; 
+                RECT 1.490 0.955 1.695 1.275 ; 
+                RECT 1.490 0.995 1.660 1.325 ; 
         END 
     END A1 
     PIN A2 
@@ -23,9 +23,9 @@ MACRO re_oai21_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.065 1.080 1.285 1.275 ; 
-                RECT 1.115 1.000 1.285 1.330 ; 
-                RECT 1.115 1.080 1.285 1.250 ; 
+                RECT 0.860 0.955 1.030 1.125 ; 
+                RECT 0.860 0.955 1.235 1.275 ; 
+                RECT 0.860 0.995 1.030 1.325 ; 
         END 
     END A2 
     PIN B1 
@@ -33,9 +33,9 @@ MACRO re_oai21_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.435 1.000 0.605 1.330 ; 
-                RECT 0.435 1.080 0.605 1.250 ; 
-                RECT 0.435 1.080 0.775 1.275 ; 
+                RECT 0.145 1.445 0.345 1.725 ; 
+                RECT 0.175 1.300 0.345 1.630 ; 
+                RECT 0.175 1.555 0.345 1.725 ; 
         END 
     END B1 
     PIN VGND 
@@ -44,7 +44,7 @@ MACRO re_oai21_1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER met1 ;
-                RECT 0.000 -0.240 2.300 0.240 ; 
+                RECT 0.000 -0.240 1.840 0.240 ; 
         END 
     END VGND 
     PIN VNB 
@@ -52,7 +52,7 @@ MACRO re_oai21_1
         USE GROUND ; 
         PORT 
             LAYER pwell ;
-                RECT 0.000 0.105 2.300 1.015 ; 
+                RECT 0.000 0.105 1.840 1.015 ; 
         END 
     END VNB 
     PIN VPB 
@@ -60,7 +60,7 @@ MACRO re_oai21_1
         USE POWER ; 
         PORT 
             LAYER nwell ;
-                RECT -0.190 1.305 2.490 2.910 ; 
+                RECT -0.190 1.305 2.030 2.910 ; 
         END 
     END VPB 
     PIN VPWR 
@@ -69,7 +69,7 @@ MACRO re_oai21_1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER met1 ;
-                RECT 0.000 2.480 2.300 2.960 ; 
+                RECT 0.000 2.480 1.840 2.960 ; 
         END 
     END VPWR 
     PIN Y 
@@ -77,67 +77,67 @@ MACRO re_oai21_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.095 0.275 0.265 0.445 ; 
-                RECT 0.095 0.275 0.265 0.785 ; 
-                RECT 0.095 0.275 0.315 0.595 ; 
-                RECT 0.095 0.275 0.365 0.445 ; 
-                RECT 0.095 0.615 0.265 0.785 ; 
-                RECT 0.095 0.615 0.265 1.250 ; 
-                RECT 0.095 1.080 0.265 1.250 ; 
-                RECT 0.095 1.080 0.265 1.700 ; 
-                RECT 0.095 1.530 0.265 1.700 ; 
-                RECT 0.095 1.530 0.365 1.700 ; 
-                RECT 0.195 0.275 0.365 0.445 ; 
-                RECT 0.195 1.530 0.365 1.700 ; 
-                RECT 0.195 1.530 0.605 1.700 ; 
-                RECT 0.365 0.275 0.445 0.445 ; 
-                RECT 0.435 1.530 0.605 1.700 ; 
-                RECT 0.435 1.530 0.945 1.700 ; 
-                RECT 0.775 1.530 0.945 1.700 ; 
-                RECT 0.945 1.530 1.025 1.700 ; 
+                RECT 0.175 0.535 0.345 0.615 ; 
+                RECT 0.175 0.615 0.345 0.785 ; 
+                RECT 0.175 0.615 0.345 1.125 ; 
+                RECT 0.175 0.955 0.345 1.125 ; 
+                RECT 0.175 0.955 0.555 1.125 ; 
+                RECT 0.385 0.955 0.555 1.125 ; 
+                RECT 0.385 0.955 0.690 1.125 ; 
+                RECT 0.520 0.955 0.690 1.125 ; 
+                RECT 0.520 0.955 0.690 1.725 ; 
+                RECT 0.520 1.555 0.690 1.725 ; 
+                RECT 0.520 1.555 0.690 2.065 ; 
+                RECT 0.520 1.785 0.775 2.065 ; 
+                RECT 0.520 1.895 0.690 2.065 ; 
+                RECT 0.520 1.895 0.790 2.065 ; 
+                RECT 0.620 1.895 0.790 2.065 ; 
+                RECT 0.790 1.895 0.870 2.065 ; 
         END 
     END Y 
     OBS 
         LAYER li1 ;
-            RECT 0.000 -0.085 2.300 0.085 ; 
-            RECT 0.095 -0.085 0.365 0.085 ; 
-            RECT 0.195 -0.085 0.605 0.085 ; 
-            RECT 0.435 -0.085 0.945 0.085 ; 
-            RECT 0.775 -0.085 1.285 0.085 ; 
-            RECT 1.115 -0.085 1.525 0.085 ; 
-            RECT 1.275 0.275 1.355 0.445 ; 
-            RECT 1.355 -0.085 1.525 0.445 ; 
-            RECT 1.355 -0.085 1.765 0.085 ; 
-            RECT 1.355 0.275 1.525 0.445 ; 
-            RECT 1.525 0.275 1.605 0.445 ; 
-            RECT 1.595 -0.085 2.005 0.085 ; 
-            RECT 1.835 -0.085 2.105 0.085 ; 
-            RECT 0.000 2.635 2.300 2.805 ; 
-            RECT 0.095 2.635 0.365 2.805 ; 
-            RECT 0.195 2.130 0.365 2.210 ; 
-            RECT 0.195 2.210 0.365 2.380 ; 
-            RECT 0.195 2.210 0.365 2.805 ; 
-            RECT 0.195 2.635 0.605 2.805 ; 
-            RECT 0.435 2.635 0.945 2.805 ; 
-            RECT 0.775 2.635 1.285 2.805 ; 
-            RECT 1.115 2.635 1.525 2.805 ; 
-            RECT 1.355 2.635 1.765 2.805 ; 
-            RECT 1.595 2.635 2.005 2.805 ; 
-            RECT 1.835 2.130 2.005 2.210 ; 
-            RECT 1.835 2.210 2.005 2.380 ; 
-            RECT 1.835 2.210 2.005 2.805 ; 
-            RECT 1.835 2.635 2.105 2.805 ; 
-            RECT 0.695 0.615 0.775 0.785 ; 
-            RECT 0.775 0.615 0.945 0.785 ; 
-            RECT 0.775 0.615 1.285 0.785 ; 
-            RECT 1.115 0.615 1.285 0.785 ; 
-            RECT 1.115 0.615 1.525 0.785 ; 
-            RECT 1.355 0.615 1.525 0.785 ; 
-            RECT 1.355 0.615 1.765 0.785 ; 
-            RECT 1.595 0.615 1.765 0.785 ; 
-            RECT 1.595 0.615 2.005 0.785 ; 
-            RECT 1.835 0.615 2.005 0.785 ; 
-            RECT 2.005 0.615 2.085 0.785 ; 
+            RECT 0.000 -0.085 1.840 0.085 ; 
+            RECT 0.085 -0.085 0.345 0.085 ; 
+            RECT 0.175 -0.085 0.555 0.085 ; 
+            RECT 0.385 -0.085 0.690 0.085 ; 
+            RECT 0.520 -0.085 0.790 0.085 ; 
+            RECT 0.620 -0.085 1.030 0.085 ; 
+            RECT 0.860 -0.085 1.240 0.085 ; 
+            RECT 0.990 0.275 1.070 0.445 ; 
+            RECT 1.070 -0.085 1.240 0.445 ; 
+            RECT 1.070 -0.085 1.450 0.085 ; 
+            RECT 1.070 0.275 1.240 0.445 ; 
+            RECT 1.240 0.275 1.320 0.445 ; 
+            RECT 1.280 -0.085 1.660 0.085 ; 
+            RECT 1.490 -0.085 1.755 0.085 ; 
+            RECT 0.000 2.635 1.840 2.805 ; 
+            RECT 0.085 2.635 0.345 2.805 ; 
+            RECT 0.175 2.155 0.345 2.235 ; 
+            RECT 0.175 2.235 0.345 2.405 ; 
+            RECT 0.175 2.235 0.345 2.805 ; 
+            RECT 0.175 2.635 0.555 2.805 ; 
+            RECT 0.385 2.635 0.690 2.805 ; 
+            RECT 0.520 2.635 0.790 2.805 ; 
+            RECT 0.620 2.635 1.030 2.805 ; 
+            RECT 0.860 2.635 1.240 2.805 ; 
+            RECT 1.070 2.635 1.450 2.805 ; 
+            RECT 1.280 2.635 1.660 2.805 ; 
+            RECT 1.490 2.155 1.660 2.235 ; 
+            RECT 1.490 2.235 1.660 2.405 ; 
+            RECT 1.490 2.235 1.660 2.805 ; 
+            RECT 1.490 2.635 1.755 2.805 ; 
+            RECT 0.540 0.615 0.620 0.785 ; 
+            RECT 0.620 0.615 0.790 0.785 ; 
+            RECT 0.620 0.615 1.030 0.785 ; 
+            RECT 0.860 0.615 1.030 0.785 ; 
+            RECT 0.860 0.615 1.240 0.785 ; 
+            RECT 1.070 0.615 1.240 0.785 ; 
+            RECT 1.070 0.615 1.450 0.785 ; 
+            RECT 1.280 0.615 1.450 0.785 ; 
+            RECT 1.280 0.615 1.660 0.785 ; 
+            RECT 1.490 0.615 1.660 0.785 ; 
+            RECT 1.660 0.615 1.740 0.785 ; 
     END 
 END re_oai21_1 
 END LIBRARY 

@@ -1,5 +1,6 @@
-use crate::route::{Column, Routing, LI_WIDTH, NFET_ROWS, PFET_ROWS, ROW_Y, TRACK_X0};
-use std::collections::{BTreeMap, BTreeSet};
+use crate::place::{self, Pad};
+use crate::route::{Routing, NFET_ROWS, ROW_Y, TRACK_X0};
+use std::collections::BTreeMap;
 
 // Template of sky130_fd_sc_hd, in nm
 pub const HEIGHT: i64 = 2720;
@@ -10,13 +11,7 @@ pub const POLY_BOTTOM: i64 = 105; // poly.8 endcap of 0.13 below the nfet strip
 pub const POLY_TOP: i64 = 2615;
 pub const GATE_LENGTH: i64 = 150;
 pub const CONTACT: i64 = 170; // licon.1, ct.1
-pub const DIFF_ENCLOSURE: i64 = 40; // licon.5a
-pub const DIFF_ENCLOSURE_SIDE: i64 = 60; // licon.5c, taken across the strip
-pub const POLY_PAD_X: i64 = 50; // licon.8
-pub const POLY_PAD_Y: i64 = 80; // licon.8a
 pub const NPC_ENCLOSURE: i64 = 100; // licon.15
-// licon.14 to the nfet strip and licon.9 with psdm.5a to the pfet strip leave 1.160 to 1.165 um
-pub const POLY_CONTACT_Y: i64 = 1165;
 pub const RAIL_LI: i64 = 85;
 pub const RAIL_MET1: i64 = 240;
 pub const NWELL_BOTTOM: i64 = 1305;
@@ -99,47 +94,37 @@ pub struct CellLayout {
     pub pins: Vec<Pin>,
 }
 
-pub struct Strips<'a> {
-    pub gates: &'a [String],
-    pub nfet_width: i64,
-    pub pfet_width: i64,
-    pub nfet_breaks: &'a BTreeSet<usize>,
-    pub pfet_breaks: &'a BTreeSet<usize>,
-}
-
-// Rows whose licon fits the strip with licon.5a above and below; across the strip every slot gives licon.5c
-pub fn contact_rows(rows: &[usize], low: i64, high: i64) -> Vec<usize> {
-    let margin = DIFF_ENCLOSURE + CONTACT / 2;
-    rows.iter().copied().filter(|j| ROW_Y[*j] >= low + margin && ROW_Y[*j] <= high - margin).collect()
-}
-
-pub fn nfet_rows(width: i64) -> Vec<usize> {
-    contact_rows(&NFET_ROWS, NDIFF_BOTTOM, NDIFF_BOTTOM + width)
-}
-
-pub fn pfet_rows(width: i64) -> Vec<usize> {
-    contact_rows(&PFET_ROWS, PDIFF_TOP - width, PDIFF_TOP)
-}
-
-pub fn width_of(routing: &Routing) -> i64 {
-    let last = routing.xs[routing.grid.index(Column::Contact(routing.grid.gates))];
-    let needed = last + CONTACT / 2 + DIFF_ENCLOSURE_SIDE + EDGE_MARGIN;
-    let right = routing.xs[routing.xs.len() - 1] + LI_WIDTH;
-    (needed.max(right) + SITE - 1) / SITE * SITE
-}
-
-pub fn draw(name: &str, strips: &Strips, routing: &Routing, pins: &[String]) -> Result<CellLayout, String> {
-    let width = width_of(routing);
-    let grid = &routing.grid;
-    let x = |c: Column| routing.xs[grid.index(c)];
+// Draws a routed placement: wells and implants at the kit's heights, the diffusion of every device's width,
+// the gate lines with the pads the routing chose, the contacts and li1 it placed, and the pins
+pub fn draw(name: &str, gates: &[String], routing: &Routing, pins: &[String]) -> Result<CellLayout, String> {
+    let place = &routing.grid.place;
+    let width = place.width;
     let mut shapes: Vec<Shape> = Vec::new();
     let mut add = |layer: Layer, rect: Rect, net: &str| shapes.push(Shape { layer, rect, net: net.to_string() });
+    if gates.len() != place.gates.len() || routing.pads.len() != gates.len() {
+        return Err(format!("{}: {} gate nets and {} pads for {} gate lines", name, gates.len(), routing.pads.len(), place.gates.len()));
+    }
+    let chosen: Vec<&Pad> = routing.pads.iter().enumerate().map(|(k, p)| &place.pads[k][*p]).collect();
 
-    // wells, implants and markers, at the kit's heights so neighbours merge
+    // wells, implants and markers, at the kit's heights so neighbours merge; psdm steps up round a raised pad
+    let mut notches = Vec::new();
+    for pad in chosen.iter().filter(|p| p.raised) {
+        let notch = place::psdm_notch(&pad.licon, &place.pdiff, width)
+            .ok_or_else(|| format!("{}: psdm cannot step round the raised pad at {:?}", name, pad.licon))?;
+        notches.push(notch);
+    }
+    let psdm = place::psdm_rects(width, HEIGHT + NWELL_OVERHANG, &notches);
+    for pad in chosen.iter().filter(|p| p.raised) {
+        if !place::psdm_clear(&pad.licon, &psdm) {
+            return Err(format!("{}: the raised pad at {:?} is under licon.9 from psdm", name, pad.licon));
+        }
+    }
     add(Layer::Nwell, Rect::new(-NWELL_OVERHANG, NWELL_BOTTOM, width + NWELL_OVERHANG, HEIGHT + NWELL_OVERHANG), "VPB");
     add(Layer::Hvtp, Rect::new(0, HVTP_BOTTOM, width, HEIGHT), "");
     add(Layer::Nsdm, Rect::new(0, -NWELL_OVERHANG, width, NSDM_TOP), "");
-    add(Layer::Psdm, Rect::new(0, PSDM_BOTTOM, width, HEIGHT + NWELL_OVERHANG), "");
+    for r in psdm {
+        add(Layer::Psdm, r, "");
+    }
     add(Layer::StdCell, Rect::new(0, 0, width, HEIGHT), "");
     add(Layer::Boundary, Rect::new(0, 0, width, HEIGHT), "");
 
@@ -155,37 +140,28 @@ pub fn draw(name: &str, strips: &Strips, routing: &Routing, pins: &[String]) -> 
         rail_x += SITE;
     }
 
-    // diffusion strips, one rectangle a region
-    let reach = CONTACT / 2 + DIFF_ENCLOSURE_SIDE;
-    let right = x(Column::Contact(grid.gates)) + reach;
-    let ntop = NDIFF_BOTTOM + strips.nfet_width;
-    let pbottom = PDIFF_TOP - strips.pfet_width;
-    for (layer, y0, y1, breaks) in
-        [(Layer::Ndiff, NDIFF_BOTTOM, ntop, strips.nfet_breaks), (Layer::Pdiff, pbottom, PDIFF_TOP, strips.pfet_breaks)]
-    {
-        let mut start = x(Column::Contact(0)) - reach;
-        for slot in breaks {
-            if !grid.splits.contains(slot) {
-                return Err(format!("{}: a strip breaks at slot {}, which the routing grid does not split", name, slot));
-            }
-            add(layer, Rect::new(start, y0, x(Column::Contact(*slot)) + reach, y1), "");
-            start = x(Column::Split(*slot)) - reach;
-        }
-        add(layer, Rect::new(start, y0, right, y1), "");
+    // diffusion as placed, one rectangle a device
+    for r in &place.ndiff {
+        add(Layer::Ndiff, *r, "");
+    }
+    for r in &place.pdiff {
+        add(Layer::Pdiff, *r, "");
     }
 
-    // gates with their contacts in the middle channel
-    for (k, net) in strips.gates.iter().enumerate() {
-        let gx = x(Column::Gate(k + 1));
+    // gate lines with the pads the routing chose, and one npc band over every pad
+    for (k, net) in gates.iter().enumerate() {
+        let gx = place.gates[k];
         add(Layer::Poly, Rect::new(gx - GATE_LENGTH / 2, POLY_BOTTOM, gx + GATE_LENGTH / 2, POLY_TOP), net);
-        add(Layer::Poly, Rect::around(gx, POLY_CONTACT_Y, CONTACT / 2 + POLY_PAD_X, CONTACT / 2 + POLY_PAD_Y), net);
-        add(Layer::PolyContact, Rect::around(gx, POLY_CONTACT_Y, CONTACT / 2, CONTACT / 2), net);
+        add(Layer::Poly, chosen[k].poly, net);
+        add(Layer::PolyContact, chosen[k].licon, net);
     }
-    if !strips.gates.is_empty() {
-        let first = x(Column::Gate(1));
-        let last = x(Column::Gate(grid.gates));
-        let reach = CONTACT / 2 + NPC_ENCLOSURE;
-        add(Layer::Npc, Rect::new(first - reach, POLY_CONTACT_Y - reach, last + reach, POLY_CONTACT_Y + reach), "");
+    // npc across the whole cell at the pad row, as the kit draws it, so that neighbours' bands merge; a raised
+    // pad's npc runs on to the cell edge beyond it, so that two raised pads back to back merge too
+    let reach = NPC_ENCLOSURE;
+    add(Layer::Npc, Rect::new(0, place::PAD_Y - CONTACT / 2 - reach, width, place::PAD_Y + CONTACT / 2 + reach), "");
+    for pad in chosen.iter().filter(|p| p.raised) {
+        let (x0, x1) = if pad.licon.x0 > width / 2 { (pad.licon.x0 - reach, width) } else { (0, pad.licon.x1 + reach) };
+        add(Layer::Npc, Rect::new(x0, pad.licon.y0 - reach, x1, pad.licon.y1 + reach), "");
     }
 
     // diffusion contacts and li1, as the routing placed them
@@ -226,77 +202,3 @@ pub fn li1_by_net(layout: &CellLayout) -> BTreeMap<String, Vec<Rect>> {
     out
 }
 
-#[cfg(test)]
-mod tests {
-    use super::*;
-    use crate::route::Grid;
-
-    // poly.7: diffusion reaches 0.25 um past a gate
-    const DIFF_PAST_GATE: i64 = 250;
-
-    // The routing adds only li1 and contacts, so the strips are drawn over a grid with nothing routed
-    fn unrouted(grid: Grid) -> Routing {
-        Routing {
-            nets: Vec::new(),
-            cells: vec![vec![0; ROW_Y.len()]; grid.columns.len()],
-            xs: grid.xs.clone(),
-            wide: grid.wide.clone(),
-            shapes: Vec::new(),
-            contacts: Vec::new(),
-            pins: Vec::new(),
-            li_squares: 0,
-            grid,
-        }
-    }
-
-    fn strips_of(layout: &CellLayout, layer: Layer) -> Vec<Rect> {
-        layout.shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect()
-    }
-
-    #[test]
-    fn broken_strip_leaves_a_difftap3_gap_and_keeps_poly7() {
-        let gates: Vec<String> = ["A", "B", "C"].iter().map(|g| g.to_string()).collect();
-        let split: BTreeSet<usize> = [2].into_iter().collect();
-        let routing = unrouted(Grid::new(3, &BTreeSet::new(), &split));
-        let strips =
-            Strips { gates: &gates, nfet_width: 650, pfet_width: 1000, nfet_breaks: &split, pfet_breaks: &BTreeSet::new() };
-        let layout = draw("broken", &strips, &routing, &[]).unwrap();
-        let at = |c: Column| routing.xs[routing.grid.index(c)];
-
-        // the nfet strip stops 0.145 um past c2 and starts again 0.145 um before s2
-        let ndiff = strips_of(&layout, Layer::Ndiff);
-        assert_eq!(ndiff.len(), 2);
-        let (left, right) = (ndiff[0], ndiff[1]);
-        assert_eq!(right.x0 - left.x1, 270);
-        assert_eq!(right.x0 - left.x1, DIFF_SPACE);
-        assert_eq!(left.x1 - at(Column::Contact(2)), CONTACT / 2 + DIFF_ENCLOSURE_SIDE);
-        assert_eq!(at(Column::Split(2)) - right.x0, CONTACT / 2 + DIFF_ENCLOSURE_SIDE);
-
-        // the pfet strip runs on through the split slot
-        let pdiff = strips_of(&layout, Layer::Pdiff);
-        assert_eq!(pdiff.len(), 1);
-        assert_eq!((pdiff[0].x0, pdiff[0].x1), (ndiff[0].x0, ndiff[1].x1));
-
-        // poly.7 on both sides of every gate in every region, the break's ends included
-        let gate_lines: Vec<Rect> =
-            strips_of(&layout, Layer::Poly).into_iter().filter(|r| r.x1 - r.x0 == GATE_LENGTH).collect();
-        assert_eq!(gate_lines.len(), 3);
-        for diff in ndiff.iter().chain(&pdiff) {
-            for gate in gate_lines.iter().filter(|g| g.x0 < diff.x1 && g.x1 > diff.x0) {
-                assert!(gate.x0 - diff.x0 >= DIFF_PAST_GATE && diff.x1 - gate.x1 >= DIFF_PAST_GATE, "{:?} over {:?}", gate, diff);
-            }
-        }
-        assert_eq!(left.x1 - (at(Column::Gate(2)) + GATE_LENGTH / 2), 310);
-        assert_eq!((at(Column::Gate(3)) - GATE_LENGTH / 2) - right.x0, 310);
-    }
-
-    #[test]
-    fn break_on_a_slot_that_is_not_split_is_refused() {
-        let gates: Vec<String> = ["A", "B", "C"].iter().map(|g| g.to_string()).collect();
-        let routing = unrouted(Grid::new(3, &BTreeSet::new(), &BTreeSet::new()));
-        let breaks: BTreeSet<usize> = [1].into_iter().collect();
-        let strips = Strips { gates: &gates, nfet_width: 650, pfet_width: 1000, nfet_breaks: &BTreeSet::new(), pfet_breaks: &breaks };
-        let error = draw("unsplit", &strips, &routing, &[]).unwrap_err();
-        assert!(error.contains("slot 1"), "{}", error);
-    }
-}

@@ -1,9 +1,10 @@
 use crate::checker;
 use crate::config::CellSpec;
 use crate::forms;
-use crate::geometry::{self, CellLayout, Strips};
+use crate::geometry::{self, CellLayout};
+use crate::place::{self, Placement, RowSpec};
 use crate::graph::{self, Graph, VGND, VPWR};
-use crate::netlist::{Device, Polarity, Subckt};
+use crate::netlist::{Polarity, Subckt};
 use rust_decimal::prelude::ToPrimitive;
 use rust_decimal::Decimal;
 use crate::order::{self, Order, Problem};
@@ -19,8 +20,13 @@ pub const ROUTE_RLIMIT: u64 = 400_000_000;
 pub const ORDER_TRIES: usize = 6;
 // Orders tried in all, over every break count
 pub const ORDER_LIMIT: usize = 4 * ORDER_TRIES;
-// Sets of widened slots tried for one order, fewest first
-pub const WIDE_TRIES: usize = 16;
+// Routing problems solved for one order, over every site count and pitch vector
+pub const ROUTE_TRIES: usize = 16;
+// Pitch vectors tried at one site count, and site counts tried past the least
+pub const VECTOR_TRIES: usize = 4;
+pub const SITE_TRIES: i64 = 2;
+// Tighter shapes solved at the site count that routed
+pub const TIGHTEN_TRIES: usize = 3;
 
 pub const NFET_MIN: i64 = 360;
 pub const PFET_MIN: i64 = 420;
@@ -43,11 +49,15 @@ fn nm(value: Decimal) -> Option<i64> {
     if scaled.fract().is_zero() { scaled.to_i64() } else { None }
 }
 
-// One width for the whole row, on the 0.005 um grid and inside the strip; every refusal names the device's line
-fn row_width(cell: &Subckt, polarity: Polarity, least: i64, most: i64) -> Result<i64, String> {
+// Each device's width, on the 0.005 um grid and inside its strip; every refusal names the device's line
+fn device_widths(cell: &Subckt) -> Result<Vec<Option<i64>>, String> {
     let at = |line: usize| format!("{}:{}", cell.file.display(), line);
-    let mut first: Option<(i64, &Device)> = None;
-    for d in cell.devices_of(polarity) {
+    let mut out = Vec::new();
+    for d in &cell.devices {
+        let (least, most) = match d.polarity {
+            Polarity::N => (NFET_MIN, NFET_STRIP),
+            Polarity::P => (PFET_MIN, PFET_STRIP),
+        };
         let width = nm(d.width).filter(|w| w % 5 == 0).ok_or_else(|| format!("{}: {} w={} is off the 0.005 um grid", at(d.line), d.name, d.width))?;
         if nm(d.length) != Some(geometry::GATE_LENGTH) {
             return Err(format!("{}: {} l={} but every device is drawn at L = 0.15 um exactly", at(d.line), d.name, d.length));
@@ -56,31 +66,21 @@ fn row_width(cell: &Subckt, polarity: Polarity, least: i64, most: i64) -> Result
             return Err(format!(
                 "{}: {} {} w={} is outside {} to {} um",
                 at(d.line),
-                polarity,
+                d.polarity,
                 d.name,
                 d.width,
                 Decimal::new(least, 3),
                 Decimal::new(most, 3)
             ));
         }
-        match first {
-            None => first = Some((width, d)),
-            Some((w0, d0)) if w0 != width => {
-                return Err(format!(
-                    "{}: {} {} is {} um wide but {} on line {} is {} um; rows of unequal width are not drawn yet",
-                    at(d.line),
-                    polarity,
-                    d.name,
-                    d.width,
-                    d0.name,
-                    d0.line,
-                    d0.width
-                ))
-            }
-            Some(_) => {}
+        out.push(Some(width));
+    }
+    for polarity in [Polarity::N, Polarity::P] {
+        if cell.devices_of(polarity).is_empty() {
+            return Err(format!("{}: {} has no {}", at(cell.line), cell.name, polarity));
         }
     }
-    first.map(|(w, _)| w).ok_or_else(|| format!("{}: {} has no {}", at(cell.line), cell.name, polarity))
+    Ok(out)
 }
 
 pub fn strip_nets(graph: &Graph, row: &order::Row) -> Vec<String> {
@@ -134,8 +134,7 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
         written.1,
         written.2
     ));
-    let nfet_width = row_width(cell, Polarity::N, NFET_MIN, NFET_STRIP)?;
-    let pfet_width = row_width(cell, Polarity::P, PFET_MIN, PFET_STRIP)?;
+    let widths = device_widths(cell)?;
     let down = Graph::of(cell, Polarity::N);
     let up = Graph::of(cell, Polarity::P);
     let problem = Problem { down: &down, up: &up, output: &spec.output };
@@ -180,55 +179,122 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
             gates: gates.clone(),
             down: strip_slots(&down, &found.down),
             up: strip_slots(&up, &found.up),
-            down_rows: geometry::nfet_rows(nfet_width),
-            up_rows: geometry::pfet_rows(pfet_width),
             pins: pins.clone(),
             ground: VGND.to_string(),
             power: VPWR.to_string(),
         };
-        let splits = request.splits();
+        let row_widths = |graph: &Graph, row: &order::Row| -> Vec<i64> {
+            row.placed.iter().map(|p| widths[graph.edges[p.edge].device].unwrap_or(0)).collect()
+        };
+        let down_spec = RowSpec { slots: request.down.clone(), widths: row_widths(&down, &found.down) };
+        let up_spec = RowSpec { slots: request.up.clone(), widths: row_widths(&up, &found.up) };
+        let routed = request.routed();
+        let place_spec = place::CellSpec { name: &cell.name, gates: &gates, down: &down_spec, up: &up_spec, routed: &routed };
+        let least_sites = place::least_sites(&place_spec);
         progress(&format!(
-            "{}: order {} gates {} breaks {} output regions {}",
+            "{}: order {} gates {} breaks {} output regions {}, least pitches {} um, {} sites at least",
             cell.name,
             attempt,
             gates.join(" "),
             found.breaks,
-            found.output_regions
+            found.output_regions,
+            place::least_pitches(&place_spec, true).iter().map(|p| format!("{:.3}", *p as f64 / 1000.0)).collect::<Vec<_>>().join(" "),
+            least_sites
         ));
-        let mut routed = None;
-        for (option, wide) in Grid::wide_options(gates.len(), &splits).iter().enumerate().take(WIDE_TRIES) {
-            let route_file = work.join(format!("route{}_{}.smt2", attempt, option));
-            match route::solve(&Grid::new(gates.len(), wide, &splits), &request, &route_file, ROUTE_RLIMIT) {
-                Ok(r) => {
-                    routed = Some(r);
+
+        // site counts upward from the least, each with the few pitch vectors that fit it, each its own problem
+        let most_sites = match &best {
+            Some((_, _, l)) => (l.width / geometry::SITE - 1).min(least_sites + SITE_TRIES),
+            None => least_sites + SITE_TRIES,
+        };
+        let mut routed_here = None;
+        let mut problems = 0;
+        let mut skipped = Vec::new();
+        'sites: for sites in least_sites..=most_sites {
+            let mut at_count = 0;
+            for (v, shape) in place::vectors(&place_spec, sites, usize::MAX).iter().enumerate() {
+                if problems == ROUTE_TRIES {
+                    break 'sites;
+                }
+                if at_count == VECTOR_TRIES {
                     break;
                 }
-                Err(e) if e.failure == Failure::Unsat => continue,
-                Err(e) => return Err(e.message),
+                let placement = Placement::new(&place_spec, shape, sites)?;
+                let grid = Grid::of(&placement);
+                if let Some(why) = route::unroutable(&grid, &request) {
+                    skipped.push(format!("{} sites, pitches {}: {}", sites, placement.summary(), why));
+                    continue;
+                }
+                problems += 1;
+                at_count += 1;
+                let route_file = work.join(format!("route{}_{}_{}.smt2", attempt, sites, v));
+                match route::solve(&grid, &request, &route_file, ROUTE_RLIMIT) {
+                    Ok(r) => {
+                        routed_here = Some(r);
+                        break 'sites;
+                    }
+                    Err(e) if e.failure == Failure::Unsat => continue,
+                    Err(e) => return Err(e.message),
+                }
             }
         }
-        let routing = match routed {
+        // At the site count that routed, tighter shapes are tried too, fewest widened slots first: a widened
+        // slot adds diffusion, and with it capacitance, to the nets on either side
+        if let Some(found_routing) = &routed_here {
+            let sites = found_routing.grid.place.width / geometry::SITE;
+            let found_span = found_routing.grid.place.span;
+            let mut tighter: Vec<place::Vector> =
+                place::vectors(&place_spec, sites, usize::MAX).into_iter().filter(|v| place::span(&place_spec, v) < found_span).collect();
+            tighter.sort_by_key(|v| (v.pitches.iter().zip(&place::least_pitches(&place_spec, v.tight_splits)).filter(|(p, l)| p > l).count(), place::span(&place_spec, v)));
+            let mut solved = 0;
+            for (v, shape) in tighter.iter().enumerate() {
+                if solved == TIGHTEN_TRIES {
+                    break;
+                }
+                let placement = Placement::new(&place_spec, shape, sites)?;
+                let grid = Grid::of(&placement);
+                if route::unroutable(&grid, &request).is_some() {
+                    continue;
+                }
+                solved += 1;
+                let route_file = work.join(format!("tighter{}_{}_{}.smt2", attempt, sites, v));
+                match route::solve(&grid, &request, &route_file, ROUTE_RLIMIT) {
+                    Ok(r) => {
+                        routed_here = Some(r);
+                        break;
+                    }
+                    Err(e) if e.failure == Failure::Unsat => continue,
+                    Err(e) => return Err(e.message),
+                }
+            }
+        }
+        let routing = match routed_here {
             Some(r) => r,
             None => {
+                skipped.sort();
+                skipped.dedup();
                 failures.push(format!(
-                    "{}: gates {} with {} breaks: no routing with up to {} sets of widened slots",
+                    "{}: gates {} with {} breaks: no routing in {} to {} sites ({} problems solved, {} shapes refused before solving{}{})",
                     file.display(),
                     gates.join(" "),
                     found.breaks,
-                    WIDE_TRIES
+                    least_sites,
+                    most_sites,
+                    problems,
+                    skipped.len(),
+                    if skipped.is_empty() { "" } else { ", the first: " },
+                    skipped.first().cloned().unwrap_or_default()
                 ));
                 continue;
             }
         };
-        let (nfet_breaks, pfet_breaks) = (route::broken(&request.down), route::broken(&request.up));
-        let strips = Strips { gates: &gates, nfet_width, pfet_width, nfet_breaks: &nfet_breaks, pfet_breaks: &pfet_breaks };
-        let layout = geometry::draw(&cell.name, &strips, &routing, &pins)?;
+        let layout = geometry::draw(&cell.name, &gates, &routing, &pins)?;
         progress(&format!(
-            "{}: route {} width {} nm, {} widened slots, {} split slots, {} li1 squares",
+            "{}: route {} width {} nm, slot pitches {} um, {} split slots, {} li1 squares",
             cell.name,
             attempt,
             layout.width,
-            routing.wide.len(),
+            routing.grid.place.summary(),
             routing.grid.splits.len(),
             routing.li_squares
         ));

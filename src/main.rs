@@ -12,6 +12,7 @@ mod lef;
 mod mag;
 mod netlist;
 mod order;
+mod place;
 mod peer;
 mod route;
 mod smt;
@@ -104,7 +105,7 @@ fn build(o: &Options, name: &str) -> Result<(), String> {
     lef::write(&built.layout, &cell.ports, &outputs, &o.build.join("lef").join(format!("{}.lef", name)))?;
     let gates: Vec<String> = built.order.down.placed.iter().map(|p| built.down.edges[p.edge].gate.clone()).collect();
     let summary = format!(
-        "# Written by restick build\ncell = \"{}\"\n{}drive = {}\npull_down = \"{}\"\npull_up = \"{}\"\nstages = {:?}\nwidth_um = {:.3}\narea_um2 = {:.4}\ngates = {:?}\nnfet_row = {:?}\npfet_row = {:?}\nbreaks = {}\noutput_regions = {}\nforms = {}\nwidened_slots = {}\nsplit_slots = {}\nli1_squares = {}\norders_tried = {}\n",
+        "# Written by restick build\ncell = \"{}\"\n{}drive = {}\npull_down = \"{}\"\npull_up = \"{}\"\nstages = {:?}\nwidth_um = {:.3}\narea_um2 = {:.4}\ngates = {:?}\nnfet_row = {:?}\npfet_row = {:?}\nbreaks = {}\noutput_regions = {}\nforms = {}\nslot_pitches_um = \"{}\"\nwidened_slots = {}\nsplit_slots = {}\nli1_squares = {}\norders_tried = {}\n",
         name,
         spec.peer.as_ref().map(|p| format!("peer = \"{}\"\n", p)).unwrap_or_default(),
         spec.drive,
@@ -119,7 +120,8 @@ fn build(o: &Options, name: &str) -> Result<(), String> {
         built.order.breaks,
         built.order.output_regions,
         built.forms,
-        built.routing.wide.len(),
+        built.routing.grid.place.summary(),
+        built.routing.grid.place.widened(),
         built.routing.grid.splits.len(),
         built.routing.li_squares,
         built.tried
@@ -376,7 +378,8 @@ mod tests {
         assert!(!o.build.join("verilog/re_oai21_1.v").exists());
     }
 
-    // Refusals of widths, lengths, the function and a bridge name the file and the line
+    // Refusals of widths, lengths, the function and a bridge name the file and the line; unequal widths
+    // are drawn since the geometry core places each device at its own width, so they are no refusal
     #[test]
     fn refusals_name_file_and_line() {
         let cdl = oai21_cdl();
@@ -390,7 +393,6 @@ mod tests {
             ("off_grid", cdl.replacen("w=0.65 l=0.15", "w=0.652 l=0.15", 1), "re_oai21_1.cdl:8:", "off the 0.005 um grid"),
             ("narrow", cdl.replacen("w=0.65 l=0.15", "w=0.355 l=0.15", 1), "re_oai21_1.cdl:8:", "outside 0.360 to 0.650 um"),
             ("wide", cdl.replacen("w=1.0 l=0.15", "w=1.005 l=0.15", 1), "re_oai21_1.cdl:4:", "outside 0.420 to 1.000 um"),
-            ("unequal", cdl.replace("MN1 na A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65", "MN1 na A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.50"), "re_oai21_1.cdl:9:", "unequal width"),
             ("function", cdl.replace("MN2 Y B1 na", "MN2 Y A1 na"), "re_oai21_1.cdl:2:", "differs"),
             ("bridge", bridge, "re_oai21_1.cdl:2:", "does not reduce"),
         ];

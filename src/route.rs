@@ -1,13 +1,14 @@
-use crate::geometry::{Rect, CONTACT, DIFF_ENCLOSURE_SIDE, DIFF_SPACE};
+use crate::geometry::Rect;
+use crate::place::{Placement, Strip};
 use crate::smt::{self, SolveError};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::Path;
 
-// Routing rows, in nm: the two rails, two contact rows in the nfet strip, the polysilicon contact
-// row in the channel and three contact rows in the pfet strip. Rows are at least 0.34 um apart, so
-// li1 on neighbouring rows never needs spacing; only neighbouring columns and pads can clash.
-pub const ROW_Y: [i64; 8] = [0, 360, 700, 1165, 1615, 1955, 2295, 2720];
+// Routing rows, in nm: the two rails, two contact rows in the nfet strip, a row of li1 in the channel
+// under the polysilicon pads, and three contact rows in the pfet strip. Neighbouring rows keep li.3
+// between their squares; pads, tabs and squares of neighbouring columns are held apart pair by pair.
+pub const ROW_Y: [i64; 8] = [0, 360, 700, 1040, 1640, 1980, 2320, 2720];
 pub const RAIL_LOW: usize = 0;
 pub const RAIL_HIGH: usize = 7;
 pub const CHANNEL_ROW: usize = 3;
@@ -17,13 +18,6 @@ pub const PFET_ROWS: [usize; 3] = [4, 5, 6];
 pub const LI_WIDTH: i64 = 170; // li.1
 pub const LI_SPACE: i64 = 170; // li.3
 pub const LI_ENCLOSURE: i64 = 80; // li.5
-pub const POLY_PAD_HALF: i64 = 165; // li1 over the polysilicon contact, li.5 above and below
-pub const FIRST_CONTACT_X: i64 = 280;
-pub const HALF_PITCH: i64 = 240;
-pub const WIDE_HALF_PITCH: i64 = 340;
-// difftap.3 between the two diffusion ends of a broken strip, each as far past its contact as at the cell's ends
-pub const SPLIT_GAP: i64 = 2 * (CONTACT / 2 + DIFF_ENCLOSURE_SIDE) + DIFF_SPACE;
-pub const END_OFFSET: i64 = 100;
 pub const TRACK_X0: i64 = 230;
 pub const TRACK_PITCH: i64 = 460;
 pub const PIN_TRACK_ROWS: [i64; 6] = [510, 850, 1190, 1530, 1870, 2210];
@@ -34,6 +28,7 @@ pub enum Column {
     Contact(usize),
     Split(usize),
     Gate(usize),
+    Cross(usize),
     Right,
 }
 
@@ -62,14 +57,12 @@ pub fn broken(slots: &[Slot]) -> BTreeSet<usize> {
     slots.iter().enumerate().filter(|(_, slot)| slot.is_broken()).map(|(s, _)| s).collect()
 }
 
-// What the routing needs to know of a cell: nets on each diffusion slot, gate nets, contact rows
+// What the routing needs to know of a cell's nets: nets on each diffusion slot, gate nets, pins
 #[derive(Clone, Debug)]
 pub struct Request {
     pub gates: Vec<String>,
     pub down: Vec<Slot>,
     pub up: Vec<Slot>,
-    pub down_rows: Vec<usize>,
-    pub up_rows: Vec<usize>,
     pub pins: Vec<String>,
     pub ground: String,
     pub power: String,
@@ -80,58 +73,50 @@ impl Request {
     pub fn splits(&self) -> BTreeSet<usize> {
         broken(&self.down).union(&broken(&self.up)).copied().collect()
     }
+
+    // Nets that need li1: supplies, pins, gates and nets seen on more than one diffusion region
+    pub fn routed(&self) -> BTreeSet<String> {
+        let mut count: BTreeMap<&str, usize> = BTreeMap::new();
+        for n in self.down.iter().chain(&self.up).flat_map(Slot::regions) {
+            *count.entry(n).or_default() += 1;
+        }
+        let mut routed: BTreeSet<String> = BTreeSet::new();
+        routed.insert(self.ground.clone());
+        routed.insert(self.power.clone());
+        routed.extend(self.pins.iter().cloned());
+        routed.extend(self.gates.iter().cloned());
+        routed.extend(count.iter().filter(|(_, c)| **c > 1).map(|(n, _)| n.to_string()));
+        routed
+    }
 }
 
+// The routing grid of one placement: its columns left to right with their places
 #[derive(Clone, Debug)]
 pub struct Grid {
     pub columns: Vec<Column>,
     pub gates: usize,
-    pub wide: BTreeSet<usize>,
     pub splits: BTreeSet<usize>,
     pub xs: Vec<i64>,
+    pub place: Placement,
 }
 
 impl Grid {
-    // Interior contact slots 1..gates-1 may be widened so that li1 fits between two polysilicon contacts,
-    // or split into two contact columns where a strip breaks
-    pub fn new(gates: usize, wide: &BTreeSet<usize>, splits: &BTreeSet<usize>) -> Grid {
-        assert!(wide.is_disjoint(splits), "slots {:?} are both widened and split", wide.intersection(splits).collect::<Vec<_>>());
-        let mut columns = vec![Column::Left, Column::Contact(0)];
-        for k in 1..=gates {
-            columns.push(Column::Gate(k));
-            columns.push(Column::Contact(k));
-            if splits.contains(&k) {
-                columns.push(Column::Split(k));
-            }
+    pub fn of(place: &Placement) -> Grid {
+        Grid {
+            columns: place.columns.iter().map(|(c, _)| *c).collect(),
+            gates: place.gates.len(),
+            splits: place.splits.clone(),
+            xs: place.columns.iter().map(|(_, x)| *x).collect(),
+            place: place.clone(),
         }
-        columns.push(Column::Right);
-        let mut xs = vec![FIRST_CONTACT_X - END_OFFSET];
-        for left in 0..columns.len() - 1 {
-            let gap = match (columns[left], columns[left + 1]) {
-                (Column::Left, _) | (_, Column::Right) => END_OFFSET,
-                (Column::Contact(_), Column::Split(_)) => SPLIT_GAP,
-                (Column::Contact(s), Column::Gate(_)) | (Column::Gate(_), Column::Contact(s)) if wide.contains(&s) => {
-                    WIDE_HALF_PITCH
-                }
-                _ => HALF_PITCH,
-            };
-            xs.push(xs[left] + gap);
-        }
-        Grid { columns, gates, wide: wide.clone(), splits: splits.clone(), xs }
     }
 
     pub fn index(&self, column: Column) -> usize {
         self.columns.iter().position(|c| *c == column).unwrap()
     }
 
-    // Split slots have their polysilicon contacts far apart already, so they are never widened
-    pub fn wide_options(gates: usize, splits: &BTreeSet<usize>) -> Vec<BTreeSet<usize>> {
-        let slots: Vec<usize> = (1..gates).filter(|s| !splits.contains(s)).collect();
-        let mut options: Vec<BTreeSet<usize>> = (0u32..1 << slots.len())
-            .map(|mask| slots.iter().enumerate().filter(|(b, _)| mask >> b & 1 == 1).map(|(_, s)| *s).collect())
-            .collect();
-        options.sort_by_key(|o: &BTreeSet<usize>| (o.len(), o.iter().cloned().collect::<Vec<_>>()));
-        options
+    pub fn rows(&self, column: Column, strip: Strip) -> &[usize] {
+        self.place.rows.get(&(column, strip)).map(|r| r.as_slice()).unwrap_or(&[])
     }
 }
 
@@ -141,7 +126,7 @@ pub struct Routing {
     pub nets: Vec<String>,
     pub cells: Vec<Vec<usize>>,
     pub xs: Vec<i64>,
-    pub wide: BTreeSet<usize>,
+    pub pads: Vec<usize>,
     pub shapes: Vec<(Rect, String)>,
     pub contacts: Vec<(usize, usize, String)>,
     pub pins: Vec<(String, i64, i64)>,
@@ -167,6 +152,10 @@ fn o(i: usize, j: usize) -> String {
 
 fn d(i: usize, j: usize) -> String {
     format!("d_{}_{}", i, j)
+}
+
+fn a(gate: usize, option: usize) -> String {
+    format!("a_{}_{}", gate, option)
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -252,6 +241,42 @@ fn square(grid: &Grid, i: usize, j: usize) -> Rect {
     Rect::around(grid.xs[i], ROW_Y[j], LI_WIDTH / 2, LI_WIDTH / 2)
 }
 
+// Diffusion regions with the squares where each may take a contact: a broken slot has one region on each
+// contact column, and a strip that runs on through a split slot may take its contact on either column
+pub fn regions(grid: &Grid, request: &Request) -> Vec<(String, Vec<(usize, usize)>)> {
+    let mut out = Vec::new();
+    for (list, strip) in [(&request.down, Strip::N), (&request.up, Strip::P)] {
+        let spots = |columns: &[Column]| -> Vec<(usize, usize)> {
+            columns.iter().flat_map(|c| grid.rows(*c, strip).iter().map(move |j| (grid.index(*c), *j))).collect()
+        };
+        for (slot, nodes) in list.iter().enumerate() {
+            let (left, split) = (Column::Contact(slot), Column::Split(slot));
+            match nodes {
+                Slot::Through(net) if grid.splits.contains(&slot) => out.push((net.clone(), spots(&[left, split]))),
+                Slot::Through(net) => out.push((net.clone(), spots(&[left]))),
+                Slot::Broken(left_net, right_net) => {
+                    out.push((left_net.clone(), spots(&[left])));
+                    out.push((right_net.clone(), spots(&[split])));
+                }
+            }
+        }
+    }
+    out
+}
+
+// Why a placement cannot be routed, where that shows before solving: a routed region with no contact row,
+// or no choice of pads that keeps poly.2
+pub fn unroutable(grid: &Grid, request: &Request) -> Option<String> {
+    let routed = request.routed();
+    if let Some((net, _)) = regions(grid, request).iter().find(|(net, spots)| routed.contains(net) && spots.is_empty()) {
+        return Some(format!("a region of {} has no contact row", net));
+    }
+    if grid.place.pads.iter().any(|p| p.is_empty()) || !grid.place.pads_possible() {
+        return Some("no choice of polysilicon pads keeps poly.2".to_string());
+    }
+    None
+}
+
 pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
     let slots = grid.gates + 1;
     if request.down.len() != slots || request.up.len() != slots || request.gates.len() != grid.gates {
@@ -273,18 +298,7 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
     let rows = ROW_Y.len();
     let columns = grid.columns.len();
 
-    // nets that need li1: supplies, pins, gates and nets seen on more than one diffusion region
-    let mut count: BTreeMap<&str, usize> = BTreeMap::new();
-    for n in request.down.iter().chain(&request.up).flat_map(Slot::regions) {
-        *count.entry(n).or_default() += 1;
-    }
-    let mut routed: BTreeSet<String> = BTreeSet::new();
-    routed.insert(request.ground.clone());
-    routed.insert(request.power.clone());
-    routed.extend(request.pins.iter().cloned());
-    routed.extend(request.gates.iter().cloned());
-    routed.extend(count.iter().filter(|(_, c)| **c > 1).map(|(n, _)| n.to_string()));
-    let nets: Vec<String> = routed.into_iter().collect();
+    let nets: Vec<String> = request.routed().into_iter().collect();
     let id = |n: &str| nets.iter().position(|m| m == n).unwrap() + 1;
     let all: Vec<usize> = (1..=nets.len()).collect();
 
@@ -293,12 +307,9 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
         fixed.insert((i, RAIL_LOW), id(&request.ground));
         fixed.insert((i, RAIL_HIGH), id(&request.power));
     }
-    for (k, gate) in request.gates.iter().enumerate() {
-        fixed.insert((grid.index(Column::Gate(k + 1)), CHANNEL_ROW), id(gate));
-    }
 
     let mut s = String::new();
-    writeln!(s, "; restick routing problem, widened slots {:?}", grid.wide).unwrap();
+    writeln!(s, "; restick routing problem of {}, slot pitches {} um", grid.place.name, grid.place.summary()).unwrap();
     if !grid.splits.is_empty() {
         writeln!(s, "; split slots {:?}", grid.splits).unwrap();
     }
@@ -325,15 +336,34 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
             pieces.push(Piece { rect: square(grid, i, j), present: o(i, j), owner: Owner::Square(i, j), other: None, kind });
         }
     }
-    for k in 0..request.gates.len() {
-        let i = grid.index(Column::Gate(k + 1));
-        pieces.push(Piece {
-            rect: Rect::around(grid.xs[i], ROW_Y[CHANNEL_ROW], LI_WIDTH / 2, POLY_PAD_HALF),
-            present: "true".to_string(),
-            owner: Owner::Square(i, CHANNEL_ROW),
-            other: None,
-            kind: Kind::PolyPad,
-        });
+
+    // polysilicon pads: one of each gate's options, its li1 joined to its anchor square, poly.2 between every two
+    let pads = &grid.place.pads;
+    let mut pad_roots: BTreeMap<usize, Vec<((usize, usize), String)>> = BTreeMap::new();
+    for (k, gate) in request.gates.iter().enumerate() {
+        if pads[k].is_empty() {
+            return Err(format!("gate {} of {} has no place for its polysilicon pad", k + 1, gate));
+        }
+        let n = id(gate);
+        let names: Vec<String> = (0..pads[k].len()).map(|p| a(k, p)).collect();
+        for (p, pad) in pads[k].iter().enumerate() {
+            let anchor = (grid.index(pad.anchor.0), pad.anchor.1);
+            writeln!(s, "(declare-const {} Bool)\n(assert (=> {} {}))", names[p], names[p], x(anchor.0, anchor.1, n)).unwrap();
+            pieces.push(Piece { rect: pad.li, present: names[p].clone(), owner: Owner::Square(anchor.0, anchor.1), other: None, kind: Kind::PolyPad });
+            pad_roots.entry(n).or_default().push((anchor, names[p].clone()));
+        }
+        writeln!(s, "(assert (or {}))\n(assert ((_ at-most 1) {}))", names.join(" "), names.join(" ")).unwrap();
+    }
+    for k in 0..pads.len() {
+        for m in k + 1..pads.len() {
+            for (p, pa) in pads[k].iter().enumerate() {
+                for (q, pb) in pads[m].iter().enumerate() {
+                    if Placement::pads_clash(pa, pb) {
+                        writeln!(s, "(assert (not (and {} {})))", a(k, p), a(m, q)).unwrap();
+                    }
+                }
+            }
+        }
     }
     let same_net = |a: (usize, usize), b: (usize, usize)| -> String {
         let terms: Vec<String> = all.iter().map(|n| format!("(and {} {})", x(a.0, a.1, *n), x(b.0, b.1, *n))).collect();
@@ -370,36 +400,20 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
 
     // diffusion regions: a broken slot has one region on each contact column, and a strip that runs
     // on through a split slot may take its contact on either column
-    let mut regions: Vec<(&String, Vec<usize>, &Vec<usize>)> = Vec::new();
-    for (list, contact_rows) in [(&request.down, &request.down_rows), (&request.up, &request.up_rows)] {
-        if contact_rows.is_empty() {
-            return Err("a diffusion strip has no row for a contact".to_string());
-        }
-        for (slot, nodes) in list.iter().enumerate() {
-            let left = grid.index(Column::Contact(slot));
-            match nodes {
-                Slot::Through(net) if grid.splits.contains(&slot) => {
-                    regions.push((net, vec![left, grid.index(Column::Split(slot))], contact_rows))
-                }
-                Slot::Through(net) => regions.push((net, vec![left], contact_rows)),
-                Slot::Broken(left_net, right_net) => {
-                    regions.push((left_net, vec![left], contact_rows));
-                    regions.push((right_net, vec![grid.index(Column::Split(slot))], contact_rows));
-                }
-            }
-        }
+    let regions = regions(grid, request);
+    if let Some(missing) = regions.iter().find(|(net, spots)| nets.contains(net) && spots.is_empty()) {
+        return Err(format!("net {} has a diffusion region with no row for a contact", missing.0));
     }
 
     // contacts: a licon on a contact square needs li1 0.08 um past it on both sides in one direction
     let mut contacts: Vec<(usize, usize, usize)> = Vec::new();
     let mut terminals: BTreeMap<usize, Vec<Vec<String>>> = BTreeMap::new();
     let mut roots: BTreeMap<(usize, usize), (usize, String)> = BTreeMap::new();
-    for (net, at, contact_rows) in regions {
-        if !nets.contains(net) {
+    for (net, spots) in regions {
+        if !nets.contains(&net) {
             continue;
         }
-        let n = id(net);
-        let spots: Vec<(usize, usize)> = at.iter().flat_map(|i| contact_rows.iter().map(move |j| (*i, *j))).collect();
+        let n = id(&net);
         let mut options = Vec::new();
         for &(i, j) in &spots {
             let k = format!("k_{}_{}", i, j);
@@ -434,17 +448,28 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
         }
         let first = !terminals.contains_key(&n);
         terminals.entry(n).or_default().push(options);
-        if first && !request.gates.contains(net) && net != &request.ground && net != &request.power {
+        if first && !request.gates.contains(&net) && net != request.ground && net != request.power {
             for (i, j) in spots {
                 roots.insert((i, j), (n, format!("k_{}_{}", i, j)));
             }
         }
     }
-    for (k, gate) in request.gates.iter().enumerate() {
-        let at = (grid.index(Column::Gate(k + 1)), CHANNEL_ROW);
-        let n = id(gate);
-        if !roots.values().any(|(r, _)| *r == n) {
-            roots.insert(at, (n, "true".to_string()));
+    // a gate net that reaches no diffusion has its root at the pad of its first gate, wherever that pad is
+    for (n, anchors) in &pad_roots {
+        if roots.values().any(|(r, _)| r == n) {
+            continue;
+        }
+        // the first gate of the net is the first in the list, with its options in order
+        let first_gate = request.gates.iter().position(|g| id(g) == *n).unwrap();
+        let mut by_square: BTreeMap<(usize, usize), Vec<String>> = BTreeMap::new();
+        for (at, name) in anchors.iter().take(pads[first_gate].len()) {
+            by_square.entry(*at).or_default().push(name.clone());
+        }
+        for (at, names) in by_square {
+            if roots.contains_key(&at) {
+                return Err(format!("the pad square {:?} of {} is already the root of another net", at, nets[n - 1]));
+            }
+            roots.insert(at, (*n, format!("(or {})", names.join(" "))));
         }
     }
     for i in 0..columns {
@@ -463,7 +488,7 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
     }
 
     // pins: a tab that covers one li1 track crossing with a whole mcon
-    let widest = grid.xs[columns - 1] + LI_WIDTH;
+    let widest = grid.place.width - TRACK_X0;
     let mut tabs: BTreeMap<usize, Vec<String>> = BTreeMap::new();
     for pin in &request.pins {
         let n = id(pin);
@@ -475,7 +500,7 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
                 for i in 0..columns {
                     for j in 1..rows - 1 {
                         let sq = square(grid, i, j);
-                        let near = (grid.xs[i] - track_x).abs() <= LI_WIDTH && (ROW_Y[j] - track_y).abs() <= LI_WIDTH;
+                        let near = (grid.xs[i] - track_x).abs() <= TRACK_PITCH / 2 && (ROW_Y[j] - track_y).abs() <= LI_WIDTH;
                         if !near {
                             continue;
                         }
@@ -570,13 +595,20 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
         }
     }
 
-    // li.6: a square joins a neighbour of its net
+    // li.6: a square joins a neighbour of its net, or lies under a pad's li1, which has the area alone
+    let mut pad_at: BTreeMap<(usize, usize), Vec<String>> = BTreeMap::new();
+    for (k, options) in pads.iter().enumerate() {
+        for (p, pad) in options.iter().enumerate() {
+            pad_at.entry((grid.index(pad.anchor.0), pad.anchor.1)).or_default().push(a(k, p));
+        }
+    }
     for i in 0..columns {
         for j in 1..rows - 1 {
             if fixed.contains_key(&(i, j)) {
                 continue;
             }
             let mut joins = vec![format!("u_{}_{}", i, j), format!("u_{}_{}", i, j - 1)];
+            joins.extend(pad_at.get(&(i, j)).cloned().unwrap_or_default());
             if i > 0 {
                 joins.push(format!("h_{}_{}", i - 1, j));
             }
@@ -670,6 +702,19 @@ pub fn read(grid: &Grid, encoding: &Encoding, model: &smt::Model) -> Result<Rout
             }
         }
     }
+    let mut pads = Vec::new();
+    for (k, options) in grid.place.pads.iter().enumerate() {
+        let mut chosen = Vec::new();
+        for p in 0..options.len() {
+            if model.bool(&a(k, p))? {
+                chosen.push(p);
+            }
+        }
+        match chosen[..] {
+            [p] => pads.push(p),
+            _ => return Err(format!("the model gives gate {} {} pads", k + 1, chosen.len())),
+        }
+    }
     let mut contacts = Vec::new();
     for (i, j, n) in &encoding.contacts {
         if model.bool(&format!("k_{}_{}", i, j))? {
@@ -681,7 +726,7 @@ pub fn read(grid: &Grid, encoding: &Encoding, model: &smt::Model) -> Result<Rout
         nets: nets.to_vec(),
         cells,
         xs: grid.xs.clone(),
-        wide: grid.wide.clone(),
+        pads,
         shapes,
         contacts,
         pins,
@@ -713,6 +758,7 @@ pub fn picture(routing: &Routing) -> String {
             Column::Contact(k) => format!("c{}", k),
             Column::Split(k) => format!("s{}", k),
             Column::Gate(k) => format!("g{}", k),
+            Column::Cross(k) => format!("x{}", k),
         })
         .collect();
     writeln!(s, "      {}", heads.iter().map(|h| format!("{:>4}", h)).collect::<String>()).unwrap();
@@ -736,6 +782,23 @@ pub fn picture(routing: &Routing) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::place::{self, RowSpec};
+
+    // A grid for a request with one width a strip, at the given pitches and site count
+    fn grid_of(request: &Request, nfet: i64, pfet: i64, tight: bool, pitches: &[i64], sites: i64) -> Grid {
+        let n = request.gates.len();
+        let down = RowSpec { slots: request.down.clone(), widths: vec![nfet; n] };
+        let up = RowSpec { slots: request.up.clone(), widths: vec![pfet; n] };
+        let routed = request.routed();
+        let spec = place::CellSpec { name: "test", gates: &request.gates, down: &down, up: &up, routed: &routed };
+        let end = if tight { place::End::Tight } else { place::End::Wide };
+        let shape = place::Vector { left: end, right: end, tight_splits: tight, pitches: pitches.to_vec() };
+        Grid::of(&Placement::new(&spec, &shape, sites).unwrap())
+    }
+
+    fn full(request: &Request, pitches: &[i64], sites: i64) -> Grid {
+        grid_of(request, 650, 1000, true, pitches, sites)
+    }
 
     fn list(v: &[&str]) -> Vec<String> {
         v.iter().map(|s| s.to_string()).collect()
@@ -745,18 +808,12 @@ mod tests {
         v.iter().map(|s| Slot::Through(s.to_string())).collect()
     }
 
-    fn none() -> BTreeSet<usize> {
-        BTreeSet::new()
-    }
-
     // re_oai21_1 in the order A1 A2 B1
     fn request() -> Request {
         Request {
             gates: list(&["A1", "A2", "B1"]),
             down: through(&["na", "VGND", "na", "Y"]),
             up: through(&["VPWR", "pa", "Y", "VPWR"]),
-            down_rows: vec![1, 2],
-            up_rows: vec![4, 5, 6],
             pins: list(&["A1", "A2", "B1", "Y"]),
             ground: "VGND".into(),
             power: "VPWR".into(),
@@ -770,8 +827,8 @@ mod tests {
         Ok(read(grid, encoding, &model).unwrap())
     }
 
-    fn solve_with(name: &str, wide: &[usize], extra: &dyn Fn(&Encoding, &Grid) -> String) -> Result<Routing, smt::SolveError> {
-        let grid = Grid::new(3, &wide.iter().copied().collect(), &none());
+    fn solve_with(name: &str, pitches: &[i64], extra: &dyn Fn(&Encoding, &Grid) -> String) -> Result<Routing, smt::SolveError> {
+        let grid = full(&request(), pitches, 5);
         let mut encoding = write(&grid, &request()).unwrap();
         encoding.text.push_str(&extra(&encoding, &grid));
         solve_encoding(name, &grid, &encoding)
@@ -818,24 +875,24 @@ mod tests {
 
     #[test]
     fn two_nets_in_neighbouring_columns_are_refused() {
-        // slot 1 is not widened, so c1 and g1 stand 0.24 um apart and their squares 0.07 um apart
-        solve_with("neighbours_free", &[2], &|_, _| String::new()).unwrap();
-        let error = solve_with("neighbours_narrow", &[2], &neighbours).err().unwrap();
+        // slot 1 is at 0.42 um, so c1 and g1 stand 0.21 um apart and their squares 0.04 um apart
+        solve_with("neighbours_free", &[420, 680], &|_, _| String::new()).unwrap();
+        let error = solve_with("neighbours_narrow", &[420, 680], &neighbours).err().unwrap();
         assert_eq!(error.failure, smt::Failure::Unsat, "{}", error.message);
     }
 
     #[test]
     fn squares_a_full_spacing_apart_are_left_free() {
         // widening slot 1 puts c1 0.34 um from g1, exactly li.3 apart, so no clause ties the two squares
-        let pair = |wide: &[usize]| {
-            let grid = Grid::new(3, &wide.iter().copied().collect(), &none());
+        let pair = |pitches: &[i64]| {
+            let grid = full(&request(), pitches, 5);
             let (c1, g1) = (grid.index(Column::Contact(1)), grid.index(Column::Gate(1)));
             let text = write(&grid, &request()).unwrap().text;
             let head = format!("(assert (or (not {}) (not {}) ", o(g1, 2), o(c1, 2));
             text.lines().find(|l| l.starts_with(&head)).map(|l| l.contains(&format!("h_{}_2", g1)))
         };
-        assert_eq!(pair(&[]), Some(true));
-        assert_eq!(pair(&[1]), None);
+        assert_eq!(pair(&[420, 420]), Some(true));
+        assert_eq!(pair(&[680, 420]), None);
     }
 
     // With every nfet at 0.36 um the nfet strip has one contact row. A tab of B1 on the contact
@@ -843,9 +900,8 @@ mod tests {
     // polysilicon pad with only a narrower segment between them (li.3 in Magic's DRC).
     #[test]
     fn tab_beside_a_pad_leaves_no_notch() {
-        let mut narrow = request();
-        narrow.down_rows = vec![1];
-        let grid = Grid::new(3, &[1, 2].into_iter().collect(), &none());
+        let narrow = request();
+        let grid = grid_of(&narrow, 360, 1000, true, &[680, 680], 6);
         let mut encoding = write(&grid, &narrow).unwrap();
         let (c2, g3) = (grid.index(Column::Contact(2)), grid.index(Column::Gate(3)));
         let pad = encoding
@@ -866,7 +922,8 @@ mod tests {
             })
             .cloned()
             .unwrap();
-        encoding.text.push_str(&format!("(assert {})\n", tab.present));
+        let on_line = encoding.pieces.iter().find(|p| p.kind == Kind::PolyPad && p.rect == pad).unwrap().present.clone();
+        encoding.text.push_str(&format!("(assert {})\n(assert {})\n", tab.present, on_line));
 
         // the tab may stand there only with li1 filling the whole gap; with no such filler it is barred
         let gap = Rect::new(tab.rect.x1, tab.rect.y0.max(pad.y0), pad.x0, tab.rect.y1.min(pad.y1));
@@ -884,7 +941,7 @@ mod tests {
 
     #[test]
     fn routing_reaches_every_terminal_and_pin() {
-        let routing = solve_with("plain", &[1], &|_, _| String::new()).unwrap();
+        let routing = solve_with("plain", &[680, 420], &|_, _| String::new()).unwrap();
         for pin in ["A1", "A2", "B1", "Y"] {
             assert!(routing.pins.iter().any(|(p, _, _)| p == pin), "{} has no pin", pin);
         }
@@ -898,28 +955,7 @@ mod tests {
     fn request_of_wrong_size_fails() {
         let mut r = request();
         r.down.pop();
-        assert!(write(&Grid::new(3, &none(), &none()), &r).is_err());
-    }
-
-    #[test]
-    fn split_slot_has_two_contact_columns_0_56_um_apart() {
-        let grid = Grid::new(4, &[1].into_iter().collect(), &[2].into_iter().collect());
-        let at = |c: Column| grid.xs[grid.index(c)];
-        assert_eq!(at(Column::Split(2)) - at(Column::Contact(2)), 560);
-        assert_eq!(at(Column::Contact(2)) - at(Column::Gate(2)), HALF_PITCH);
-        assert_eq!(at(Column::Gate(3)) - at(Column::Split(2)), HALF_PITCH);
-        assert_eq!(at(Column::Contact(1)) - at(Column::Gate(1)), WIDE_HALF_PITCH);
-        assert_eq!(at(Column::Contact(3)) - at(Column::Gate(3)), HALF_PITCH);
-        assert_eq!(grid.columns.iter().filter(|c| matches!(c, Column::Split(_))).count(), 1);
-        assert!(!grid.columns.contains(&Column::Split(1)));
-    }
-
-    #[test]
-    fn split_slots_are_never_widened() {
-        let options = Grid::wide_options(4, &[2].into_iter().collect());
-        assert_eq!(options.len(), 4);
-        assert!(options.iter().all(|o| !o.contains(&2)));
-        assert_eq!(options[0], none());
+        assert!(write(&full(&request(), &[420, 420], 4), &r).is_err());
     }
 
     // Y = !((A | C) & B) with the nfet row broken at slot 2 and the pfet row running on through it:
@@ -934,8 +970,6 @@ mod tests {
                 Slot::Through("Y".into()),
             ],
             up: through(&["pa", "VPWR", "Y", "pa"]),
-            down_rows: vec![1, 2],
-            up_rows: vec![4, 5, 6],
             pins: list(&["A", "B", "C", "Y"]),
             ground: "VGND".into(),
             power: "VPWR".into(),
@@ -946,7 +980,7 @@ mod tests {
     fn break_in_one_row_gives_each_region_its_own_terminal() {
         let request = broken_request();
         assert_eq!(request.splits(), [2].into_iter().collect());
-        let grid = Grid::new(3, &none(), &request.splits());
+        let grid = grid_of(&request, 650, 1000, false, &[420, 980], 6);
         let encoding = write(&grid, &request).unwrap();
         let (c2, s2) = (grid.index(Column::Contact(2)), grid.index(Column::Split(2)));
 
@@ -976,11 +1010,13 @@ mod tests {
     #[test]
     fn break_needs_a_split_grid_and_an_inner_slot() {
         let request = broken_request();
-        let error = write(&Grid::new(3, &none(), &none()), &request).err().unwrap();
+        let mut unbroken = broken_request();
+        unbroken.down[2] = Slot::Through("VGND".into());
+        let error = write(&full(&unbroken, &[420, 420], 5), &request).err().unwrap();
         assert!(error.contains("slots {2}"), "{}", error);
         let mut end = broken_request();
         end.down[3] = Slot::Broken("Y".into(), "n1".into());
-        let error = write(&Grid::new(3, &none(), &request.splits()), &end).err().unwrap();
+        let error = write(&full(&request, &[420, 940], 5), &end).err().unwrap();
         assert!(error.contains("cell's end"), "{}", error);
     }
 
@@ -1008,9 +1044,22 @@ mod tests {
         let request = broken_request();
         let splits = request.splits();
         let mut routed = None;
-        for (option, wide) in Grid::wide_options(3, &splits).iter().enumerate() {
-            let grid = Grid::new(3, wide, &splits);
+        let n = request.gates.len();
+        let (down, up) = (RowSpec { slots: request.down.clone(), widths: vec![650; n] }, RowSpec { slots: request.up.clone(), widths: vec![1000; n] });
+        let needs_li1 = request.routed();
+        let spec = place::CellSpec { name: "broken", gates: &request.gates, down: &down, up: &up, routed: &needs_li1 };
+        let least = place::least_sites(&spec);
+        let candidates: Vec<(i64, place::Vector)> =
+            (least..least + 3).flat_map(|sites| place::vectors(&spec, sites, 4).into_iter().map(move |v| (sites, v))).collect();
+        assert_eq!(splits, [2].into_iter().collect());
+        for (option, (sites, shape)) in candidates.iter().enumerate() {
+            let grid = Grid::of(&Placement::new(&spec, shape, *sites).unwrap());
+            if let Some(why) = unroutable(&grid, &request) {
+                eprintln!("{} sites {:?}: {}", sites, shape, why);
+                continue;
+            }
             let encoding = write(&grid, &request).unwrap();
+            eprintln!("{} sites {:?}", sites, shape);
             match solve_encoding(&format!("broken_{}", option), &grid, &encoding) {
                 Ok(r) => {
                     routed = Some(r);
@@ -1019,7 +1068,7 @@ mod tests {
                 Err(e) => assert_eq!(e.failure, smt::Failure::Unsat, "{}", e.message),
             }
         }
-        let routing = routed.expect("no set of widened slots routes the broken request");
+        let routing = routed.expect("no placement routes the broken request");
         let grid = &routing.grid;
         let nfet = |net: &str, column: Column| {
             routing.contacts.iter().find(|(i, j, n)| n == net && *i == grid.index(column) && NFET_ROWS.contains(j)).map(|(i, j, _)| (*i, *j))

@@ -1,0 +1,837 @@
+// Placement of one cell before routing: the pitch of every slot, the gate lines, the diffusion drawn
+// for each device's width, the contact rows that diffusion holds and the polysilicon pads each gate may take.
+// Every piece has a fixed place here; the routing problem only chooses among them.
+use crate::geometry::{Rect, CONTACT, DIFF_SPACE, EDGE_MARGIN, GATE_LENGTH, NDIFF_BOTTOM, PDIFF_TOP, PSDM_BOTTOM, SITE};
+use crate::route::{Column, Slot, CHANNEL_ROW, LI_WIDTH, NFET_ROWS, PFET_ROWS, ROW_Y};
+use std::collections::{BTreeMap, BTreeSet};
+
+// Half the gate, licon.11a 0.05 inside areaid.standardc and half the licon: a gate line to a diffusion contact
+pub const GATE_TO_CONTACT: i64 = GATE_LENGTH / 2 + 50 + CONTACT / 2;
+// poly.1a 0.15 plus poly.2 0.21: two gate lines with no diffusion contact between them
+pub const PITCH_OPEN: i64 = 360;
+// a diffusion contact between two gate lines
+pub const PITCH_CONTACT: i64 = 2 * GATE_TO_CONTACT;
+// a width step: poly.7 0.25 past the wider gate and poly.4 0.075 clear of the narrower gate line
+pub const PITCH_STEP: i64 = GATE_LENGTH + DIFF_PAST_GATE + POLY_TO_DIFF;
+// two polysilicon pads on their gate lines: a pad 0.27 um wide and poly.2 between them
+pub const PITCH_PADS: i64 = 2 * PAD_HALF_X + POLY_SPACE;
+// li1 across the channel between two pads on their lines: three li1 widths and li.3 twice
+pub const PITCH_CROSS: i64 = 2 * LI_WIDTH + 2 * crate::route::LI_SPACE;
+// From a pad's centre to li1 that crosses the channel beside it
+pub const CROSS_OFFSET: i64 = PITCH_CROSS / 2;
+
+pub const DIFF_PAST_GATE: i64 = 250; // poly.7
+pub const POLY_TO_DIFF: i64 = 75; // poly.4
+pub const POLY_SPACE: i64 = 210; // poly.2
+pub const ENCLOSE_TIGHT: i64 = 40; // licon.5a
+pub const ENCLOSE_WIDE: i64 = 60; // licon.5c, on both sides in one direction
+pub const PAD_HALF_X: i64 = CONTACT / 2 + 50; // licon.8
+pub const PAD_HALF_Y: i64 = CONTACT / 2 + 80; // licon.8a, taken in y
+pub const LI_PAD_HALF_Y: i64 = CONTACT / 2 + 80; // li.5, taken in y
+pub const PC_TO_DIFF: i64 = 190; // licon.14
+pub const PC_TO_PDIFF: i64 = 235; // licon.9 with psdm.5a, as Magic measures it
+pub const PC_TO_PSDM: i64 = 110; // licon.9
+pub const PSDM_PAST_PDIFF: i64 = 125; // psdm.5a
+// A pad keeps half of poly.2 to the cell edge and its li1 half of li.3, so that two cells side by side keep both
+pub const POLY_TO_EDGE: i64 = POLY_SPACE / 2;
+pub const LI_TO_EDGE: i64 = crate::route::LI_SPACE / 2;
+// The pad row in the channel: licon.14 0.19 above the full nfet strip and licon.9 0.11 below the kit's psdm edge
+pub const PAD_Y: i64 = 1160;
+// A raised pad: its licon 0.235 um under a pfet strip narrowed to 0.70 um, with li1 0.17 um above the channel row's
+pub const RAISED_PAD_Y: i64 = 1465;
+// The row of li1 squares beside a raised pad, which the pad's li1 joins
+pub const RAISED_ANCHOR_ROW: usize = 4;
+// Outward jogs of an end pad: just enough for a neighbour's pad on its line at 0.42 um, or over the end contact
+pub const END_JOGS: [i64; 2] = [PITCH_PADS - PITCH_CONTACT, GATE_TO_CONTACT];
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Strip {
+    N,
+    P,
+}
+
+// What placement needs of one row: the nets of each slot, the width of each device left to right
+#[derive(Clone, Debug)]
+pub struct RowSpec {
+    pub slots: Vec<Slot>,
+    pub widths: Vec<i64>,
+}
+
+#[derive(Clone, Debug)]
+pub struct CellSpec<'a> {
+    pub name: &'a str,
+    pub gates: &'a [String],
+    pub down: &'a RowSpec,
+    pub up: &'a RowSpec,
+    // nets that need li1, so that any slot holding one needs a diffusion contact
+    pub routed: &'a BTreeSet<String>,
+}
+
+impl CellSpec<'_> {
+    fn broken(&self, slot: usize) -> bool {
+        self.down.slots[slot].is_broken() || self.up.slots[slot].is_broken()
+    }
+
+    fn contact_in(&self, slot: usize) -> bool {
+        [self.down, self.up].iter().any(|r| r.slots[slot].regions().iter().any(|n| self.routed.contains(*n)))
+    }
+
+    fn stepped(&self, slot: usize) -> bool {
+        [self.down, self.up].iter().any(|r| r.widths[slot - 1] != r.widths[slot])
+    }
+}
+
+// A polysilicon pad that a gate may take, with the li1 over it and the grid square that li1 joins
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pad {
+    pub licon: Rect,
+    pub poly: Rect,
+    pub li: Rect,
+    pub anchor: (Column, usize),
+    pub raised: bool,
+    pub what: String,
+}
+
+#[derive(Clone, Debug)]
+pub struct Placement {
+    pub name: String,
+    pub width: i64,
+    pub gates: Vec<i64>,
+    pub pitches: Vec<i64>,
+    pub least: Vec<i64>,
+    pub columns: Vec<(Column, i64)>,
+    pub ndiff: Vec<Rect>,
+    pub pdiff: Vec<Rect>,
+    // contact rows of each contact column in each strip, from the diffusion drawn
+    pub rows: BTreeMap<(Column, Strip), Vec<usize>>,
+    pub pads: Vec<Vec<Pad>>,
+    pub splits: BTreeSet<usize>,
+    // from cell edge to cell edge, less the slack at the right end
+    pub span: i64,
+}
+
+fn um(nm: i64) -> String {
+    format!("{:.3}", nm as f64 / 1000.0)
+}
+
+pub fn strip_rect(strip: Strip, x0: i64, x1: i64, width: i64) -> Rect {
+    match strip {
+        Strip::N => Rect::new(x0, NDIFF_BOTTOM, x1, NDIFF_BOTTOM + width),
+        Strip::P => Rect::new(x0, PDIFF_TOP - width, x1, PDIFF_TOP),
+    }
+}
+
+// Euclidean distance between two rectangles, 0 where they touch or overlap
+pub fn distance(a: &Rect, b: &Rect) -> f64 {
+    let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0) as f64;
+    let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0) as f64;
+    (dx * dx + dy * dy).sqrt()
+}
+
+// Whether the union of the rectangles covers the target whole
+pub fn covered(target: &Rect, rects: &[Rect]) -> bool {
+    let mut xs: Vec<i64> = vec![target.x0, target.x1];
+    for r in rects {
+        for x in [r.x0, r.x1] {
+            if x > target.x0 && x < target.x1 {
+                xs.push(x);
+            }
+        }
+    }
+    xs.sort();
+    xs.dedup();
+    xs.windows(2).all(|w| {
+        let mut spans: Vec<(i64, i64)> = rects.iter().filter(|r| r.x0 <= w[0] && r.x1 >= w[1]).map(|r| (r.y0, r.y1)).collect();
+        spans.sort();
+        let mut reach = target.y0;
+        for (y0, y1) in spans {
+            if y0 > reach {
+                break;
+            }
+            reach = reach.max(y1);
+        }
+        reach >= target.y1
+    })
+}
+
+fn grow(r: &Rect, x: i64, y: i64) -> Rect {
+    Rect::new(r.x0 - x, r.y0 - y, r.x1 + x, r.y1 + y)
+}
+
+// A licon on diffusion needs licon.5a on every side and licon.5c on both sides in one direction
+pub fn enclosed(licon: &Rect, diff: &[Rect]) -> bool {
+    covered(&grow(licon, ENCLOSE_TIGHT, ENCLOSE_TIGHT), diff)
+        && (covered(&grow(licon, ENCLOSE_WIDE, ENCLOSE_TIGHT), diff) || covered(&grow(licon, ENCLOSE_TIGHT, ENCLOSE_WIDE), diff))
+}
+
+fn strip_rows(strip: Strip) -> &'static [usize] {
+    match strip {
+        Strip::N => &NFET_ROWS,
+        Strip::P => &PFET_ROWS,
+    }
+}
+
+pub fn rows_at(strip: Strip, x: i64, diff: &[Rect]) -> Vec<usize> {
+    strip_rows(strip).iter().copied().filter(|j| enclosed(&Rect::around(x, ROW_Y[*j], CONTACT / 2, CONTACT / 2), diff)).collect()
+}
+
+// How a cell ends on one side. Tight: the end contact keeps licon.5a in x where a row keeps licon.5c in y in
+// both strips. Wide: licon.5c in x, which leaves every row that licon.5a allows in y. Crossing: the outer
+// gate stands far enough in for li1 to cross the channel between its pad on its line and the cell edge.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum End {
+    Tight,
+    Wide,
+    Crossing,
+}
+
+// One candidate shape of a cell: how each side ends, whether broken slots take tight contacts, and the pitches
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Vector {
+    pub left: End,
+    pub right: End,
+    pub tight_splits: bool,
+    pub pitches: Vec<i64>,
+}
+
+fn tight_fits(widths: &[(Strip, i64)]) -> bool {
+    let fits = |strip: Strip, width: i64| {
+        let diff = [strip_rect(strip, -1000, 1000, width)];
+        strip_rows(strip).iter().any(|j| covered(&grow(&Rect::around(0, ROW_Y[*j], CONTACT / 2, CONTACT / 2), ENCLOSE_TIGHT, ENCLOSE_WIDE), &diff))
+    };
+    widths.iter().all(|(s, w)| fits(*s, *w))
+}
+
+pub struct Ends {
+    // enclosure in x of the end contacts, and the outer gates' distance to the cell edge
+    pub left: i64,
+    pub right: i64,
+    pub left_offset: i64,
+    pub right_offset: i64,
+    pub splits: BTreeMap<usize, i64>,
+}
+
+// From the outer gate line to the cell edge: the contact, its enclosure and half of difftap.3
+pub fn end_offset(enclosure: i64) -> i64 {
+    GATE_TO_CONTACT + CONTACT / 2 + enclosure + EDGE_MARGIN
+}
+
+// The outer gate where li1 may cross between its pad and the cell edge, li.3 from the next cell's li1
+pub const CROSSING_OFFSET: i64 = LI_TO_EDGE + LI_WIDTH / 2 + CROSS_OFFSET;
+
+pub fn split_pitch(enclosure: i64) -> i64 {
+    2 * (GATE_TO_CONTACT + CONTACT / 2 + enclosure) + DIFF_SPACE
+}
+
+// Whether each end can take the tight contact, and each broken slot
+fn tight_ends(cell: &CellSpec) -> (bool, bool, BTreeMap<usize, bool>) {
+    let n = cell.gates.len();
+    let both = |d: usize| vec![(Strip::N, cell.down.widths[d]), (Strip::P, cell.up.widths[d])];
+    let mut splits = BTreeMap::new();
+    for slot in 1..n {
+        if cell.broken(slot) {
+            let mut list = Vec::new();
+            for (strip, row) in [(Strip::N, cell.down), (Strip::P, cell.up)] {
+                if row.slots[slot].is_broken() {
+                    list.push((strip, row.widths[slot - 1]));
+                    list.push((strip, row.widths[slot]));
+                }
+            }
+            splits.insert(slot, tight_fits(&list));
+        }
+    }
+    (tight_fits(&both(0)), tight_fits(&both(n - 1)), splits)
+}
+
+pub fn ends(cell: &CellSpec, left: End, right: End, tight_splits: bool) -> Ends {
+    let (tl, tr, ts) = tight_ends(cell);
+    let side = |end: End, tight: bool| match end {
+        End::Tight if tight => (ENCLOSE_TIGHT, end_offset(ENCLOSE_TIGHT)),
+        End::Crossing => (ENCLOSE_WIDE, CROSSING_OFFSET.max(end_offset(ENCLOSE_WIDE))),
+        _ => (ENCLOSE_WIDE, end_offset(ENCLOSE_WIDE)),
+    };
+    let (l, lo) = side(left, tl);
+    let (r, ro) = side(right, tr);
+    let splits = ts.iter().map(|(k, t)| (*k, if tight_splits && *t { ENCLOSE_TIGHT } else { ENCLOSE_WIDE })).collect();
+    Ends { left: l, right: r, left_offset: lo, right_offset: ro, splits }
+}
+
+// The least pitch of every inner slot, from what the slot holds and the widths on either side
+pub fn least_pitches(cell: &CellSpec, tight_splits: bool) -> Vec<i64> {
+    let ends = ends(cell, End::Tight, End::Tight, tight_splits);
+    (1..cell.gates.len())
+        .map(|slot| {
+            if let Some(enclosure) = ends.splits.get(&slot) {
+                return split_pitch(*enclosure);
+            }
+            let base = if cell.contact_in(slot) { PITCH_CONTACT } else { PITCH_OPEN };
+            if cell.stepped(slot) { base.max(PITCH_STEP) } else { base }
+        })
+        .collect()
+}
+
+pub fn least_sites(cell: &CellSpec) -> i64 {
+    let ends = ends(cell, End::Tight, End::Tight, true);
+    let span: i64 = least_pitches(cell, true).iter().sum::<i64>() + ends.left_offset + ends.right_offset;
+    (span + SITE - 1) / SITE
+}
+
+// The shapes that fit a site count: each end tight, wide or crossing, and each slot at its least pitch or
+// widened so that two pads sit on their lines or li1 crosses between them. The roomiest come first, because
+// a shape that fails to route at a site count leaves little hope for a tighter one at the same count; then
+// the one with the most room at its ends, then the fewest widened slots. Shapes that give the same
+// placement are listed once.
+pub fn vectors(cell: &CellSpec, sites: i64, limit: usize) -> Vec<Vector> {
+    let all_ends = [End::Tight, End::Wide, End::Crossing];
+    let mut out: Vec<(i64, i64, i64, Vector)> = Vec::new();
+    let mut seen = BTreeSet::new();
+    for left in all_ends {
+        for right in all_ends {
+            for tight_splits in [false, true] {
+                let ends = ends(cell, left, right, tight_splits);
+                let key = (ends.left, ends.right, ends.left_offset, ends.right_offset, ends.splits.clone());
+                if !seen.insert(key) {
+                    continue;
+                }
+                let room = sites * SITE - ends.left_offset - ends.right_offset;
+                let least = least_pitches(cell, tight_splits);
+                let choices: Vec<Vec<i64>> = least
+                    .iter()
+                    .enumerate()
+                    .map(|(k, p)| {
+                        let mut c = vec![*p];
+                        if !ends.splits.contains_key(&(k + 1)) {
+                            c.extend([PITCH_PADS, PITCH_CROSS].into_iter().filter(|w| w > p));
+                        }
+                        c
+                    })
+                    .collect();
+                let mut pick = vec![0usize; choices.len()];
+                loop {
+                    let pitches: Vec<i64> = pick.iter().enumerate().map(|(k, i)| choices[k][*i]).collect();
+                    let sum: i64 = pitches.iter().sum();
+                    if sum <= room {
+                        let widened = pick.iter().filter(|i| **i > 0).count();
+                        let span = sum + ends.left_offset + ends.right_offset;
+                        let end_room = ends.left_offset + ends.right_offset;
+                        out.push((-span, -end_room, widened as i64, Vector { left, right, tight_splits, pitches }));
+                    }
+                    let mut k = 0;
+                    while k < pick.len() {
+                        pick[k] += 1;
+                        if pick[k] < choices[k].len() {
+                            break;
+                        }
+                        pick[k] = 0;
+                        k += 1;
+                    }
+                    if k == pick.len() {
+                        break;
+                    }
+                }
+            }
+        }
+    }
+    out.sort();
+    out.into_iter().take(limit).map(|(_, _, _, v)| v).collect()
+}
+
+// The span of a shape, from cell edge to cell edge less the slack
+pub fn span(cell: &CellSpec, shape: &Vector) -> i64 {
+    let ends = ends(cell, shape.left, shape.right, shape.tight_splits);
+    shape.pitches.iter().sum::<i64>() + ends.left_offset + ends.right_offset
+}
+
+impl Placement {
+    // The placement of a cell at the given pitches and site count; refuses a pitch under its slot's least
+    pub fn new(cell: &CellSpec, shape: &Vector, sites: i64) -> Result<Placement, String> {
+        let pitches = &shape.pitches[..];
+        let n = cell.gates.len();
+        if n == 0 {
+            return Err(format!("{}: no gates to place", cell.name));
+        }
+        for (strip, row) in [("nfet", cell.down), ("pfet", cell.up)] {
+            if row.slots.len() != n + 1 || row.widths.len() != n {
+                return Err(format!("{}: the {} row has {} slots and {} widths for {} gates", cell.name, strip, row.slots.len(), row.widths.len(), n));
+            }
+        }
+        let least = least_pitches(cell, shape.tight_splits);
+        if pitches.len() != least.len() {
+            return Err(format!("{}: {} pitches given for {} inner slots", cell.name, pitches.len(), least.len()));
+        }
+        for (k, (p, l)) in pitches.iter().zip(&least).enumerate() {
+            if p < l {
+                return Err(format!("{}: slot {} is {} um apart, under its least pitch of {} um", cell.name, k + 1, um(*p), um(*l)));
+            }
+        }
+        let ends = ends(cell, shape.left, shape.right, shape.tight_splits);
+        let width = sites * SITE;
+        let mut gates = vec![ends.left_offset];
+        for p in pitches {
+            gates.push(gates[gates.len() - 1] + p);
+        }
+        let need = gates[n - 1] + ends.right_offset;
+        if need > width {
+            return Err(format!(
+                "{}: the gates need {} um with their end contacts, more than {} sites ({} um)",
+                cell.name,
+                um(need),
+                sites,
+                um(width)
+            ));
+        }
+        let splits: BTreeSet<usize> = ends.splits.keys().copied().collect();
+
+        // contact columns: beside the end gates, in the middle of each inner slot, and two at a broken slot
+        let mut columns: Vec<(Column, i64)> = Vec::new();
+        let first = gates[0] - GATE_TO_CONTACT;
+        let last = gates[n - 1] + GATE_TO_CONTACT;
+        columns.push((Column::Contact(0), first));
+        for d in 0..n {
+            columns.push((Column::Gate(d + 1), gates[d]));
+        }
+        for slot in 1..n {
+            let (a, b) = (gates[slot - 1], gates[slot]);
+            if splits.contains(&slot) {
+                columns.push((Column::Contact(slot), a + GATE_TO_CONTACT));
+                columns.push((Column::Split(slot), b - GATE_TO_CONTACT));
+            } else {
+                columns.push((Column::Contact(slot), a + (b - a) / 2 / 5 * 5));
+            }
+        }
+        columns.push((Column::Contact(n), last));
+        let edge_column = LI_TO_EDGE + LI_WIDTH / 2;
+        if first - edge_column >= 60 {
+            columns.push((Column::Left, edge_column));
+        }
+        if width - edge_column - last >= 60 {
+            columns.push((Column::Right, width - edge_column));
+        }
+
+        // diffusion: each device's width, reaching poly.7 past its gate where its neighbour is narrower
+        let x_of = |c: Column| columns.iter().find(|(k, _)| *k == c).map(|(_, x)| *x).unwrap();
+        let mut diff: BTreeMap<Strip, Vec<Rect>> = BTreeMap::new();
+        for (strip, row) in [(Strip::N, cell.down), (Strip::P, cell.up)] {
+            let mut rects = Vec::new();
+            for d in 0..n {
+                let w = row.widths[d];
+                let left = if d == 0 {
+                    first - CONTACT / 2 - ends.left
+                } else if row.slots[d].is_broken() {
+                    x_of(Column::Split(d)) - CONTACT / 2 - ends.splits[&d]
+                } else if row.widths[d - 1] < w {
+                    gates[d - 1] + GATE_LENGTH / 2 + POLY_TO_DIFF
+                } else {
+                    gates[d - 1]
+                };
+                let right = if d == n - 1 {
+                    last + CONTACT / 2 + ends.right
+                } else if row.slots[d + 1].is_broken() {
+                    x_of(Column::Contact(d + 1)) + CONTACT / 2 + ends.splits[&(d + 1)]
+                } else if row.widths[d + 1] < w {
+                    gates[d + 1] - GATE_LENGTH / 2 - POLY_TO_DIFF
+                } else {
+                    gates[d + 1]
+                };
+                rects.push(strip_rect(strip, left, right, w));
+            }
+            diff.insert(strip, rects);
+        }
+
+        // contact rows of each contact column, in each strip
+        let mut rows = BTreeMap::new();
+        for (c, x) in &columns {
+            if matches!(c, Column::Contact(_) | Column::Split(_)) {
+                for strip in [Strip::N, Strip::P] {
+                    rows.insert((*c, strip), rows_at(strip, *x, &diff[&strip]));
+                }
+            }
+        }
+
+        let mut placement = Placement {
+            name: cell.name.to_string(),
+            width,
+            gates,
+            pitches: pitches.to_vec(),
+            least,
+            columns,
+            ndiff: diff[&Strip::N].clone(),
+            pdiff: diff[&Strip::P].clone(),
+            rows,
+            pads: Vec::new(),
+            splits,
+            span: need,
+        };
+        placement.pads = (0..n).map(|d| placement.pad_options(d)).collect();
+
+        // li1 that crosses the channel beside a raised end pad
+        let mut cross = Vec::new();
+        if n >= 2 {
+            if placement.pads[0].iter().any(|p| p.raised) {
+                cross.push((Column::Cross(1), placement.gates[1] - CROSS_OFFSET));
+            }
+            if placement.pads[n - 1].iter().any(|p| p.raised) {
+                cross.push((Column::Cross(n - 1), placement.gates[n - 2] + CROSS_OFFSET));
+            }
+        }
+        for (c, x) in cross {
+            if placement.columns.iter().all(|(_, y)| (x - y).abs() >= 30) {
+                placement.columns.push((c, x));
+            }
+        }
+        placement.columns.sort_by_key(|(c, x)| (*x, *c));
+        Ok(placement)
+    }
+
+    #[cfg(test)]
+    pub fn x(&self, column: Column) -> Option<i64> {
+        self.columns.iter().find(|(c, _)| *c == column).map(|(_, x)| *x)
+    }
+
+    fn diff(&self) -> Vec<Rect> {
+        self.ndiff.iter().chain(&self.pdiff).copied().collect()
+    }
+
+    // The pads a gate may take: on its line in the channel row, or at an end of the cell jogged outward,
+    // or raised over a narrowed pfet and jogged outward onto the end contact column
+    fn pad_options(&self, d: usize) -> Vec<Pad> {
+        let n = self.gates.len();
+        let g = self.gates[d];
+        let channel = |x: i64, what: String, anchor: Column| Pad {
+            licon: Rect::around(x, PAD_Y, CONTACT / 2, CONTACT / 2),
+            poly: Rect::around(x, PAD_Y, PAD_HALF_X, PAD_HALF_Y),
+            li: Rect::around(x, PAD_Y, LI_WIDTH / 2, LI_PAD_HALF_Y),
+            anchor: (anchor, CHANNEL_ROW),
+            raised: false,
+            what,
+        };
+        let mut list = vec![channel(g, "on its line".into(), Column::Gate(d + 1))];
+        let mut sides = Vec::new();
+        if d == 0 {
+            sides.push((-1, Column::Contact(0)));
+        }
+        if d == n - 1 {
+            sides.push((1, Column::Contact(n)));
+        }
+        for (sign, end) in sides {
+            for jog in END_JOGS {
+                let anchor = if jog == GATE_TO_CONTACT { end } else { Column::Gate(d + 1) };
+                list.push(channel(g + sign * jog, format!("jogged {} um outward", um(jog)), anchor));
+            }
+            let x = g + sign * GATE_TO_CONTACT;
+            list.push(Pad {
+                licon: Rect::around(x, RAISED_PAD_Y, CONTACT / 2, CONTACT / 2),
+                poly: Rect::around(x, RAISED_PAD_Y, PAD_HALF_X, PAD_HALF_Y),
+                li: Rect::around(x, RAISED_PAD_Y, LI_WIDTH / 2, LI_PAD_HALF_Y),
+                anchor: (end, RAISED_ANCHOR_ROW),
+                raised: true,
+                what: "raised and jogged outward".into(),
+            });
+        }
+        list.into_iter().filter(|p| self.pad_fits(d, p)).collect()
+    }
+
+    // A pad keeps poly.2 to every other gate line, its distance to the cell edges, licon.14 to all diffusion,
+    // licon.9 with psdm.5a to p-diffusion, poly.4 to diffusion, and for a raised pad room for psdm to step round it
+    pub fn pad_fits(&self, d: usize, pad: &Pad) -> bool {
+        let lines_clear = self.gates.iter().enumerate().filter(|(e, _)| *e != d).all(|(_, x)| {
+            let line = Rect::new(x - GATE_LENGTH / 2, 0, x + GATE_LENGTH / 2, crate::geometry::HEIGHT);
+            distance(&line, &pad.poly) >= POLY_SPACE as f64
+        });
+        let edges = pad.poly.x0 >= POLY_TO_EDGE
+            && pad.poly.x1 <= self.width - POLY_TO_EDGE
+            && pad.li.x0 >= LI_TO_EDGE
+            && pad.li.x1 <= self.width - LI_TO_EDGE;
+        let diff = self.diff();
+        let clear = diff.iter().all(|r| distance(r, &pad.licon) >= PC_TO_DIFF as f64 && distance(r, &pad.poly) >= POLY_TO_DIFF as f64)
+            && self.pdiff.iter().all(|r| distance(r, &pad.licon) >= PC_TO_PDIFF as f64);
+        let psdm = !pad.raised || psdm_notch(&pad.licon, &self.pdiff, self.width).is_some();
+        lines_clear && edges && clear && psdm
+    }
+
+    // Whether two gates' pads keep poly.2
+    pub fn pads_clash(a: &Pad, b: &Pad) -> bool {
+        distance(&a.poly, &b.poly) < POLY_SPACE as f64
+    }
+
+    // Whether some choice of one pad a gate keeps poly.2 between every two, found by search before solving
+    pub fn pads_possible(&self) -> bool {
+        fn walk(pads: &[Vec<Pad>], chosen: &mut Vec<usize>) -> bool {
+            let d = chosen.len();
+            if d == pads.len() {
+                return true;
+            }
+            for o in 0..pads[d].len() {
+                if chosen.iter().enumerate().all(|(e, p)| !Placement::pads_clash(&pads[e][*p], &pads[d][o])) {
+                    chosen.push(o);
+                    if walk(pads, chosen) {
+                        return true;
+                    }
+                    chosen.pop();
+                }
+            }
+            false
+        }
+        walk(&self.pads, &mut Vec::new())
+    }
+
+    pub fn summary(&self) -> String {
+        self.pitches.iter().map(|p| um(*p)).collect::<Vec<_>>().join(" ")
+    }
+
+    // Slots drawn wider than their least pitch
+    pub fn widened(&self) -> usize {
+        self.pitches.iter().zip(&self.least).filter(|(p, l)| p > l).count()
+    }
+}
+
+// psdm steps up round a raised pad at a right or left end: licon.9 0.11 above and beside its licon, and
+// psdm.5a 0.125 beyond every p-diffusion below that step. The rectangle is the part of psdm that gives way,
+// from the cell edge inward; None where the p-diffusion leaves no room.
+pub fn psdm_notch(licon: &Rect, pdiff: &[Rect], width: i64) -> Option<Rect> {
+    let top = licon.y1 + PC_TO_PSDM;
+    let right = licon.x0 > width / 2;
+    let rect = if right {
+        Rect::new(licon.x0 - PC_TO_PSDM, PSDM_BOTTOM, width, top)
+    } else {
+        Rect::new(0, PSDM_BOTTOM, licon.x1 + PC_TO_PSDM, top)
+    };
+    let overlaps = |a: &Rect, b: &Rect| a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1;
+    let fits = pdiff.iter().all(|p| !overlaps(&grow(p, PSDM_PAST_PDIFF, PSDM_PAST_PDIFF), &rect));
+    if fits { Some(rect) } else { None }
+}
+
+// psdm of a cell drawn as rectangles, with the notches taken out
+pub fn psdm_rects(width: i64, top: i64, notches: &[Rect]) -> Vec<Rect> {
+    let mut out = Vec::new();
+    let left = notches.iter().filter(|n| n.x0 == 0).map(|n| n.x1).max();
+    let right = notches.iter().filter(|n| n.x1 == width).map(|n| n.x0).min();
+    let (a, b) = (left.unwrap_or(0), right.unwrap_or(width));
+    out.push(Rect::new(a, PSDM_BOTTOM, b, top));
+    for n in notches {
+        out.push(Rect::new(n.x0, n.y1, n.x1, top));
+    }
+    out
+}
+
+// licon.9, which neither deck checks against psdm: every raised licon 0.11 um or more from every psdm rectangle
+pub fn psdm_clear(licon: &Rect, psdm: &[Rect]) -> bool {
+    psdm.iter().all(|p| distance(p, licon) >= PC_TO_PSDM as f64)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn list(v: &[&str]) -> Vec<String> {
+        v.iter().map(|s| s.to_string()).collect()
+    }
+
+    fn through(v: &[&str]) -> Vec<Slot> {
+        v.iter().map(|s| Slot::Through(s.to_string())).collect()
+    }
+
+    // re_oai21_1 in the order A1 A2 B1: nfet na A1 VGND A2 na B1 Y, pfet VPWR A1 pa A2 Y B1 VPWR
+    struct Oai {
+        gates: Vec<String>,
+        down: RowSpec,
+        up: RowSpec,
+        routed: BTreeSet<String>,
+    }
+
+    fn oai(nfets: [i64; 3], pfets: [i64; 3]) -> Oai {
+        Oai {
+            gates: list(&["A1", "A2", "B1"]),
+            down: RowSpec { slots: through(&["na", "VGND", "na", "Y"]), widths: nfets.to_vec() },
+            up: RowSpec { slots: through(&["VPWR", "pa", "Y", "VPWR"]), widths: pfets.to_vec() },
+            routed: list(&["A1", "A2", "B1", "Y", "VGND", "VPWR", "na"]).into_iter().collect(),
+        }
+    }
+
+    impl Oai {
+        fn spec(&self) -> CellSpec<'_> {
+            CellSpec { name: "re_oai21_1", gates: &self.gates, down: &self.down, up: &self.up, routed: &self.routed }
+        }
+    }
+
+    fn tight(pitches: &[i64]) -> Vector {
+        Vector { left: End::Tight, right: End::Tight, tight_splits: true, pitches: pitches.to_vec() }
+    }
+
+    #[test]
+    fn least_pitch_follows_what_the_slot_holds() {
+        assert_eq!((PITCH_OPEN, PITCH_CONTACT, PITCH_STEP, PITCH_PADS, PITCH_CROSS), (360, 420, 475, 480, 680));
+        let full = oai([650; 3], [1000; 3]);
+        assert_eq!(least_pitches(&full.spec(), true), vec![420, 420]);
+        // a step in the pfet strip between A2 and B1
+        let narrow = oai([650; 3], [1000, 1000, 700]);
+        assert_eq!(least_pitches(&narrow.spec(), true), vec![420, 475]);
+        // pa between the two series pfets needs no contact, but VGND in the nfet strip does
+        let mut open = oai([650; 3], [1000; 3]);
+        open.down.slots[1] = Slot::Through("n0".into());
+        assert_eq!(least_pitches(&open.spec(), true), vec![360, 420]);
+        assert_eq!(least_sites(&narrow.spec()), 4);
+    }
+
+    #[test]
+    fn a_width_step_at_0_42_um_is_refused_and_at_0_475_um_drawn() {
+        let cell = oai([650, 650, 645], [1000; 3]);
+        let error = Placement::new(&cell.spec(), &tight(&[420, 420]), 5).unwrap_err();
+        assert!(error.contains("re_oai21_1") && error.contains("slot 2") && error.contains("0.475"), "{}", error);
+        let error = Placement::new(&cell.spec(), &tight(&[420, 470]), 5).unwrap_err();
+        assert!(error.contains("under its least pitch"), "{}", error);
+        let placed = Placement::new(&cell.spec(), &tight(&[420, 475]), 5).unwrap();
+
+        // the wider A2 nfet reaches poly.7 past its gate and stops poly.4 short of B1's gate line
+        let (a2, b1) = (placed.gates[1], placed.gates[2]);
+        let a2_diff = placed.ndiff[1];
+        assert_eq!(a2_diff.y1 - a2_diff.y0, 650);
+        assert_eq!(a2_diff.x1 - (a2 + GATE_LENGTH / 2), DIFF_PAST_GATE);
+        assert_eq!((b1 - GATE_LENGTH / 2) - a2_diff.x1, POLY_TO_DIFF);
+        let b1_diff = placed.ndiff[2];
+        assert_eq!((b1_diff.y0, b1_diff.y1), (NDIFF_BOTTOM, NDIFF_BOTTOM + 645));
+        assert!(b1_diff.x0 <= a2);
+
+        // the contact between them keeps to the narrower height: row 2 needs 0.59 um of nfet inside the strip
+        assert_eq!(placed.rows[&(Column::Contact(2), Strip::N)], vec![1, 2]);
+        assert_eq!(Placement::new(&oai([650, 650, 590], [1000; 3]).spec(), &tight(&[420, 475]), 5).unwrap().rows[&(Column::Contact(2), Strip::N)], vec![1, 2]);
+        let low = oai([650, 650, 585], [1000; 3]);
+        let placed = Placement::new(&low.spec(), &tight(&[420, 475]), 5).unwrap();
+        assert_eq!(placed.rows[&(Column::Contact(2), Strip::N)], vec![1]);
+        assert_eq!(placed.rows[&(Column::Contact(1), Strip::N)], vec![1, 2]);
+    }
+
+    #[test]
+    fn a_cell_that_cannot_fit_its_site_count_is_named() {
+        let cell = oai([650; 3], [1000, 1000, 700]);
+        let error = Placement::new(&cell.spec(), &tight(&[420, 475]), 3).unwrap_err();
+        assert!(error.contains("re_oai21_1") && error.contains("3 sites"), "{}", error);
+        assert!(Placement::new(&cell.spec(), &tight(&[420, 475]), 4).is_ok());
+        assert!(vectors(&cell.spec(), 3, 10).is_empty());
+    }
+
+    #[test]
+    fn two_pads_on_their_lines_clash_at_0_42_um_and_not_with_one_jogged_outward() {
+        let cell = oai([650; 3], [1000; 3]);
+        let placed = Placement::new(&cell.spec(), &tight(&[420, 420]), 4).unwrap();
+        let on_line = |d: usize| placed.pads[d].iter().find(|p| p.what == "on its line").unwrap().clone();
+        assert!(Placement::pads_clash(&on_line(0), &on_line(1)));
+        assert!(Placement::pads_clash(&on_line(1), &on_line(0)));
+        let jogged = placed.pads[0].iter().find(|p| p.what == "jogged 0.060 um outward").unwrap();
+        assert!(!Placement::pads_clash(jogged, &on_line(1)));
+        assert!(!Placement::pads_clash(&on_line(1), jogged));
+        assert_eq!(on_line(1).poly.x0 - jogged.poly.x1, POLY_SPACE);
+
+        // the middle gate has its line only, and some choice keeps poly.2 everywhere
+        assert_eq!(placed.pads[1].len(), 1);
+        assert!(placed.pads_possible());
+        // at 0.48 um both pads may sit on their lines
+        let wide = Placement::new(&cell.spec(), &tight(&[480, 420]), 4).unwrap();
+        let on = |d: usize| wide.pads[d].iter().find(|p| p.what == "on its line").unwrap().clone();
+        assert!(!Placement::pads_clash(&on(0), &on(1)));
+    }
+
+    #[test]
+    fn a_pad_rises_only_over_a_pfet_narrowed_enough() {
+        let full = oai([650; 3], [1000; 3]);
+        let placed = Placement::new(&full.spec(), &tight(&[420, 420]), 4).unwrap();
+        assert!(placed.pads.iter().flatten().all(|p| !p.raised));
+        let narrow = oai([650; 3], [1000, 1000, 700]);
+        let placed = Placement::new(&narrow.spec(), &tight(&[420, 475]), 4).unwrap();
+        let raised = placed.pads[2].iter().find(|p| p.raised).expect("B1 at 0.70 um has no raised pad");
+        // licon.9 with psdm.5a to the narrowed pfet, exactly
+        let pdiff_bottom = placed.pdiff.iter().map(|r| r.y0).max().unwrap();
+        assert_eq!(pdiff_bottom - raised.licon.y1, PC_TO_PDIFF);
+        assert!(placed.pads[0].iter().all(|p| !p.raised) && placed.pads[1].iter().all(|p| !p.raised));
+        // 0.005 um wider and it stays in the row
+        let wider = oai([650; 3], [1000, 1000, 705]);
+        let placed = Placement::new(&wider.spec(), &tight(&[420, 475]), 4).unwrap();
+        assert!(placed.pads[2].iter().all(|p| !p.raised));
+    }
+
+    #[test]
+    fn psdm_steps_round_a_raised_pad_at_licon_9() {
+        let narrow = oai([650; 3], [1000, 1000, 700]);
+        let placed = Placement::new(&narrow.spec(), &tight(&[420, 475]), 4).unwrap();
+        let raised = placed.pads[2].iter().find(|p| p.raised).unwrap();
+        let notch = psdm_notch(&raised.licon, &placed.pdiff, placed.width).unwrap();
+        let psdm = psdm_rects(placed.width, 2910, &[notch]);
+        assert!(psdm_clear(&raised.licon, &psdm));
+        // psdm.5a round every p-diffusion
+        for p in &placed.pdiff {
+            assert!(covered(&grow(p, PSDM_PAST_PDIFF, PSDM_PAST_PDIFF), &psdm), "{:?} is not enclosed", p);
+        }
+        // a psdm edge just inside and just outside 0.11 um, beside the licon and above it
+        let licon = raised.licon;
+        let beside = |gap: i64| vec![Rect::new(0, PSDM_BOTTOM, licon.x0 - gap, 2910)];
+        assert!(psdm_clear(&licon, &beside(110)));
+        assert!(!psdm_clear(&licon, &beside(105)));
+        let above = |gap: i64| vec![Rect::new(0, licon.y1 + gap, placed.width, 2910)];
+        assert!(psdm_clear(&licon, &above(110)));
+        assert!(!psdm_clear(&licon, &above(105)));
+        // a p-diffusion too close below the step leaves no room
+        let low = vec![Rect::new(licon.x0 - 300, licon.y1 + 200, placed.width, 2485)];
+        assert!(psdm_notch(&licon, &low, placed.width).is_none());
+        let high = vec![Rect::new(licon.x0 - 300, licon.y1 + 235, placed.width, 2485)];
+        assert!(psdm_notch(&licon, &high, placed.width).is_some());
+    }
+
+    #[test]
+    fn a_broken_strip_leaves_difftap_3_and_keeps_poly_7() {
+        // Y = !((A | C) & B): nfet Y A n1 B VGND | n1 C Y, pfet pa A VPWR B Y C pa
+        let gates = list(&["A", "B", "C"]);
+        let down = RowSpec {
+            slots: vec![Slot::Through("Y".into()), Slot::Through("n1".into()), Slot::Broken("VGND".into(), "n1".into()), Slot::Through("Y".into())],
+            widths: vec![650; 3],
+        };
+        let up = RowSpec { slots: through(&["pa", "VPWR", "Y", "pa"]), widths: vec![1000; 3] };
+        let routed: BTreeSet<String> = list(&["A", "B", "C", "Y", "VGND", "VPWR", "n1", "pa"]).into_iter().collect();
+        let cell = CellSpec { name: "broken", gates: &gates, down: &down, up: &up, routed: &routed };
+        assert_eq!(least_pitches(&cell, true), vec![420, split_pitch(ENCLOSE_TIGHT)]);
+        assert_eq!(split_pitch(ENCLOSE_TIGHT), 940);
+        let placed = Placement::new(&cell, &tight(&[420, 940]), 6).unwrap();
+        let x = |c: Column| placed.x(c).unwrap();
+        assert_eq!(x(Column::Split(2)) - x(Column::Contact(2)), 520);
+        let (left, right) = (placed.ndiff[1], placed.ndiff[2]);
+        assert_eq!(right.x0 - left.x1, DIFF_SPACE);
+        assert_eq!(left.x1 - x(Column::Contact(2)), CONTACT / 2 + ENCLOSE_TIGHT);
+        // the pfet strip runs on through the split slot
+        assert!(placed.pdiff[1].x1 >= placed.pdiff[2].x0);
+        for (diff, gate) in placed.ndiff.iter().zip(&placed.gates).chain(placed.pdiff.iter().zip(&placed.gates)) {
+            assert!(gate - GATE_LENGTH / 2 - diff.x0 >= DIFF_PAST_GATE && diff.x1 - gate - GATE_LENGTH / 2 >= DIFF_PAST_GATE);
+        }
+        // the broken ends take tight contacts in row 2 only, wide ones in both rows
+        assert_eq!(placed.rows[&(Column::Contact(2), Strip::N)], vec![2]);
+        let wide = Vector { left: End::Wide, right: End::Wide, tight_splits: false, pitches: vec![420, 980] };
+        let placed = Placement::new(&cell, &wide, 6).unwrap();
+        assert_eq!(placed.rows[&(Column::Contact(2), Strip::N)], vec![1, 2]);
+        // the split slot is never widened
+        assert!(vectors(&cell, 8, 100).iter().all(|v| v.pitches[1] == 940 || v.pitches[1] == 980));
+    }
+
+    #[test]
+    fn roomier_shapes_come_first() {
+        let cell = oai([650; 3], [1000; 3]);
+        let list = vectors(&cell.spec(), 5, 100);
+        let span = |v: &Vector| v.pitches.iter().sum::<i64>() + ends(&cell.spec(), v.left, v.right, true).left_offset
+            + ends(&cell.spec(), v.left, v.right, true).right_offset;
+        assert!(list.windows(2).all(|w| span(&w[0]) >= span(&w[1])));
+        assert!(list.iter().all(|v| span(v) <= 5 * SITE));
+        assert!(list.iter().any(|v| v.pitches == vec![420, 420]));
+    }
+
+    #[test]
+    fn covered_needs_the_whole_target() {
+        let rects = [Rect::new(0, 0, 100, 100), Rect::new(100, 0, 200, 50)];
+        assert!(covered(&Rect::new(10, 10, 190, 50), &rects));
+        assert!(!covered(&Rect::new(10, 10, 190, 55), &rects));
+        assert!(!covered(&Rect::new(10, 10, 190, 50), &rects[..1]));
+        assert!(!covered(&Rect::new(10, 10, 20, 20), &[]));
+        // licon.5a on every side, and licon.5c on two opposite sides
+        let licon = Rect::new(0, 0, 170, 170);
+        assert!(enclosed(&licon, &[Rect::new(-60, -40, 230, 210)]));
+        assert!(enclosed(&licon, &[Rect::new(-40, -60, 210, 230)]));
+        assert!(!enclosed(&licon, &[Rect::new(-40, -40, 210, 210)]));
+        assert!(!enclosed(&licon, &[Rect::new(-60, -35, 230, 210)]));
+    }
+}

@@ -8,12 +8,12 @@ Only a run of `signoff` that ends in SIGNOFF PASS is signed off. Everything that
 
 | Cell | Function | Kit peer | Width (sites) |
 |---|---|---|---|
-| re_oai21_1 | Y = !((A1 + A2)·B1) | sky130_fd_sc_hd__o21ai_1 | 5 (peer 4) |
+| re_oai21_1 | Y = !((A1 + A2)·B1) | sky130_fd_sc_hd__o21ai_1 | 4 (peer 4) |
 | re_aoi221_1 | Y = !(A1·A2 + B1·B2 + C1) | sky130_fd_sc_hd__a221oi_1 | 7 (peer 7) |
 | re_aoi211_1 | Y = !(A1·A2 + B1 + C1) | sky130_fd_sc_hd__a211oi_1 | 6 (peer 6) |
 | re_mux2i_1 | Y = !(S ? A1 : A0), with its select inverter | sky130_fd_sc_hd__mux2i_1 | 8 (peer 8) |
 
-The widths are those of the layouts that `make library` built from the committed sources in the .ci/run on a clean clone of commit f759b00. re_oai21_1 cannot fit in four sites at our 0.48 um gate pitch, because three gates with their end contacts need 2.00 um; the kit's cell reaches 1.84 um with staggered polysilicon contacts and a narrower B1 pfet. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit.
+The widths are those of the layouts that `make library` builds from the committed sources, as built by the .ci/run named in the closing note of the geometry core's issue, and the peers' widths are their SIZE in the kit's LEF. Each slot between two gates is as narrow as what it holds allows (0.36 um with no diffusion contact, 0.42 um with one, 0.475 um at a width step), and re_oai21_1 reaches the kit's four sites as o21ai_1 does: its B1 pfet is 0.70 um like the peer's, and B1's polysilicon pad rises over that pfet at the cell's end so that Y crosses the channel beside it. doc/layout.md describes the placement. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit.
 
 ## Commands
 
@@ -66,4 +66,4 @@ signoff/pending lists every item that is not met or not built yet, and .ci/run p
 
 ## Layout
 
-The cells use the sky130_fd_sc_hd template: 2.72 um rows on the 0.46 um unithd site, 0.48 um met1 rails over li1, and nwell, implant and hvtp edges at the kit's heights. Gates run vertically at a 0.48 um pitch, which is the least that lets two polysilicon contact pads (0.27 um wide, poly.2 apart) share the one contact row that the channel has room for. doc/layout.md describes the routing grid and the rules it keeps.
+The cells use the sky130_fd_sc_hd template: 2.72 um rows on the 0.46 um unithd site, 0.48 um met1 rails over li1, and nwell, implant and hvtp edges at the kit's heights. Gates run vertically, each slot between two of them as narrow as its content allows: 0.36 um with no diffusion contact, 0.42 um with one, 0.475 um where the devices beside it differ in width. Every device has its own width on the 0.005 um grid. Polysilicon pads sit in one row in the channel, on their gate lines or, at the cell's ends, jogged outward or raised over a narrowed pfet. doc/layout.md describes the placement, the routing grid and the rules they keep.

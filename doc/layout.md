@@ -2,66 +2,101 @@
 
 A restick cell is two diffusion strips crossed by vertical gates. The nfet strip runs from 0.235 um up (0.65 um at full width) and the pfet strip from 2.485 um down (1.00 um at full width), at the heights of sky130_fd_sc_hd, so that both strips line up with the kit's cells on either side. Every gate is one poly line through both strips, and the Euler order puts the same input at the same column in both rows. Between two gates lies a diffusion slot, which carries one net in each strip.
 
+## Placement
+
+Each device has its own width, on the 0.005 um grid, from the least (0.36 um nfet, 0.42 um pfet) to the strip (0.65 um, 1.00 um). The strip's edge on the rail side stays at the kit's height and the channel side moves with the width. restick places every gate line before any routing problem is written (src/place.rs), from what each slot holds and the widths beside it:
+
+| Slot | Least pitch | Rules |
+|---|---|---|
+| no diffusion contact in either strip | 0.36 um | poly.1a 0.15 plus poly.2 0.21 |
+| a diffusion contact in either strip | 0.42 um | poly.1a, twice licon.11a 0.05 (inside areaid.standardc) and licon.1 0.17 |
+| devices of different widths on either side, in either strip | 0.475 um | poly.7 0.25 past the wider gate and poly.4 0.075 clear of the narrower gate line |
+| a strip breaks | 0.94 um (0.98 um) | two end contacts with their enclosures and difftap.3 0.27 between the two diffusion ends |
+
+A slot holds a diffusion contact where its net needs li1 in either strip: a supply, a pin, or a net on more than one region. At a width step the wider device's diffusion runs on to 0.075 um short of the narrower gate line, and the contact in that slot takes the rows that the narrower height allows. A contact row is kept only where the diffusion drawn encloses the licon by licon.5a on every side and by licon.5c on two opposite sides, so the rows follow the widths.
+
+Each end of the cell takes one of three shapes. Tight: the outer gate stands 0.47 um from the cell edge, the end contact keeps licon.5a 0.04 um in x, and only the rows that keep licon.5c 0.06 um in y remain (row 2 of a full nfet strip, rows 4 to 6 of a full pfet strip). Wide: 0.49 um, with licon.5c in x and every row that licon.5a allows in y. Crossing: 0.51 um, so that li1 can cross the channel between the cell edge and the outer gate's pad on its line, li.3 from the pad and half of li.3 from the edge. A broken slot takes tight or wide contacts the same way.
+
+The outer loop tries site counts upward from the least that the least pitches and tight ends allow. For each count it lists the shapes that fit: every choice of the two ends and of the broken slots' contacts, with each inner slot at its least pitch, at 0.48 um (two pads on their lines) or at 0.68 um (li1 between two pads on their lines). The roomiest come first, because a shape that does not route at a site count leaves little hope for a tighter one at that count. A shape whose pads cannot all keep poly.2, or with a region of a routed net that has no contact row, is refused before solving. At most four shapes a count and sixteen routing problems an order go to z3, each with every piece at a fixed place, and at most two counts past the least are tried. Once a shape routes, up to three tighter shapes at the same count are solved, fewest widened slots first, and the first that routes is kept: a widened slot adds diffusion, and with it capacitance, to the nets beside it. At the commit before that step, re_aoi211_1 kept slots of 0.42, 0.68 and 0.68 um, and its A2 falling arc read 1.023 of a211oi_1's delay at ss, 5 fF, 50 ps in a `signoff run` on the working tree before that commit; with the step it took 0.42, 0.48 and 0.42 um.
+
+## Polysilicon pads
+
+A pad is licon.1 with licon.8 and licon.8a round it, 0.27 by 0.33 um of poly, with li1 0.17 by 0.33 um over it (li.5). Each gate may take its pad:
+
+| Pad | Where | Who may take it |
+|---|---|---|
+| on its line | centred on the gate line at y = 1.160 um | every gate |
+| jogged 0.06 um outward | beside its line, away from the cell's middle | the outer gates; this is what a neighbour on its line 0.42 um away needs for poly.2 |
+| jogged 0.21 um outward | over the end contact column | the outer gates |
+| raised | over the end contact column at y = 1.465 um | an outer gate whose pfet is 0.70 um wide or less |
+
+The row of pads sits at 1.160 um: licon.14 puts the licon 0.19 um above a full nfet strip, and licon.9 puts it 0.11 um below the kit's psdm edge at 1.355 um. Magic checks a poly contact 0.235 um from p-diffusion (licon.9 with psdm.5a). A raised pad's licon stands exactly that far below a pfet narrowed to 0.70 um. psdm then steps up round it: it gives way from 0.11 um beside the licon to the cell edge, up to 0.11 um above it, and the step must leave psdm.5a 0.125 um round every p-diffusion, or the pad is not offered. Neither deck checks licon.9 against psdm, so restick keeps it by construction, and geometry::draw refuses a layout whose raised licon comes closer to psdm than 0.11 um. npc runs across the whole cell at the pad row, 0.975 to 1.345 um, as the kit draws it, so that the bands of neighbouring cells merge, and over a raised pad it runs on to the cell edge.
+
+The solver picks one pad a gate, and any two pads that would break poly.2 are barred as a pair. A pad's li1 joins one grid square, its anchor: the channel square of its column, or for a raised pad the row 4 square of the end contact column. A gate net that reaches no diffusion has its root at the first gate's pad, wherever the solver puts it.
+
 ## Columns
 
 | Column | Position | Use |
 |---|---|---|
-| L | 0.10 um left of the first slot | li1 only, for a net that must pass the first gate's contact |
-| slot k | 0.28 um, then 0.48 um apart | diffusion contacts of that slot in both strips |
-| gate k | 0.24 um right of slot k-1 | the poly line, its polysilicon contact at 1.165 um |
-| split k | 0.56 um right of slot k, where a strip breaks | diffusion contacts right of the break |
-| R | 0.10 um right of the last slot | li1 only |
-
-The 0.48 um gate pitch is set by the polysilicon contact pads. Each pad is 0.27 um wide (licon.8), two pads on neighbouring gates must be 0.21 um apart (poly.2), and the channel between the strips holds only one row of them. The contact must sit at 1.160 to 1.165 um, 0.19 um above the nfet strip (licon.14) and 0.235 um below the pfet strip (licon.9 with psdm.5a), so every pad is at 1.165 um. The end slots have 0.06 um of diffusion beyond the contact so that a contact may sit 0.04 um from the strip's edge (licon.5a and licon.5c).
-
-A slot between two gates can be widened from 0.48 um to 0.68 um. li1 in a slot is then 0.34 um from the contacts on both sides, exactly li.3 apart, which is the only way for a net to cross the channel between two gate contacts. The router tries no widening first, then one slot, then two, and keeps the first set that routes.
+| L | 0.17 um from the left edge | li1 only, li.3 over the cell edge from the next cell's li1 |
+| c0, ck | 0.21 um outside the outer gates, and in the middle of each inner slot | diffusion contacts |
+| gk | gate line k | li1 over the gate; the on-line pad's anchor |
+| sk | 0.21 um left of gate k+1, where a strip breaks at slot k | contacts right of the break |
+| xk | 0.34 um inside the gate next to an outer gate that may take a raised pad | li1 crossing the channel beside the raised pad |
+| R | 0.17 um from the right edge | li1 only |
 
 ## Rows
 
 | Row | y (um) | Use |
 |---|---|---|
 | 0 | 0.000 | VGND rail |
-| 1 | 0.360 | nfet contacts, low |
-| 2 | 0.700 | nfet contacts, high, and straps over them |
-| 3 | 1.165 | polysilicon contacts |
-| 4 | 1.615 | pfet contacts, low |
-| 5 | 1.955 | pfet contacts |
-| 6 | 2.295 | pfet contacts, high |
+| 1 | 0.360 | nfet contacts inside the strip (licon.5a 0.04 um above the strip's bottom) |
+| 2 | 0.700 | nfet contacts, and straps over them |
+| 3 | 1.040 | li1 in the channel, under the pad row, li.3 above row 2 and below a raised pad's li1 |
+| 4 | 1.640 | pfet contacts, low |
+| 5 | 1.980 | pfet contacts |
+| 6 | 2.320 | pfet contacts, high |
 | 7 | 2.720 | VPWR rail |
 
-The rows are at least 0.34 um apart, so li1 squares on neighbouring rows are always li.3 apart and only neighbouring columns can clash. A strap at row 2 passes over a VGND contact at row 1, which is how the kit's o21ai_1 and a221oi_1 pass one pull-down node over another.
+Pads, tabs and squares are rectangles, and every pair that could break li.3 is held apart or joined pair by pair, so rows and pads need not be a full spacing apart. A strap at row 2 passes over a VGND contact at row 1, as in the kit's o21ai_1 and a221oi_1.
 
 ## What the router may draw
 
-Each grid point holds at most one net. A square of li1 (0.17 um) is drawn on every point that holds a net, and a segment joins two neighbouring points of one net. A diffusion contact needs li1 0.08 um past it on both sides in one direction (li.5 as Magic checks it), from a segment or from a pad of 0.08 um. A pin is a tab from one of its net's squares over a crossing of the sky130hd li1 tracks (x = 0.23 + 0.46k, y = 0.17 + 0.34j), large enough for a whole mcon. Every one of these pieces is a rectangle known before solving. Two pieces that could come closer than 0.17 um may both be drawn only if they share an edge and carry one net, or if their squares are neighbours on one net and a third piece is drawn that covers the whole gap between them and shares an edge with each. The segment between the two squares is such a piece only where the pieces reach no further than it does. For example, restick at commit fc6145b built re_oai21_1 with every nfet at 0.36 um with a tab of B1 that rose 0.025 um above the segment to B1's polysilicon pad, and signoff's drc of that build reported the 0.10 um notch as li.3 in both Magic and KLayout.
+Each grid point holds at most one net. A square of li1 (0.17 um) is drawn on every point that holds a net, and a segment joins two neighbouring points of one net. A diffusion contact needs li1 0.08 um past it on both sides in one direction (li.5 as Magic checks it), from a segment or from a pad of 0.08 um. A pin is a tab from one of its net's squares over a crossing of the sky130hd li1 tracks (x = 0.23 + 0.46k, y = 0.17 + 0.34j), large enough for a whole mcon; the square may stand up to half a track pitch from the crossing in x and 0.17 um in y. Every one of these pieces is a rectangle known before solving. Two pieces that could come closer than 0.17 um may both be drawn only if they share an edge and carry one net, or if their squares are neighbours on one net and a third piece is drawn that covers the whole gap between them and shares an edge with each. The segment between the two squares is such a piece only where the pieces reach no further than it does. For example, restick at commit fc6145b built re_oai21_1 with every nfet at 0.36 um with a tab of B1 that rose 0.025 um above the segment to B1's polysilicon pad, and signoff's drc of that build reported the 0.10 um notch as li.3 in both Magic and KLayout.
 
-Connectivity is posed as a distance that falls along every net to its root (a rail, the first gate contact, or the first contact of a diffusion net). The objective is the least li1: four units a square and one unit a pad or tab.
+Connectivity is posed as a distance that falls along every net to its root (a rail, the pad of the first gate, or the first contact of a diffusion net). A square must join a neighbour of its net (li.6) unless a pad's li1 lies over it. The objective is the least li1: four units a square and one unit a contact pad or tab.
 
 ## Example
 
-`make library` leaves a picture of each cell's routing in build/CELL/route.txt, top row first, with one letter a net and a bracket on each diffusion contact. At commit 591acd6, re_oai21_1 was built in the order B1, A2, A1 and routed as below, with slot 1 widened. The output crosses the channel on column L, outside the first gate's contact, and the pull-down node na is strapped at row 2 from slot 1 to slot 3 over the VGND contact in slot 2.
+`make library` leaves a picture of each cell's routing in build/CELL/route.txt, top row first, with one letter a net and a bracket on each diffusion contact; a pad shows as its net's letter on its anchor square. With the sources of the commit that brought this placement, whose .ci/run the closing note of its issue names, `make library` built re_oai21_1 in the order B1, A2, A1. Its B1 pfet is 0.70 um and A2's 1.00 um, so slot 1 steps and its least pitch is 0.475 um; slot 2 holds VGND's contact in the nfet strip and its least pitch is 0.42 um. With tight ends, 0.47 + 0.475 + 0.42 + 0.47 = 1.835 um, which fits four sites (1.84 um), and the first shape tried at four sites routed:
+
+- B1's pad is raised over c0 (c on row 4): its licon stands 0.235 um under the 0.70 um pfet, and psdm steps round it.
+- A2's pad sits on its line (b on g2), 0.475 um from B1's line and 0.42 um from A1's.
+- A1's pad is jogged 0.21 um outward over c3 (a on row 3), which keeps poly.2 to A2's pad.
+- Y leaves its nfet contact on c0, runs along the channel row under B1's raised pad to column x1, 0.34 um left of A2's line, and rises there to its pfet contact on c1, as Y does in the kit's o21ai_1.
+- na is strapped along row 2 from c1 to c3 over the VGND contact on c2.
 
 ```
-         L  c0  g1  c1  g2  c2  g3  c3   R
- 2720    e   e   e   e   e   e   e   e   e      a = A1, b = A2, c = B1
- 2295    .  [E   .   .   .   .   .  [E   .      d = VGND, e = VPWR
- 1955    .   .   .   .   .   .   .   .   .      f = Y, g = na
- 1615    f   f   f  [F   .   .   .   .   .
- 1165    f   .   c   .   b   .   a   .   .
-  700    f   .   .  [G   g   g   g  [G   .
-  360    f  [F   .   .   .  [D   .   .   .
-    0    d   d   d   d   d   d   d   d   d
+         L  c0  g1  x1  c1  g2  c2  g3  c3   R
+ 2720    e   e   e   e   e   e   e   e   e   e      a = A1, b = A2, c = B1
+ 2320    .  [E   .   .   .   .   .   .  [E   .      d = VGND, e = VPWR
+ 1980    .   .   .   f  [F   .   .   .   .   .      f = Y, g = na
+ 1640    .   c   .   f   .   .   .   .   .   .
+ 1040    .   f   f   f   .   b   .   .   a   .
+  700    .  [F   .   .  [G   g   g   g  [G   .
+  360    .   .   .   .   .   .  [D   .   .   .
+    0    d   d   d   d   d   d   d   d   d   d
 ```
 
 ## Broken strips
 
-Some functions have no order that walks both rows without a break. tests/cases/case_oai222.cdl is one, and its comment shows why. Where either row breaks at slot k, the slot is split into two contact columns. Slot k keeps its place 0.24 um right of gate k, and a second column, split k, stands 0.56 um further right and 0.24 um left of gate k+1. The broken row's diffusion ends 0.145 um past the contact on slot k, as it does at the cell's ends (licon.5c), and starts again 0.145 um before split k. That leaves 0.27 um between the two ends, which is difftap.3, and 0.31 um of diffusion beyond each gate, more than the 0.25 um of poly.7. The other row runs on through the slot.
+Some functions have no order that walks both rows without a break. tests/cases/case_oai222.cdl is one, and its comment shows why. Where either row breaks at slot k, the slot is split into two contact columns. Slot k stands 0.21 um right of gate k, and a second column, split k, stands 0.21 um left of gate k+1. The broken row's diffusion ends 0.125 um past the contact on slot k with tight contacts (licon.5a in x, licon.5c in y) or 0.145 um with wide ones, and starts again as far before split k. That leaves 0.27 um between the two ends, which is difftap.3, and at least 0.26 um of diffusion beyond each gate, more than the 0.25 um of poly.7, so a broken slot is 0.94 um (0.98 um) from gate to gate. The other row runs on through the slot.
 
-In the broken row, slot k carries the left region's net and split k the right region's net, and each is a terminal of its own. In the unbroken row the slot's one net may take its contact on either column. A net on more than one region needs li1, as it does without a break, so the two sides of a break are joined by li1 wherever they carry one net. A split slot is never widened, because its polysilicon pads are already 0.77 um apart. Note that li1 cannot cross the channel there either, because each contact column stands 0.24 um from a gate's pad.
+In the broken row, slot k carries the left region's net and split k the right region's net, and each is a terminal of its own. In the unbroken row the slot's one net may take its contact on either column. A net on more than one region needs li1, as it does without a break, so the two sides of a break are joined by li1 wherever they carry one net. A split slot is never widened, because its polysilicon pads are already 0.67 um or more apart. Note that li1 cannot cross the channel there either, because each contact column stands 0.21 um from a gate's pad.
 
 Orders come from the solver with the fewest breaks first and then the fewest output regions. Up to six orders of one break count are routed. When none of them routes, the search asks for orders with more breaks, with at most 24 orders in all.
 
-For example, at commit 591acd6 `make breaks` built case_oai222 in the order A2, A1, B1, B2, C2, C1. The nfet strip breaks at slot 3, with n2 on the left and n1 on the right, and the pfet strip runs on through the split slot, where pb needs no contact because it has only that one region. In route.txt the split column is headed s3. n1 runs along row 1 from slot 0 to split 3, under the contacts of Y and n2, and n2 joins its three regions along row 2.
+For example, at commit 591acd6, with the fixed 0.48 um pitch that came before this placement, `make breaks` built case_oai222 in the order A2, A1, B1, B2, C2, C1. The nfet strip breaks at slot 3, with n2 on the left and n1 on the right, and the pfet strip runs on through the split slot, where pb needs no contact because it has only that one region. In route.txt the split column is headed s3. n1 runs along row 1 from slot 0 to split 3, under the contacts of Y and n2, and n2 joins its three regions along row 2.
 
 ```
          L  c0  g1  c1  g2  c2  g3  c3  s3  g4  c4  g5  c5  g6  c6   R
@@ -79,7 +114,7 @@ For example, at commit 591acd6 `make breaks` built case_oai222 in the order A2, 
 
 In re_mux2i_1 the select inverter's output S_N is a diffusion net at the two ends of the strips and the gate of the middle column. The router needs nothing special for it: S_N's polysilicon contact is one more terminal of the net, beside its two diffusion contacts, and the distance that falls along the net reaches all three. The same holds for a signal that owns two columns, as S does here; its two polysilicon contacts are joined by li1 like any two terminals of one net.
 
-At commit f759b00, `make library` built re_mux2i_1 in the order S, A0, S_N, A1, S, in the kit peer's eight sites, with slots 2, 3 and 4 widened to 0.68 um. S_N joins the nfet contact at slot 0 to its gate in column g3 along row 2, and passes under Y's nfet contact at slot 3 along row 1 to reach the pfet contact at slot 5 through column R. Y crosses the channel in the widened slot 3. S joins its two gates over the pfet strip along row 6, above Y's pfet contact. The second review of the plan (case C3 in doc/design_review.rst) expected no room for S_N to pass Y on a grid of li1 tracks; on rows that follow the contacts, the lower nfet row gives it that room.
+At commit f759b00, with the fixed 0.48 um pitch that came before this placement, `make library` built re_mux2i_1 in the order S, A0, S_N, A1, S, in the kit peer's eight sites, with slots 2, 3 and 4 widened to 0.68 um. S_N joins the nfet contact at slot 0 to its gate in column g3 along row 2, and passes under Y's nfet contact at slot 3 along row 1 to reach the pfet contact at slot 5 through column R. Y crosses the channel in the widened slot 3. S joins its two gates over the pfet strip along row 6, above Y's pfet contact. The second review of the plan (case C3 in doc/design_review.rst) expected no room for S_N to pass Y on a grid of li1 tracks; on rows that follow the contacts, the lower nfet row gives it that room.
 
 ```
          L  c0  g1  c1  g2  c2  g3  c3  g4  c4  g5  c5   R
