@@ -34,16 +34,16 @@ MACRO re_aoi211_1
         PORT 
             LAYER li1 ;
                 RECT 1.285 0.955 1.455 1.125 ; 
-                RECT 1.285 0.955 1.455 1.725 ; 
+                RECT 1.285 0.955 1.455 1.705 ; 
                 RECT 1.285 0.995 1.455 1.325 ; 
-                RECT 1.285 1.555 1.455 1.725 ; 
-                RECT 1.285 1.555 1.665 1.725 ; 
-                RECT 1.495 1.555 1.665 1.725 ; 
-                RECT 1.495 1.555 1.665 2.065 ; 
-                RECT 1.495 1.895 1.665 2.065 ; 
-                RECT 1.495 1.895 1.665 2.405 ; 
-                RECT 1.495 2.125 1.695 2.405 ; 
-                RECT 1.495 2.235 1.665 2.405 ; 
+                RECT 1.285 1.535 1.455 1.705 ; 
+                RECT 1.285 1.535 1.665 1.705 ; 
+                RECT 1.495 1.535 1.665 1.705 ; 
+                RECT 1.495 1.535 1.665 2.045 ; 
+                RECT 1.495 1.875 1.665 2.045 ; 
+                RECT 1.495 1.875 1.665 2.385 ; 
+                RECT 1.495 2.125 1.695 2.385 ; 
+                RECT 1.495 2.215 1.665 2.385 ; 
         END 
     END B1 
     PIN C1 
@@ -112,17 +112,17 @@ MACRO re_aoi211_1
                 RECT 1.495 0.615 1.875 0.785 ; 
                 RECT 1.705 0.615 1.875 0.785 ; 
                 RECT 1.705 0.615 2.085 0.785 ; 
-                RECT 1.835 1.555 1.915 1.725 ; 
+                RECT 1.835 1.535 1.915 1.705 ; 
                 RECT 1.915 0.615 2.085 0.785 ; 
                 RECT 1.915 0.615 2.675 0.785 ; 
-                RECT 1.915 1.555 2.085 1.725 ; 
-                RECT 1.915 1.555 2.675 1.725 ; 
-                RECT 2.445 0.615 2.675 0.935 ; 
+                RECT 1.915 1.535 2.085 1.705 ; 
+                RECT 1.915 1.535 2.675 1.705 ; 
+                RECT 2.445 1.445 2.675 1.705 ; 
                 RECT 2.505 0.615 2.675 0.785 ; 
                 RECT 2.505 0.615 2.675 1.125 ; 
                 RECT 2.505 0.955 2.675 1.125 ; 
-                RECT 2.505 0.955 2.675 1.725 ; 
-                RECT 2.505 1.555 2.675 1.725 ; 
+                RECT 2.505 0.955 2.675 1.705 ; 
+                RECT 2.505 1.535 2.675 1.705 ; 
         END 
     END Y 
     OBS 
@@ -150,28 +150,28 @@ MACRO re_aoi211_1
             RECT 0.085 2.635 0.345 2.805 ; 
             RECT 0.175 2.635 0.555 2.805 ; 
             RECT 0.385 2.635 0.765 2.805 ; 
-            RECT 0.515 2.235 0.595 2.405 ; 
-            RECT 0.595 2.235 0.765 2.405 ; 
-            RECT 0.595 2.235 0.765 2.805 ; 
+            RECT 0.515 2.215 0.595 2.385 ; 
+            RECT 0.595 2.215 0.765 2.385 ; 
+            RECT 0.595 2.215 0.765 2.805 ; 
             RECT 0.595 2.635 0.975 2.805 ; 
-            RECT 0.765 2.235 0.845 2.405 ; 
+            RECT 0.765 2.215 0.845 2.385 ; 
             RECT 0.805 2.635 1.215 2.805 ; 
             RECT 1.045 2.635 1.455 2.805 ; 
             RECT 1.285 2.635 1.665 2.805 ; 
             RECT 1.495 2.635 1.875 2.805 ; 
             RECT 1.705 2.635 2.085 2.805 ; 
             RECT 1.915 2.635 2.675 2.805 ; 
-            RECT 0.095 1.895 0.175 2.065 ; 
-            RECT 0.175 1.895 0.345 2.065 ; 
-            RECT 0.175 1.895 0.555 2.065 ; 
-            RECT 0.385 1.895 0.555 2.065 ; 
-            RECT 0.385 1.895 0.765 2.065 ; 
-            RECT 0.595 1.895 0.765 2.065 ; 
-            RECT 0.595 1.895 0.975 2.065 ; 
-            RECT 0.805 1.895 0.975 2.065 ; 
-            RECT 0.805 1.895 1.215 2.065 ; 
-            RECT 1.045 1.895 1.215 2.065 ; 
-            RECT 1.215 1.895 1.295 2.065 ; 
+            RECT 0.095 1.875 0.175 2.045 ; 
+            RECT 0.175 1.875 0.345 2.045 ; 
+            RECT 0.175 1.875 0.555 2.045 ; 
+            RECT 0.385 1.875 0.555 2.045 ; 
+            RECT 0.385 1.875 0.765 2.045 ; 
+            RECT 0.595 1.875 0.765 2.045 ; 
+            RECT 0.595 1.875 0.975 2.045 ; 
+            RECT 0.805 1.875 0.975 2.045 ; 
+            RECT 0.805 1.875 1.215 2.045 ; 
+            RECT 1.045 1.875 1.215 2.045 ; 
+            RECT 1.215 1.875 1.295 2.045 ; 
     END 
 END re_aoi211_1 
 END LIBRARY 

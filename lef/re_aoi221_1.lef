@@ -110,25 +110,25 @@ MACRO re_aoi221_1
                 RECT 1.185 0.615 1.355 1.125 ; 
                 RECT 1.185 0.615 1.695 0.785 ; 
                 RECT 1.185 0.955 1.355 1.125 ; 
-                RECT 1.185 0.955 1.355 1.725 ; 
-                RECT 1.185 1.555 1.355 1.725 ; 
-                RECT 1.185 1.555 1.695 1.725 ; 
+                RECT 1.185 0.955 1.355 1.705 ; 
+                RECT 1.185 1.535 1.355 1.705 ; 
+                RECT 1.185 1.535 1.695 1.705 ; 
                 RECT 1.525 0.615 1.695 0.785 ; 
                 RECT 1.525 0.615 2.035 0.785 ; 
-                RECT 1.525 1.555 1.695 1.725 ; 
-                RECT 1.525 1.555 2.035 1.725 ; 
+                RECT 1.525 1.535 1.695 1.705 ; 
+                RECT 1.525 1.535 2.035 1.705 ; 
                 RECT 1.865 0.615 2.035 0.785 ; 
                 RECT 1.865 0.615 2.375 0.785 ; 
-                RECT 1.865 1.555 2.035 1.725 ; 
-                RECT 1.865 1.555 2.375 1.725 ; 
+                RECT 1.865 1.535 2.035 1.705 ; 
+                RECT 1.865 1.535 2.375 1.705 ; 
                 RECT 2.205 0.615 2.375 0.785 ; 
                 RECT 2.205 0.615 2.585 0.785 ; 
-                RECT 2.205 1.555 2.375 1.725 ; 
-                RECT 2.205 1.555 2.585 1.725 ; 
+                RECT 2.205 1.535 2.375 1.705 ; 
+                RECT 2.205 1.535 2.585 1.705 ; 
                 RECT 2.415 0.615 2.585 0.785 ; 
                 RECT 2.415 0.615 2.795 0.785 ; 
-                RECT 2.415 1.555 2.585 1.725 ; 
-                RECT 2.585 1.555 2.665 1.725 ; 
+                RECT 2.415 1.535 2.585 1.705 ; 
+                RECT 2.585 1.535 2.665 1.705 ; 
                 RECT 2.625 0.615 2.795 0.785 ; 
                 RECT 2.625 0.615 3.005 0.785 ; 
                 RECT 2.835 0.615 3.005 0.785 ; 
@@ -161,11 +161,11 @@ MACRO re_aoi221_1
             RECT 0.085 2.635 0.385 2.805 ; 
             RECT 0.215 2.635 0.595 2.805 ; 
             RECT 0.425 2.635 0.805 2.805 ; 
-            RECT 0.555 2.235 0.635 2.405 ; 
-            RECT 0.635 2.235 0.805 2.405 ; 
-            RECT 0.635 2.235 0.805 2.805 ; 
+            RECT 0.555 2.215 0.635 2.385 ; 
+            RECT 0.635 2.215 0.805 2.385 ; 
+            RECT 0.635 2.215 0.805 2.805 ; 
             RECT 0.635 2.635 1.015 2.805 ; 
-            RECT 0.805 2.235 0.885 2.405 ; 
+            RECT 0.805 2.215 0.885 2.385 ; 
             RECT 0.845 2.635 1.355 2.805 ; 
             RECT 1.185 2.635 1.695 2.805 ; 
             RECT 1.525 2.635 2.035 2.805 ; 
@@ -174,28 +174,28 @@ MACRO re_aoi221_1
             RECT 2.415 2.635 2.795 2.805 ; 
             RECT 2.625 2.635 3.005 2.805 ; 
             RECT 2.835 2.635 3.135 2.805 ; 
-            RECT 0.135 1.895 0.215 2.065 ; 
-            RECT 0.215 1.895 0.385 2.065 ; 
-            RECT 0.215 1.895 0.595 2.065 ; 
-            RECT 0.425 1.895 0.595 2.065 ; 
-            RECT 0.425 1.895 0.805 2.065 ; 
-            RECT 0.635 1.895 0.805 2.065 ; 
-            RECT 0.635 1.895 1.015 2.065 ; 
-            RECT 0.845 1.895 1.015 2.065 ; 
-            RECT 0.845 1.895 1.355 2.065 ; 
-            RECT 1.185 1.895 1.355 2.065 ; 
-            RECT 1.355 1.895 1.435 2.065 ; 
-            RECT 1.785 2.235 1.865 2.405 ; 
-            RECT 1.865 2.235 2.035 2.405 ; 
-            RECT 1.865 2.235 2.375 2.405 ; 
-            RECT 2.205 2.235 2.375 2.405 ; 
-            RECT 2.205 2.235 2.585 2.405 ; 
-            RECT 2.415 2.235 2.585 2.405 ; 
-            RECT 2.415 2.235 2.795 2.405 ; 
-            RECT 2.625 2.235 2.795 2.405 ; 
-            RECT 2.625 2.235 3.005 2.405 ; 
-            RECT 2.835 2.235 3.005 2.405 ; 
-            RECT 3.005 2.235 3.085 2.405 ; 
+            RECT 0.135 1.875 0.215 2.045 ; 
+            RECT 0.215 1.875 0.385 2.045 ; 
+            RECT 0.215 1.875 0.595 2.045 ; 
+            RECT 0.425 1.875 0.595 2.045 ; 
+            RECT 0.425 1.875 0.805 2.045 ; 
+            RECT 0.635 1.875 0.805 2.045 ; 
+            RECT 0.635 1.875 1.015 2.045 ; 
+            RECT 0.845 1.875 1.015 2.045 ; 
+            RECT 0.845 1.875 1.355 2.045 ; 
+            RECT 1.185 1.875 1.355 2.045 ; 
+            RECT 1.355 1.875 1.435 2.045 ; 
+            RECT 1.785 1.875 1.865 2.045 ; 
+            RECT 1.865 1.875 2.035 2.045 ; 
+            RECT 1.865 1.875 2.375 2.045 ; 
+            RECT 2.205 1.875 2.375 2.045 ; 
+            RECT 2.205 1.875 2.585 2.045 ; 
+            RECT 2.415 1.875 2.585 2.045 ; 
+            RECT 2.415 1.875 2.795 2.045 ; 
+            RECT 2.625 1.875 2.795 2.045 ; 
+            RECT 2.625 1.875 3.005 2.045 ; 
+            RECT 2.835 1.875 3.005 2.045 ; 
+            RECT 3.005 1.875 3.085 2.045 ; 
     END 
 END re_aoi221_1 
 END LIBRARY 

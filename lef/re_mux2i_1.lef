@@ -14,10 +14,10 @@ MACRO re_mux2i_1
         PORT 
             LAYER li1 ;
                 RECT 0.905 0.955 1.075 1.125 ; 
-                RECT 0.905 0.955 1.075 1.725 ; 
+                RECT 0.905 0.955 1.075 1.705 ; 
                 RECT 0.905 0.995 1.075 1.325 ; 
-                RECT 0.905 1.445 1.235 1.725 ; 
-                RECT 0.905 1.555 1.075 1.725 ; 
+                RECT 0.905 1.445 1.235 1.705 ; 
+                RECT 0.905 1.535 1.075 1.705 ; 
         END 
     END A0 
     PIN A1 
@@ -36,37 +36,37 @@ MACRO re_mux2i_1
         PORT 
             LAYER li1 ;
                 RECT 0.425 0.955 0.595 1.125 ; 
-                RECT 0.425 0.955 0.595 1.725 ; 
+                RECT 0.425 0.955 0.595 1.705 ; 
                 RECT 0.425 0.995 0.595 1.325 ; 
-                RECT 0.425 1.555 0.595 1.725 ; 
-                RECT 0.425 1.555 0.595 2.065 ; 
-                RECT 0.425 1.895 0.595 2.065 ; 
-                RECT 0.425 1.895 0.835 2.065 ; 
-                RECT 0.665 1.895 0.835 2.065 ; 
-                RECT 0.665 1.895 0.835 2.405 ; 
-                RECT 0.665 2.235 0.835 2.405 ; 
-                RECT 0.665 2.235 1.075 2.405 ; 
-                RECT 0.905 2.235 1.075 2.405 ; 
-                RECT 0.905 2.235 1.415 2.405 ; 
-                RECT 1.245 2.235 1.415 2.405 ; 
-                RECT 1.245 2.235 1.755 2.405 ; 
-                RECT 1.585 2.235 1.755 2.405 ; 
-                RECT 1.585 2.235 2.095 2.405 ; 
-                RECT 1.925 1.895 2.095 2.065 ; 
-                RECT 1.925 1.895 2.095 2.405 ; 
-                RECT 1.925 1.895 2.435 2.065 ; 
-                RECT 1.925 2.235 2.095 2.405 ; 
-                RECT 2.265 1.555 2.435 1.725 ; 
-                RECT 2.265 1.555 2.435 2.065 ; 
-                RECT 2.265 1.555 2.775 1.725 ; 
-                RECT 2.265 1.895 2.435 2.065 ; 
-                RECT 2.605 1.555 2.775 1.725 ; 
-                RECT 2.605 1.555 3.115 1.725 ; 
+                RECT 0.425 1.535 0.595 1.705 ; 
+                RECT 0.425 1.535 0.595 2.045 ; 
+                RECT 0.425 1.875 0.595 2.045 ; 
+                RECT 0.425 1.875 0.835 2.045 ; 
+                RECT 0.665 1.875 0.835 2.045 ; 
+                RECT 0.665 1.875 0.835 2.385 ; 
+                RECT 0.665 2.215 0.835 2.385 ; 
+                RECT 0.665 2.215 1.075 2.385 ; 
+                RECT 0.905 2.215 1.075 2.385 ; 
+                RECT 0.905 2.215 1.415 2.385 ; 
+                RECT 1.245 2.215 1.415 2.385 ; 
+                RECT 1.245 2.215 1.755 2.385 ; 
+                RECT 1.585 2.215 1.755 2.385 ; 
+                RECT 1.585 2.215 2.095 2.385 ; 
+                RECT 1.925 2.215 2.095 2.385 ; 
+                RECT 1.925 2.215 2.435 2.385 ; 
+                RECT 2.265 1.535 2.435 1.705 ; 
+                RECT 2.265 1.535 2.435 2.045 ; 
+                RECT 2.265 1.535 2.775 1.705 ; 
+                RECT 2.265 1.875 2.435 2.045 ; 
+                RECT 2.265 1.875 2.435 2.385 ; 
+                RECT 2.265 2.215 2.435 2.385 ; 
+                RECT 2.605 1.535 2.775 1.705 ; 
+                RECT 2.605 1.535 3.115 1.705 ; 
                 RECT 2.905 0.955 3.115 1.275 ; 
                 RECT 2.945 0.955 3.115 1.125 ; 
-                RECT 2.945 0.955 3.115 1.725 ; 
+                RECT 2.945 0.955 3.115 1.705 ; 
                 RECT 2.945 0.995 3.115 1.325 ; 
-                RECT 2.945 1.555 3.115 1.725 ; 
+                RECT 2.945 1.535 3.115 1.705 ; 
         END 
     END S 
     PIN VGND 
@@ -108,20 +108,20 @@ MACRO re_mux2i_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.165 1.895 1.245 2.065 ; 
-                RECT 1.245 1.895 1.415 2.065 ; 
-                RECT 1.245 1.895 1.755 2.065 ; 
-                RECT 1.525 1.785 1.755 2.065 ; 
-                RECT 1.585 1.555 1.755 1.725 ; 
-                RECT 1.585 1.555 1.755 2.065 ; 
-                RECT 1.585 1.555 2.095 1.725 ; 
-                RECT 1.585 1.895 1.755 2.065 ; 
+                RECT 1.165 1.875 1.245 2.045 ; 
+                RECT 1.245 1.875 1.415 2.045 ; 
+                RECT 1.245 1.875 1.755 2.045 ; 
+                RECT 1.525 1.785 1.755 2.045 ; 
+                RECT 1.585 1.535 1.755 1.705 ; 
+                RECT 1.585 1.535 1.755 2.045 ; 
+                RECT 1.585 1.535 2.095 1.705 ; 
+                RECT 1.585 1.875 1.755 2.045 ; 
                 RECT 1.845 0.615 1.925 0.785 ; 
                 RECT 1.925 0.615 2.095 0.785 ; 
                 RECT 1.925 0.615 2.095 1.125 ; 
                 RECT 1.925 0.955 2.095 1.125 ; 
-                RECT 1.925 0.955 2.095 1.725 ; 
-                RECT 1.925 1.555 2.095 1.725 ; 
+                RECT 1.925 0.955 2.095 1.705 ; 
+                RECT 1.925 1.535 2.095 1.705 ; 
                 RECT 2.095 0.615 2.175 0.785 ; 
         END 
     END Y 
@@ -157,18 +157,18 @@ MACRO re_mux2i_1
             RECT 2.605 0.615 3.115 0.785 ; 
             RECT 2.945 0.615 3.115 0.785 ; 
             RECT 2.945 0.615 3.325 0.785 ; 
-            RECT 3.075 1.895 3.155 2.065 ; 
+            RECT 3.075 1.875 3.155 2.045 ; 
             RECT 3.155 0.615 3.325 0.785 ; 
             RECT 3.155 0.615 3.595 0.785 ; 
-            RECT 3.155 1.895 3.325 2.065 ; 
-            RECT 3.155 1.895 3.595 2.065 ; 
+            RECT 3.155 1.875 3.325 2.045 ; 
+            RECT 3.155 1.875 3.595 2.045 ; 
             RECT 3.425 0.615 3.595 0.785 ; 
             RECT 3.425 0.615 3.595 1.125 ; 
             RECT 3.425 0.955 3.595 1.125 ; 
-            RECT 3.425 0.955 3.595 1.725 ; 
-            RECT 3.425 1.555 3.595 1.725 ; 
-            RECT 3.425 1.555 3.595 2.065 ; 
-            RECT 3.425 1.895 3.595 2.065 ; 
+            RECT 3.425 0.955 3.595 1.705 ; 
+            RECT 3.425 1.535 3.595 1.705 ; 
+            RECT 3.425 1.535 3.595 2.045 ; 
+            RECT 3.425 1.875 3.595 2.045 ; 
             RECT 0.000 -0.085 3.680 0.085 ; 
             RECT 0.085 -0.085 0.385 0.085 ; 
             RECT 0.215 -0.085 0.595 0.085 ; 
@@ -192,11 +192,11 @@ MACRO re_mux2i_1
             RECT 3.325 0.275 3.405 0.445 ; 
             RECT 0.000 2.635 3.680 2.805 ; 
             RECT 0.085 2.635 0.385 2.805 ; 
-            RECT 0.135 2.235 0.215 2.405 ; 
-            RECT 0.215 2.235 0.385 2.405 ; 
-            RECT 0.215 2.235 0.385 2.805 ; 
+            RECT 0.135 2.215 0.215 2.385 ; 
+            RECT 0.215 2.215 0.385 2.385 ; 
+            RECT 0.215 2.215 0.385 2.805 ; 
             RECT 0.215 2.635 0.595 2.805 ; 
-            RECT 0.385 2.235 0.465 2.405 ; 
+            RECT 0.385 2.215 0.465 2.385 ; 
             RECT 0.425 2.635 0.835 2.805 ; 
             RECT 0.665 2.635 1.075 2.805 ; 
             RECT 0.905 2.635 1.415 2.805 ; 
@@ -204,9 +204,9 @@ MACRO re_mux2i_1
             RECT 1.585 2.635 2.095 2.805 ; 
             RECT 1.925 2.635 2.435 2.805 ; 
             RECT 2.265 2.635 2.775 2.805 ; 
-            RECT 2.605 2.155 2.775 2.235 ; 
-            RECT 2.605 2.235 2.775 2.405 ; 
-            RECT 2.605 2.235 2.775 2.805 ; 
+            RECT 2.605 2.135 2.775 2.215 ; 
+            RECT 2.605 2.215 2.775 2.385 ; 
+            RECT 2.605 2.215 2.775 2.805 ; 
             RECT 2.605 2.635 3.115 2.805 ; 
             RECT 2.945 2.635 3.325 2.805 ; 
             RECT 3.155 2.635 3.595 2.805 ; 

@@ -33,9 +33,9 @@ MACRO re_oai21_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.145 1.445 0.345 1.725 ; 
+                RECT 0.145 1.445 0.345 1.705 ; 
                 RECT 0.175 1.300 0.345 1.630 ; 
-                RECT 0.175 1.555 0.345 1.725 ; 
+                RECT 0.175 1.535 0.345 1.705 ; 
         END 
     END B1 
     PIN VGND 
@@ -85,14 +85,14 @@ MACRO re_oai21_1
                 RECT 0.385 0.955 0.555 1.125 ; 
                 RECT 0.385 0.955 0.690 1.125 ; 
                 RECT 0.520 0.955 0.690 1.125 ; 
-                RECT 0.520 0.955 0.690 1.725 ; 
-                RECT 0.520 1.555 0.690 1.725 ; 
-                RECT 0.520 1.555 0.690 2.065 ; 
-                RECT 0.520 1.785 0.775 2.065 ; 
-                RECT 0.520 1.895 0.690 2.065 ; 
-                RECT 0.520 1.895 0.790 2.065 ; 
-                RECT 0.620 1.895 0.790 2.065 ; 
-                RECT 0.790 1.895 0.870 2.065 ; 
+                RECT 0.520 0.955 0.690 1.705 ; 
+                RECT 0.520 1.535 0.690 1.705 ; 
+                RECT 0.520 1.535 0.690 2.045 ; 
+                RECT 0.520 1.785 0.775 2.045 ; 
+                RECT 0.520 1.875 0.690 2.045 ; 
+                RECT 0.520 1.875 0.790 2.045 ; 
+                RECT 0.620 1.875 0.790 2.045 ; 
+                RECT 0.790 1.875 0.870 2.045 ; 
         END 
     END Y 
     OBS 
@@ -113,9 +113,9 @@ MACRO re_oai21_1
             RECT 1.490 -0.085 1.755 0.085 ; 
             RECT 0.000 2.635 1.840 2.805 ; 
             RECT 0.085 2.635 0.345 2.805 ; 
-            RECT 0.175 2.155 0.345 2.235 ; 
-            RECT 0.175 2.235 0.345 2.405 ; 
-            RECT 0.175 2.235 0.345 2.805 ; 
+            RECT 0.175 2.135 0.345 2.215 ; 
+            RECT 0.175 2.215 0.345 2.385 ; 
+            RECT 0.175 2.215 0.345 2.805 ; 
             RECT 0.175 2.635 0.555 2.805 ; 
             RECT 0.385 2.635 0.690 2.805 ; 
             RECT 0.520 2.635 0.790 2.805 ; 
@@ -123,9 +123,9 @@ MACRO re_oai21_1
             RECT 0.860 2.635 1.240 2.805 ; 
             RECT 1.070 2.635 1.450 2.805 ; 
             RECT 1.280 2.635 1.660 2.805 ; 
-            RECT 1.490 2.155 1.660 2.235 ; 
-            RECT 1.490 2.235 1.660 2.405 ; 
-            RECT 1.490 2.235 1.660 2.805 ; 
+            RECT 1.490 2.135 1.660 2.215 ; 
+            RECT 1.490 2.215 1.660 2.385 ; 
+            RECT 1.490 2.215 1.660 2.805 ; 
             RECT 1.490 2.635 1.755 2.805 ; 
             RECT 0.540 0.615 0.620 0.785 ; 
             RECT 0.620 0.615 0.790 0.785 ; 

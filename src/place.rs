@@ -810,6 +810,28 @@ mod tests {
     }
 
     #[test]
+    fn a_garbled_placement_request_is_refused() {
+        let cell = oai([650; 3], [1000; 3]);
+        let error = Placement::new(&cell.spec(), &tight(&[420]), 5).unwrap_err();
+        assert!(error.contains("1 pitches given for 2 inner slots"), "{}", error);
+        let error = Placement::new(&cell.spec(), &tight(&[420, 420, 420]), 5).unwrap_err();
+        assert!(error.contains("3 pitches given"), "{}", error);
+        let mut short = oai([650; 3], [1000; 3]);
+        short.up.widths.pop();
+        let error = Placement::new(&short.spec(), &tight(&[420, 420]), 5).unwrap_err();
+        assert!(error.contains("pfet row has 4 slots and 2 widths for 3 gates"), "{}", error);
+        let mut extra = oai([650; 3], [1000; 3]);
+        extra.down.slots.push(Slot::Through("Y".into()));
+        let error = Placement::new(&extra.spec(), &tight(&[420, 420]), 5).unwrap_err();
+        assert!(error.contains("nfet row has 5 slots"), "{}", error);
+        let none: Vec<String> = Vec::new();
+        let empty = RowSpec { slots: vec![Slot::Through("Y".into())], widths: vec![] };
+        let routed = BTreeSet::new();
+        let bare = CellSpec { name: "bare", gates: &none, down: &empty, up: &empty, routed: &routed };
+        assert!(Placement::new(&bare, &tight(&[]), 5).unwrap_err().contains("no gates"));
+    }
+
+    #[test]
     fn roomier_shapes_come_first() {
         let cell = oai([650; 3], [1000; 3]);
         let list = vectors(&cell.spec(), 5, 100);

@@ -8,7 +8,7 @@ use std::path::Path;
 // Routing rows, in nm: the two rails, two contact rows in the nfet strip, a row of li1 in the channel
 // under the polysilicon pads, and three contact rows in the pfet strip. Neighbouring rows keep li.3
 // between their squares; pads, tabs and squares of neighbouring columns are held apart pair by pair.
-pub const ROW_Y: [i64; 8] = [0, 360, 700, 1040, 1640, 1980, 2320, 2720];
+pub const ROW_Y: [i64; 8] = [0, 360, 700, 1040, 1620, 1960, 2300, 2720];
 pub const RAIL_LOW: usize = 0;
 pub const RAIL_HIGH: usize = 7;
 pub const CHANNEL_ROW: usize = 3;
@@ -18,6 +18,8 @@ pub const PFET_ROWS: [usize; 3] = [4, 5, 6];
 pub const LI_WIDTH: i64 = 170; // li.1
 pub const LI_SPACE: i64 = 170; // li.3
 pub const LI_ENCLOSURE: i64 = 80; // li.5
+// the rails' li1, 0.17 um across each cell edge
+const RAIL_LI: i64 = crate::geometry::RAIL_LI;
 pub const TRACK_X0: i64 = 230;
 pub const TRACK_PITCH: i64 = 460;
 pub const PIN_TRACK_ROWS: [i64; 6] = [510, 850, 1190, 1530, 1870, 2210];
@@ -564,7 +566,20 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
                 continue;
             }
             let bridged = owners_a.iter().flat_map(|oa| owners_b.iter().filter_map(move |ob| bridge(*oa, *ob))).next();
-            let allowed = if joined(&pa.rect, &pb.rect) {
+
+            // the rails are li1 across the whole cell, so a piece of the rail's net that reaches into the rail
+            // merges with it, however far the rail square of another column stands
+            let on_rail = |rail_piece: &Piece, other: &Piece| {
+                let Owner::Square(_, j) = rail_piece.owner;
+                let bar = Rect::new(0, ROW_Y[j] - RAIL_LI, grid.place.width, ROW_Y[j] + RAIL_LI);
+                let net = if j == RAIL_LOW { id(&request.ground) } else { id(&request.power) };
+                let all_rail = |p: &Piece| std::iter::once(p.owner).chain(p.other).all(rail);
+                (all_rail(rail_piece) && !all_rail(other) && other.rect.y0 < bar.y1 && other.rect.y1 > bar.y0)
+                    .then(|| net_of(other.owner, net))
+            };
+            let allowed = if let Some(same) = on_rail(pa, pb).or_else(|| on_rail(pb, pa)) {
+                same
+            } else if joined(&pa.rect, &pb.rect) {
                 match bridged {
                     Some(segment) => segment,
                     None => {
@@ -936,6 +951,31 @@ mod tests {
                 assert!(covered, "the gap {:?} between B1's tab and pad is left open", gap);
             }
             Err(e) => assert_eq!(e.failure, smt::Failure::Unsat, "{}", e.message),
+        }
+    }
+
+    // With B1's pfet at 0.70 um a crossing column stands between two contact columns, so a drop to the
+    // VPWR rail stands closer than li.3 to the rail square two columns away. The rail is li1 across the
+    // cell, so the drop is barred only for another net, never outright.
+    #[test]
+    fn a_drop_to_the_rail_merges_with_it() {
+        let grid = grid_of(&request(), 650, 1000, true, &[420, 420], 4);
+        let mut narrow = request();
+        narrow.gates = list(&["A1", "A2", "B1"]);
+        let n = narrow.gates.len();
+        let down = RowSpec { slots: narrow.down.clone(), widths: vec![650; n] };
+        let up = RowSpec { slots: narrow.up.clone(), widths: vec![1000, 1000, 700] };
+        let needs_li1 = narrow.routed();
+        let spec = place::CellSpec { name: "narrow", gates: &narrow.gates, down: &down, up: &up, routed: &needs_li1 };
+        let shape = place::Vector { left: place::End::Tight, right: place::End::Tight, tight_splits: true, pitches: vec![420, 475] };
+        let crossing = Grid::of(&Placement::new(&spec, &shape, 4).unwrap());
+        assert!(crossing.columns.iter().any(|c| matches!(c, Column::Cross(_))));
+        for (g, r) in [(&grid, &request()), (&crossing, &narrow)] {
+            let text = write(g, r).unwrap().text;
+            let barred = text.lines().filter(|l| l.contains("_7) (not u_") && l.contains("_6) false))")).count();
+            assert_eq!(barred, 0, "a drop to the VPWR rail is barred outright");
+            let power = format!("_{})", r.routed().iter().position(|n| n == "VPWR").unwrap() + 1);
+            assert!(text.lines().any(|l| l.contains("_7) (not u_") && l.ends_with(&format!("{})", power))), "no clause ties a drop to the rail's net");
         }
     }
 

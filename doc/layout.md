@@ -53,12 +53,14 @@ The solver picks one pad a gate, and any two pads that would break poly.2 are ba
 | 1 | 0.360 | nfet contacts inside the strip (licon.5a 0.04 um above the strip's bottom) |
 | 2 | 0.700 | nfet contacts, and straps over them |
 | 3 | 1.040 | li1 in the channel, under the pad row, li.3 above row 2 and below a raised pad's li1 |
-| 4 | 1.640 | pfet contacts, low |
-| 5 | 1.980 | pfet contacts |
-| 6 | 2.320 | pfet contacts, high |
+| 4 | 1.620 | pfet contacts, low; the anchor of a raised pad |
+| 5 | 1.960 | pfet contacts |
+| 6 | 2.300 | pfet contacts, high, with room for li1 0.08 um above a licon and li.3 below the VPWR rail's li1 |
 | 7 | 2.720 | VPWR rail |
 
-Pads, tabs and squares are rectangles, and every pair that could break li.3 is held apart or joined pair by pair, so rows and pads need not be a full spacing apart. A strap at row 2 passes over a VGND contact at row 1, as in the kit's o21ai_1 and a221oi_1.
+Pads, tabs and squares are rectangles, and every pair that could break li.3 is held apart or joined pair by pair, so rows and pads need not be a full spacing apart. The rails are li1 across the whole cell, so a piece of a rail's net that reaches into the rail merges with it wherever it stands. A strap at row 2 passes over a VGND contact at row 1, as in the kit's o21ai_1 and a221oi_1.
+
+A narrow strip holds one contact row, and li1 alone cannot always join a net around it. In re_aoi221_1_wmin (every pfet at 0.42 um) the pfet strip holds only row 6. In the order A2, A1, C1, B2, B1, Y's pfet contact on slot 4 then lies between pc's contacts on slots 3 and 5, and pc cannot reach round Y to join them. The 8-site problem of that order was unsat, and with pc's or Y's connectivity left out it was sat.
 
 ## What the router may draw
 
@@ -79,9 +81,9 @@ Connectivity is posed as a distance that falls along every net to its root (a ra
 ```
          L  c0  g1  x1  c1  g2  c2  g3  c3   R
  2720    e   e   e   e   e   e   e   e   e   e      a = A1, b = A2, c = B1
- 2320    .  [E   .   .   .   .   .   .  [E   .      d = VGND, e = VPWR
- 1980    .   .   .   f  [F   .   .   .   .   .      f = Y, g = na
- 1640    .   c   .   f   .   .   .   .   .   .
+ 2300    .  [E   .   .   .   .   .   .  [E   .      d = VGND, e = VPWR
+ 1960    .   .   .   f  [F   .   .   .   .   .      f = Y, g = na
+ 1620    .   c   .   f   .   .   .   .   .   .
  1040    .   f   f   f   .   b   .   .   a   .
   700    .  [F   .   .  [G   g   g   g  [G   .
   360    .   .   .   .   .   .  [D   .   .   .
