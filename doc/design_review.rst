@@ -306,7 +306,8 @@ own, as the design review of the plan gives them. Only the figures under
      - The spec check of every ``signoff run``. In the .ci/run on a clean
        clone of commit 9b513fd re_aoi221_1 met its row at 11.52 um2, and
        re_oai21_1, one site wider than its peer, read 8.576 um2 against
-       7.104 um2.
+       7.104 um2. In the .ci/run at commit b924c19 re_oai21_1, four sites
+       wide since the geometry core, met its row at 7.104 um2.
    * - R11
      - An nfet at 0.65 um beside one at 0.50 um, 0.42 um apart. The step in
        the diffusion must stand poly.7 0.25 um past the wider gate and poly.4

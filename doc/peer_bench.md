@@ -25,12 +25,12 @@ The energy of one output transition is the charge drawn over the 3 ns window tim
 
 Beside the two ratios the post script prints the worst arc's two delays, both mean energies, and for every arc both delays in ps and both mean energies in fJ. The deck's own measures are printed too, so every figure can be traced to its raw numbers in the run's log.
 
-A floating inner node still drifts after 3 ns. In the waveforms of that earlier deck at tt, 20 fF and 200 ps, re_aoi221_1's supply current 2.5 ns after A1 rose was still 65 nA and falling slowly, against 6 pA at rest, so a current sampled late in a window would have been no leakage. The window's charge keeps that tail, for the cell and the peer alike. The leakage proper, read from the copies at rest, was 1.6 to 13 pA over every deck, corner and point of the run in reports/peer.md, which is at most 0.07 aJ over a window against mean energies of 4 to 10 fJ per transition, so it moves no printed ratio.
+A floating inner node still drifts after 3 ns. In the waveforms of that earlier deck at tt, 20 fF and 200 ps, re_aoi221_1's supply current 2.5 ns after A1 rose was still 65 nA and falling slowly, against 6 pA at rest, so a current sampled late in a window would have been no leakage. The window's charge keeps that tail, for the cell and the peer alike. The leakage proper, read from the copies at rest, was 1.6 to 13 pA over every deck, corner and point of the signoff run of .ci/run at commit 380b977, which is at most 0.07 aJ over a window against mean energies of 4 to 10 fJ per transition, so it moves no printed ratio.
 
 ## Checks of the bench
 
 tests/bench/peer_test.py checks the arithmetic on made-up measures: each energy term by hand, the load's charge taken off the rising output only, the leakage of the level reached and not the one left, the mean over transitions rather than over arcs, the slowest side state and the largest arc in both orders, a ratio just past 1, a delay that is not positive, missing and garbled figures, and side states crossed or left out. It also runs the committed oai21 and mux2i decks in ngspice with behavioural stand-ins whose delay (R·C·ln 2 from the input's midpoint) and energy (an inner capacitor's C·V² on a rising output) are known, and checks that a side input tied wrong in the deck changes delay_ratio.
 
-`make peer-check` simulates one arc a second time. bench/hand/oai21_a1_fall.sp, written by hand, runs re_oai21_1 and its peer with A1 falling at A2 = 0 and B1 = 1, at tt, 5 fF and 50 ps, on the netlists of a `signoff sim` run of peer_re_oai21_1 at that point, with a 0.5 ps step. bench/hand_check.py takes the delay from the raw waveforms by interpolation and integrates the supply current by the trapezoid rule, outside ngspice's measures, and requires the bench's delay and energy of that arc to lie within 2% for both cells. The load's C·V² (16.2 fJ) is more than the whole energy of that transition (13.8 fJ for re_oai21_1 in `make peer-check` of the run in reports/peer.md), so a missed or doubled term, a factor of 2 or a swapped edge fails. The leakage term is far too small to show at 2%, and its tests are those of peer_test.py.
+`make peer-check` simulates one arc a second time. bench/hand/oai21_a1_fall.sp, written by hand, runs re_oai21_1 and its peer with A1 falling at A2 = 0 and B1 = 1, at tt, 5 fF and 50 ps, on the netlists of a `signoff sim` run of peer_re_oai21_1 at that point, with a 0.5 ps step. bench/hand_check.py takes the delay from the raw waveforms by interpolation and integrates the supply current by the trapezoid rule, outside ngspice's measures, and requires the bench's delay and energy of that arc to lie within 2% for both cells. The load's C·V² (16.2 fJ) is more than the whole energy of that transition (13.8 fJ for re_oai21_1 in `make peer-check` of the .ci/run at commit 380b977), so a missed or doubled term, a factor of 2 or a swapped edge fails. The leakage term is far too small to show at 2%, and its tests are those of peer_test.py.
 
-When re_oai21_1's B1 pfet was set to the peer's 0.70 um in a copy of commit 380b977, `signoff sim --schematic` at tt, 5 fF and 50 ps gave a delay_ratio and an energy_ratio of exactly 1, as the two schematics are then the same circuit. With the committed 1.00 um it gave 1.020 and 1.058.
+When re_oai21_1's B1 pfet was set to the peer's 0.70 um in a copy of commit 380b977, `signoff sim --schematic` at tt, 5 fF and 50 ps gave a delay_ratio and an energy_ratio of exactly 1, as the two schematics are then the same circuit. With the 1.00 um then committed it gave 1.020 and 1.058. Since the geometry core drew each device at its own width, B1's pfet is 0.70 um in cells/re_oai21_1.cdl.
