@@ -475,7 +475,8 @@ impl Placement {
             }
         }
         for (c, x) in cross {
-            if placement.columns.iter().all(|(_, y)| (x - y).abs() >= 30) {
+            // two gates with raised pads at both ends share their one inner slot, and keep one crossing column
+            if placement.columns.iter().all(|(k, y)| *k != c && (x - y).abs() >= 30) {
                 placement.columns.push((c, x));
             }
         }
@@ -807,6 +808,25 @@ mod tests {
         assert_eq!(placed.rows[&(Column::Contact(2), Strip::N)], vec![1, 2]);
         // the split slot is never widened
         assert!(vectors(&cell, 8, 100).iter().all(|v| v.pitches[1] == 940 || v.pitches[1] == 980));
+    }
+
+    // Y = !(A & B) with both pfets narrowed: both outer gates may raise their pads, and the one inner slot
+    // keeps one crossing column
+    #[test]
+    fn two_gates_with_raised_pads_keep_one_crossing_column() {
+        let gates = list(&["A", "B"]);
+        let down = RowSpec { slots: through(&["Y", "n1", "VGND"]), widths: vec![650; 2] };
+        let up = RowSpec { slots: through(&["VPWR", "Y", "VPWR"]), widths: vec![700; 2] };
+        let routed: BTreeSet<String> = list(&["A", "B", "Y", "VGND", "VPWR"]).into_iter().collect();
+        let cell = CellSpec { name: "nand2", gates: &gates, down: &down, up: &up, routed: &routed };
+        let placed = Placement::new(&cell, &tight(&[480]), 5).unwrap();
+        assert!(placed.pads[0].iter().any(|p| p.raised) && placed.pads[1].iter().any(|p| p.raised));
+        let crossings: Vec<&(Column, i64)> = placed.columns.iter().filter(|(c, _)| matches!(c, Column::Cross(_))).collect();
+        assert_eq!(crossings.len(), 1, "{:?}", placed.columns);
+        let mut names: Vec<Column> = placed.columns.iter().map(|(c, _)| *c).collect();
+        names.sort();
+        names.dedup();
+        assert_eq!(names.len(), placed.columns.len());
     }
 
     #[test]
