@@ -93,6 +93,7 @@ fn load(o: &Options, name: &str) -> Result<(netlist::Subckt, config::CellSpec), 
 }
 
 fn build(o: &Options, name: &str) -> Result<(), String> {
+    let started = std::time::Instant::now();
     let (cell, spec) = load(o, name)?;
     let work = o.build.join(name);
     for dir in [&work, &o.build.join("gds"), &o.build.join("lef")] {
@@ -130,7 +131,14 @@ fn build(o: &Options, name: &str) -> Result<(), String> {
         let path = work.join(file);
         std::fs::write(&path, text).map_err(|e| format!("{}: {}", path.display(), e))?;
     }
-    eprintln!("restick: {} built, {:.3} um wide", name, built.layout.width as f64 / 1000.0);
+    // the time goes to the terminal only, so that two builds still write the same files
+    eprintln!(
+        "restick: {} built, {:.3} um wide ({} sites), in {:.1} s",
+        name,
+        built.layout.width as f64 / 1000.0,
+        built.layout.width / geometry::SITE,
+        started.elapsed().as_secs_f64()
+    );
     Ok(())
 }
 
