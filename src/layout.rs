@@ -243,16 +243,20 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
         if let Some(found_routing) = &routed_here {
             let sites = found_routing.grid.place.width / geometry::SITE;
             let found_span = found_routing.grid.place.span;
-            let mut tighter: Vec<place::Vector> =
-                place::vectors(&place_spec, sites, usize::MAX).into_iter().filter(|v| place::span(&place_spec, v) < found_span).collect();
-            tighter.sort_by_key(|v| (v.pitches.iter().zip(&place::least_pitches(&place_spec, v.tight_splits)).filter(|(p, l)| p > l).count(), place::span(&place_spec, v)));
+            let mut tighter = Vec::new();
+            for shape in place::vectors(&place_spec, sites, usize::MAX) {
+                let placement = Placement::new(&place_spec, &shape, sites)?;
+                if placement.span < found_span {
+                    tighter.push(placement);
+                }
+            }
+            tighter.sort_by_key(|p| (p.widened(), p.span));
             let mut solved = 0;
-            for (v, shape) in tighter.iter().enumerate() {
+            for (v, placement) in tighter.iter().enumerate() {
                 if solved == TIGHTEN_TRIES {
                     break;
                 }
-                let placement = Placement::new(&place_spec, shape, sites)?;
-                let grid = Grid::of(&placement);
+                let grid = Grid::of(placement);
                 if route::unroutable(&grid, &request).is_some() {
                     continue;
                 }

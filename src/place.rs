@@ -123,9 +123,8 @@ pub fn strip_rect(strip: Strip, x0: i64, x1: i64, width: i64) -> Rect {
 
 // Euclidean distance between two rectangles, 0 where they touch or overlap
 pub fn distance(a: &Rect, b: &Rect) -> f64 {
-    let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0) as f64;
-    let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0) as f64;
-    (dx * dx + dy * dy).sqrt()
+    let (dx, dy) = crate::route::gap(a, b);
+    ((dx * dx + dy * dy) as f64).sqrt()
 }
 
 // Whether the union of the rectangles covers the target whole
@@ -334,12 +333,6 @@ pub fn vectors(cell: &CellSpec, sites: i64, limit: usize) -> Vec<Vector> {
     }
     out.sort();
     out.into_iter().take(limit).map(|(_, _, _, v)| v).collect()
-}
-
-// The span of a shape, from cell edge to cell edge less the slack
-pub fn span(cell: &CellSpec, shape: &Vector) -> i64 {
-    let ends = ends(cell, shape.left, shape.right, shape.tight_splits);
-    shape.pitches.iter().sum::<i64>() + ends.left_offset + ends.right_offset
 }
 
 impl Placement {

@@ -185,7 +185,7 @@ enum Kind {
     Tab(String, i64, i64),
 }
 
-fn gap(a: &Rect, b: &Rect) -> (i64, i64) {
+pub fn gap(a: &Rect, b: &Rect) -> (i64, i64) {
     let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0);
     let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0);
     (dx, dy)
@@ -266,11 +266,15 @@ pub fn regions(grid: &Grid, request: &Request) -> Vec<(String, Vec<(usize, usize
     out
 }
 
+// A net that needs li1 on a diffusion region where no contact row fits
+fn without_row<'a>(regions: &'a [(String, Vec<(usize, usize)>)], routed: &BTreeSet<String>) -> Option<&'a str> {
+    regions.iter().find(|(net, spots)| routed.contains(net) && spots.is_empty()).map(|(net, _)| net.as_str())
+}
+
 // Why a placement cannot be routed, where that shows before solving: a routed region with no contact row,
 // or no choice of pads that keeps poly.2
 pub fn unroutable(grid: &Grid, request: &Request) -> Option<String> {
-    let routed = request.routed();
-    if let Some((net, _)) = regions(grid, request).iter().find(|(net, spots)| routed.contains(net) && spots.is_empty()) {
+    if let Some(net) = without_row(&regions(grid, request), &request.routed()) {
         return Some(format!("a region of {} has no contact row", net));
     }
     if grid.place.pads.iter().any(|p| p.is_empty()) || !grid.place.pads_possible() {
@@ -403,8 +407,8 @@ pub fn write(grid: &Grid, request: &Request) -> Result<Encoding, String> {
     // diffusion regions: a broken slot has one region on each contact column, and a strip that runs
     // on through a split slot may take its contact on either column
     let regions = regions(grid, request);
-    if let Some(missing) = regions.iter().find(|(net, spots)| nets.contains(net) && spots.is_empty()) {
-        return Err(format!("net {} has a diffusion region with no row for a contact", missing.0));
+    if let Some(net) = without_row(&regions, &request.routed()) {
+        return Err(format!("net {} has a diffusion region with no row for a contact", net));
     }
 
     // contacts: a licon on a contact square needs li1 0.08 um past it on both sides in one direction
