@@ -13,7 +13,7 @@ Only a run of `signoff` that ends in SIGNOFF PASS is signed off. Everything that
 | re_aoi211_1 | Y = !(A1·A2 + B1 + C1) | sky130_fd_sc_hd__a211oi_1 | 6 (peer 6) |
 | re_mux2i_1 | Y = !(S ? A1 : A0), with its select inverter | sky130_fd_sc_hd__mux2i_1 | 8 (peer 8) |
 
-The widths are those of the layouts that `make library` builds from the committed sources, as built by the .ci/run named in the closing note of the geometry core's issue, and the peers' widths are their SIZE in the kit's LEF. Each slot between two gates is as narrow as what it holds allows (0.36 um with no diffusion contact, 0.42 um with one, 0.475 um at a width step), and re_oai21_1 reaches the kit's four sites as o21ai_1 does: its B1 pfet is 0.70 um like the peer's, and B1's polysilicon pad rises over that pfet at the cell's end so that Y crosses the channel beside it. doc/layout.md describes the placement. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit.
+The widths are those of the layouts that `make library` builds from the committed sources, as built by the .ci/run on a clean clone of commit a884799, and the peers' widths are their SIZE in the kit's LEF. Each slot between two gates is as narrow as what it holds allows (0.36 um with no diffusion contact, 0.42 um with one, 0.475 um at a width step), and re_oai21_1 reaches the kit's four sites as o21ai_1 does: its B1 pfet is 0.70 um like the peer's, and B1's polysilicon pad rises over that pfet at the cell's end so that Y crosses the channel beside it. doc/layout.md describes the placement. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit.
 
 ## Commands
 

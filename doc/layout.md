@@ -70,7 +70,7 @@ Connectivity is posed as a distance that falls along every net to its root (a ra
 
 ## Example
 
-`make library` leaves a picture of each cell's routing in build/CELL/route.txt, top row first, with one letter a net and a bracket on each diffusion contact; a pad shows as its net's letter on its anchor square. With the sources of the commit that brought this placement, whose .ci/run the closing note of its issue names, `make library` built re_oai21_1 in the order B1, A2, A1. Its B1 pfet is 0.70 um and A2's 1.00 um, so slot 1 steps and its least pitch is 0.475 um; slot 2 holds VGND's contact in the nfet strip and its least pitch is 0.42 um. With tight ends, 0.47 + 0.475 + 0.42 + 0.47 = 1.835 um, which fits four sites (1.84 um), and the first shape tried at four sites routed:
+`make library` leaves a picture of each cell's routing in build/CELL/route.txt, top row first, with one letter a net and a bracket on each diffusion contact; a pad shows as its net's letter on its anchor square. In the .ci/run on a clean clone of commit a884799, `make library` built re_oai21_1 in the order B1, A2, A1. Its B1 pfet is 0.70 um and A2's 1.00 um, so slot 1 steps and its least pitch is 0.475 um; slot 2 holds VGND's contact in the nfet strip and its least pitch is 0.42 um. With tight ends, 0.47 + 0.475 + 0.42 + 0.47 = 1.835 um, which fits four sites (1.84 um), and the first shape tried at four sites routed:
 
 - B1's pad is raised over c0 (c on row 4): its licon stands 0.235 um under the 0.70 um pfet, and psdm steps round it.
 - A2's pad sits on its line (b on g2), 0.475 um from B1's line and 0.42 um from A1's.
