@@ -1,4 +1,5 @@
-use crate::geometry::{CellLayout, Layer, PinLayer, Rect};
+use crate::geometry::{CellLayout, Layer, PinLayer};
+use crate::rules::Rect;
 use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use std::path::Path;
 

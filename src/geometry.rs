@@ -1,26 +1,10 @@
 use crate::place::{self, Pad};
-use crate::route::{Routing, NFET_ROWS, ROW_Y, TRACK_X0};
+use crate::route::Routing;
+use crate::rules::{
+    Rect, CONTACT, GATE_LENGTH, HEIGHT, HVTP_BOTTOM, NFET_ROWS, NPC_ENCLOSURE, NSDM_TOP, NWELL_BOTTOM, NWELL_OVERHANG, POLY_BOTTOM,
+    POLY_TOP, RAIL_LI, RAIL_MET1, ROW_Y, SITE, TRACK_X0,
+};
 use std::collections::BTreeMap;
-
-// Template of sky130_fd_sc_hd, in nm
-pub const HEIGHT: i64 = 2720;
-pub const SITE: i64 = 460;
-pub const NDIFF_BOTTOM: i64 = 235;
-pub const PDIFF_TOP: i64 = 2485;
-pub const POLY_BOTTOM: i64 = 105; // poly.8 endcap of 0.13 below the nfet strip
-pub const POLY_TOP: i64 = 2615;
-pub const GATE_LENGTH: i64 = 150;
-pub const CONTACT: i64 = 170; // licon.1, ct.1
-pub const NPC_ENCLOSURE: i64 = 100; // licon.15
-pub const RAIL_LI: i64 = 85;
-pub const RAIL_MET1: i64 = 240;
-pub const NWELL_BOTTOM: i64 = 1305;
-pub const NWELL_OVERHANG: i64 = 190;
-pub const HVTP_BOTTOM: i64 = 1250;
-pub const NSDM_TOP: i64 = 1015;
-pub const PSDM_BOTTOM: i64 = 1355;
-pub const DIFF_SPACE: i64 = 270; // difftap.3
-pub const EDGE_MARGIN: i64 = DIFF_SPACE / 2; // to the next cell's diffusion
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Layer {
@@ -40,28 +24,6 @@ pub enum Layer {
     Npc,
     StdCell,
     Boundary,
-}
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub struct Rect {
-    pub x0: i64,
-    pub y0: i64,
-    pub x1: i64,
-    pub y1: i64,
-}
-
-impl Rect {
-    pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
-        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
-    }
-
-    pub fn around(x: i64, y: i64, half_x: i64, half_y: i64) -> Rect {
-        Rect::new(x - half_x, y - half_y, x + half_x, y + half_y)
-    }
-
-    pub fn union(&self, other: &Rect) -> Rect {
-        Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
-    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]

@@ -2,15 +2,18 @@ use crate::checker;
 use crate::config::CellSpec;
 use crate::forms;
 use crate::geometry::{self, CellLayout};
-use crate::place::{self, Placement, RowSpec};
+use crate::place::{self, Placement, RowSpec, Slot};
 use crate::graph::{self, Graph, VGND, VPWR};
 use crate::netlist::{Polarity, Subckt};
 use rust_decimal::prelude::ToPrimitive;
 use rust_decimal::Decimal;
 use crate::order::{self, Order, Problem};
-use crate::route::{self, Grid, Request, Routing, Slot};
+use crate::route::{self, Grid, Request, Routing};
+use crate::rules::{GATE_LENGTH, SITE};
 use crate::smt::{self, Failure, SolveError};
+use std::collections::BTreeSet;
 use std::fmt::Write;
+use std::ops::RangeInclusive;
 use std::path::Path;
 
 pub const ORDER_RLIMIT: u64 = 20_000_000;
@@ -59,7 +62,7 @@ fn device_widths(cell: &Subckt) -> Result<Vec<Option<i64>>, String> {
             Polarity::P => (PFET_MIN, PFET_STRIP),
         };
         let width = nm(d.width).filter(|w| w % 5 == 0).ok_or_else(|| format!("{}: {} w={} is off the 0.005 um grid", at(d.line), d.name, d.width))?;
-        if nm(d.length) != Some(geometry::GATE_LENGTH) {
+        if nm(d.length) != Some(GATE_LENGTH) {
             return Err(format!("{}: {} l={} but every device is drawn at L = 0.15 um exactly", at(d.line), d.name, d.length));
         }
         if width < least || width > most {
@@ -119,7 +122,8 @@ fn next_order(problem: &Problem, tried: &[Order], least_breaks: usize, file: &Pa
     order::read(problem, &model).map_err(SolveError::other)
 }
 
-pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnMut(&str)) -> Result<Built, String> {
+// The form as written must score as well as the best form the function allows
+fn check_forms(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnMut(&str)) -> Result<(graph::ReadBack, usize), String> {
     let read_back = graph::read_back(cell, spec)?;
     let choice = forms::choose(cell, spec, &read_back, &work.join("forms"), ORDER_RLIMIT)?;
     if !choice.written_is_best() {
@@ -134,6 +138,228 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
         written.1,
         written.2
     ));
+    Ok((read_back, choice.scored.len()))
+}
+
+// Orders tried so far, and how many of them have the current break count
+struct Orders<'a> {
+    problem: &'a Problem<'a>,
+    tried: Vec<Order>,
+    least_breaks: usize,
+    breaks_now: usize,
+    orders_now: usize,
+}
+
+impl<'a> Orders<'a> {
+    fn new(problem: &'a Problem<'a>) -> Orders<'a> {
+        Orders { problem, tried: Vec::new(), least_breaks: 0, breaks_now: 0, orders_now: 0 }
+    }
+
+    // The next order to lay out, or None once the search is over: enough orders tried after one was laid
+    // out, no order left, or none left as good as the best layout's
+    fn next(&mut self, attempt: usize, file: &Path, best: Option<&Order>) -> Result<Option<Order>, String> {
+        if best.is_some() && self.orders_now == ORDER_TRIES {
+            return Ok(None);
+        }
+        let found = match next_order(self.problem, &self.tried, self.least_breaks, file) {
+            Ok(o) => o,
+            Err(e) if attempt > 0 && e.failure == Failure::Unsat => return Ok(None),
+            Err(e) => return Err(e.message),
+        };
+        checker::check(self.problem.down, self.problem.up, &found, self.problem.output)
+            .map_err(|e| format!("{}: checker refuses the solver's order: {}", file.display(), e))?;
+        if let Some(best) = best {
+            if (found.breaks, found.output_regions) > (best.breaks, best.output_regions) {
+                return Ok(None);
+            }
+        }
+        self.tried.push(found.clone());
+
+        // orders of one break count, counted so that a count whose orders all fail gives way to the next
+        if found.breaks != self.breaks_now {
+            (self.breaks_now, self.orders_now) = (found.breaks, 0);
+        }
+        self.orders_now += 1;
+        if self.orders_now == ORDER_TRIES {
+            self.least_breaks = found.breaks + 1;
+        }
+        Ok(Some(found))
+    }
+}
+
+// What placement and routing need of one order
+struct Rows {
+    gates: Vec<String>,
+    request: Request,
+    down: RowSpec,
+    up: RowSpec,
+    routed: BTreeSet<String>,
+}
+
+impl Rows {
+    fn of(down: &Graph, up: &Graph, found: &Order, widths: &[Option<i64>], pins: &[String]) -> Rows {
+        let gates: Vec<String> = found.down.placed.iter().map(|p| down.edges[p.edge].gate.clone()).collect();
+        let request = Request {
+            gates: gates.clone(),
+            down: strip_slots(down, &found.down),
+            up: strip_slots(up, &found.up),
+            pins: pins.to_vec(),
+            ground: VGND.to_string(),
+            power: VPWR.to_string(),
+        };
+        let row_widths = |graph: &Graph, row: &order::Row| -> Vec<i64> {
+            row.placed.iter().map(|p| widths[graph.edges[p.edge].device].unwrap_or(0)).collect()
+        };
+        let down_spec = RowSpec { slots: request.down.clone(), widths: row_widths(down, &found.down) };
+        let up_spec = RowSpec { slots: request.up.clone(), widths: row_widths(up, &found.up) };
+        let routed = request.routed();
+        Rows { gates, request, down: down_spec, up: up_spec, routed }
+    }
+
+    fn spec<'a>(&'a self, name: &'a str) -> place::CellSpec<'a> {
+        place::CellSpec { name, gates: &self.gates, down: &self.down, up: &self.up, routed: &self.routed }
+    }
+}
+
+// Site counts to try, from the least up to SITE_TRIES past it, and narrower than the best layout so far
+fn site_counts(
+    place_spec: &place::CellSpec,
+    found: &Order,
+    attempt: usize,
+    best_width: Option<i64>,
+    progress: &mut dyn FnMut(&str),
+) -> RangeInclusive<i64> {
+    let least_sites = place::least_sites(place_spec);
+    progress(&format!(
+        "{}: order {} gates {} breaks {} output regions {}, least pitches {} um, {} sites at least",
+        place_spec.name,
+        attempt,
+        place_spec.gates.join(" "),
+        found.breaks,
+        found.output_regions,
+        place::least_pitches(place_spec, true).iter().map(|p| format!("{:.3}", *p as f64 / 1000.0)).collect::<Vec<_>>().join(" "),
+        least_sites
+    ));
+    let most_sites = match best_width {
+        Some(width) => (width / SITE - 1).min(least_sites + SITE_TRIES),
+        None => least_sites + SITE_TRIES,
+    };
+    least_sites..=most_sites
+}
+
+// The first routing over the site counts, with the shapes refused before solving
+struct Sites {
+    routing: Option<Routing>,
+    problems: usize,
+    skipped: Vec<String>,
+}
+
+impl Sites {
+    fn failure(mut self, file: &Path, gates: &[String], breaks: usize, sites: &RangeInclusive<i64>) -> String {
+        self.skipped.sort();
+        self.skipped.dedup();
+        format!(
+            "{}: gates {} with {} breaks: no routing in {} to {} sites ({} problems solved, {} shapes refused before solving{}{})",
+            file.display(),
+            gates.join(" "),
+            breaks,
+            sites.start(),
+            sites.end(),
+            self.problems,
+            self.skipped.len(),
+            if self.skipped.is_empty() { "" } else { ", the first: " },
+            self.skipped.first().cloned().unwrap_or_default()
+        )
+    }
+}
+
+// Site counts upward from the least, each with the few pitch vectors that fit it, each its own problem
+fn route_sites(
+    place_spec: &place::CellSpec,
+    request: &Request,
+    work: &Path,
+    attempt: usize,
+    sites: RangeInclusive<i64>,
+) -> Result<Sites, String> {
+    let mut problems = 0;
+    let mut skipped = Vec::new();
+    'sites: for sites in sites {
+        let mut at_count = 0;
+        for (v, shape) in place::vectors(place_spec, sites, usize::MAX).iter().enumerate() {
+            if problems == ROUTE_TRIES {
+                break 'sites;
+            }
+            if at_count == VECTOR_TRIES {
+                break;
+            }
+            let placement = Placement::new(place_spec, shape, sites)?;
+            let grid = Grid::of(&placement);
+            if let Some(why) = route::unroutable(&grid, request) {
+                skipped.push(format!("{} sites, pitches {}: {}", sites, placement.summary(), why));
+                continue;
+            }
+            problems += 1;
+            at_count += 1;
+            let route_file = work.join(format!("route{}_{}_{}.smt2", attempt, sites, v));
+            match route::solve(&grid, request, &route_file, ROUTE_RLIMIT) {
+                Ok(r) => return Ok(Sites { routing: Some(r), problems, skipped }),
+                Err(e) if e.failure == Failure::Unsat => continue,
+                Err(e) => return Err(e.message),
+            }
+        }
+    }
+    Ok(Sites { routing: None, problems, skipped })
+}
+
+// At the site count that routed, tighter shapes are tried too, fewest widened slots first: a widened
+// slot adds diffusion, and with it capacitance, to the nets on either side
+fn tighten(place_spec: &place::CellSpec, request: &Request, work: &Path, attempt: usize, routed: Routing) -> Result<Routing, String> {
+    let sites = routed.grid.place.width / SITE;
+    let found_span = routed.grid.place.span;
+    let mut tighter = Vec::new();
+    for shape in place::vectors(place_spec, sites, usize::MAX) {
+        let placement = Placement::new(place_spec, &shape, sites)?;
+        if placement.span < found_span {
+            tighter.push(placement);
+        }
+    }
+    tighter.sort_by_key(|p| (p.widened(), p.span));
+    let mut solved = 0;
+    for (v, placement) in tighter.iter().enumerate() {
+        if solved == TIGHTEN_TRIES {
+            break;
+        }
+        let grid = Grid::of(placement);
+        if route::unroutable(&grid, request).is_some() {
+            continue;
+        }
+        solved += 1;
+        let route_file = work.join(format!("tighter{}_{}_{}.smt2", attempt, sites, v));
+        match route::solve(&grid, request, &route_file, ROUTE_RLIMIT) {
+            Ok(r) => return Ok(r),
+            Err(e) if e.failure == Failure::Unsat => continue,
+            Err(e) => return Err(e.message),
+        }
+    }
+    Ok(routed)
+}
+
+fn draw(name: &str, attempt: usize, rows: &Rows, routing: &Routing, progress: &mut dyn FnMut(&str)) -> Result<CellLayout, String> {
+    let layout = geometry::draw(name, &rows.gates, routing, &rows.request.pins)?;
+    progress(&format!(
+        "{}: route {} width {} nm, slot pitches {} um, {} split slots, {} li1 squares",
+        name,
+        attempt,
+        layout.width,
+        routing.grid.place.summary(),
+        routing.grid.splits.len(),
+        routing.li_squares
+    ));
+    Ok(layout)
+}
+
+pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnMut(&str)) -> Result<Built, String> {
+    let (read_back, forms) = check_forms(cell, spec, work, progress)?;
     let widths = device_widths(cell)?;
     let down = Graph::of(cell, Polarity::N);
     let up = Graph::of(cell, Polarity::P);
@@ -141,167 +367,29 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
     let mut pins: Vec<String> = spec.inputs();
     pins.push(spec.output.clone());
 
-    let mut tried: Vec<Order> = Vec::new();
+    let mut orders = Orders::new(&problem);
     let mut best: Option<(Order, Routing, CellLayout)> = None;
     let mut failures = Vec::new();
-    let mut least_breaks = 0;
-    let (mut breaks_now, mut orders_now) = (0, 0);
     for attempt in 0..ORDER_LIMIT {
-        if best.is_some() && orders_now == ORDER_TRIES {
-            break;
-        }
         let file = work.join(format!("order{}.smt2", attempt));
-        let found = match next_order(&problem, &tried, least_breaks, &file) {
-            Ok(o) => o,
-            Err(e) if attempt > 0 && e.failure == Failure::Unsat => break,
-            Err(e) => return Err(e.message),
+        let Some(found) = orders.next(attempt, &file, best.as_ref().map(|(o, _, _)| o))? else {
+            break;
         };
-        checker::check(&down, &up, &found, &spec.output)
-            .map_err(|e| format!("{}: checker refuses the solver's order: {}", file.display(), e))?;
-        if let Some((best_order, _, _)) = &best {
-            if (found.breaks, found.output_regions) > (best_order.breaks, best_order.output_regions) {
-                break;
-            }
-        }
-        tried.push(found.clone());
 
-        // orders of one break count, counted so that a count whose orders all fail gives way to the next
-        if found.breaks != breaks_now {
-            (breaks_now, orders_now) = (found.breaks, 0);
-        }
-        orders_now += 1;
-        if orders_now == ORDER_TRIES {
-            least_breaks = found.breaks + 1;
-        }
+        let rows = Rows::of(&down, &up, &found, &widths, &pins);
+        let place_spec = rows.spec(&cell.name);
+        let sites = site_counts(&place_spec, &found, attempt, best.as_ref().map(|(_, _, l)| l.width), progress);
 
-        let gates: Vec<String> = found.down.placed.iter().map(|p| down.edges[p.edge].gate.clone()).collect();
-        let request = Request {
-            gates: gates.clone(),
-            down: strip_slots(&down, &found.down),
-            up: strip_slots(&up, &found.up),
-            pins: pins.clone(),
-            ground: VGND.to_string(),
-            power: VPWR.to_string(),
-        };
-        let row_widths = |graph: &Graph, row: &order::Row| -> Vec<i64> {
-            row.placed.iter().map(|p| widths[graph.edges[p.edge].device].unwrap_or(0)).collect()
-        };
-        let down_spec = RowSpec { slots: request.down.clone(), widths: row_widths(&down, &found.down) };
-        let up_spec = RowSpec { slots: request.up.clone(), widths: row_widths(&up, &found.up) };
-        let routed = request.routed();
-        let place_spec = place::CellSpec { name: &cell.name, gates: &gates, down: &down_spec, up: &up_spec, routed: &routed };
-        let least_sites = place::least_sites(&place_spec);
-        progress(&format!(
-            "{}: order {} gates {} breaks {} output regions {}, least pitches {} um, {} sites at least",
-            cell.name,
-            attempt,
-            gates.join(" "),
-            found.breaks,
-            found.output_regions,
-            place::least_pitches(&place_spec, true).iter().map(|p| format!("{:.3}", *p as f64 / 1000.0)).collect::<Vec<_>>().join(" "),
-            least_sites
-        ));
-
-        // site counts upward from the least, each with the few pitch vectors that fit it, each its own problem
-        let most_sites = match &best {
-            Some((_, _, l)) => (l.width / geometry::SITE - 1).min(least_sites + SITE_TRIES),
-            None => least_sites + SITE_TRIES,
-        };
-        let mut routed_here = None;
-        let mut problems = 0;
-        let mut skipped = Vec::new();
-        'sites: for sites in least_sites..=most_sites {
-            let mut at_count = 0;
-            for (v, shape) in place::vectors(&place_spec, sites, usize::MAX).iter().enumerate() {
-                if problems == ROUTE_TRIES {
-                    break 'sites;
-                }
-                if at_count == VECTOR_TRIES {
-                    break;
-                }
-                let placement = Placement::new(&place_spec, shape, sites)?;
-                let grid = Grid::of(&placement);
-                if let Some(why) = route::unroutable(&grid, &request) {
-                    skipped.push(format!("{} sites, pitches {}: {}", sites, placement.summary(), why));
-                    continue;
-                }
-                problems += 1;
-                at_count += 1;
-                let route_file = work.join(format!("route{}_{}_{}.smt2", attempt, sites, v));
-                match route::solve(&grid, &request, &route_file, ROUTE_RLIMIT) {
-                    Ok(r) => {
-                        routed_here = Some(r);
-                        break 'sites;
-                    }
-                    Err(e) if e.failure == Failure::Unsat => continue,
-                    Err(e) => return Err(e.message),
-                }
-            }
-        }
-        // At the site count that routed, tighter shapes are tried too, fewest widened slots first: a widened
-        // slot adds diffusion, and with it capacitance, to the nets on either side
-        if let Some(found_routing) = &routed_here {
-            let sites = found_routing.grid.place.width / geometry::SITE;
-            let found_span = found_routing.grid.place.span;
-            let mut tighter = Vec::new();
-            for shape in place::vectors(&place_spec, sites, usize::MAX) {
-                let placement = Placement::new(&place_spec, &shape, sites)?;
-                if placement.span < found_span {
-                    tighter.push(placement);
-                }
-            }
-            tighter.sort_by_key(|p| (p.widened(), p.span));
-            let mut solved = 0;
-            for (v, placement) in tighter.iter().enumerate() {
-                if solved == TIGHTEN_TRIES {
-                    break;
-                }
-                let grid = Grid::of(placement);
-                if route::unroutable(&grid, &request).is_some() {
-                    continue;
-                }
-                solved += 1;
-                let route_file = work.join(format!("tighter{}_{}_{}.smt2", attempt, sites, v));
-                match route::solve(&grid, &request, &route_file, ROUTE_RLIMIT) {
-                    Ok(r) => {
-                        routed_here = Some(r);
-                        break;
-                    }
-                    Err(e) if e.failure == Failure::Unsat => continue,
-                    Err(e) => return Err(e.message),
-                }
-            }
-        }
-        let routing = match routed_here {
-            Some(r) => r,
+        let first = route_sites(&place_spec, &rows.request, work, attempt, sites.clone())?;
+        let routing = match first.routing {
+            Some(r) => tighten(&place_spec, &rows.request, work, attempt, r)?,
             None => {
-                skipped.sort();
-                skipped.dedup();
-                failures.push(format!(
-                    "{}: gates {} with {} breaks: no routing in {} to {} sites ({} problems solved, {} shapes refused before solving{}{})",
-                    file.display(),
-                    gates.join(" "),
-                    found.breaks,
-                    least_sites,
-                    most_sites,
-                    problems,
-                    skipped.len(),
-                    if skipped.is_empty() { "" } else { ", the first: " },
-                    skipped.first().cloned().unwrap_or_default()
-                ));
+                failures.push(first.failure(&file, &rows.gates, found.breaks, &sites));
                 continue;
             }
         };
-        let layout = geometry::draw(&cell.name, &gates, &routing, &pins)?;
-        progress(&format!(
-            "{}: route {} width {} nm, slot pitches {} um, {} split slots, {} li1 squares",
-            cell.name,
-            attempt,
-            layout.width,
-            routing.grid.place.summary(),
-            routing.grid.splits.len(),
-            routing.li_squares
-        ));
+
+        let layout = draw(&cell.name, attempt, &rows, &routing, progress)?;
         let better = match &best {
             None => true,
             Some((o, r, l)) => {
@@ -313,9 +401,9 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
             best = Some((found, routing, layout));
         }
     }
-    let count = tried.len();
+    let count = orders.tried.len();
     match best {
-        Some((order, routing, layout)) => Ok(Built { order, routing, layout, down, up, tried: count, forms: choice.scored.len(), read_back }),
+        Some((order, routing, layout)) => Ok(Built { order, routing, layout, down, up, tried: count, forms, read_back }),
         None => Err(format!("{}: no order could be laid out:\n  {}", cell.name, failures.join("\n  "))),
     }
 }

@@ -1,4 +1,5 @@
-use crate::geometry::{li1_by_net, CellLayout, Rect, HEIGHT, NSDM_TOP, NWELL_BOTTOM, NWELL_OVERHANG, POLY_BOTTOM, RAIL_MET1};
+use crate::geometry::{li1_by_net, CellLayout};
+use crate::rules::{Rect, HEIGHT, NSDM_TOP, NWELL_BOTTOM, NWELL_OVERHANG, POLY_BOTTOM, RAIL_MET1};
 use lef21::*;
 use rust_decimal::Decimal;
 use std::path::Path;

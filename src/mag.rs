@@ -1,4 +1,5 @@
-use crate::geometry::{CellLayout, Layer, PinLayer, Rect, HEIGHT};
+use crate::geometry::{CellLayout, Layer, PinLayer};
+use crate::rules::{Rect, HEIGHT};
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;

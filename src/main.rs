@@ -15,6 +15,7 @@ mod order;
 mod place;
 mod peer;
 mod route;
+mod rules;
 mod smt;
 mod variant;
 mod views;
@@ -114,7 +115,7 @@ fn build(o: &Options, name: &str) -> Result<(), String> {
         built.read_back.pull_up,
         built.read_back.stages.iter().map(|s| s.output.as_str()).collect::<Vec<_>>(),
         built.layout.width as f64 / 1000.0,
-        built.layout.width as f64 * geometry::HEIGHT as f64 / 1e6,
+        built.layout.width as f64 * rules::HEIGHT as f64 / 1e6,
         gates,
         layout::strip_nets(&built.down, &built.order.down),
         layout::strip_nets(&built.up, &built.order.up),
@@ -136,7 +137,7 @@ fn build(o: &Options, name: &str) -> Result<(), String> {
         "restick: {} built, {:.3} um wide ({} sites), in {:.1} s",
         name,
         built.layout.width as f64 / 1000.0,
-        built.layout.width / geometry::SITE,
+        built.layout.width / rules::SITE,
         started.elapsed().as_secs_f64()
     );
     Ok(())

@@ -1,8 +1,11 @@
 // Placement of one cell before routing: the pitch of every slot, the gate lines, the diffusion drawn
 // for each device's width, the contact rows that diffusion holds and the polysilicon pads each gate may take.
 // Every piece has a fixed place here; the routing problem only chooses among them.
-use crate::geometry::{Rect, CONTACT, DIFF_SPACE, EDGE_MARGIN, GATE_LENGTH, NDIFF_BOTTOM, PDIFF_TOP, PSDM_BOTTOM, SITE};
-use crate::route::{Column, Slot, CHANNEL_ROW, LI_WIDTH, NFET_ROWS, PFET_ROWS, ROW_Y};
+use crate::rules::{
+    gap, Column, Rect, CHANNEL_ROW, CONTACT, DIFF_PAST_GATE, DIFF_SPACE, EDGE_MARGIN, ENCLOSE_TIGHT, ENCLOSE_WIDE, GATE_LENGTH, HEIGHT,
+    LI_PAD_HALF_Y, LI_SPACE, LI_TO_EDGE, LI_WIDTH, NDIFF_BOTTOM, NFET_ROWS, PAD_HALF_X, PAD_HALF_Y, PC_TO_DIFF, PC_TO_PDIFF, PC_TO_PSDM,
+    PDIFF_TOP, PFET_ROWS, POLY_SPACE, POLY_TO_DIFF, POLY_TO_EDGE, PSDM_BOTTOM, PSDM_PAST_PDIFF, ROW_Y, SITE,
+};
 use std::collections::{BTreeMap, BTreeSet};
 
 // Half the gate, licon.11a 0.05 inside areaid.standardc and half the licon: a gate line to a diffusion contact
@@ -16,25 +19,10 @@ pub const PITCH_STEP: i64 = GATE_LENGTH + DIFF_PAST_GATE + POLY_TO_DIFF;
 // two polysilicon pads on their gate lines: a pad 0.27 um wide and poly.2 between them
 pub const PITCH_PADS: i64 = 2 * PAD_HALF_X + POLY_SPACE;
 // li1 across the channel between two pads on their lines: three li1 widths and li.3 twice
-pub const PITCH_CROSS: i64 = 2 * LI_WIDTH + 2 * crate::route::LI_SPACE;
+pub const PITCH_CROSS: i64 = 2 * LI_WIDTH + 2 * LI_SPACE;
 // From a pad's centre to li1 that crosses the channel beside it
 pub const CROSS_OFFSET: i64 = PITCH_CROSS / 2;
 
-pub const DIFF_PAST_GATE: i64 = 250; // poly.7
-pub const POLY_TO_DIFF: i64 = 75; // poly.4
-pub const POLY_SPACE: i64 = 210; // poly.2
-pub const ENCLOSE_TIGHT: i64 = 40; // licon.5a
-pub const ENCLOSE_WIDE: i64 = 60; // licon.5c, on both sides in one direction
-pub const PAD_HALF_X: i64 = CONTACT / 2 + 50; // licon.8
-pub const PAD_HALF_Y: i64 = CONTACT / 2 + 80; // licon.8a, taken in y
-pub const LI_PAD_HALF_Y: i64 = CONTACT / 2 + 80; // li.5, taken in y
-pub const PC_TO_DIFF: i64 = 190; // licon.14
-pub const PC_TO_PDIFF: i64 = 235; // licon.9 with psdm.5a, as Magic measures it
-pub const PC_TO_PSDM: i64 = 110; // licon.9
-pub const PSDM_PAST_PDIFF: i64 = 125; // psdm.5a
-// A pad keeps half of poly.2 to the cell edge and its li1 half of li.3, so that two cells side by side keep both
-pub const POLY_TO_EDGE: i64 = POLY_SPACE / 2;
-pub const LI_TO_EDGE: i64 = crate::route::LI_SPACE / 2;
 // The pad row in the channel: licon.14 0.19 above the full nfet strip and licon.9 0.11 below the kit's psdm edge
 pub const PAD_Y: i64 = 1160;
 // A raised pad: its licon 0.235 um under a pfet strip narrowed to 0.70 um, with li1 0.17 um above the channel row's
@@ -48,6 +36,26 @@ pub const END_JOGS: [i64; 2] = [PITCH_PADS - PITCH_CONTACT, GATE_TO_CONTACT];
 pub enum Strip {
     N,
     P,
+}
+
+// The nets of one diffusion slot: one where the strip runs on, two where it breaks
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Slot {
+    Through(String),
+    Broken(String, String),
+}
+
+impl Slot {
+    pub fn is_broken(&self) -> bool {
+        matches!(self, Slot::Broken(..))
+    }
+
+    pub fn regions(&self) -> Vec<&str> {
+        match self {
+            Slot::Through(net) => vec![net],
+            Slot::Broken(left, right) => vec![left, right],
+        }
+    }
 }
 
 // What placement needs of one row: the nets of each slot, the width of each device left to right
@@ -123,7 +131,7 @@ pub fn strip_rect(strip: Strip, x0: i64, x1: i64, width: i64) -> Rect {
 
 // Euclidean distance between two rectangles, 0 where they touch or overlap
 pub fn distance(a: &Rect, b: &Rect) -> f64 {
-    let (dx, dy) = crate::route::gap(a, b);
+    let (dx, dy) = gap(a, b);
     ((dx * dx + dy * dy) as f64).sqrt()
 }
 
@@ -529,7 +537,7 @@ impl Placement {
     // licon.9 with psdm.5a to p-diffusion, poly.4 to diffusion, and for a raised pad room for psdm to step round it
     pub fn pad_fits(&self, d: usize, pad: &Pad) -> bool {
         let lines_clear = self.gates.iter().enumerate().filter(|(e, _)| *e != d).all(|(_, x)| {
-            let line = Rect::new(x - GATE_LENGTH / 2, 0, x + GATE_LENGTH / 2, crate::geometry::HEIGHT);
+            let line = Rect::new(x - GATE_LENGTH / 2, 0, x + GATE_LENGTH / 2, HEIGHT);
             distance(&line, &pad.poly) >= POLY_SPACE as f64
         });
         let edges = pad.poly.x0 >= POLY_TO_EDGE

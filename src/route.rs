@@ -1,58 +1,11 @@
-use crate::geometry::Rect;
-use crate::place::{Placement, Strip};
+use crate::place::{Placement, Slot, Strip};
+use crate::rules::{
+    gap, Column, Rect, LI_ENCLOSURE, LI_SPACE, LI_WIDTH, PIN_TRACK_ROWS, RAIL_HIGH, RAIL_LI, RAIL_LOW, ROW_Y, TRACK_PITCH, TRACK_X0,
+};
 use crate::smt::{self, SolveError};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::Path;
-
-// Routing rows, in nm: the two rails, two contact rows in the nfet strip, a row of li1 in the channel
-// under the polysilicon pads, and three contact rows in the pfet strip. Neighbouring rows keep li.3
-// between their squares; pads, tabs and squares of neighbouring columns are held apart pair by pair.
-pub const ROW_Y: [i64; 8] = [0, 360, 700, 1040, 1620, 1960, 2300, 2720];
-pub const RAIL_LOW: usize = 0;
-pub const RAIL_HIGH: usize = 7;
-pub const CHANNEL_ROW: usize = 3;
-pub const NFET_ROWS: [usize; 2] = [1, 2];
-pub const PFET_ROWS: [usize; 3] = [4, 5, 6];
-
-pub const LI_WIDTH: i64 = 170; // li.1
-pub const LI_SPACE: i64 = 170; // li.3
-pub const LI_ENCLOSURE: i64 = 80; // li.5
-// the rails' li1, 0.17 um across each cell edge
-const RAIL_LI: i64 = crate::geometry::RAIL_LI;
-pub const TRACK_X0: i64 = 230;
-pub const TRACK_PITCH: i64 = 460;
-pub const PIN_TRACK_ROWS: [i64; 6] = [510, 850, 1190, 1530, 1870, 2210];
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
-pub enum Column {
-    Left,
-    Contact(usize),
-    Split(usize),
-    Gate(usize),
-    Cross(usize),
-    Right,
-}
-
-// The nets of one diffusion slot: one where the strip runs on, two where it breaks
-#[derive(Clone, Debug, PartialEq, Eq)]
-pub enum Slot {
-    Through(String),
-    Broken(String, String),
-}
-
-impl Slot {
-    pub fn is_broken(&self) -> bool {
-        matches!(self, Slot::Broken(..))
-    }
-
-    pub fn regions(&self) -> Vec<&str> {
-        match self {
-            Slot::Through(net) => vec![net],
-            Slot::Broken(left, right) => vec![left, right],
-        }
-    }
-}
 
 // Slots where a strip breaks
 pub fn broken(slots: &[Slot]) -> BTreeSet<usize> {
@@ -183,12 +136,6 @@ enum Kind {
     PolyPad,
     Rail,
     Tab(String, i64, i64),
-}
-
-pub fn gap(a: &Rect, b: &Rect) -> (i64, i64) {
-    let dx = (a.x0 - b.x1).max(b.x0 - a.x1).max(0);
-    let dy = (a.y0 - b.y1).max(b.y0 - a.y1).max(0);
-    (dx, dy)
 }
 
 // li.3 as Magic checks it: a clash when both gaps are under the spacing (touching shapes merge)
@@ -802,6 +749,7 @@ pub fn picture(routing: &Routing) -> String {
 mod tests {
     use super::*;
     use crate::place::{self, RowSpec};
+    use crate::rules::{CHANNEL_ROW, NFET_ROWS, PFET_ROWS};
 
     // A grid for a request with one width a strip, at the given pitches and site count
     fn grid_of(request: &Request, nfet: i64, pfet: i64, tight: bool, pitches: &[i64], sites: i64) -> Grid {
