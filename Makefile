@@ -16,7 +16,10 @@ all: library
 
 library: cells verilog peer-benches build/lib/restick_stub.lib block
 
-$(VENV)/bin/python: python/requirements.txt
+# The venv's python is a symlink to the machine's interpreter, which touch would follow, and any other
+# venv made on the machine would then make our layouts look stale. A stamp of our own stands in for it.
+PYTHON_READY := $(VENV)/installed
+$(PYTHON_READY): python/requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r python/requirements.txt
 	touch $@
@@ -27,7 +30,7 @@ $(RESTICK): $(SOURCES)
 # layout
 cells: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/cells.toml python/restick_smt.py $(RESTICK) $(VENV)/bin/python
+build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/cells.toml python/restick_smt.py $(RESTICK) $(PYTHON_READY)
 	$(RESTICK) build $*
 
 # views
@@ -52,12 +55,11 @@ views: cells verilog peer-benches
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 	cp $(CELLS:%=build/bench/peer_%.sp) bench/
 
-# one arc of peer_re_oai21_1 again, in a deck written by hand, timed and integrated from the raw waveforms.
-# signoff sim exits 1 when a row is missed, which re_oai21_1_delay is, so its status is ignored here;
-# its folder is emptied first, and hand_check.py fails on a missing or short log
+# one arc of peer_re_oai21_1 again, in a deck written by hand, timed and integrated from the raw waveforms
 PEER_CHECK_RUN := build/signoff/peer-check/spec/peer_re_oai21_1/tt_cload_5f_tin_50p
 peer-check: bench/peer_re_oai21_1.sp
-	-signoff sim signoff/restick.toml peer_re_oai21_1 --corner tt --at cload=5f --at tin=50p --out build/signoff/peer-check -j 1
+	rm -rf build/signoff/peer-check
+	signoff sim signoff/restick.toml peer_re_oai21_1 --corner tt --at cload=5f --at tin=50p --out build/signoff/peer-check -j 1
 	python3 bench/hand_check.py $(PEER_CHECK_RUN) --run build/peer-check
 
 # the peer benches of the last whole signoff run, per cell and corner
@@ -75,7 +77,7 @@ widths: $(WIDTH_CELLS:%=build/widths/gds/%.gds)
 $(WIDTH_SOURCES) &: $(CELLS:%=cells/%.cdl) cells/cells.toml $(RESTICK)
 	$(RESTICK) variants $(CELLS)
 
-build/widths/gds/%.gds build/widths/lef/%.lef: build/widths/cells/%.cdl build/widths/cells/cells.toml python/restick_smt.py $(RESTICK) $(VENV)/bin/python
+build/widths/gds/%.gds build/widths/lef/%.lef: build/widths/cells/%.cdl build/widths/cells/cells.toml python/restick_smt.py $(RESTICK) $(PYTHON_READY)
 	$(RESTICK) --cells build/widths/cells --build build/widths build $*
 
 # re_oai21_1_wmin's 0.36 um nfets through every input state, with the kit's older ngspice models:
@@ -92,7 +94,7 @@ least-width: build/widths/gds/$(LEAST_WIDTH_CELL).gds build/widths/cells/cells.t
 # a drawn diffusion break: case_oai222 needs one in every form, drawn checks only (signoff/breaks.toml)
 breaks: build/breaks/gds/case_oai222.gds
 
-build/breaks/gds/%.gds build/breaks/lef/%.lef: tests/cases/%.cdl tests/cases/cells.toml python/restick_smt.py $(RESTICK) $(VENV)/bin/python
+build/breaks/gds/%.gds build/breaks/lef/%.lef: tests/cases/%.cdl tests/cases/cells.toml python/restick_smt.py $(RESTICK) $(PYTHON_READY)
 	$(RESTICK) --cells tests/cases --build build/breaks build $*
 
 include block/block.mk
@@ -103,7 +105,7 @@ check-views: cells
 	$(KLAYOUT_PYTHON) tests/views/mag_matches_gds.py $(foreach c,$(CELLS),build/$(c)/$(c).mag build/gds/$(c).gds)
 	$(KLAYOUT_PYTHON) tests/views/mag_matches_gds_test.py
 
-test: $(VENV)/bin/python
+test: $(PYTHON_READY)
 	cargo test --locked
 	python3 tests/bench/case_c1_rise_test.py
 	python3 tests/bench/case_mux2i_pulse_test.py
@@ -118,7 +120,7 @@ test-checker:
 
 # the engine on every form of every cell and case, with brute force beside it; a benchmark, not a test
 BENCH_CASES := case_f_5_6 case_slide54 case_a_bc_d case_mux2i_dual case_mux2i_kit case_four_odd case_aoi21_2 case_oai222 case_two_inverters case_aoi221_c1_folded
-bench-engine: $(RESTICK) $(VENV)/bin/python
+bench-engine: $(RESTICK) $(PYTHON_READY)
 	cargo build --locked --quiet --release
 	$(CARGO_TARGET_DIR)/release/restick --time forms $(CELLS)
 	$(CARGO_TARGET_DIR)/release/restick --cells tests/cases --build build/cases --time forms $(BENCH_CASES)

@@ -122,5 +122,24 @@ def test_the_bench_must_hold_the_arc():
     expect_error(hand_check.CheckError, lambda: hand_check.bench_figures(without, made_up_log(without)), "0 transitions of A1 falling")
 
 
+def test_a_missing_or_short_log_fails():
+    folder = os.path.join(ROOT, "build", "tests", "hand_check", "signoff_run")
+    os.makedirs(folder, exist_ok=True)
+    for name in ("run.log", "cells.spice"):
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
+    with open(os.path.join(folder, "cells.spice"), "w", encoding="utf-8") as handle:
+        handle.write("* no cells\n")
+    expect_error(hand_check.CheckError, lambda: hand_check.main([folder]), "has no run.log")
+
+    # the log of a run cut off before the A1 pairs, with every figure of the first pair only
+    with open(hand_check.BENCH, encoding="utf-8") as handle:
+        deck = handle.read()
+    lines = made_up_log(deck).splitlines()
+    with open(os.path.join(folder, "run.log"), "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines[:2 + 2 * 2 * 3]) + "\n")
+    expect_error(hand_check.peer.PeerError, lambda: hand_check.main([folder]), "the log has no")
+
+
 if __name__ == "__main__":
     run_tests([value for name, value in list(globals().items()) if name.startswith("test_")])
