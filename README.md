@@ -41,7 +41,7 @@ On a fresh machine, from the repository root:
 | Tool | Used for |
 |---|---|
 | signoff | the project's sign-off (DRC, abutment, LVS, extraction, LEF, originality, routed block, models, specification rows) |
-| Rust 1.95 with cargo | restick, using the gds21 and lef21 crates (3.0.0-pre.2, the version crates.io serves for both) |
+| Rust 1.95 with cargo | restick, using the gds21 and lef21 crates (3.0.0-pre.2, the version that the registry serves for both) |
 | Python 3 with venv | the z3 runner; `make` installs z3-solver 4.15.4.0 into build/venv |
 | OpenROAD flow scripts ($FLOW_HOME) | the routed block on the sky130hd platform |
 | sky130A ($PDK_ROOT) | the kit's rules, models and cells |
