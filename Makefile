@@ -80,16 +80,33 @@ $(WIDTH_SOURCES) &: $(CELLS:%=cells/%.cdl) cells/cells.toml $(RESTICK)
 build/widths/gds/%.gds build/widths/lef/%.lef: build/widths/cells/%.cdl build/widths/cells/cells.toml python/restick_smt.py $(RESTICK) $(PYTHON_READY)
 	$(RESTICK) --cells build/widths/cells --build build/widths build $*
 
-# re_oai21_1_wmin's 0.36 um nfets through every input state, with the kit's older ngspice models:
-# signoff's combined models have no nfet_01v8 bin below 0.42 um (signoff/pending, open:tool:least-nfet-width)
+# re_oai21_1_wmin, whose nfets are all 0.36 um special_nfet_01v8, through every input state with the
+# combined models at each corner of the limits file, from its schematic and from its extraction;
+# the kit's older ngspice models simulate the extraction a second time at tt
 LEAST_WIDTH_CELL := re_oai21_1_wmin
-LEAST_WIDTH_MODELS := $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice
+LEAST_WIDTH_NETLIST := build/least-width/extracted/$(LEAST_WIDTH_CELL).spice
+LEAST_WIDTH_SCHEMATIC := build/widths/cells/$(LEAST_WIDTH_CELL).cdl
+COMBINED_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+OLDER_MODELS := $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice
+LEAST_WIDTH_RUNS := extracted-tt extracted-ss schematic-tt schematic-ss older-tt
+LEAST_WIDTH = python3 bench/least_width.py $(LEAST_WIDTH_CELL) $(1) build/widths/cells/cells.toml $(2) \
+	--limits signoff/restick.limits.toml --corner $(3) --run build/least-width/$@ $(4)
 
-least-width: build/widths/gds/$(LEAST_WIDTH_CELL).gds build/widths/cells/cells.toml
-	rm -f build/least-width/extracted/$(LEAST_WIDTH_CELL).spice
-	signoff extract signoff/widths.toml $(LEAST_WIDTH_CELL) --out build/signoff/least-width --to build/least-width/extracted
-	python3 bench/least_width.py $(LEAST_WIDTH_CELL) build/least-width/extracted/$(LEAST_WIDTH_CELL).spice \
-		build/widths/cells/cells.toml "$(LEAST_WIDTH_MODELS)" tt --run build/least-width/run
+.PHONY: $(LEAST_WIDTH_RUNS:%=least-width-%)
+least-width: $(LEAST_WIDTH_RUNS:%=least-width-%)
+
+$(LEAST_WIDTH_NETLIST): build/widths/gds/$(LEAST_WIDTH_CELL).gds build/widths/cells/cells.toml
+	rm -f $@
+	signoff extract signoff/widths.toml $(LEAST_WIDTH_CELL) --out build/signoff/least-width --to $(dir $@)
+
+least-width-extracted-tt least-width-extracted-ss: least-width-extracted-%: $(LEAST_WIDTH_NETLIST)
+	$(call LEAST_WIDTH,$<,$(COMBINED_MODELS),$*)
+
+least-width-schematic-tt least-width-schematic-ss: least-width-schematic-%: $(LEAST_WIDTH_SCHEMATIC) build/widths/cells/cells.toml
+	$(call LEAST_WIDTH,$<,$(COMBINED_MODELS),$*,--schematic)
+
+least-width-older-tt: $(LEAST_WIDTH_NETLIST)
+	$(call LEAST_WIDTH,$<,$(OLDER_MODELS),tt)
 
 # a drawn diffusion break: case_oai222 needs one in every form, drawn checks only (signoff/breaks.toml)
 breaks: build/breaks/gds/case_oai222.gds

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Walks every input state of a cell's extracted netlist in ngspice and checks that its output settles near the rail."""
+"""Walks every input state of a cell's netlist in ngspice at one corner and checks that its output settles near the rail."""
 
 import argparse
 import math
@@ -9,10 +9,9 @@ import subprocess
 import sys
 import tomllib
 
-VDD = 1.8
 MARGIN = 0.1
-TEMPERATURE = 25
-SUPPLIES = {"VPWR": VDD, "VPB": VDD, "VGND": 0.0, "VNB": 0.0}
+HIGH_SUPPLIES = ("VPWR", "VPB")
+SUPPLIES = HIGH_SUPPLIES + ("VGND", "VNB")
 HOLD = 2e-9
 EDGE = 20e-12
 SETTLED = 0.1e-9
@@ -165,30 +164,71 @@ def check_ports(ports, inputs, output):
         raise BenchError(f"output {output} is also an input of the function")
 
 
+def read_corner(limits, name):
+    """The [[corner]] of the limits file with this name: its model section, vdd and temperature."""
+    try:
+        with open(limits, "rb") as handle:
+            corners = tomllib.load(handle).get("corner")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{limits}: {error}") from error
+    found = [corner for corner in corners or [] if isinstance(corner, dict) and corner.get("name") == name]
+    if len(found) != 1:
+        raise BenchError(f"{limits}: {len(found)} corners named {name}, expected one")
+    corner = found[0]
+    for key, kind in (("process", str), ("vdd", (int, float)), ("temp", (int, float))):
+        if not isinstance(corner.get(key), kind) or isinstance(corner.get(key), bool):
+            raise BenchError(f"{limits}: corner {name} has no {key}")
+    if not 0 < corner["vdd"] < 5:
+        raise BenchError(f"{limits}: corner {name} has vdd {corner['vdd']}")
+    return corner["process"], float(corner["vdd"]), float(corner["temp"])
+
+
+# The kit's devices are subcircuits in the combined models, so a schematic's M cards are called as X cards
+def schematic_netlist(source, target):
+    try:
+        with open(source, encoding="utf-8") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"schematic {source}: {error}") from error
+    lines = [f"* {source} with each transistor called as the kit's subcircuit"]
+    devices = 0
+    for line in text.splitlines():
+        if line.startswith(("m", "M")):
+            lines.append("X" + line)
+            devices += 1
+        else:
+            lines.append(line)
+    if not devices:
+        raise BenchError(f"schematic {source}: no transistor")
+    with open(target, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 # deck
 def states_of(inputs):
     count = len(inputs)
     return [tuple(bool(index >> (count - 1 - bit) & 1) for bit in range(count)) for index in range(2 ** count)]
 
 
-def waveform(levels):
+def waveform(levels, vdd):
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         points.append((index * HOLD, levels[index - 1]))
         points.append((index * HOLD + EDGE, levels[index]))
-    return " ".join(f"{time:.6g} {VDD if level else 0}" for time, level in points)
+    return " ".join(f"{time:.6g} {vdd if level else 0}" for time, level in points)
 
 
-def write_deck(path, cell, ports, inputs, output, states, netlist, library, section):
-    lines = [f"* least-width bench: {cell} over {len(states)} input states, {section}, {TEMPERATURE} C, {VDD} V",
+def write_deck(path, cell, ports, inputs, output, states, netlist, library, corner):
+    section, vdd, temperature = corner
+    lines = [f"* least-width bench: {cell} over {len(states)} input states, {section}, {temperature:g} C, {vdd:g} V",
              f'.lib "{os.path.abspath(library)}" {section}',
              f'.include "{os.path.abspath(netlist)}"',
-             f".temp {TEMPERATURE}",
+             f".temp {temperature:g}",
              ".options seed=1"]
-    for name, level in SUPPLIES.items():
-        lines.append(f"v{name.lower()} {name.lower()} 0 {level}")
+    for name in SUPPLIES:
+        lines.append(f"v{name.lower()} {name.lower()} 0 {vdd if name in HIGH_SUPPLIES else 0:g}")
     for position, name in enumerate(inputs):
-        lines.append(f"v{name.lower()} {name.lower()} 0 pwl({waveform([state[position] for state in states])})")
+        lines.append(f"v{name.lower()} {name.lower()} 0 pwl({waveform([state[position] for state in states], vdd)})")
     lines.append(f"xcell {' '.join(port.lower() for port in ports)} {cell}")
     lines.append(f"cload {output.lower()} 0 {LOAD:g}")
     lines.append(f".tran {STEP:g} {len(states) * HOLD:g}")
@@ -254,28 +294,38 @@ def simulate(deck, folder, ngspice):
 
 # the check
 def run(arguments):
-    needed = ((arguments.netlist, "netlist"), (arguments.cells, "cells file"), (arguments.library, "model library"))
+    needed = ((arguments.netlist, "netlist"), (arguments.cells, "cells file"), (arguments.library, "model library"),
+              (arguments.limits, "limits file"))
     for path, what in needed:
         if not os.path.isfile(path):
             raise BenchError(f"no {what} {path}")
+    corner = read_corner(arguments.limits, arguments.corner)
+    section, vdd, temperature = corner
     tree, function, output = read_cell(arguments.cells, arguments.cell)
-    ports = read_ports(arguments.netlist, arguments.cell)
+
+    os.makedirs(arguments.run, exist_ok=True)
+    for name in ("deck.sp", "ngspice.log", "schematic.spice"):
+        if os.path.exists(os.path.join(arguments.run, name)):
+            os.remove(os.path.join(arguments.run, name))
+    netlist = arguments.netlist
+    if arguments.schematic:
+        netlist = os.path.join(arguments.run, "schematic.spice")
+        schematic_netlist(arguments.netlist, netlist)
+    ports = read_ports(netlist, arguments.cell)
     check_ports(ports, names_in(tree), output)
     by_upper = {name.upper(): name for name in names_in(tree)}
     inputs = [port for port in ports if port.upper() in by_upper]
     states = states_of(inputs)
 
-    os.makedirs(arguments.run, exist_ok=True)
     deck = os.path.join(arguments.run, "deck.sp")
-    for name in ("deck.sp", "ngspice.log"):
-        if os.path.exists(os.path.join(arguments.run, name)):
-            os.remove(os.path.join(arguments.run, name))
-    write_deck(deck, arguments.cell, ports, inputs, output, states, arguments.netlist, arguments.library,
-               arguments.section)
+    write_deck(deck, arguments.cell, ports, inputs, output, states, netlist, arguments.library, corner)
     levels = parse_levels(simulate(deck, arguments.run, arguments.ngspice), len(states))
 
-    high, low = (1 - MARGIN) * VDD, MARGIN * VDD
-    print(f"{arguments.cell}: {output} = {function}, section {arguments.section}, {TEMPERATURE} C, VDD {VDD:.2f} V")
+    high, low = (1 - MARGIN) * vdd, MARGIN * vdd
+    source = "schematic" if arguments.schematic else "netlist"
+    print(f"{arguments.cell} ({source} {arguments.netlist}): {output} = {function}")
+    print(f"corner {arguments.corner}: {os.path.basename(os.path.dirname(arguments.library)) or arguments.library} "
+          f"models, section {section}, {temperature:g} C, VDD {vdd:.2f} V")
     print(f"a 1 must settle above {high:.3f} V and a 0 below {low:.3f} V")
     print(" ".join(f"{name:>3}" for name in inputs) + f" {output:>3}  level (V)")
     missed = 0
@@ -296,10 +346,12 @@ def run(arguments):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell")
-    parser.add_argument("netlist", help="the cell's extracted netlist")
+    parser.add_argument("netlist", help="the cell's extracted netlist, or its CDL with --schematic")
     parser.add_argument("cells", help="cells.toml that gives the cell's function")
-    parser.add_argument("library", help="model library for .lib")
-    parser.add_argument("section", help="section of the model library, such as tt")
+    parser.add_argument("library", help="model library for .lib, whose sections are named as the corners' processes")
+    parser.add_argument("--limits", required=True, help="limits file whose [[corner]] gives process, vdd and temp")
+    parser.add_argument("--corner", required=True, help="name of that corner, such as tt")
+    parser.add_argument("--schematic", action="store_true", help="the netlist is a CDL whose M cards call the kit's devices")
     parser.add_argument("--run", help="run folder (default build/least-width/CELL)")
     parser.add_argument("--ngspice", default="ngspice")
     arguments = parser.parse_args()

@@ -1,7 +1,7 @@
 use crate::checker;
 use crate::config::CellSpec;
 use crate::graph::{Graph, ReadBack, Tree};
-use crate::netlist::{Polarity, Subckt, NFET_MODEL, PFET_MODEL};
+use crate::netlist::{self, Polarity, Subckt};
 use crate::order::{self, Order, Problem};
 use crate::smt;
 use std::collections::BTreeMap;
@@ -211,7 +211,7 @@ pub fn netlist_text(cell: &Subckt, form: &Form) -> String {
     let mut s = String::new();
     for (index, d) in cell.devices.iter().enumerate() {
         let (a, b) = &form.ends[&index];
-        let model = if d.polarity == Polarity::N { NFET_MODEL } else { PFET_MODEL };
+        let model = netlist::model(d.polarity, d.width);
         writeln!(s, "{} {} {} {} {} {} w={} l={}", d.name, a, d.gate, b, d.body, model, d.width, d.length).unwrap();
     }
     s

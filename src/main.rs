@@ -400,7 +400,12 @@ mod tests {
         let cases = [
             ("length", cdl.replacen("w=0.65 l=0.15", "w=0.65 l=0.1504", 1), "re_oai21_1.cdl:8:", "l=0.1504"),
             ("off_grid", cdl.replacen("w=0.65 l=0.15", "w=0.652 l=0.15", 1), "re_oai21_1.cdl:8:", "off the 0.005 um grid"),
-            ("narrow", cdl.replacen("w=0.65 l=0.15", "w=0.355 l=0.15", 1), "re_oai21_1.cdl:8:", "outside 0.360 to 0.650 um"),
+            (
+                "narrow",
+                cdl.replacen("sky130_fd_pr__nfet_01v8 w=0.65 l=0.15", "sky130_fd_pr__special_nfet_01v8 w=0.355 l=0.15", 1),
+                "re_oai21_1.cdl:8:",
+                "outside 0.360 to 0.650 um",
+            ),
             ("wide", cdl.replacen("w=1.0 l=0.15", "w=1.005 l=0.15", 1), "re_oai21_1.cdl:4:", "outside 0.420 to 1.000 um"),
             ("function", cdl.replace("MN2 Y B1 na", "MN2 Y A1 na"), "re_oai21_1.cdl:2:", "differs"),
             ("bridge", bridge, "re_oai21_1.cdl:2:", "does not reduce"),

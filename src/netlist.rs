@@ -19,7 +19,22 @@ impl fmt::Display for Polarity {
 }
 
 pub const NFET_MODEL: &str = "sky130_fd_pr__nfet_01v8";
+pub const SPECIAL_NFET_MODEL: &str = "sky130_fd_pr__special_nfet_01v8";
 pub const PFET_MODEL: &str = "sky130_fd_pr__pfet_01v8_hvt";
+
+// The combined models bin nfet_01v8 from 0.42 um and special_nfet_01v8 below it, at L = 0.15 um.
+// A narrower nfet is written special_nfet_01v8, as the kit's netlist and Magic's extraction name it.
+pub fn special_nfet_below() -> Decimal {
+    Decimal::new(42, 2)
+}
+
+pub fn model(polarity: Polarity, width: Decimal) -> &'static str {
+    match polarity {
+        Polarity::P => PFET_MODEL,
+        Polarity::N if width < special_nfet_below() => SPECIAL_NFET_MODEL,
+        Polarity::N => NFET_MODEL,
+    }
+}
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Device {
@@ -134,13 +149,13 @@ pub fn parse_cdl(path: &Path, text: &str) -> Result<Vec<Subckt>, String> {
                 return Err(fail(path, line, "a transistor needs drain, gate, source, body and model"));
             }
             let polarity = match positional[4] {
-                NFET_MODEL => Polarity::N,
+                NFET_MODEL | SPECIAL_NFET_MODEL => Polarity::N,
                 PFET_MODEL => Polarity::P,
                 other => {
                     return Err(fail(
                         path,
                         line,
-                        &format!("model {} is not {} or {}", other, NFET_MODEL, PFET_MODEL),
+                        &format!("model {} is not {}, {} or {}", other, NFET_MODEL, SPECIAL_NFET_MODEL, PFET_MODEL),
                     ))
                 }
             };
@@ -170,6 +185,20 @@ pub fn parse_cdl(path: &Path, text: &str) -> Result<Vec<Subckt>, String> {
                 length: length.ok_or_else(|| fail(path, line, "missing l="))?,
                 line,
             };
+            let named = model(device.polarity, device.width);
+            if positional[4] != named {
+                return Err(fail(
+                    path,
+                    line,
+                    &format!(
+                        "{} w={} must be written {}, because the combined models bin special_nfet_01v8 below {} um and nfet_01v8 from it",
+                        positional[4],
+                        device.width,
+                        named,
+                        special_nfet_below()
+                    ),
+                ));
+            }
             if cell.devices.iter().any(|d| d.name == device.name) {
                 return Err(fail(path, line, &format!("device {} named twice", device.name)));
             }
@@ -232,6 +261,24 @@ mod tests {
     fn unknown_model_fails() {
         let error = parse_cdl(Path::new("m.cdl"), ".SUBCKT x A\nMN0 Y A VGND VNB nokit_nfet w=1 l=0.15\n.ENDS\n").unwrap_err();
         assert!(error.contains("m.cdl:2:") && error.contains("nokit_nfet"), "{}", error);
+    }
+
+    fn nfet(model: &str, width: &str) -> Result<Vec<Subckt>, String> {
+        parse_cdl(Path::new("n.cdl"), &format!(".SUBCKT x A Y\n* narrow\nMN0 Y A VGND VNB {} w={} l=0.15\n.ENDS\n", model, width))
+    }
+
+    #[test]
+    fn narrow_nfet_is_special_nfet() {
+        for (model, width) in [(SPECIAL_NFET_MODEL, "0.36"), (SPECIAL_NFET_MODEL, "0.415"), (NFET_MODEL, "0.42"), (NFET_MODEL, "420n")] {
+            let cells = nfet(model, width).unwrap_or_else(|e| panic!("{} w={}: {}", model, width, e));
+            assert_eq!(cells[0].devices[0].polarity, Polarity::N);
+            assert_eq!(super::model(Polarity::N, cells[0].devices[0].width), model);
+        }
+        for (model, width, named) in [(NFET_MODEL, "0.415", SPECIAL_NFET_MODEL), (NFET_MODEL, "0.36", SPECIAL_NFET_MODEL), (SPECIAL_NFET_MODEL, "0.42", NFET_MODEL), (SPECIAL_NFET_MODEL, "0.65", NFET_MODEL)] {
+            let error = nfet(model, width).unwrap_err();
+            assert!(error.starts_with("n.cdl:3:") && error.contains(&format!("must be written {}", named)), "{}", error);
+        }
+        assert_eq!(model(Polarity::P, Decimal::new(36, 2)), PFET_MODEL);
     }
 
     #[test]

@@ -38,14 +38,37 @@ output = "Y"
 NO_MODELS = """* no models: the stand-ins are behavioural
 .lib tt
 .endl tt
+.lib ss
+.endl ss
 """
 
-# One 0.36 um nfet_01v8, which the combined models have no bin for. Magic extracts such an nfet in a
-# standard cell as special_nfet_01v8, which they do bin, so this case keeps the schematic's name.
+# An inverter at the least widths, written as a schematic. The combined models bin special_nfet_01v8
+# from 0.36 um and nfet_01v8 only from 0.42 um, so the misnamed copy must fail.
 INVERTER = """* inverter at the least widths
-.subckt case_inv_least A VGND VNB VPB VPWR Y
-X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.36 l=0.15
-X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.SUBCKT case_inv_least A VGND VNB VPB VPWR Y
+MN0 Y A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ENDS
+"""
+MISNAMED_INVERTER = INVERTER.replace("special_nfet_01v8", "nfet_01v8")
+
+LIMITS = """[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 25
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.6
+temp = -40
+"""
+
+# Y sits at a fixed {high} volts where the condition holds, whatever VPWR is
+STAND_IN_VOLTS = """* stand-in for {cell} with a fixed high level
+.subckt {cell} A1 A2 B1 VGND VNB VPB VPWR Y
+bout Y VGND v = {condition} ? {high} : 0
 .ends
 """
 
@@ -54,25 +77,40 @@ def stand_in(high=1.0, low=0.0, condition=OAI21_HIGH, cell=CELL):
     return STAND_IN.format(cell=cell, condition=condition, high=high, low=low)
 
 
-def bench(netlist, function=OAI21, cell=CELL, library=None, ngspice=None, toml=None, program=None):
-    """Run the bench in a fresh folder; return its exit code and what it printed."""
+last_deck = []
+
+
+def bench(netlist, function=OAI21, cell=CELL, library=None, ngspice=None, toml=None, program=None, corner="tt",
+          limits=LIMITS, schematic=False):
+    """Run the bench in a fresh folder; return its exit code and what it printed. The deck and any
+    schematic netlist that the bench wrote are kept in last_deck."""
+    last_deck.clear()
     with tempfile.TemporaryDirectory() as folder:
         paths = {}
         toml = toml or CELLS_TOML.format(cell=cell, function=function)
-        files = (("cell.spice", netlist), ("cells.toml", toml), ("models.lib", NO_MODELS), ("ngspice", ngspice))
+        files = (("cell.spice", netlist), ("cells.toml", toml), ("models.lib", NO_MODELS), ("ngspice", ngspice),
+                 ("limits.toml", limits))
         for name, text in files:
             if text is not None:
                 paths[name] = os.path.join(folder, name)
                 with open(paths[name], "w", encoding="utf-8") as handle:
                     handle.write(text)
         command = [sys.executable, BENCH, cell, paths.get("cell.spice", os.path.join(folder, "missing.spice")),
-                   paths["cells.toml"], library or paths["models.lib"], "tt", "--run", os.path.join(folder, "run")]
+                   paths["cells.toml"], library or paths["models.lib"],
+                   "--limits", paths.get("limits.toml", os.path.join(folder, "missing.toml")), "--corner", corner,
+                   "--run", os.path.join(folder, "run")]
+        if schematic:
+            command.append("--schematic")
         if ngspice is not None:
             os.chmod(paths["ngspice"], 0o755)
             command += ["--ngspice", paths["ngspice"]]
         if program is not None:
             command += ["--ngspice", program]
         result = subprocess.run(command, capture_output=True, text=True, check=False)
+        for name in ("deck.sp", "schematic.spice"):
+            if os.path.exists(os.path.join(folder, "run", name)):
+                with open(os.path.join(folder, "run", name), encoding="utf-8") as handle:
+                    last_deck.append(handle.read())
     return result.returncode, result.stdout + result.stderr
 
 
@@ -250,14 +288,54 @@ def test_missing_ngspice_fails():
     fails(bench(stand_in(), program=os.path.join(ROOT, "build", "nokit", "ngspice")), "cannot start")
 
 
-def test_combined_models_refuse_a_036_um_nfet_01v8():
+def combined_library():
     library = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     assert os.path.isfile(library), f"no combined library at {library}"
+    return library
+
+
+def test_combined_models_refuse_a_036_um_nfet_01v8():
     toml = CELLS_TOML.format(cell="case_inv_least", function="!A")
-    code, output = bench(INVERTER, cell="case_inv_least", library=library, toml=toml)
+    code, output = bench(MISNAMED_INVERTER, cell="case_inv_least", library=combined_library(), toml=toml, schematic=True)
     assert code != 0, output
     assert "FAIL case_inv_least" in output and "PASS" not in output, output
     assert "could not find a valid modelname" in output, output
+
+
+def test_combined_models_take_a_036_um_special_nfet_at_both_corners():
+    toml = CELLS_TOML.format(cell="case_inv_least", function="!A")
+    for corner, vdd in (("tt", 1.8), ("ss", 1.6)):
+        code, output = bench(INVERTER, cell="case_inv_least", library=combined_library(), toml=toml, schematic=True,
+                             corner=corner)
+        assert code == 0 and "PASS case_inv_least" in output, output
+        levels = [float(line.split()[2]) for line in output.splitlines() if re.match(r"^\s*[01]\s+[01]\s+-?[0-9.]+\s+ok$", line)]
+        assert len(levels) == 2 and abs(levels[0] - vdd) < 0.01 and abs(levels[1]) < 0.01, output
+        assert "\nXMN0 Y A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n" in last_deck[1], last_deck
+
+
+def test_schematic_without_a_transistor_fails():
+    fails(bench(stand_in(), schematic=True), "no transistor")
+
+
+def test_slow_corner_takes_its_own_vdd_and_temperature():
+    passes(bench(stand_in(high=0.91), corner="ss"))
+    assert ".temp -40\n" in last_deck[0] and "vvpwr vpwr 0 1.6\n" in last_deck[0] and ".lib" in last_deck[0], last_deck[0]
+    assert " ss\n" in last_deck[0].splitlines()[1] + "\n", last_deck[0]
+
+
+def test_high_level_is_judged_against_the_corners_vdd():
+    # 0.9 of 1.6 V is 1.44 V and 0.9 of 1.8 V is 1.62 V
+    passes(bench(STAND_IN_VOLTS.format(cell=CELL, condition=OAI21_HIGH, high=1.45), corner="ss"))
+    fails(bench(STAND_IN_VOLTS.format(cell=CELL, condition=OAI21_HIGH, high=1.43), corner="ss"), "5 of 8")
+    fails(bench(STAND_IN_VOLTS.format(cell=CELL, condition=OAI21_HIGH, high=1.45), corner="tt"), "5 of 8")
+
+
+def test_missing_or_garbled_corner_fails():
+    fails(bench(stand_in(), corner="ff"), "0 corners named ff")
+    fails(bench(stand_in(), limits=None), "no limits file")
+    fails(bench(stand_in(), limits=LIMITS.replace("vdd = 1.6", "vdd = 1.6.0")), "limits.toml")
+    fails(bench(stand_in(), limits=LIMITS.replace("vdd = 1.6\n", ""), corner="ss"), "corner ss has no vdd")
+    fails(bench(stand_in(), limits=LIMITS + LIMITS.split("\n\n")[1], corner="ss"), "2 corners named ss")
 
 
 def test_functions_read_with_precedence():
@@ -284,4 +362,7 @@ if __name__ == "__main__":
                test_level_printed_twice_fails, test_error_with_exit_zero_fails, test_nonzero_exit_fails,
                test_crash_fails, test_empty_output_fails, test_missing_ngspice_fails,
                test_combined_models_refuse_a_036_um_nfet_01v8,
+               test_combined_models_take_a_036_um_special_nfet_at_both_corners,
+               test_schematic_without_a_transistor_fails, test_slow_corner_takes_its_own_vdd_and_temperature,
+               test_high_level_is_judged_against_the_corners_vdd, test_missing_or_garbled_corner_fails,
                test_functions_read_with_precedence])
