@@ -441,15 +441,16 @@ forms as well as widths.
        under a ``signoff`` check would have nothing failing under it, while
        the kit's combined models have no nfet_01v8 bin below 0.42 um.
      - Low
-     - The row open:tool:least-nfet-width uses the project's own key and
-       stands in the way of a release. A stand-in simulation of the width
-       sweep's 0.36 um variant with the kit's older models runs in CI, and
-       the README states the limit. Note that Magic extracts a 0.36 um nfet
-       as special_nfet_01v8, which the combined models do bin, so only a
-       schematic at that width fails to simulate (the note on the least
-       nfet width gives the runs).
-     - ``make least-width`` in .ci/run walks the truth table of the
-       extracted re_oai21_1_wmin with the older models at tt, and
-       tests/bench/least_width_test.py holds its own tests: a mid-rail
-       output, a missing netlist and the combined library must fail, and a
-       level just past 10% of a rail fails where one just inside passes.
+     - First a row of the project's own stood in the way of a release.
+       The third amendment (R26) replaced it. The combined models bin
+       special_nfet_01v8 from 0.36 to 0.42 um, the kit's netlist names its
+       narrow standard-cell nfets so and Magic extracts them so, and our
+       CDL now does the same. A schematic at 0.36 um therefore simulates
+       with the sign-off's own models, and the row is gone.
+     - ``make least-width`` in .ci/run walks the truth table of
+       re_oai21_1_wmin with the combined models at tt and ss, from its
+       schematic and from its extraction, and with the older models at tt
+       as a second simulation. tests/bench/least_width_test.py holds a
+       misnamed 0.36 um nfet_01v8 that must fail and a special_nfet_01v8
+       that must pass at both corners, and netlist::tests refuses each
+       wrong name just past 0.42 um in both directions.

@@ -28,7 +28,7 @@ On a fresh machine, from the repository root:
 | Lay out the width sweep (after `make test` or `make library`) | `make -k widths` |
 | One arc of peer_re_oai21_1 again, in a deck written by hand (after `make library`) | `make peer-check` |
 | The peer bench report of the last whole signoff run | `make peer-report` |
-| Simulate re_oai21_1_wmin's 0.36 um nfets in every input state | `make least-width` |
+| Simulate re_oai21_1_wmin's 0.36 um nfets in every input state, at tt and ss | `make -j least-width` |
 | Drawn checks of the width sweep | `signoff run signoff/widths.toml --only drc,abutment,lvs,lef` |
 | Build case_oai222, whose strip must break, and its drawn checks | `make breaks`, then `signoff run signoff/breaks.toml --only drc,abutment,lvs,lef` |
 | List every form of a cell with its breaks and output regions | `build/target/debug/restick forms CELL` |
@@ -58,7 +58,7 @@ Each cell is held against its sky130_fd_sc_hd peer by the bench peer_CELL, a dec
 
 The sizing loop will ask for widths that no committed cell uses, so every cell is also drawn at two other sets of widths. `restick variants` writes, from the cell's own CDL, NAME_wmin with every nfet at 0.36 um and every pfet at 0.42 um, and NAME_wmix with no two devices of a strip at one width, so that neighbours differ in any order. Each variant's subcircuit and top cell carry the variant's name. The variants are built under build/widths/ and get only the drawn checks (drc, abutment, lvs, lef) of signoff/widths.toml. They are no part of the library. A variant that restick cannot draw yet leaves no layout, and its rows in signoff/pending give the reason.
 
-The specification allows nfets from 0.36 um, but the sizing loop's least width is 0.42 um for both devices. `signoff` simulates with the kit's combined models, which have no nfet_01v8 or pfet_01v8_hvt bin below 0.42 um at L = 0.15 um, so ngspice stops with "could not find a valid modelname" on a schematic that holds a 0.36 um nfet_01v8. Magic extracts such an nfet as special_nfet_01v8, which the combined models do bin from 0.36 um, and `signoff sim` on the extracted re_oai21_1_wmin ran, so the floor can come down once the sizing loop, which scores extracted netlists, is built. Meanwhile CI runs `make least-width`, a small bench of our own that extracts re_oai21_1_wmin and checks with the kit's older ngspice models at tt that its output settles at the right rail in every input state. The row open:tool:least-nfet-width in signoff/pending stands in the way of a release for as long as the specification's range is not met. The note Least nfet width in doc/ gives the bench, its levels and the runs behind them.
+The specification allows nfets from 0.36 um and pfets from 0.42 um, and these are the least widths of the width sweep and of the sizing loop that is still to be built. The kit's combined models, which `signoff` simulates with, bin sky130_fd_pr__nfet_01v8 from 0.42 um and sky130_fd_pr__special_nfet_01v8 from 0.36 to 0.42 um at L = 0.15 um. The kit's own netlist names its narrow standard-cell nfets special_nfet_01v8, and Magic extracts them so. Our schematics follow the kit: restick reads and writes an nfet narrower than 0.42 um as special_nfet_01v8, and it refuses a special_nfet_01v8 at 0.42 um or wider, or an nfet_01v8 below 0.42 um, with the file and line. `make least-width` walks every input state of re_oai21_1_wmin, whose nfets are all 0.36 um, with the combined models at tt and ss, once from its schematic and once from its extraction, and simulates the extraction a second time with the kit's older ngspice models at tt. The note Least nfet width in doc/ gives the bench and its levels.
 
 ## Open items
 
