@@ -120,12 +120,16 @@ def read_cell(cells_toml, cell):
     return parse_function(text), text, output
 
 
-def read_ports(netlist, cell):
+def read_text(path, what):
     try:
-        with open(netlist, encoding="utf-8") as handle:
-            text = handle.read()
+        with open(path, encoding="utf-8") as handle:
+            return handle.read()
     except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"netlist {netlist}: {error}") from error
+        raise BenchError(f"{what} {path}: {error}") from error
+
+
+def read_ports(netlist, cell):
+    text = read_text(netlist, "netlist")
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -185,11 +189,7 @@ def read_corner(limits, name):
 
 # The kit's devices are subcircuits in the combined models, so a schematic's M cards are called as X cards
 def schematic_netlist(source, target):
-    try:
-        with open(source, encoding="utf-8") as handle:
-            text = handle.read()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"schematic {source}: {error}") from error
+    text = read_text(source, "schematic")
     lines = [f"* {source} with each transistor called as the kit's subcircuit"]
     devices = 0
     for line in text.splitlines():
