@@ -106,12 +106,16 @@ def evaluate(tree, values):
 
 
 # inputs
-def read_cell(cells_toml, cell):
+def read_toml(path):
     try:
-        with open(cells_toml, "rb") as handle:
-            cells = tomllib.load(handle)
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{cells_toml}: {error}") from error
+        raise BenchError(f"{path}: {error}") from error
+
+
+def read_cell(cells_toml, cell):
+    cells = read_toml(cells_toml)
     entry = cells.get(cell)
     if not isinstance(entry, dict) or not isinstance(entry.get("function"), str):
         raise BenchError(f"{cells_toml}: no function for {cell}")
@@ -170,11 +174,7 @@ def check_ports(ports, inputs, output):
 
 def read_corner(limits, name):
     """The [[corner]] of the limits file with this name: its model section, vdd and temperature."""
-    try:
-        with open(limits, "rb") as handle:
-            corners = tomllib.load(handle).get("corner")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{limits}: {error}") from error
+    corners = read_toml(limits).get("corner")
     found = [corner for corner in corners or [] if isinstance(corner, dict) and corner.get("name") == name]
     if len(found) != 1:
         raise BenchError(f"{limits}: {len(found)} corners named {name}, expected one")
