@@ -312,7 +312,8 @@ fn route_sites(
 }
 
 // At the site count that routed, tighter shapes are tried too, fewest widened slots first: a widened
-// slot adds diffusion, and with it capacitance, to the nets on either side
+// slot adds diffusion, and with it capacitance, to the nets on either side. A tighter shape is kept only
+// where its contacts hold as many licons as the routing found.
 fn tighten(place_spec: &place::CellSpec, request: &Request, work: &Path, attempt: usize, routed: Routing) -> Result<Routing, String> {
     let sites = routed.grid.place.width / SITE;
     let found_span = routed.grid.place.span;
@@ -336,7 +337,8 @@ fn tighten(place_spec: &place::CellSpec, request: &Request, work: &Path, attempt
         solved += 1;
         let route_file = work.join(format!("tighter{}_{}_{}.smt2", attempt, sites, v));
         match route::solve(&grid, request, &route_file, ROUTE_RLIMIT) {
-            Ok(r) => return Ok(r),
+            Ok(r) if r.short() <= routed.short() => return Ok(r),
+            Ok(_) => continue,
             Err(e) if e.failure == Failure::Unsat => continue,
             Err(e) => return Err(e.message),
         }
@@ -347,14 +349,27 @@ fn tighten(place_spec: &place::CellSpec, request: &Request, work: &Path, attempt
 fn draw(name: &str, attempt: usize, rows: &Rows, routing: &Routing, progress: &mut dyn FnMut(&str)) -> Result<CellLayout, String> {
     let layout = geometry::draw(name, &rows.gates, routing, &rows.request.pins)?;
     progress(&format!(
-        "{}: route {} width {} nm, slot pitches {} um, {} split slots, {} li1 squares",
+        "{}: route {} width {} nm, slot pitches {} um, {} split slots, {} li1 squares, {} diffusion licons, {} short of full stacks",
         name,
         attempt,
         layout.width,
         routing.grid.place.summary(),
         routing.grid.splits.len(),
-        routing.li_squares
+        routing.li_squares,
+        routing.licons(),
+        routing.short()
     ));
+    for contact in routing.stacks.iter().filter(|c| c.licons < c.full) {
+        progress(&format!(
+            "{}: route {} gives up {} of {} licons at {}: {}",
+            name,
+            attempt,
+            contact.full - contact.licons,
+            contact.full,
+            contact.label(),
+            contact.given_up.join(", ")
+        ));
+    }
     Ok(layout)
 }
 
@@ -393,8 +408,8 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
         let better = match &best {
             None => true,
             Some((o, r, l)) => {
-                (found.breaks, found.output_regions, layout.width, routing.li_squares)
-                    < (o.breaks, o.output_regions, l.width, r.li_squares)
+                (found.breaks, found.output_regions, layout.width, routing.short(), routing.li_squares)
+                    < (o.breaks, o.output_regions, l.width, r.short(), r.li_squares)
             }
         };
         if better {

@@ -107,7 +107,7 @@ fn build(o: &Options, name: &str) -> Result<(), String> {
     lef::write(&built.layout, &cell.ports, &outputs, &o.build.join("lef").join(format!("{}.lef", name)))?;
     let gates: Vec<String> = built.order.down.placed.iter().map(|p| built.down.edges[p.edge].gate.clone()).collect();
     let summary = format!(
-        "# Written by restick build\ncell = \"{}\"\n{}drive = {}\npull_down = \"{}\"\npull_up = \"{}\"\nstages = {:?}\nwidth_um = {:.3}\narea_um2 = {:.4}\ngates = {:?}\nnfet_row = {:?}\npfet_row = {:?}\nbreaks = {}\noutput_regions = {}\nforms = {}\nslot_pitches_um = \"{}\"\nwidened_slots = {}\nsplit_slots = {}\nli1_squares = {}\norders_tried = {}\n",
+        "# Written by restick build\ncell = \"{}\"\n{}drive = {}\npull_down = \"{}\"\npull_up = \"{}\"\nstages = {:?}\nwidth_um = {:.3}\narea_um2 = {:.4}\ngates = {:?}\nnfet_row = {:?}\npfet_row = {:?}\nbreaks = {}\noutput_regions = {}\nforms = {}\nslot_pitches_um = \"{}\"\nwidened_slots = {}\nsplit_slots = {}\nli1_squares = {}\nlicons = {}\nlicons_short = {}\ncontacts = {:?}\norders_tried = {}\n",
         name,
         spec.peer.as_ref().map(|p| format!("peer = \"{}\"\n", p)).unwrap_or_default(),
         spec.drive,
@@ -126,6 +126,9 @@ fn build(o: &Options, name: &str) -> Result<(), String> {
         built.routing.grid.place.widened(),
         built.routing.grid.splits.len(),
         built.routing.li_squares,
+        built.routing.licons(),
+        built.routing.short(),
+        built.routing.stacks.iter().map(|c| format!("{} {} of {}", c.label(), c.licons, c.full)).collect::<Vec<_>>(),
         built.tried
     );
     for (file, text) in [("summary.toml", summary), ("route.txt", route::picture(&built.routing))] {

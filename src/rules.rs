@@ -71,6 +71,19 @@ pub enum Column {
     Right,
 }
 
+impl Column {
+    pub fn label(&self) -> String {
+        match self {
+            Column::Left => "L".to_string(),
+            Column::Right => "R".to_string(),
+            Column::Contact(k) => format!("c{}", k),
+            Column::Split(k) => format!("s{}", k),
+            Column::Gate(k) => format!("g{}", k),
+            Column::Cross(k) => format!("x{}", k),
+        }
+    }
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub struct Rect {
     pub x0: i64,
