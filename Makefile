@@ -9,7 +9,7 @@ export RESTICK_PYTHON := $(VENV)/bin/python
 
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all library cells views verilog peer-benches peer-check peer-report widths least-width breaks test test-checker bench-engine check-views signoff clean
+.PHONY: all library cells views verilog peer-benches peer-check peer-report widths least-width breaks test test-checker bench-engine check-views licons signoff clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -122,6 +122,11 @@ check-views: cells
 	$(KLAYOUT_PYTHON) tests/views/mag_matches_gds.py $(foreach c,$(CELLS),build/$(c)/$(c).mag build/gds/$(c).gds)
 	$(KLAYOUT_PYTHON) tests/views/mag_matches_gds_test.py
 
+# diffusion licons counted in each cell's GDS, against the count in its summary and the kit peer's
+KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+licons: cells
+	$(KLAYOUT_PYTHON) bench/licons.py report --build build --kit $(KIT_GDS) --out build/reports/licons.md $(CELLS)
+
 test: $(PYTHON_READY)
 	cargo test --locked
 	python3 tests/bench/case_c1_rise_test.py
@@ -130,6 +135,7 @@ test: $(PYTHON_READY)
 	python3 tests/bench/peer_test.py
 	python3 tests/bench/hand_check_test.py
 	python3 tests/bench/peer_report_test.py
+	$(KLAYOUT_PYTHON) tests/bench/licons_test.py
 
 # the Euler checker's tests alone, which the planted checker fault must make fail
 test-checker:

@@ -28,6 +28,7 @@ On a fresh machine, from the repository root:
 | Lay out the width sweep (after `make test` or `make library`) | `make -k widths` |
 | One arc of peer_re_oai21_1 again, in a deck written by hand (after `make library`) | `make peer-check` |
 | The peer bench report of the last whole signoff run | `make peer-report` |
+| Count each cell's diffusion licons in its GDS, against the build's count and the kit peer's (after `make library`) | `make licons` |
 | Simulate re_oai21_1_wmin's 0.36 um nfets in every input state, at tt and ss | `make -j least-width` |
 | Drawn checks of the width sweep | `signoff run signoff/widths.toml --only drc,abutment,lvs,lef` |
 | Build case_oai222, whose strip must break, and its drawn checks | `make breaks`, then `signoff run signoff/breaks.toml --only drc,abutment,lvs,lef` |
