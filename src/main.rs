@@ -292,6 +292,14 @@ fn main() -> ExitCode {
     }
 }
 
+// Whether signoff/pending lists a miss of the project's own tests under this name
+#[cfg(test)]
+pub fn listed(name: &str) -> bool {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {}", path.display(), e));
+    text.lines().any(|l| l.split_whitespace().next() == Some(name))
+}
+
 // A folder of build/test for one test, emptied first, so no test reads what an earlier run left
 #[cfg(test)]
 pub fn test_folder(name: &str) -> PathBuf {

@@ -703,6 +703,39 @@ mod tests {
         assert_eq!(placed.rows[&(Column::Contact(1), Strip::N)], vec![1, 2]);
     }
 
+    // licon.1, licon.2 and licon.5a in y: n licons fit a strip of width w where 0.34 n - 0.17 + 0.08 <= w
+    fn licons_allowed(width: i64) -> usize {
+        ((width - 2 * ENCLOSE_TIGHT + CONTACT) / (2 * CONTACT)) as usize
+    }
+
+    // Every width of each strip on the 0.005 um grid, at an inner contact where x holds licon.5c with room to
+    // spare. The pfet rows sit 0.10 um under the strip's top so that li1 0.08 um past the top licon keeps li.3
+    // from the VPWR rail, so a pfet strip 0.04 to 0.055 um short of a whole number of licon pitches holds one
+    // licon fewer than the rules allow.
+    #[test]
+    fn contact_rows_hold_what_the_licon_rules_allow() {
+        assert_eq!((licons_allowed(585), licons_allowed(590), licons_allowed(929), licons_allowed(930)), (1, 2, 2, 3));
+        let mut short = Vec::new();
+        for (strip, least, most) in [(Strip::N, 360, 650), (Strip::P, 420, 1000)] {
+            for width in (least..=most).step_by(5) {
+                let rows = rows_at(strip, 0, &[strip_rect(strip, -1000, 1000, width)]).len();
+                assert!(rows <= licons_allowed(width), "{:?} {} nm: {} rows", strip, width, rows);
+                if rows < licons_allowed(width) {
+                    short.push(format!("{:?} {}", strip, width));
+                }
+            }
+        }
+        assert_eq!(rows_at(Strip::N, 0, &[strip_rect(Strip::N, -1000, 1000, 650)]), vec![1, 2]);
+        assert_eq!(rows_at(Strip::P, 0, &[strip_rect(Strip::P, -1000, 1000, 1000)]), vec![4, 5, 6]);
+        let listed = crate::listed("open:layout:pfet-licon-rows");
+        match (short.is_empty(), listed) {
+            (true, false) => {}
+            (false, true) => eprintln!("listed miss: {} widths hold a licon fewer than the rules allow: {}", short.len(), short.join(", ")),
+            (false, false) => panic!("{} widths hold a licon fewer than the rules allow: {}", short.len(), short.join(", ")),
+            (true, true) => panic!("every width holds what the rules allow, so open:layout:pfet-licon-rows must leave signoff/pending"),
+        }
+    }
+
     #[test]
     fn a_cell_that_cannot_fit_its_site_count_is_named() {
         let cell = oai([650; 3], [1000, 1000, 700]);

@@ -460,6 +460,64 @@ mod tests {
         assert_eq!(contacts, vec!["VGND", "VPWR", "Y", "na"]);
     }
 
+    // A 0.65 um nfet strip runs from 0.235 to 0.885 um. Licons at 0.275-0.445 um (row 1) and 0.615-0.785 um
+    // (row 2) keep licon.5a 0.04 um below and 0.10 um above, 0.17 um apart; a third would reach 1.125 um.
+    // A 1.00 um pfet strip runs from 1.485 to 2.485 um and holds licons at 1.535, 1.875 and 2.215 um
+    // (rows 4 to 6), 0.05 um above its bottom and 0.10 um under its top; a fourth would start at 2.555 um.
+    // Wide ends keep licon.5c in x, so the end contacts of an inverter hold every row too.
+    #[test]
+    fn full_strips_hold_two_and_three_licons() {
+        let inverter = Request {
+            gates: list(&["A"]),
+            down: through(&["VGND", "Y"]),
+            up: through(&["VPWR", "Y"]),
+            pins: list(&["A", "Y"]),
+            ground: "VGND".into(),
+            power: "VPWR".into(),
+        };
+        let grid = grid_of(&inverter, 650, 1000, false, &[], 3);
+        let routing = solve_encoding("stacks", &grid, &write(&grid, &inverter).unwrap()).unwrap();
+        let rows = |net: &str, strip: Strip| -> Vec<usize> {
+            let contact = routing.stacks.iter().find(|c| c.net == net && c.strip == strip).unwrap();
+            assert_eq!(contact.licons, contact.full, "{:?}", contact);
+            routing.contacts.iter().filter(|(_, j, n)| n == net && (strip == Strip::N) == NFET_ROWS.contains(j)).map(|(_, j, _)| *j).collect()
+        };
+        assert_eq!(rows("VGND", Strip::N), vec![1, 2]);
+        assert_eq!(rows("Y", Strip::N), vec![1, 2]);
+        assert_eq!(rows("VPWR", Strip::P), vec![4, 5, 6]);
+        assert_eq!(rows("Y", Strip::P), vec![4, 5, 6]);
+        assert_eq!((routing.licons(), routing.short()), (10, 0));
+    }
+
+    // re_oai21_1 as built, in the order B1 A2 A1 with B1's pfet at 0.70 um: na must pass VGND's contact
+    // on slot 2 in the nfet strip, so VGND keeps one of its two licons there and the build names na
+    #[test]
+    fn a_stack_gives_way_to_a_net_that_needs_its_row() {
+        let request = Request {
+            gates: list(&["B1", "A2", "A1"]),
+            down: through(&["Y", "na", "VGND", "na"]),
+            up: through(&["VPWR", "Y", "pa", "VPWR"]),
+            pins: list(&["A1", "A2", "B1", "Y"]),
+            ground: "VGND".into(),
+            power: "VPWR".into(),
+        };
+        let down = RowSpec { slots: request.down.clone(), widths: vec![650; 3] };
+        let up = RowSpec { slots: request.up.clone(), widths: vec![700, 1000, 1000] };
+        let routed = request.routed();
+        let spec = place::CellSpec { name: "re_oai21_1", gates: &request.gates, down: &down, up: &up, routed: &routed };
+        let shape = place::Vector { left: place::End::Tight, right: place::End::Tight, tight_splits: true, pitches: vec![475, 420] };
+        let grid = Grid::of(&Placement::new(&spec, &shape, 4).unwrap());
+        let encoding = write(&grid, &request).unwrap();
+        let routing = solve_encoding("given_up", &grid, &encoding).unwrap();
+        let vgnd = routing.stacks.iter().find(|c| c.net == "VGND" && c.columns == vec![Column::Contact(2)]).unwrap();
+        assert_eq!((vgnd.licons, vgnd.full), (1, 2), "{:?}", vgnd);
+        assert_eq!(vgnd.given_up, vec!["row 2 of c2 carries na".to_string()]);
+        assert!(routing.short() >= 1);
+        for contact in routing.stacks.iter().filter(|c| c.licons < c.full) {
+            assert_eq!(contact.given_up.len(), contact.full - contact.licons, "{:?}", contact);
+        }
+    }
+
     #[test]
     fn request_of_wrong_size_fails() {
         let mut r = request();
