@@ -11,6 +11,35 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::Path;
 
+// The problem text with every net but the supplies renamed in the order it first appears, gates first:
+// two requests that differ only in their nets' names, as mirrored orders of a symmetric function do,
+// give the same text and so the same answer
+pub fn renamed_problem(grid: &Grid, request: &Request) -> Result<String, String> {
+    let mut names: BTreeMap<String, String> = BTreeMap::new();
+    names.insert(request.ground.clone(), request.ground.clone());
+    names.insert(request.power.clone(), request.power.clone());
+    let mut seen = |net: &String, names: &mut BTreeMap<String, String>| {
+        let next = format!("n{:03}", names.len());
+        names.entry(net.clone()).or_insert(next).clone()
+    };
+    let mut rename = |slots: &[Slot], names: &mut BTreeMap<String, String>| -> Vec<Slot> {
+        slots
+            .iter()
+            .map(|slot| match slot {
+                Slot::Through(net) => Slot::Through(seen(net, names)),
+                Slot::Broken(left, right) => Slot::Broken(seen(left, names), seen(right, names)),
+            })
+            .collect()
+    };
+    let gates: Vec<String> = request.gates.iter().map(|g| seen(g, &mut names)).collect();
+    let down = rename(&request.down, &mut names);
+    let up = rename(&request.up, &mut names);
+    let mut pins: Vec<String> = request.pins.iter().map(|p| seen(p, &mut names)).collect();
+    pins.sort();
+    let renamed = Request { gates, down, up, pins, ground: request.ground.clone(), power: request.power.clone() };
+    Ok(write(grid, &renamed)?.text)
+}
+
 // Slots where a strip breaks
 pub fn broken(slots: &[Slot]) -> BTreeSet<usize> {
     slots.iter().enumerate().filter(|(_, slot)| slot.is_broken()).map(|(s, _)| s).collect()
@@ -516,6 +545,32 @@ mod tests {
         for contact in routing.stacks.iter().filter(|c| c.licons < c.full) {
             assert_eq!(contact.given_up.len(), contact.full - contact.licons, "{:?}", contact);
         }
+    }
+
+    // re_aoi211_1's orders A2 A1 B1 C1 and A1 A2 B1 C1 mirror each other's pull-down only in names; C1 B1 A1 A2
+    // with the pins in another order is the mirror image; a pin fewer is another problem
+    #[test]
+    fn renamed_problems_match_where_only_names_differ() {
+        let aoi = |gates: &[&str], down: &[&str], up: &[&str], pins: &[&str]| Request {
+            gates: list(gates),
+            down: through(down),
+            up: through(up),
+            pins: list(pins),
+            ground: "VGND".into(),
+            power: "VPWR".into(),
+        };
+        let first = aoi(&["A1", "A2", "B1", "C1"], &["Y", "n1", "VGND", "Y", "VGND"], &["pb", "pa", "pb", "pc", "Y"], &["A1", "A2", "B1", "C1", "Y"]);
+        let swapped = aoi(&["A2", "A1", "B1", "C1"], &["Y", "m1", "VGND", "Y", "VGND"], &["q2", "q1", "q2", "q3", "Y"], &["Y", "C1", "B1", "A2", "A1"]);
+        let grid = full(&first, &[420, 420, 420], 5);
+        let text = |r: &Request| renamed_problem(&grid, r).unwrap();
+        assert_eq!(text(&first), text(&swapped));
+        assert_ne!(write(&grid, &first).unwrap().text, write(&grid, &swapped).unwrap().text);
+        let mut fewer = first.clone();
+        fewer.pins.retain(|p| p != "C1");
+        assert_ne!(text(&first), text(&fewer));
+        let mut other_supply = first.clone();
+        other_supply.down[2] = Slot::Through("Y".into());
+        assert_ne!(text(&first), text(&other_supply));
     }
 
     #[test]
