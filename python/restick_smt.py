@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""Solve restick SMT-LIB2 problems with z3, in turn, and write each model as 'name value' lines."""
+"""Solve restick's SMT-LIB2 problems with z3, one 'RLIMIT PROBLEM MODEL' request a line on standard input."""
 
-import argparse
 import sys
 
 import z3
@@ -36,27 +35,26 @@ def rlimit_ran_out(solver, reason, rlimit):
 
 
 def solve(problem, model_path, rlimit):
-    # a context of its own, so that each problem starts from the same state and its own step count
+    """The exit code of one problem, and the reason for any failure but unsat."""
+    # the rlimit is read when the context is made, and a context of its own gives each problem
+    # the same starting state and its own step count
+    z3.set_param("rlimit", rlimit)
     solver = z3.Optimize(ctx=z3.Context())
     try:
         with open(problem, encoding="utf-8") as handle:
             text = handle.read()
         solver.from_string(text)
     except (OSError, z3.Z3Exception) as error:
-        print(f"restick_smt: {problem}: cannot read the problem: {error}", file=sys.stderr)
-        return EXIT_INPUT
+        return EXIT_INPUT, f"cannot read the problem: {error}"
 
     result = solver.check()
     if result == z3.unsat:
-        print(f"restick_smt: {problem}: unsat", file=sys.stderr)
-        return EXIT_UNSAT
+        return EXIT_UNSAT, None
     if result != z3.sat:
         reason = solver.reason_unknown()
         if rlimit_ran_out(solver, reason, rlimit):
-            print(f"restick_smt: {problem}: the rlimit of {rlimit} steps ran out ({reason})", file=sys.stderr)
-            return EXIT_RLIMIT
-        print(f"restick_smt: {problem}: unknown ({reason}) within rlimit {rlimit}", file=sys.stderr)
-        return EXIT_UNKNOWN
+            return EXIT_RLIMIT, f"the rlimit of {rlimit} steps ran out ({reason})"
+        return EXIT_UNKNOWN, f"unknown ({reason}) within rlimit {rlimit}"
 
     model = solver.model()
     lines = []
@@ -65,30 +63,49 @@ def solve(problem, model_path, rlimit):
     for index, objective in enumerate(solver.objectives()):
         lines.append(f"objective{index} {value_text(model.eval(objective, model_completion=True))}")
     lines.sort()
-    with open(model_path, "w", encoding="utf-8") as handle:
-        handle.write("\n".join(lines) + "\n")
-    return EXIT_SAT
+    try:
+        with open(model_path, "w", encoding="utf-8") as handle:
+            handle.write("\n".join(lines) + "\n")
+    except OSError as error:
+        return EXIT_INPUT, f"cannot write the model: {error}"
+    return EXIT_SAT, None
+
+
+def request(line):
+    """RLIMIT, PROBLEM and MODEL of one request line, or None when the line is garbled."""
+    fields = line.split()
+    if len(fields) != 3 or not (fields[0].isascii() and fields[0].isdecimal()) or int(fields[0]) == 0:
+        return None
+    return int(fields[0]), fields[1], fields[2]
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("files", nargs="+", metavar="PROBLEM MODEL", help="pairs of a problem file and its model file")
-    parser.add_argument("--rlimit", type=int, required=True, help="z3 resource limit of each problem, in z3's own steps")
-    args = parser.parse_args()
-    if args.rlimit <= 0 or len(args.files) % 2:
-        print("restick_smt: needs a positive rlimit and pairs of problem and model files", file=sys.stderr)
+    if len(sys.argv) > 1:
+        print(f"usage: {sys.argv[0]} < requests, one 'RLIMIT PROBLEM MODEL' a line", file=sys.stderr)
         return EXIT_INPUT
 
     # fixed seeds, so the same problem gives the same model on any machine
     z3.set_param("smt.random_seed", SEED)
     z3.set_param("sat.random_seed", SEED)
-    z3.set_param("rlimit", args.rlimit)
 
-    # one status line a problem on standard output; the exit code is that of the first failure
+    # one answer a request, 'STATUS PROBLEM' or 'STATUS PROBLEM: REASON', flushed at once because
+    # restick waits for it; the exit code is that of the first failure
     first_failure = EXIT_SAT
-    for problem, model_path in zip(args.files[0::2], args.files[1::2]):
-        code = solve(problem, model_path, args.rlimit)
-        print(f"{STATUS[code]} {problem}", flush=True)
+    number = 0
+    while line := sys.stdin.readline():
+        number += 1
+        asked = request(line)
+        if asked is None:
+            code, where = EXIT_INPUT, f"stdin:{number}"
+            reason = f"cannot read the request '{line.rstrip()}', which must read RLIMIT PROBLEM MODEL with a positive RLIMIT"
+        else:
+            rlimit, problem, model_path = asked
+            where = problem
+            code, reason = solve(problem, model_path, rlimit)
+        if reason is None:
+            print(f"{STATUS[code]} {where}", flush=True)
+        else:
+            print(f"{STATUS[code]} {where}: {reason}".replace("\n", " "), flush=True)
         if first_failure == EXIT_SAT:
             first_failure = code
     return first_failure

@@ -1,7 +1,9 @@
 // The engine against brute force on every committed cell and every graph of tests/cases
 #[cfg(test)]
 mod tests {
-    use crate::{brute, config, forms, graph, layout, netlist};
+    use crate::graph::ReadBack;
+    use crate::netlist::Subckt;
+    use crate::{brute, config, forms, graph, layout, netlist, smt};
     use serde::Deserialize;
     use std::collections::{BTreeMap, BTreeSet};
     use std::path::{Path, PathBuf};
@@ -28,6 +30,13 @@ mod tests {
     fn misses(path: &Path) -> Result<BTreeSet<String>, String> {
         let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
         Ok(text.lines().filter_map(|l| l.strip_prefix("open:case:")).filter_map(|l| l.split_whitespace().next()).map(String::from).collect())
+    }
+
+    fn choose(cell: &Subckt, spec: &config::CellSpec, read_back: &ReadBack, work: &Path) -> Result<forms::Choice, String> {
+        let mut runner = smt::Runner::start()?;
+        let choice = forms::choose(cell, spec, read_back, work, &mut runner, layout::ORDER_RLIMIT)?;
+        runner.finish()?;
+        Ok(choice)
     }
 
     // Breaks, output regions and split slots of the engine's order on one form, and of brute force
@@ -57,7 +66,7 @@ mod tests {
                 Ok(_) => Err(format!("{}: read back, but should be refused with '{}'", name, refusal)),
             };
         }
-        let choice = forms::choose(&cell, &spec, &read_back?, &crate::test_folder(work), layout::ORDER_RLIMIT)?;
+        let choice = choose(&cell, &spec, &read_back?, &crate::test_folder(work))?;
         let written = compare(name, "as written", choice.written(), &spec.output)?.0;
         let best = compare(name, "best form", choice.best(), &spec.output)?.0;
         for (what, stated, found) in [("as written", expected.written, written), ("over every form", expected.best, best)] {
@@ -151,7 +160,7 @@ mod tests {
             let cell = netlist::read_cell(&cells.join(format!("{}.cdl", name)), name).unwrap();
             let read_back = graph::read_back(&cell, &spec).unwrap();
             let work = crate::test_folder(&format!("cases/cells/{}", name));
-            let choice = forms::choose(&cell, &spec, &read_back, &work, layout::ORDER_RLIMIT).unwrap();
+            let choice = choose(&cell, &spec, &read_back, &work).unwrap();
             assert!(choice.written_is_best(), "{}", forms::refusal(&cell, &choice));
             compare(name, "as written", choice.written(), &spec.output).unwrap();
             compare(name, "best form", choice.best(), &spec.output).unwrap();
@@ -186,7 +195,7 @@ mod tests {
         let cell = netlist::read_cell(&cases.join("case_a_bc_d.cdl"), "case_a_bc_d").unwrap();
         let read_back = graph::read_back(&cell, &spec).unwrap();
         let work = crate::test_folder("cases/wrong/ranking");
-        let mut choice = forms::choose(&cell, &spec, &read_back, &work, layout::ORDER_RLIMIT).unwrap();
+        let mut choice = choose(&cell, &spec, &read_back, &work).unwrap();
         ranking("case_a_bc_d", &choice, &spec.output, 0).unwrap();
         choice.best = 0;
         let error = ranking("case_a_bc_d", &choice, &spec.output, 0).unwrap_err();

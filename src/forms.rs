@@ -170,8 +170,8 @@ impl Choice {
     }
 }
 
-// The engine on every form: one order problem a form, all solved by one runner process
-pub fn choose(cell: &Subckt, spec: &CellSpec, read_back: &ReadBack, work: &Path, rlimit: u64) -> Result<Choice, String> {
+// The engine on every form, one order problem a form
+pub fn choose(cell: &Subckt, spec: &CellSpec, read_back: &ReadBack, work: &Path, runner: &mut smt::Runner, rlimit: u64) -> Result<Choice, String> {
     let all = forms(cell, read_back)?;
     let written_ends: BTreeMap<usize, (String, String)> =
         cell.devices.iter().enumerate().map(|(i, d)| (i, (d.drain.clone(), d.source.clone()))).collect();
@@ -192,11 +192,9 @@ pub fn choose(cell: &Subckt, spec: &CellSpec, read_back: &ReadBack, work: &Path,
         graphs.push((down, up));
         files.push(file);
     }
-    let paths: Vec<&Path> = files.iter().map(|f| f.as_path()).collect();
-    let results = smt::solve_all(&paths, rlimit);
     let mut scored = Vec::new();
-    for ((form, (down, up)), (result, file)) in all.into_iter().zip(graphs).zip(results.into_iter().zip(&files)) {
-        let model = result.map_err(|e| e.message)?;
+    for ((form, (down, up)), file) in all.into_iter().zip(graphs).zip(&files) {
+        let model = runner.solve(file, rlimit)?;
         let order = order::read(&Problem { down: &down, up: &up, output: &spec.output }, &model)?;
         checker::check(&down, &up, &order, &spec.output)
             .map_err(|e| format!("{}: checker refuses the solver's order: {}", file.display(), e))?;

@@ -10,7 +10,7 @@ use rust_decimal::Decimal;
 use crate::order::{self, Order, Problem};
 use crate::route::{self, Grid, Request, Routing};
 use crate::rules::{GATE_LENGTH, SITE};
-use crate::smt::{self, Failure, SolveError};
+use crate::smt::{Failure, Runner, SolveError};
 use std::collections::BTreeSet;
 use std::fmt::Write;
 use std::ops::RangeInclusive;
@@ -111,21 +111,27 @@ fn strip_slots(graph: &Graph, row: &order::Row) -> Vec<Slot> {
 }
 
 // The best order not yet tried that has at least the given number of breaks
-fn next_order(problem: &Problem, tried: &[Order], least_breaks: usize, file: &Path) -> Result<Order, SolveError> {
+fn next_order(problem: &Problem, tried: &[Order], least_breaks: usize, file: &Path, runner: &mut Runner) -> Result<Order, SolveError> {
     if least_breaks == 0 {
-        return order::solve(problem, tried, file, ORDER_RLIMIT);
+        return order::solve(problem, tried, file, runner, ORDER_RLIMIT);
     }
     let mut text = order::write(problem, tried).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
     writeln!(text, "(assert (>= breaks {}))", least_breaks).unwrap();
     std::fs::write(file, text).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
-    let model = smt::solve(file, ORDER_RLIMIT)?;
+    let model = runner.solve(file, ORDER_RLIMIT)?;
     order::read(problem, &model).map_err(SolveError::other)
 }
 
 // The form as written must score as well as the best form the function allows
-fn check_forms(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnMut(&str)) -> Result<(graph::ReadBack, usize), String> {
+fn check_forms(
+    cell: &Subckt,
+    spec: &CellSpec,
+    work: &Path,
+    runner: &mut Runner,
+    progress: &mut dyn FnMut(&str),
+) -> Result<(graph::ReadBack, usize), String> {
     let read_back = graph::read_back(cell, spec)?;
-    let choice = forms::choose(cell, spec, &read_back, &work.join("forms"), ORDER_RLIMIT)?;
+    let choice = forms::choose(cell, spec, &read_back, &work.join("forms"), runner, ORDER_RLIMIT)?;
     if !choice.written_is_best() {
         return Err(forms::refusal(cell, &choice));
     }
@@ -157,11 +163,11 @@ impl<'a> Orders<'a> {
 
     // The next order to lay out, or None once the search is over: enough orders tried after one was laid
     // out, no order left, or none left as good as the best layout's
-    fn next(&mut self, attempt: usize, file: &Path, best: Option<&Order>) -> Result<Option<Order>, String> {
+    fn next(&mut self, attempt: usize, file: &Path, best: Option<&Order>, runner: &mut Runner) -> Result<Option<Order>, String> {
         if best.is_some() && self.orders_now == ORDER_TRIES {
             return Ok(None);
         }
-        let found = match next_order(self.problem, &self.tried, self.least_breaks, file) {
+        let found = match next_order(self.problem, &self.tried, self.least_breaks, file, runner) {
             Ok(o) => o,
             Err(e) if attempt > 0 && e.failure == Failure::Unsat => return Ok(None),
             Err(e) => return Err(e.message),
@@ -280,6 +286,7 @@ fn route_sites(
     work: &Path,
     attempt: usize,
     sites: RangeInclusive<i64>,
+    runner: &mut Runner,
 ) -> Result<Sites, String> {
     let mut problems = 0;
     let mut skipped = Vec::new();
@@ -301,7 +308,7 @@ fn route_sites(
             problems += 1;
             at_count += 1;
             let route_file = work.join(format!("route{}_{}_{}.smt2", attempt, sites, v));
-            match route::solve(&grid, request, &route_file, ROUTE_RLIMIT) {
+            match route::solve(&grid, request, &route_file, runner, ROUTE_RLIMIT) {
                 Ok(r) => return Ok(Sites { routing: Some(r), problems, skipped }),
                 Err(e) if e.failure == Failure::Unsat => continue,
                 Err(e) => return Err(e.message),
@@ -313,7 +320,14 @@ fn route_sites(
 
 // At the site count that routed, tighter shapes are tried too, fewest widened slots first: a widened
 // slot adds diffusion, and with it capacitance, to the nets on either side
-fn tighten(place_spec: &place::CellSpec, request: &Request, work: &Path, attempt: usize, routed: Routing) -> Result<Routing, String> {
+fn tighten(
+    place_spec: &place::CellSpec,
+    request: &Request,
+    work: &Path,
+    attempt: usize,
+    routed: Routing,
+    runner: &mut Runner,
+) -> Result<Routing, String> {
     let sites = routed.grid.place.width / SITE;
     let found_span = routed.grid.place.span;
     let mut tighter = Vec::new();
@@ -335,7 +349,7 @@ fn tighten(place_spec: &place::CellSpec, request: &Request, work: &Path, attempt
         }
         solved += 1;
         let route_file = work.join(format!("tighter{}_{}_{}.smt2", attempt, sites, v));
-        match route::solve(&grid, request, &route_file, ROUTE_RLIMIT) {
+        match route::solve(&grid, request, &route_file, runner, ROUTE_RLIMIT) {
             Ok(r) => return Ok(r),
             Err(e) if e.failure == Failure::Unsat => continue,
             Err(e) => return Err(e.message),
@@ -358,8 +372,11 @@ fn draw(name: &str, attempt: usize, rows: &Rows, routing: &Routing, progress: &m
     Ok(layout)
 }
 
+// One runner solves every problem of the build. An unsat order or route is normal here, so finish
+// checks only that the runner's exit code agrees with its answers.
 pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnMut(&str)) -> Result<Built, String> {
-    let (read_back, forms) = check_forms(cell, spec, work, progress)?;
+    let mut runner = Runner::start().map_err(|e| format!("{}: {}", cell.name, e))?;
+    let (read_back, forms) = check_forms(cell, spec, work, &mut runner, progress)?;
     let widths = device_widths(cell)?;
     let down = Graph::of(cell, Polarity::N);
     let up = Graph::of(cell, Polarity::P);
@@ -372,7 +389,7 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
     let mut failures = Vec::new();
     for attempt in 0..ORDER_LIMIT {
         let file = work.join(format!("order{}.smt2", attempt));
-        let Some(found) = orders.next(attempt, &file, best.as_ref().map(|(o, _, _)| o))? else {
+        let Some(found) = orders.next(attempt, &file, best.as_ref().map(|(o, _, _)| o), &mut runner)? else {
             break;
         };
 
@@ -380,9 +397,9 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
         let place_spec = rows.spec(&cell.name);
         let sites = site_counts(&place_spec, &found, attempt, best.as_ref().map(|(_, _, l)| l.width), progress);
 
-        let first = route_sites(&place_spec, &rows.request, work, attempt, sites.clone())?;
+        let first = route_sites(&place_spec, &rows.request, work, attempt, sites.clone(), &mut runner)?;
         let routing = match first.routing {
-            Some(r) => tighten(&place_spec, &rows.request, work, attempt, r)?,
+            Some(r) => tighten(&place_spec, &rows.request, work, attempt, r, &mut runner)?,
             None => {
                 failures.push(first.failure(&file, &rows.gates, found.breaks, &sites));
                 continue;
@@ -401,6 +418,7 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
             best = Some((found, routing, layout));
         }
     }
+    runner.finish().map_err(|e| format!("{}: {}", cell.name, e))?;
     let count = orders.tried.len();
     match best {
         Some((order, routing, layout)) => Ok(Built { order, routing, layout, down, up, tried: count, forms, read_back }),

@@ -218,7 +218,9 @@ fn forms_report(o: &Options, names: &[String]) -> Result<(), String> {
         let started = std::time::Instant::now();
         let result = load(o, name).and_then(|(cell, spec)| {
             let read_back = graph::read_back(&cell, &spec)?;
-            let choice = forms::choose(&cell, &spec, &read_back, &o.build.join(name).join("forms"), layout::ORDER_RLIMIT)?;
+            let mut runner = smt::Runner::start()?;
+            let choice = forms::choose(&cell, &spec, &read_back, &o.build.join(name).join("forms"), &mut runner, layout::ORDER_RLIMIT)?;
+            runner.finish()?;
             Ok((cell, spec, choice))
         });
         let engine = started.elapsed();

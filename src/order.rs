@@ -218,10 +218,10 @@ pub fn read(problem: &Problem, model: &smt::Model) -> Result<Order, String> {
     })
 }
 
-pub fn solve(problem: &Problem, excluded: &[Order], file: &Path, rlimit: u64) -> Result<Order, SolveError> {
+pub fn solve(problem: &Problem, excluded: &[Order], file: &Path, runner: &mut smt::Runner, rlimit: u64) -> Result<Order, SolveError> {
     let text = write(problem, excluded).map_err(SolveError::other)?;
     std::fs::write(file, text).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
-    let model = smt::solve(file, rlimit)?;
+    let model = runner.solve(file, rlimit)?;
     read(problem, &model).map_err(SolveError::other)
 }
 
@@ -240,7 +240,9 @@ mod tests {
         let dir = PathBuf::from("build/test/order");
         std::fs::create_dir_all(&dir).unwrap();
         let problem = Problem { down: &down, up: &up, output: &spec.output };
-        let order = solve(&problem, &[], &dir.join(format!("{}.smt2", name)), 20_000_000).unwrap();
+        let mut runner = smt::Runner::start().unwrap();
+        let order = solve(&problem, &[], &dir.join(format!("{}.smt2", name)), &mut runner, 20_000_000).unwrap();
+        runner.finish().unwrap();
         checker::check(&down, &up, &order, &spec.output).unwrap();
         order
     }
@@ -269,7 +271,9 @@ mod tests {
         let cell = netlist::read_cell(&path, "case").unwrap();
         let (down, up) = (Graph::of(&cell, Polarity::N), Graph::of(&cell, Polarity::P));
         let problem = Problem { down: &down, up: &up, output: "Y" };
-        let order = solve(&problem, &[], &path.with_extension("smt2"), 20_000_000).unwrap();
+        let mut runner = smt::Runner::start().unwrap();
+        let order = solve(&problem, &[], &path.with_extension("smt2"), &mut runner, 20_000_000).unwrap();
+        runner.finish().unwrap();
         checker::check(&down, &up, &order, "Y").unwrap();
         order
     }

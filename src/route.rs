@@ -700,10 +700,10 @@ pub fn read(grid: &Grid, encoding: &Encoding, model: &smt::Model) -> Result<Rout
     })
 }
 
-pub fn solve(grid: &Grid, request: &Request, file: &Path, rlimit: u64) -> Result<Routing, SolveError> {
+pub fn solve(grid: &Grid, request: &Request, file: &Path, runner: &mut smt::Runner, rlimit: u64) -> Result<Routing, SolveError> {
     let encoding = write(grid, request).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
     std::fs::write(file, &encoding.text).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
-    let model = smt::solve(file, rlimit)?;
+    let model = runner.solve(file, rlimit)?;
     read(grid, &encoding, &model).map_err(SolveError::other)
 }
 
