@@ -353,9 +353,10 @@ own, as the design review of the plan gives them. Only the figures under
        process serves a build.
      - The pitch work is built (``place::vectors`` and the site loop in
        src/layout.rs, with ``place::tests::roomier_shapes_come_first``).
-       One runner process a build and ``make bench-layout`` are not built
-       yet; the layout times of the .ci/run that landed this work are in
-       its closing note.
+       One runner process serves a build (``smt::Runner``, with
+       ``smt::tests::one_runner_answers_each_problem``).
+       ``make bench-layout`` is not built yet; the layout times of the
+       .ci/run that landed the pitch work are in its closing note.
    * - R15
      - With parasitics = "rc", ``signoff extract`` gave re_oai21_1 32 wire and
        contact resistors but gave o21ai_1 capacitance only, and re_oai21_1's

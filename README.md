@@ -50,6 +50,20 @@ On a fresh machine, from the repository root:
 
 restick reads the function back from every stage of a cell, tries every order of every series stack, and lays out a netlist only if it is already in its best form: the fewest breaks, then the fewest diffusion regions on the output, then the fewest slots split by a break. Otherwise it prints the devices as they should be written. A brute-force enumerator of every order and flip checks the engine's three counts in `make test` on every committed cell and on the graphs of tests/cases, whose least break counts are worked out in their files. doc/engine.md describes the engine and gives its benchmark.
 
+## z3 runner
+
+Every order and routing problem is an SMT-LIB2 file that python/restick_smt.py solves with z3. A build starts one runner process and sends it the problems in turn, one request a line on standard input, so z3 is imported once a build. A request reads `RLIMIT PROBLEM MODEL`, for example `20000000 build/re_oai21_1/order0.smt2 build/re_oai21_1/order0.model`. Each problem gets a fresh z3 context with fixed seeds and its own rlimit: 20M steps for an order and 400M for a routing. The runner answers every request with one line on standard output, `STATUS PROBLEM` or `STATUS PROBLEM: REASON`, and writes the model of a sat problem to MODEL as `name value` lines. At the end of its input it exits with the code of its first failure, or 0 when every problem was sat.
+
+| Status | Exit code | Meaning |
+|---|---|---|
+| sat | 0 | the model is written |
+| unsat | 1 | the problem has no solution |
+| unknown | 2 | z3 gave up before the rlimit ran out |
+| input | 3 | the problem cannot be read or the model cannot be written, or the request line is garbled, which is named as `stdin:LINE` |
+| rlimit | 4 | the rlimit ran out |
+
+An unsat routing is normal in a build, because restick then tries the next shape. restick fails the build when the runner's exit code does not match its answers, and a runner that dies or answers out of turn fails its problem and every later one. The paths in a request cannot hold spaces, so the build folder must not either.
+
 ## Peer benches
 
 Each cell is held against its sky130_fd_sc_hd peer by the bench peer_CELL, a deck that `restick peer-bench` writes and that signoff runs at tt and ss, at 5 and 20 fF and 50 and 200 ps, on the extracted netlists of both cells. It times every input, both edges, at every side state that moves the output, and integrates each copy's own supply current. bench/peer.py gives delay_ratio, the largest over all arcs of the cell's slowest side state against the peer's, and energy_ratio, the mean energy per output transition less leakage and the load's C·V², against the peer's. `make peer-check` simulates re_oai21_1's A1 falling again in a deck written by hand and requires the bench's figures within 2%. doc/peer_bench.md gives the method and reports/peer.md the figures of the last CI run.
