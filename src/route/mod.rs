@@ -18,11 +18,11 @@ pub fn renamed_problem(grid: &Grid, request: &Request) -> Result<String, String>
     let mut names: BTreeMap<String, String> = BTreeMap::new();
     names.insert(request.ground.clone(), request.ground.clone());
     names.insert(request.power.clone(), request.power.clone());
-    let mut seen = |net: &String, names: &mut BTreeMap<String, String>| {
+    let seen = |net: &String, names: &mut BTreeMap<String, String>| {
         let next = format!("n{:03}", names.len());
         names.entry(net.clone()).or_insert(next).clone()
     };
-    let mut rename = |slots: &[Slot], names: &mut BTreeMap<String, String>| -> Vec<Slot> {
+    let rename = |slots: &[Slot], names: &mut BTreeMap<String, String>| -> Vec<Slot> {
         slots
             .iter()
             .map(|slot| match slot {
@@ -288,10 +288,10 @@ pub fn read(grid: &Grid, encoding: &Encoding, model: &smt::Model) -> Result<Rout
     Ok(Routing { grid: grid.clone(), nets: nets.to_vec(), cells, xs: grid.xs.clone(), pads, shapes, contacts, stacks, pins, li_squares: squares })
 }
 
-pub fn solve(grid: &Grid, request: &Request, file: &Path, rlimit: u64) -> Result<Routing, SolveError> {
+pub fn solve(grid: &Grid, request: &Request, file: &Path, runner: &mut smt::Runner, rlimit: u64) -> Result<Routing, SolveError> {
     let encoding = write(grid, request).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
     std::fs::write(file, &encoding.text).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
-    let model = smt::solve(file, rlimit)?;
+    let model = runner.solve(file, rlimit)?;
     read(grid, &encoding, &model).map_err(SolveError::other)
 }
 
