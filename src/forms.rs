@@ -6,7 +6,7 @@ use crate::order::{self, Order, Problem};
 use crate::smt;
 use std::collections::BTreeMap;
 use std::fmt::Write;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 // A cell whose series groups allow more orders than this is refused rather than cut short; six
 // devices in one stack give exactly this many
@@ -170,8 +170,8 @@ impl Choice {
     }
 }
 
-// The engine on every form, one order problem a form
-pub fn choose(cell: &Subckt, spec: &CellSpec, read_back: &ReadBack, work: &Path, runner: &mut smt::Runner, rlimit: u64) -> Result<Choice, String> {
+// Every form of the cell, the first being the netlist as written
+fn written_first(cell: &Subckt, read_back: &ReadBack) -> Result<Vec<Form>, String> {
     let all = forms(cell, read_back)?;
     let written_ends: BTreeMap<usize, (String, String)> =
         cell.devices.iter().enumerate().map(|(i, d)| (i, (d.drain.clone(), d.source.clone()))).collect();
@@ -179,29 +179,56 @@ pub fn choose(cell: &Subckt, spec: &CellSpec, read_back: &ReadBack, work: &Path,
     if all.is_empty() || all[0].ends.len() != written_ends.len() || all[0].ends.iter().any(|(i, e)| !same(e, &written_ends[i])) {
         return Err(format!("{}: the first form of {} is not the netlist as written", cell.file.display(), cell.name));
     }
+    Ok(all)
+}
+
+fn score(cell: &Subckt, spec: &CellSpec, form: Form, rows: &(Graph, Graph), file: &Path, runner: &mut smt::Runner, rlimit: u64) -> Result<Scored, String> {
+    let (down, up) = (form.graph(&rows.0), form.graph(&rows.1));
+    let problem = Problem { down: &down, up: &up, output: &spec.output };
+    let text = order::write(&problem, &[]).map_err(|e| format!("{}: {}", cell.name, e))?;
+    std::fs::write(file, text).map_err(|e| format!("{}: {}", file.display(), e))?;
+    let model = runner.solve(file, rlimit)?;
+    let order = order::read(&problem, &model)?;
+    checker::check(&down, &up, &order, &spec.output).map_err(|e| format!("{}: checker refuses the solver's order: {}", file.display(), e))?;
+    Ok(Scored { form, order, down, up })
+}
+
+// The engine on every form, one order problem a form
+pub fn choose(cell: &Subckt, spec: &CellSpec, read_back: &ReadBack, work: &Path, runner: &mut smt::Runner, rlimit: u64) -> Result<Choice, String> {
+    let all = written_first(cell, read_back)?;
     std::fs::create_dir_all(work).map_err(|e| format!("{}: {}", work.display(), e))?;
     let rows = (Graph::of(cell, Polarity::N), Graph::of(cell, Polarity::P));
-    let mut graphs = Vec::new();
-    let mut files: Vec<PathBuf> = Vec::new();
-    for (index, form) in all.iter().enumerate() {
-        let (down, up) = (form.graph(&rows.0), form.graph(&rows.1));
-        let text = order::write(&Problem { down: &down, up: &up, output: &spec.output }, &[])
-            .map_err(|e| format!("{}: {}", cell.name, e))?;
-        let file = work.join(format!("form{}.smt2", index));
-        std::fs::write(&file, text).map_err(|e| format!("{}: {}", file.display(), e))?;
-        graphs.push((down, up));
-        files.push(file);
-    }
     let mut scored = Vec::new();
-    for ((form, (down, up)), file) in all.into_iter().zip(graphs).zip(&files) {
-        let model = runner.solve(file, rlimit)?;
-        let order = order::read(&Problem { down: &down, up: &up, output: &spec.output }, &model)?;
-        checker::check(&down, &up, &order, &spec.output)
-            .map_err(|e| format!("{}: checker refuses the solver's order: {}", file.display(), e))?;
-        scored.push(Scored { form, order, down, up });
+    for (index, form) in all.into_iter().enumerate() {
+        scored.push(score(cell, spec, form, &rows, &work.join(format!("form{}.smt2", index)), runner, rlimit)?);
     }
     let best = (0..scored.len()).min_by_key(|i| (key(&scored[*i].order), *i)).unwrap();
     Ok(Choice { scored, best })
+}
+
+// The form as written, scored, once no other form can score better; each other form is asked only
+// whether it beats the written score, which z3 answers far faster than it finds a form's best order.
+// Where one does, every form is scored so that the refusal can give the best.
+pub fn check_written(cell: &Subckt, spec: &CellSpec, read_back: &ReadBack, work: &Path, runner: &mut smt::Runner, rlimit: u64) -> Result<(Scored, usize), String> {
+    let all = written_first(cell, read_back)?;
+    let count = all.len();
+    std::fs::create_dir_all(work).map_err(|e| format!("{}: {}", work.display(), e))?;
+    let rows = (Graph::of(cell, Polarity::N), Graph::of(cell, Polarity::P));
+    let mut others = all.into_iter();
+    let written = score(cell, spec, others.next().unwrap(), &rows, &work.join("form0.smt2"), runner, rlimit)?;
+    let than = key(&written.order);
+    for (index, form) in others.enumerate().map(|(k, f)| (k + 1, f)) {
+        let (down, up) = (form.graph(&rows.0), form.graph(&rows.1));
+        let text = order::write_better(&Problem { down: &down, up: &up, output: &spec.output }, than).map_err(|e| format!("{}: {}", cell.name, e))?;
+        let file = work.join(format!("better{}.smt2", index));
+        std::fs::write(&file, text).map_err(|e| format!("{}: {}", file.display(), e))?;
+        match runner.solve(&file, rlimit) {
+            Err(e) if e.failure == smt::Failure::Unsat => continue,
+            Err(e) => return Err(e.message),
+            Ok(_) => return Err(refusal(cell, &choose(cell, spec, read_back, work, runner, rlimit)?)),
+        }
+    }
+    Ok((written, count))
 }
 
 // The devices as they must be written for the chosen form, in the netlist's order

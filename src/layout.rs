@@ -131,20 +131,13 @@ fn check_forms(
     progress: &mut dyn FnMut(&str),
 ) -> Result<(graph::ReadBack, usize), String> {
     let read_back = graph::read_back(cell, spec)?;
-    let choice = forms::choose(cell, spec, &read_back, &work.join("forms"), runner, ORDER_RLIMIT)?;
-    if !choice.written_is_best() {
-        return Err(forms::refusal(cell, &choice));
-    }
-    let written = forms::key(&choice.written().order);
+    let (scored, count) = forms::check_written(cell, spec, &read_back, &work.join("forms"), runner, ORDER_RLIMIT)?;
+    let written = forms::key(&scored.order);
     progress(&format!(
         "{}: best of {} forms as written, {} breaks, {} output regions, {} split slots",
-        cell.name,
-        choice.scored.len(),
-        written.0,
-        written.1,
-        written.2
+        cell.name, count, written.0, written.1, written.2
     ));
-    Ok((read_back, choice.scored.len()))
+    Ok((read_back, count))
 }
 
 // Orders tried so far, and how many of them have the current break count
@@ -279,6 +272,32 @@ impl Sites {
     }
 }
 
+// The build's runner, and the routing problems it found unsat with their nets renamed: mirrored orders
+// of a symmetric function give problems that differ only in names, and those are not solved twice
+struct Routes {
+    runner: Runner,
+    unsat: BTreeSet<String>,
+    solved: usize,
+    repeated: usize,
+}
+
+impl Routes {
+    fn solve(&mut self, grid: &Grid, request: &Request, file: &Path) -> Result<Routing, SolveError> {
+        let renamed = route::renamed_problem(grid, request).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
+        if self.unsat.contains(&renamed) {
+            self.repeated += 1;
+            let message = format!("{}: unsat, as an earlier problem that differs only in the names of its nets", file.display());
+            return Err(SolveError { failure: Failure::Unsat, message });
+        }
+        self.solved += 1;
+        let result = route::solve(grid, request, file, &mut self.runner, ROUTE_RLIMIT);
+        if result.as_ref().is_err_and(|e| e.failure == Failure::Unsat) {
+            self.unsat.insert(renamed);
+        }
+        result
+    }
+}
+
 // Site counts upward from the least, each with the few pitch vectors that fit it, each its own problem
 fn route_sites(
     place_spec: &place::CellSpec,
@@ -286,7 +305,7 @@ fn route_sites(
     work: &Path,
     attempt: usize,
     sites: RangeInclusive<i64>,
-    runner: &mut Runner,
+    routes: &mut Routes,
 ) -> Result<Sites, String> {
     let mut problems = 0;
     let mut skipped = Vec::new();
@@ -308,7 +327,7 @@ fn route_sites(
             problems += 1;
             at_count += 1;
             let route_file = work.join(format!("route{}_{}_{}.smt2", attempt, sites, v));
-            match route::solve(&grid, request, &route_file, runner, ROUTE_RLIMIT) {
+            match routes.solve(&grid, request, &route_file) {
                 Ok(r) => return Ok(Sites { routing: Some(r), problems, skipped }),
                 Err(e) if e.failure == Failure::Unsat => continue,
                 Err(e) => return Err(e.message),
@@ -327,7 +346,7 @@ fn tighten(
     work: &Path,
     attempt: usize,
     routed: Routing,
-    runner: &mut Runner,
+    routes: &mut Routes,
 ) -> Result<Routing, String> {
     let sites = routed.grid.place.width / SITE;
     let found_span = routed.grid.place.span;
@@ -350,7 +369,7 @@ fn tighten(
         }
         solved += 1;
         let route_file = work.join(format!("tighter{}_{}_{}.smt2", attempt, sites, v));
-        match route::solve(&grid, request, &route_file, runner, ROUTE_RLIMIT) {
+        match routes.solve(&grid, request, &route_file) {
             Ok(r) if r.short() <= routed.short() => return Ok(r),
             Ok(_) => continue,
             Err(e) if e.failure == Failure::Unsat => continue,
@@ -390,8 +409,9 @@ fn draw(name: &str, attempt: usize, rows: &Rows, routing: &Routing, progress: &m
 // One runner solves every problem of the build. An unsat order or route is normal here, so finish
 // checks only that the runner's exit code agrees with its answers.
 pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnMut(&str)) -> Result<Built, String> {
-    let mut runner = Runner::start().map_err(|e| format!("{}: {}", cell.name, e))?;
-    let (read_back, forms) = check_forms(cell, spec, work, &mut runner, progress)?;
+    let runner = Runner::start().map_err(|e| format!("{}: {}", cell.name, e))?;
+    let mut routes = Routes { runner, unsat: BTreeSet::new(), solved: 0, repeated: 0 };
+    let (read_back, forms) = check_forms(cell, spec, work, &mut routes.runner, progress)?;
     let widths = device_widths(cell)?;
     let down = Graph::of(cell, Polarity::N);
     let up = Graph::of(cell, Polarity::P);
@@ -404,7 +424,7 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
     let mut failures = Vec::new();
     for attempt in 0..ORDER_LIMIT {
         let file = work.join(format!("order{}.smt2", attempt));
-        let Some(found) = orders.next(attempt, &file, best.as_ref().map(|(o, _, _)| o), &mut runner)? else {
+        let Some(found) = orders.next(attempt, &file, best.as_ref().map(|(o, _, _)| o), &mut routes.runner)? else {
             break;
         };
 
@@ -412,9 +432,9 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
         let place_spec = rows.spec(&cell.name);
         let sites = site_counts(&place_spec, &found, attempt, best.as_ref().map(|(_, _, l)| l.width), progress);
 
-        let first = route_sites(&place_spec, &rows.request, work, attempt, sites.clone(), &mut runner)?;
+        let first = route_sites(&place_spec, &rows.request, work, attempt, sites.clone(), &mut routes)?;
         let routing = match first.routing {
-            Some(r) => tighten(&place_spec, &rows.request, work, attempt, r, &mut runner)?,
+            Some(r) => tighten(&place_spec, &rows.request, work, attempt, r, &mut routes)?,
             None => {
                 failures.push(first.failure(&file, &rows.gates, found.breaks, &sites));
                 continue;
@@ -433,7 +453,11 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
             best = Some((found, routing, layout));
         }
     }
-    runner.finish().map_err(|e| format!("{}: {}", cell.name, e))?;
+    progress(&format!(
+        "{}: {} routing problems solved, {} more known unsat as an earlier problem with its nets renamed",
+        cell.name, routes.solved, routes.repeated
+    ));
+    routes.runner.finish().map_err(|e| format!("{}: {}", cell.name, e))?;
     let count = orders.tried.len();
     match best {
         Some((order, routing, layout)) => Ok(Built { order, routing, layout, down, up, tried: count, forms, read_back }),

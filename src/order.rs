@@ -187,6 +187,17 @@ pub fn write(problem: &Problem, excluded: &[Order]) -> Result<String, String> {
     Ok(s)
 }
 
+// The same problem as a question with no objective: is there an order that scores better than the given
+// breaks, output regions and split slots, taken in that order?
+pub fn write_better(problem: &Problem, than: (usize, usize, usize)) -> Result<String, String> {
+    let text = write(problem, &[])?;
+    let mut s: String = text.lines().filter(|l| !l.starts_with("(minimize ")).map(|l| format!("{}\n", l)).collect();
+    let (b, r, k) = than;
+    writeln!(s, "(assert (or (< breaks {b}) (and (= breaks {b}) (or (< regions {r}) (and (= regions {r}) (< splits {k}))))))", b = b, r = r, k = k)
+        .unwrap();
+    Ok(s)
+}
+
 pub fn read(problem: &Problem, model: &smt::Model) -> Result<Order, String> {
     let columns = problem.down.edges.len();
     let mut rows = Vec::new();
@@ -263,6 +274,34 @@ mod tests {
     fn aoi221_needs_no_break() {
         let order = solve_cell("re_aoi221_1");
         assert_eq!((order.breaks, order.output_regions), (0, 3));
+    }
+
+    // re_aoi221_1's best is 0 breaks, 3 output regions and 0 split slots: nothing beats that, and
+    // anything a step worse in any one count, or worse in breaks but better in the rest, is beaten
+    #[test]
+    fn better_is_asked_in_the_order_breaks_regions_splits() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let spec = config::cell_spec(&root.join("cells/cells.toml"), "re_aoi221_1").unwrap();
+        let cell = netlist::read_cell(&root.join("cells/re_aoi221_1.cdl"), "re_aoi221_1").unwrap();
+        let (down, up) = (Graph::of(&cell, Polarity::N), Graph::of(&cell, Polarity::P));
+        let problem = Problem { down: &down, up: &up, output: &spec.output };
+        let dir = crate::test_folder("order/better");
+        let mut runner = smt::Runner::start().unwrap();
+        let mut ask = |than: (usize, usize, usize)| {
+            let file = dir.join(format!("better_{}_{}_{}.smt2", than.0, than.1, than.2));
+            std::fs::write(&file, write_better(&problem, than).unwrap()).unwrap();
+            match runner.solve(&file, 20_000_000) {
+                Ok(_) => true,
+                Err(e) if e.failure == smt::Failure::Unsat => false,
+                Err(e) => panic!("{}", e.message),
+            }
+        };
+        assert!(!ask((0, 3, 0)));
+        assert!(ask((0, 3, 1)));
+        assert!(ask((0, 4, 0)));
+        assert!(ask((1, 0, 0)));
+        assert!(!ask((0, 2, 9)));
+        runner.finish().unwrap();
     }
 
     fn solve_text(test: &str, text: &str) -> Order {
