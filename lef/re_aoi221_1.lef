@@ -104,6 +104,7 @@ MACRO re_aoi221_1
         PORT 
             LAYER li1 ;
                 RECT 1.065 0.275 1.355 0.595 ; 
+                RECT 1.105 0.275 1.185 0.445 ; 
                 RECT 1.185 0.275 1.355 0.445 ; 
                 RECT 1.185 0.275 1.355 0.785 ; 
                 RECT 1.185 0.615 1.355 0.785 ; 
@@ -113,6 +114,7 @@ MACRO re_aoi221_1
                 RECT 1.185 0.955 1.355 1.705 ; 
                 RECT 1.185 1.535 1.355 1.705 ; 
                 RECT 1.185 1.535 1.695 1.705 ; 
+                RECT 1.355 0.275 1.435 0.445 ; 
                 RECT 1.525 0.615 1.695 0.785 ; 
                 RECT 1.525 0.615 2.035 0.785 ; 
                 RECT 1.525 1.535 1.695 1.705 ; 
@@ -125,13 +127,21 @@ MACRO re_aoi221_1
                 RECT 2.205 0.615 2.585 0.785 ; 
                 RECT 2.205 1.535 2.375 1.705 ; 
                 RECT 2.205 1.535 2.585 1.705 ; 
+                RECT 2.335 1.875 2.415 2.045 ; 
                 RECT 2.415 0.615 2.585 0.785 ; 
                 RECT 2.415 0.615 2.795 0.785 ; 
                 RECT 2.415 1.535 2.585 1.705 ; 
+                RECT 2.415 1.535 2.585 2.045 ; 
+                RECT 2.415 1.875 2.585 2.045 ; 
                 RECT 2.585 1.535 2.665 1.705 ; 
+                RECT 2.585 1.875 2.665 2.045 ; 
                 RECT 2.625 0.615 2.795 0.785 ; 
                 RECT 2.625 0.615 3.005 0.785 ; 
+                RECT 2.755 0.275 2.835 0.445 ; 
+                RECT 2.835 0.275 3.005 0.445 ; 
+                RECT 2.835 0.275 3.005 0.785 ; 
                 RECT 2.835 0.615 3.005 0.785 ; 
+                RECT 3.005 0.275 3.085 0.445 ; 
                 RECT 3.005 0.615 3.085 0.785 ; 
         END 
     END Y 
@@ -174,9 +184,15 @@ MACRO re_aoi221_1
             RECT 2.415 2.635 2.795 2.805 ; 
             RECT 2.625 2.635 3.005 2.805 ; 
             RECT 2.835 2.635 3.135 2.805 ; 
-            RECT 0.135 1.875 0.215 2.045 ; 
+            RECT 0.135 1.535 0.215 1.705 ; 
+            RECT 0.215 1.535 0.385 1.705 ; 
+            RECT 0.215 1.535 0.385 2.045 ; 
             RECT 0.215 1.875 0.385 2.045 ; 
+            RECT 0.215 1.875 0.385 2.385 ; 
             RECT 0.215 1.875 0.595 2.045 ; 
+            RECT 0.215 2.215 0.385 2.385 ; 
+            RECT 0.215 2.385 0.385 2.465 ; 
+            RECT 0.385 1.535 0.465 1.705 ; 
             RECT 0.425 1.875 0.595 2.045 ; 
             RECT 0.425 1.875 0.805 2.045 ; 
             RECT 0.635 1.875 0.805 2.045 ; 
@@ -184,18 +200,28 @@ MACRO re_aoi221_1
             RECT 0.845 1.875 1.015 2.045 ; 
             RECT 0.845 1.875 1.355 2.045 ; 
             RECT 1.185 1.875 1.355 2.045 ; 
+            RECT 1.185 1.875 1.355 2.385 ; 
+            RECT 1.185 2.215 1.355 2.385 ; 
+            RECT 1.185 2.385 1.355 2.465 ; 
             RECT 1.355 1.875 1.435 2.045 ; 
             RECT 1.785 1.875 1.865 2.045 ; 
             RECT 1.865 1.875 2.035 2.045 ; 
-            RECT 1.865 1.875 2.375 2.045 ; 
-            RECT 2.205 1.875 2.375 2.045 ; 
-            RECT 2.205 1.875 2.585 2.045 ; 
-            RECT 2.415 1.875 2.585 2.045 ; 
-            RECT 2.415 1.875 2.795 2.045 ; 
-            RECT 2.625 1.875 2.795 2.045 ; 
-            RECT 2.625 1.875 3.005 2.045 ; 
+            RECT 1.865 1.875 2.035 2.385 ; 
+            RECT 1.865 2.215 2.035 2.385 ; 
+            RECT 1.865 2.215 2.375 2.385 ; 
+            RECT 1.865 2.385 2.035 2.465 ; 
+            RECT 2.035 1.875 2.115 2.045 ; 
+            RECT 2.205 2.215 2.375 2.385 ; 
+            RECT 2.205 2.215 2.585 2.385 ; 
+            RECT 2.415 2.215 2.585 2.385 ; 
+            RECT 2.415 2.215 2.795 2.385 ; 
+            RECT 2.625 2.215 2.795 2.385 ; 
+            RECT 2.625 2.215 3.005 2.385 ; 
+            RECT 2.835 1.795 3.005 1.875 ; 
             RECT 2.835 1.875 3.005 2.045 ; 
-            RECT 3.005 1.875 3.085 2.045 ; 
+            RECT 2.835 1.875 3.005 2.385 ; 
+            RECT 2.835 2.215 3.005 2.385 ; 
+            RECT 2.835 2.385 3.005 2.465 ; 
     END 
 END re_aoi221_1 
 END LIBRARY 

@@ -35,9 +35,9 @@ MACRO re_mux2i_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
+                RECT 0.365 0.995 0.535 1.325 ; 
                 RECT 0.425 0.955 0.595 1.125 ; 
                 RECT 0.425 0.955 0.595 1.705 ; 
-                RECT 0.425 0.995 0.595 1.325 ; 
                 RECT 0.425 1.535 0.595 1.705 ; 
                 RECT 0.425 1.535 0.595 2.045 ; 
                 RECT 0.425 1.875 0.595 2.045 ; 
@@ -161,7 +161,10 @@ MACRO re_mux2i_1
             RECT 3.155 0.615 3.325 0.785 ; 
             RECT 3.155 0.615 3.595 0.785 ; 
             RECT 3.155 1.875 3.325 2.045 ; 
+            RECT 3.155 1.875 3.325 2.385 ; 
             RECT 3.155 1.875 3.595 2.045 ; 
+            RECT 3.155 2.215 3.325 2.385 ; 
+            RECT 3.155 2.385 3.325 2.465 ; 
             RECT 3.425 0.615 3.595 0.785 ; 
             RECT 3.425 0.615 3.595 1.125 ; 
             RECT 3.425 0.955 3.595 1.125 ; 

@@ -87,12 +87,14 @@ MACRO re_oai21_1
                 RECT 0.520 0.955 0.690 1.125 ; 
                 RECT 0.520 0.955 0.690 1.705 ; 
                 RECT 0.520 1.535 0.690 1.705 ; 
-                RECT 0.520 1.535 0.690 2.045 ; 
-                RECT 0.520 1.785 0.775 2.045 ; 
-                RECT 0.520 1.875 0.690 2.045 ; 
-                RECT 0.520 1.875 0.790 2.045 ; 
+                RECT 0.520 1.535 0.790 1.705 ; 
+                RECT 0.605 2.125 0.790 2.385 ; 
+                RECT 0.620 1.535 0.790 1.705 ; 
+                RECT 0.620 1.535 0.790 2.045 ; 
                 RECT 0.620 1.875 0.790 2.045 ; 
-                RECT 0.790 1.875 0.870 2.045 ; 
+                RECT 0.620 1.875 0.790 2.385 ; 
+                RECT 0.620 2.215 0.790 2.385 ; 
+                RECT 0.620 2.385 0.790 2.465 ; 
         END 
     END Y 
     OBS 
@@ -113,17 +115,22 @@ MACRO re_oai21_1
             RECT 1.490 -0.085 1.755 0.085 ; 
             RECT 0.000 2.635 1.840 2.805 ; 
             RECT 0.085 2.635 0.345 2.805 ; 
-            RECT 0.175 2.135 0.345 2.215 ; 
+            RECT 0.095 1.875 0.175 2.045 ; 
+            RECT 0.175 1.875 0.345 2.045 ; 
+            RECT 0.175 1.875 0.345 2.385 ; 
             RECT 0.175 2.215 0.345 2.385 ; 
             RECT 0.175 2.215 0.345 2.805 ; 
             RECT 0.175 2.635 0.555 2.805 ; 
+            RECT 0.345 1.875 0.425 2.045 ; 
             RECT 0.385 2.635 0.690 2.805 ; 
             RECT 0.520 2.635 0.790 2.805 ; 
             RECT 0.620 2.635 1.030 2.805 ; 
             RECT 0.860 2.635 1.240 2.805 ; 
             RECT 1.070 2.635 1.450 2.805 ; 
             RECT 1.280 2.635 1.660 2.805 ; 
-            RECT 1.490 2.135 1.660 2.215 ; 
+            RECT 1.490 1.795 1.660 1.875 ; 
+            RECT 1.490 1.875 1.660 2.045 ; 
+            RECT 1.490 1.875 1.660 2.385 ; 
             RECT 1.490 2.215 1.660 2.385 ; 
             RECT 1.490 2.215 1.660 2.805 ; 
             RECT 1.490 2.635 1.755 2.805 ; 

@@ -93,6 +93,20 @@ fn load(o: &Options, name: &str) -> Result<(netlist::Subckt, config::CellSpec), 
     Ok((cell, spec))
 }
 
+// The problems and models of an earlier build go first, so that the folder holds this build's alone
+fn clear_problems(work: &Path) -> Result<(), String> {
+    for folder in [work.to_path_buf(), work.join("forms")] {
+        let Ok(entries) = std::fs::read_dir(&folder) else { continue };
+        for entry in entries {
+            let path = entry.map_err(|e| format!("{}: {}", folder.display(), e))?.path();
+            if path.extension().is_some_and(|e| e == "smt2" || e == "model") {
+                std::fs::remove_file(&path).map_err(|e| format!("{}: {}", path.display(), e))?;
+            }
+        }
+    }
+    Ok(())
+}
+
 fn build(o: &Options, name: &str) -> Result<(), String> {
     let started = std::time::Instant::now();
     let (cell, spec) = load(o, name)?;
@@ -100,6 +114,7 @@ fn build(o: &Options, name: &str) -> Result<(), String> {
     for dir in [&work, &o.build.join("gds"), &o.build.join("lef")] {
         create(dir)?;
     }
+    clear_problems(&work)?;
     let built = layout::build(&cell, &spec, &work, &mut |line| eprintln!("restick: {}", line))?;
     let outputs = vec![spec.output.clone()];
     mag::write(&built.layout, &cell.ports, &outputs, &work.join(format!("{}.mag", name)))?;
@@ -429,6 +444,20 @@ mod tests {
             let error = build(&o, "re_oai21_1").unwrap_err();
             assert!(error.contains(at) && error.contains(expected), "{}: {}", test, error);
         }
+    }
+
+    #[test]
+    fn a_build_clears_the_problems_of_the_last() {
+        let work = crate::test_folder("clear_problems");
+        std::fs::create_dir_all(work.join("forms")).unwrap();
+        for name in ["route0_5_1.smt2", "route0_5_1.model", "forms/form3.smt2", "summary.toml", "re_x.mag"] {
+            std::fs::write(work.join(name), "x").unwrap();
+        }
+        clear_problems(&work).unwrap();
+        let left = |name: &str| work.join(name).exists();
+        assert!(!left("route0_5_1.smt2") && !left("route0_5_1.model") && !left("forms/form3.smt2"));
+        assert!(left("summary.toml") && left("re_x.mag") && left("forms"));
+        clear_problems(&work.join("absent")).unwrap();
     }
 
     // The kit's pull-up order for re_aoi221_1, C1 next to Y, needs a break where C1 between the pairs needs none
