@@ -9,7 +9,7 @@ export RESTICK_PYTHON := $(VENV)/bin/python
 
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all library cells views verilog peer-benches peer-check peer-report widths least-width breaks test test-checker bench-engine check-views licons signoff clean
+.PHONY: all library cells views verilog peer-benches peer-check peer-report widths least-width breaks test test-checker bench-engine bench-layout check-views licons signoff clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -135,6 +135,7 @@ test: $(PYTHON_READY)
 	python3 tests/bench/peer_test.py
 	python3 tests/bench/hand_check_test.py
 	python3 tests/bench/peer_report_test.py
+	python3 tests/bench/layout_time_test.py
 	$(KLAYOUT_PYTHON) tests/bench/licons_test.py
 
 # the Euler checker's tests alone, which the planted checker fault must make fail
@@ -147,6 +148,14 @@ bench-engine: $(RESTICK) $(PYTHON_READY)
 	cargo build --locked --quiet --release
 	$(CARGO_TARGET_DIR)/release/restick --time forms $(CELLS)
 	$(CARGO_TARGET_DIR)/release/restick --cells tests/cases --build build/cases --time forms $(BENCH_CASES)
+
+# each cell's layout timed BENCH_RUNS times on core BENCH_CORE (none runs unpinned); a benchmark, not a test
+BENCH_RUNS ?= 3
+BENCH_CORE ?= 0
+bench-layout: $(PYTHON_READY)
+	cargo build --locked --quiet --release
+	python3 bench/layout_time.py --restick $(CARGO_TARGET_DIR)/release/restick --runs $(BENCH_RUNS) --core $(BENCH_CORE) \
+		--build build/layout-time --out build/reports/layout-time.md $(CELLS)
 
 signoff: library
 	signoff run signoff/restick.toml

@@ -34,6 +34,7 @@ On a fresh machine, from the repository root:
 | Build case_oai222, whose strip must break, and its drawn checks | `make breaks`, then `signoff run signoff/breaks.toml --only drc,abutment,lvs,lef` |
 | List every form of a cell with its breaks and output regions | `build/target/debug/restick forms CELL` |
 | Time the Euler engine and brute force on every cell and case | `make bench-engine` |
+| Time each cell's layout on one core, three runs a cell | `make bench-layout` (`BENCH_CORE=6`, `BENCH_RUNS=5` to change) |
 
 `make library` builds one cell with `build/target/debug/restick build CELL` and writes build/gds/CELL.gds, build/lef/CELL.lef and build/CELL/ (the SMT-LIB2 problems, the solver's models, the .mag view and a text picture of the routing). `make views` copies the built LEF, Verilog and peer bench decks into lef/, verilog/ and bench/, which are committed and compared with fresh builds by signoff's rebuilt check. `.ci/run` does all of the above with the time of each step and prints signoff/pending last.
 
