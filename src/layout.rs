@@ -338,8 +338,9 @@ fn route_sites(
 }
 
 // At the site count that routed, tighter shapes are tried too, fewest widened slots first: a widened
-// slot adds diffusion, and with it capacitance, to the nets on either side. A tighter shape is kept only
-// where its contacts hold as many licons as the routing found.
+// slot adds diffusion, and with it capacitance, to the nets on either side. A tighter shape is kept even where
+// its contacts hold fewer licons: re_aoi211_1's tighter shape gives up four more, and is still the faster
+// against a211oi_1 with capacitance alone and with our contacts' resistance extracted too.
 fn tighten(
     place_spec: &place::CellSpec,
     request: &Request,
@@ -370,8 +371,7 @@ fn tighten(
         solved += 1;
         let route_file = work.join(format!("tighter{}_{}_{}.smt2", attempt, sites, v));
         match routes.solve(&grid, request, &route_file) {
-            Ok(r) if r.short() <= routed.short() => return Ok(r),
-            Ok(_) => continue,
+            Ok(r) => return Ok(r),
             Err(e) if e.failure == Failure::Unsat => continue,
             Err(e) => return Err(e.message),
         }
