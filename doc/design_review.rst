@@ -355,8 +355,8 @@ own, as the design review of the plan gives them. Only the figures under
        src/layout.rs, with ``place::tests::roomier_shapes_come_first``).
        One runner process serves a build (``smt::Runner``, with
        ``smt::tests::one_runner_answers_each_problem``).
-       ``make bench-layout`` is not built yet; the layout times of the
-       .ci/run that landed the pitch work are in its closing note.
+       ``make bench-layout`` times every cell's layout on one core, and the
+       note Layout time in doc/ gives its figures.
    * - R15
      - With parasitics = "rc", ``signoff extract`` gave re_oai21_1 32 wire and
        contact resistors but gave o21ai_1 capacitance only, and re_oai21_1's
@@ -366,8 +366,12 @@ own, as the design review of the plan gives them. Only the figures under
      - The library keeps capacitance-only extraction for every comparison
        with a peer, and contact resistance is met by stacked licons.
      - signoff/restick.toml sets no parasitics, so every extraction is
-       capacitance only, the peer benches' included. Stacked licons are not
-       built yet.
+       capacitance only, the peer benches' included. Every diffusion contact
+       takes as many licons as its rows hold where the routing leaves its
+       li1 free (``route::tests::full_strips_hold_two_and_three_licons``),
+       and ``make licons`` counts them against the kit peers'. A pfet strip
+       of 0.59 to 0.645 um or 0.93 to 0.985 um holds one licon fewer than
+       the rules allow, which signoff/pending lists.
 
 Findings on the sizing amendment
 --------------------------------

@@ -6,14 +6,18 @@ Only a run of `signoff` that ends in SIGNOFF PASS is signed off. Everything that
 
 ## Cells
 
-| Cell | Function | Kit peer | Width (sites) |
-|---|---|---|---|
-| re_oai21_1 | Y = !((A1 + A2)·B1) | sky130_fd_sc_hd__o21ai_1 | 4 (peer 4) |
-| re_aoi221_1 | Y = !(A1·A2 + B1·B2 + C1) | sky130_fd_sc_hd__a221oi_1 | 7 (peer 7) |
-| re_aoi211_1 | Y = !(A1·A2 + B1 + C1) | sky130_fd_sc_hd__a211oi_1 | 6 (peer 6) |
-| re_mux2i_1 | Y = !(S ? A1 : A0), with its select inverter | sky130_fd_sc_hd__mux2i_1 | 8 (peer 8) |
+| Cell | Function | Kit peer | Width (sites) | Diffusion licons |
+|---|---|---|---|---|
+| re_oai21_1 | Y = !((A1 + A2)·B1) | sky130_fd_sc_hd__o21ai_1 | 4 (peer 4) | 10 (peer 11) |
+| re_aoi221_1 | Y = !(A1·A2 + B1·B2 + C1) | sky130_fd_sc_hd__a221oi_1 | 7 (peer 7) | 18 (peer 16) |
+| re_aoi211_1 | Y = !(A1·A2 + B1 + C1) | sky130_fd_sc_hd__a211oi_1 | 6 (peer 6) | 12 (peer 12) |
+| re_mux2i_1 | Y = !(S ? A1 : A0), with its select inverter | sky130_fd_sc_hd__mux2i_1 | 8 (peer 8) | 9 (peer 25) |
 
 The widths are those of the layouts that `make library` builds from the committed sources, as built by the .ci/run on a clean clone of commit a884799, and the peers' widths are their SIZE in the kit's LEF. Each slot between two gates is as narrow as what it holds allows (0.36 um with no diffusion contact, 0.42 um with one, 0.475 um at a width step), and re_oai21_1 reaches the kit's four sites as o21ai_1 does: its B1 pfet is 0.70 um like the peer's, and B1's polysilicon pad rises over that pfet at the cell's end so that Y crosses the channel beside it. doc/layout.md describes the placement. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit.
+
+Every diffusion contact holds as many licons as its strip allows where the routing leaves its li1 free, two in a 0.65 um nfet strip and three in a 1.00 um pfet strip, as the kit's cells do. The licon counts are those of `make licons` in the .ci/run on a clean clone of commit 0684af1, which counts the licons over diffusion in each cell's GDS and in the peer's GDS from the kit, and holds ours against the build's own count. re_mux2i_1 falls far short of mux2i_1: its full stacks would hold 20 licons, and 11 rows of them stay without a licon. S and S_N, which run from one end of the cell to the other, carry li1 over five of those rows, and the other six carry no li1 at all. The build names every contact that gives up licons and the net that took each row.
+
+A layout takes 1.0 to 6.3 s on one core in `make bench-layout` at commit 0684af1, against 2.1 to 13.6 s at commit d1911cc. The note Layout time in doc/ gives each cell's figure and where the time goes.
 
 ## Commands
 

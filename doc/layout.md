@@ -15,9 +15,9 @@ Each device has its own width, on the 0.005 um grid, from the least (0.36 um nfe
 
 A slot holds a diffusion contact where its net needs li1 in either strip: a supply, a pin, or a net on more than one region. At a width step the wider device's diffusion runs on to 0.075 um short of the narrower gate line, and the contact in that slot takes the rows that the narrower height allows. A contact row is kept only where the diffusion drawn encloses the licon by licon.5a on every side and by licon.5c on two opposite sides, so the rows follow the widths.
 
-Each end of the cell takes one of three shapes. Tight: the outer gate stands 0.47 um from the cell edge, the end contact keeps licon.5a 0.04 um in x, and only the rows that keep licon.5c 0.06 um in y remain (row 2 of a full nfet strip, rows 4 to 6 of a full pfet strip). Wide: 0.49 um, with licon.5c in x and every row that licon.5a allows in y. Crossing: 0.51 um, so that li1 can cross the channel between the cell edge and the outer gate's pad on its line, li.3 from the pad and half of li.3 from the edge. A broken slot takes tight or wide contacts the same way.
+Each end of the cell takes one of three shapes. Tight: the outer gate stands 0.47 um from the cell edge, the end contact keeps licon.5a 0.04 um in x, and only the rows that keep licon.5c 0.06 um in y remain (row 2 of a full nfet strip, rows 5 and 6 of a full pfet strip). Wide: 0.49 um, with licon.5c in x and every row that licon.5a allows in y. Crossing: 0.51 um, so that li1 can cross the channel between the cell edge and the outer gate's pad on its line, li.3 from the pad and half of li.3 from the edge. A broken slot takes tight or wide contacts the same way.
 
-The outer loop tries site counts upward from the least that the least pitches and tight ends allow. For each count it lists the shapes that fit: every choice of the two ends and of the broken slots' contacts, with each inner slot at its least pitch, at 0.48 um (two pads on their lines) or at 0.68 um (li1 between two pads on their lines). The roomiest come first, because a shape that does not route at a site count leaves little hope for a tighter one at that count. A shape whose pads cannot all keep poly.2, or with a region of a routed net that has no contact row, is refused before solving. At most four shapes a count and sixteen routing problems an order go to z3, each with every piece at a fixed place, and at most two counts past the least are tried. Once a shape routes, up to three tighter shapes at the same count are solved, fewest widened slots first, and the first that routes is kept: a widened slot adds diffusion, and with it capacitance, to the nets beside it. At the commit before that step, re_aoi211_1 kept slots of 0.42, 0.68 and 0.68 um, and its A2 falling arc read 1.023 of a211oi_1's delay at ss, 5 fF, 50 ps in a `signoff run` on the working tree before that commit; with the step it took 0.42, 0.48 and 0.42 um.
+The outer loop tries site counts upward from the least that the least pitches and tight ends allow. For each count it lists the shapes that fit: every choice of the two ends and of the broken slots' contacts, with each inner slot at its least pitch, at 0.48 um (two pads on their lines) or at 0.68 um (li1 between two pads on their lines). The roomiest come first, because a shape that does not route at a site count leaves little hope for a tighter one at that count. A shape whose pads cannot all keep poly.2, or with a region of a routed net that has no contact row, is refused before solving. At most four shapes a count and sixteen routing problems an order go to z3, each with every piece at a fixed place, and at most two counts past the least are tried. Once a shape routes, up to three tighter shapes at the same count are solved, fewest widened slots first, and the first that routes is kept: a widened slot adds diffusion, and with it capacitance, to the nets beside it. At the commit before that step, re_aoi211_1 kept slots of 0.42, 0.68 and 0.68 um, and its A2 falling arc read 1.023 of a211oi_1's delay at ss, 5 fF, 50 ps in a `signoff run` on the working tree before that commit; with the step it took 0.42, 0.48 and 0.42 um. Since contacts hold licon stacks, that tighter shape routes with six licons short of full stacks against two, and it is kept all the same, as the section Licon stacks explains.
 
 ## Polysilicon pads
 
@@ -64,26 +64,46 @@ A narrow strip holds one contact row, and li1 alone cannot always join a net aro
 
 ## What the router may draw
 
-Each grid point holds at most one net. A square of li1 (0.17 um) is drawn on every point that holds a net, and a segment joins two neighbouring points of one net. A diffusion contact needs li1 0.08 um past it on both sides in one direction (li.5 as Magic checks it), from a segment or from a pad of 0.08 um. A pin is a tab from one of its net's squares over a crossing of the sky130hd li1 tracks (x = 0.23 + 0.46k, y = 0.17 + 0.34j), large enough for a whole mcon; the square may stand up to half a track pitch from the crossing in x and 0.17 um in y. Every one of these pieces is a rectangle known before solving. Two pieces that could come closer than 0.17 um may both be drawn only if they share an edge and carry one net, or if their squares are neighbours on one net and a third piece is drawn that covers the whole gap between them and shares an edge with each. The segment between the two squares is such a piece only where the pieces reach no further than it does. For example, restick at commit fc6145b built re_oai21_1 with every nfet at 0.36 um with a tab of B1 that rose 0.025 um above the segment to B1's polysilicon pad, and signoff's drc of that build reported the 0.10 um notch as li.3 in both Magic and KLayout.
+Each grid point holds at most one net. A square of li1 (0.17 um) is drawn on every point that holds a net, and a segment joins two neighbouring points of one net. A diffusion contact needs li1 0.08 um past it on both sides in one direction (li.5 as Magic checks it), from a segment or from a pad of 0.08 um. A pin is a tab from a square over a crossing of the sky130hd li1 tracks (x = 0.23 + 0.46k, y = 0.17 + 0.34j), large enough for a whole mcon; the square may stand up to half a track pitch from the crossing in x and 0.17 um in y. A tab carries its square's net, so one tab serves whichever pin that net is, and a pin needs one tab on a square of its net. Every one of these pieces is a rectangle known before solving. Two pieces that could come closer than 0.17 um may both be drawn only if they share an edge and carry one net, or if their squares are neighbours on one net and a third piece is drawn that covers the whole gap between them and shares an edge with each. The segment between the two squares is such a piece only where the pieces reach no further than it does. For example, restick at commit fc6145b built re_oai21_1 with every nfet at 0.36 um with a tab of B1 that rose 0.025 um above the segment to B1's polysilicon pad, and signoff's drc of that build reported the 0.10 um notch as li.3 in both Magic and KLayout.
 
-Connectivity is posed as a distance that falls along every net to its root (a rail, the pad of the first gate, or the first contact of a diffusion net). A square must join a neighbour of its net (li.6) unless a pad's li1 lies over it. The objective is the least li1: four units a square and one unit a contact pad or tab.
+The problem is written in three parts. src/route/shapes.rs lists the pieces that may be drawn, each with the literal that draws it and the squares whose net it carries. src/route/clashes.rs finds every pair of pieces closer than li.3 and says what bars them: li1 that touches merges into one net, and li1 that does not touch must keep 0.17 um unless more li1 of one net fills the whole gap. src/route/problem.rs writes the text: one net a square, the pads, the licons, the clashes by rule, li.6, connectivity and the objectives. A rule is therefore read and changed in one place.
+
+Connectivity is posed as a distance that falls along every net to its root (a rail, the pad of the first gate, or the first contact of a diffusion net). A square must join a neighbour of its net (li.6) unless a pad's li1 lies over it.
+
+## Licon stacks
+
+Every diffusion contact takes as many licons as the rows of its column hold: two in a 0.65 um nfet strip (rows 1 and 2) and three in a 1.00 um pfet strip (rows 4 to 6), 0.17 um apart (licon.2), each enclosed by licon.5a in y, with licon.5c in x where the strip runs on and at a wide end. The kit's cells stack contacts the same way. We cannot leave it to extraction to show the difference, because the capacitance-only extraction that the peer benches use does not see a licon's resistance (585 ohm each over p-diffusion in Magic's extraction). li1 covers the whole stack, with 0.08 um pads or segments past its end licons.
+
+A stack can only be full where its li1 is free, and a net crossing the strip needs those squares too. The problem therefore has two objectives, which z3 takes in turn: first the licons short of full stacks (a soft licon for each row of a contact on one column, or at least two, then three, for a region that may take its contact on either column of a split slot), then the least li1, four units a square and one unit a contact pad or tab. Between orders the fewer licons short comes after width and before li1 area. The tightening step, though, keeps a tighter shape even where it gives up licons, because in re_aoi211_1, the one cell where the two differ, the widened slots cost more delay than the licons save. We measured this on re_aoi211_1 with `signoff run signoff/restick.toml --only spec` on two clean clones of commit c324148, one as committed (slots of 0.42, 0.68 and 0.68 um, 16 licons, two short) and one whose tightening step kept the tighter shape (0.42, 0.48 and 0.42 um, 12 licons, six short). Each ran with the library extracted as capacitance only, as the specification's rows are, and again with `parasitics = "rc"` for our cells, whose licons then count, while the peers stay capacitance only (finding R15 of the design review).
+
+| re_aoi211_1 against a211oi_1, worst delay ratio | Capacitance only | rc for our cell |
+|---|---|---|
+| 0.42, 0.68, 0.68 um, 16 licons | 1.034 (ss, 5 fF, 50 ps) | 1.107 (tt, 20 fF, 50 ps) |
+| 0.42, 0.48, 0.42 um, 12 licons | 0.9999 (ss, 5 fF, 50 ps) | 1.104 (tt, 20 fF, 50 ps) |
+
+The second clone passed its capacitance-only row, and the figure in the table is that of the same layout in the signoff run of the .ci/run on a clean clone of commit 0684af1, which keeps the tighter shape. With rc the tighter shape loses more of its lead (its ratio rises by 0.104 against 0.073), as its fewer licons would lead one to expect, but it stays the faster.
+
+The build prints each contact that gives up licons and what took each empty row, and writes every contact's count to build/CELL/summary.toml (`licons`, `licons_short` and `contacts`, for example `"c2 nfet VGND 1 of 2"`). In re_oai21_1, VGND's contact on slot 2 gives its row 2 to na, which must pass it on the way from slot 1 to slot 3. `make licons` counts the licons over diffusion in every cell's GDS with KLayout, holds each count against the build's, and gives the kit peer's count of the same kind.
+
+The pfet rows keep 0.10 um under the strip's top, so that li1 0.08 um past the top licon keeps li.3 from the VPWR rail. A pfet strip of 0.59 to 0.645 um or of 0.93 to 0.985 um would hold one licon more with its rows 0.06 um higher, so at those widths a contact holds one licon fewer than licon.1, licon.2 and licon.5a allow. signoff/pending lists this, and `place::tests::contact_rows_hold_what_the_licon_rules_allow` tells the widths.
 
 ## Example
 
-`make library` leaves a picture of each cell's routing in build/CELL/route.txt, top row first, with one letter a net and a bracket on each diffusion contact; a pad shows as its net's letter on its anchor square. In the .ci/run on a clean clone of commit a884799, `make library` built re_oai21_1 in the order B1, A2, A1. Its B1 pfet is 0.70 um and A2's 1.00 um, so slot 1 steps and its least pitch is 0.475 um; slot 2 holds VGND's contact in the nfet strip and its least pitch is 0.42 um. With tight ends, 0.47 + 0.475 + 0.42 + 0.47 = 1.835 um, which fits four sites (1.84 um), and the first shape tried at four sites routed:
+`make library` leaves a picture of each cell's routing in build/CELL/route.txt, top row first, with one letter a net and a bracket on each licon; a pad shows as its net's letter on its anchor square. In the .ci/run on a clean clone of commit 0684af1, `make library` built re_oai21_1 in the order B1, A2, A1. Its B1 pfet is 0.70 um and A2's 1.00 um, so slot 1 steps and its least pitch is 0.475 um; slot 2 holds VGND's contact in the nfet strip and its least pitch is 0.42 um. With tight ends, 0.47 + 0.475 + 0.42 + 0.47 = 1.835 um, which fits four sites (1.84 um), and the first shape tried at four sites routed:
 
 - B1's pad is raised over c0 (c on row 4): its licon stands 0.235 um under the 0.70 um pfet, and psdm steps round it.
 - A2's pad sits on its line (b on g2), 0.475 um from B1's line and 0.42 um from A1's.
 - A1's pad is jogged 0.21 um outward over c3 (a on row 3), which keeps poly.2 to A2's pad.
 - Y leaves its nfet contact on c0, runs along the channel row under B1's raised pad to column x1, 0.34 um left of A2's line, and rises there to its pfet contact on c1, as Y does in the kit's o21ai_1.
 - na is strapped along row 2 from c1 to c3 over the VGND contact on c2.
+- The pfet contacts hold two licons each, rows 5 and 6. c0 and c1 stand on or beside B1's 0.70 um pfet, which holds no more, and the tight end at c3 keeps licon.5c in y, which row 4 (0.05 um above the strip's bottom) misses. The tight end contacts of the nfet strip hold row 2 alone for the same reason. na's strap takes row 2 of c2, so VGND keeps row 1 there, and na's contact on c1 keeps row 2 alone. That makes 10 licons, two short of full stacks, against o21ai_1's 11.
 
 ```
          L  c0  g1  x1  c1  g2  c2  g3  c3   R
  2720    e   e   e   e   e   e   e   e   e   e      a = A1, b = A2, c = B1
- 2300    .  [E   .   .   .   .   .   .  [E   .      d = VGND, e = VPWR
- 1960    .   .   .   f  [F   .   .   .   .   .      f = Y, g = na
- 1620    .   c   .   f   .   .   .   .   .   .
+ 2300    .  [E   .   .  [F   .   .   .  [E   .      d = VGND, e = VPWR
+ 1960    .  [E   .   .  [F   .   .   .  [E   .      f = Y, g = na
+ 1620    .   c   .   f   f   .   .   .   .   .
  1040    .   f   f   f   .   b   .   .   a   .
   700    .  [F   .   .  [G   g   g   g  [G   .
   360    .   .   .   .   .   .  [D   .   .   .
