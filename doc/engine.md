@@ -20,7 +20,7 @@ Every device of one polarity lands in one strip, whatever its stage, so the sele
 
 A series stack can be written in any order without changing the function, but the order changes the inner nets, and with them the Euler paths. Reordering parallel branches leaves the graph as it is. restick therefore takes the series-parallel tree of every network, tries every order of every series group (keeping inner net names by position), and solves the order problem on each form. The forms are ranked by the fewest breaks, then the fewest diffusion regions on the output node (Lesson 3, slides 83 to 88), then the fewest slots split by a break, which is what makes one form's cell wider than another's while every strip has one width.
 
-Because netgen does not swap series devices, restick lays out only a netlist that is already in its best form. For any other it stops and prints the devices as they should be written. For example, re_aoi221_1 with its pull-up in the kit's order (VPWR, A1 ∥ A2, B1 ∥ B2, C1, Y) needs one break, and restick prints the pull-up with C1 between the two pairs, which needs none. `restick forms CELL` lists every form with its counts.
+Because netgen does not swap series devices, restick lays out only a netlist that is already in its best form. For any other it stops and prints the devices as they should be written. A build scores the form as written and then asks of every other form only whether some order of it scores better, a question z3 answers without minimising. Only where one does are all forms scored, so that the refusal can print the best. For example, re_aoi221_1 with its pull-up in the kit's order (VPWR, A1 ∥ A2, B1 ∥ B2, C1, Y) needs one break, and restick prints the pull-up with C1 between the two pairs, which needs none. `restick forms CELL` lists every form with its counts.
 
 A cell with more than 720 forms is refused rather than cut short. Six devices in one stack give exactly 720.
 
