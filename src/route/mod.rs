@@ -351,16 +351,14 @@ mod tests {
         v.iter().map(|s| Slot::Through(s.to_string())).collect()
     }
 
+    // A request whose strips run on through every slot
+    fn unbroken(gates: &[&str], down: &[&str], up: &[&str], pins: &[&str]) -> Request {
+        Request { gates: list(gates), down: through(down), up: through(up), pins: list(pins), ground: "VGND".into(), power: "VPWR".into() }
+    }
+
     // re_oai21_1 in the order A1 A2 B1
     fn request() -> Request {
-        Request {
-            gates: list(&["A1", "A2", "B1"]),
-            down: through(&["na", "VGND", "na", "Y"]),
-            up: through(&["VPWR", "pa", "Y", "VPWR"]),
-            pins: list(&["A1", "A2", "B1", "Y"]),
-            ground: "VGND".into(),
-            power: "VPWR".into(),
-        }
+        unbroken(&["A1", "A2", "B1"], &["na", "VGND", "na", "Y"], &["VPWR", "pa", "Y", "VPWR"], &["A1", "A2", "B1", "Y"])
     }
 
     fn solve_encoding(name: &str, grid: &Grid, encoding: &Encoding) -> Result<Routing, smt::SolveError> {
@@ -496,14 +494,7 @@ mod tests {
     // Wide ends keep licon.5c in x, so the end contacts of an inverter hold every row too.
     #[test]
     fn full_strips_hold_two_and_three_licons() {
-        let inverter = Request {
-            gates: list(&["A"]),
-            down: through(&["VGND", "Y"]),
-            up: through(&["VPWR", "Y"]),
-            pins: list(&["A", "Y"]),
-            ground: "VGND".into(),
-            power: "VPWR".into(),
-        };
+        let inverter = unbroken(&["A"], &["VGND", "Y"], &["VPWR", "Y"], &["A", "Y"]);
         let grid = grid_of(&inverter, 650, 1000, false, &[], 3);
         let routing = solve_encoding("stacks", &grid, &write(&grid, &inverter).unwrap()).unwrap();
         let rows = |net: &str, strip: Strip| -> Vec<usize> {
@@ -522,14 +513,7 @@ mod tests {
     // on slot 2 in the nfet strip, so VGND keeps one of its two licons there and the build names na
     #[test]
     fn a_stack_gives_way_to_a_net_that_needs_its_row() {
-        let request = Request {
-            gates: list(&["B1", "A2", "A1"]),
-            down: through(&["Y", "na", "VGND", "na"]),
-            up: through(&["VPWR", "Y", "pa", "VPWR"]),
-            pins: list(&["A1", "A2", "B1", "Y"]),
-            ground: "VGND".into(),
-            power: "VPWR".into(),
-        };
+        let request = unbroken(&["B1", "A2", "A1"], &["Y", "na", "VGND", "na"], &["VPWR", "Y", "pa", "VPWR"], &["A1", "A2", "B1", "Y"]);
         let down = RowSpec { slots: request.down.clone(), widths: vec![650; 3] };
         let up = RowSpec { slots: request.up.clone(), widths: vec![700, 1000, 1000] };
         let routed = request.routed();
@@ -551,16 +535,8 @@ mod tests {
     // with the pins in another order is the mirror image; a pin fewer is another problem
     #[test]
     fn renamed_problems_match_where_only_names_differ() {
-        let aoi = |gates: &[&str], down: &[&str], up: &[&str], pins: &[&str]| Request {
-            gates: list(gates),
-            down: through(down),
-            up: through(up),
-            pins: list(pins),
-            ground: "VGND".into(),
-            power: "VPWR".into(),
-        };
-        let first = aoi(&["A1", "A2", "B1", "C1"], &["Y", "n1", "VGND", "Y", "VGND"], &["pb", "pa", "pb", "pc", "Y"], &["A1", "A2", "B1", "C1", "Y"]);
-        let swapped = aoi(&["A2", "A1", "B1", "C1"], &["Y", "m1", "VGND", "Y", "VGND"], &["q2", "q1", "q2", "q3", "Y"], &["Y", "C1", "B1", "A2", "A1"]);
+        let first = unbroken(&["A1", "A2", "B1", "C1"], &["Y", "n1", "VGND", "Y", "VGND"], &["pb", "pa", "pb", "pc", "Y"], &["A1", "A2", "B1", "C1", "Y"]);
+        let swapped = unbroken(&["A2", "A1", "B1", "C1"], &["Y", "m1", "VGND", "Y", "VGND"], &["q2", "q1", "q2", "q3", "Y"], &["Y", "C1", "B1", "A2", "A1"]);
         let grid = full(&first, &[420, 420, 420], 5);
         let text = |r: &Request| renamed_problem(&grid, r).unwrap();
         assert_eq!(text(&first), text(&swapped));
