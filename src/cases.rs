@@ -26,12 +26,6 @@ mod tests {
         toml::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e))
     }
 
-    // Cases that fail stay in and are listed in signoff/pending as open:case:NAME
-    fn misses(path: &Path) -> Result<BTreeSet<String>, String> {
-        let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
-        Ok(text.lines().filter_map(|l| l.strip_prefix("open:case:")).filter_map(|l| l.split_whitespace().next()).map(String::from).collect())
-    }
-
     fn choose(cell: &Subckt, spec: &config::CellSpec, read_back: &ReadBack, work: &Path) -> Result<forms::Choice, String> {
         let mut runner = smt::Runner::start()?;
         let choice = forms::choose(cell, spec, read_back, work, &mut runner, layout::ORDER_RLIMIT)?;
@@ -103,10 +97,10 @@ mod tests {
 
     fn run(name: &str) {
         let expected = minima(&root().join("tests/cases/minima.toml")).unwrap();
-        let listed = misses(&root().join("signoff/pending")).unwrap();
         let case = expected.get(name).unwrap_or_else(|| panic!("{} has no entry in tests/cases/minima.toml", name));
         let result = check(&root().join("tests/cases"), name, case, &format!("cases/{}", name));
-        match (result, listed.contains(name)) {
+        // cases that fail stay in and are listed in signoff/pending as open:case:NAME
+        match (result, crate::listed(&format!("open:case:{}", name))) {
             (Ok(()), false) => {}
             (Err(e), true) => eprintln!("listed miss: {}", e),
             (Err(e), false) => panic!("{}", e),
@@ -217,8 +211,9 @@ mod tests {
         std::fs::write(&path, "[case_x]\nwritten = 1\nleast = 0\n").unwrap();
         assert!(minima(&path).unwrap_err().contains("least"));
         assert!(minima(&folder.join("none.toml")).is_err());
-        assert!(misses(&folder.join("none")).is_err());
+        assert!(crate::listed_in(&folder.join("none"), "open:case:case_x").is_err());
         std::fs::write(folder.join("pending"), "open:case:case_x  fails\nopen:cell:re_x  not built\n").unwrap();
-        assert_eq!(misses(&folder.join("pending")).unwrap(), ["case_x".to_string()].into_iter().collect());
+        assert!(crate::listed_in(&folder.join("pending"), "open:case:case_x").unwrap());
+        assert!(!crate::listed_in(&folder.join("pending"), "open:case:case_y").unwrap());
     }
 }

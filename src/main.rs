@@ -309,12 +309,16 @@ fn main() -> ExitCode {
     }
 }
 
-// Whether signoff/pending lists a miss of the project's own tests under this name
+// Whether a pending list holds a row under this name, as the project's own tests list their misses
+#[cfg(test)]
+pub fn listed_in(path: &Path, name: &str) -> Result<bool, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
+    Ok(text.lines().any(|l| l.split_whitespace().next() == Some(name)))
+}
+
 #[cfg(test)]
 pub fn listed(name: &str) -> bool {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
-    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {}", path.display(), e));
-    text.lines().any(|l| l.split_whitespace().next() == Some(name))
+    listed_in(&Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending"), name).unwrap()
 }
 
 // A folder of build/test for one test, emptied first, so no test reads what an earlier run left
