@@ -22,9 +22,11 @@ We took re_aoi221_1 at commit d1911cc apart by solving each problem file of its 
 | A routing problem that differs from an unsat one only in its nets' names is not solved | two of re_aoi211_1's eleven routing problems |
 | Each licon of a one-column stack is its own soft constraint | re_mux2i_1's routing at eight sites takes 10.8 million steps, against 40.5 million with the stack counted by at-least terms |
 
+The table's figures come from problem files that restick wrote while this work was under way, between commits 5de9270 and d2f0876, each solved alone as above.
+
 Licon stacks added a second objective ahead of li1 area. It made the successful routings cheaper, not dearer: with the tabs still one a pin, re_aoi221_1's route0_7_2 fell from 9.9 to 7.3 million steps and re_mux2i_1's route0_8_3 from 22.1 to 8.6 million, likely because full stacks leave z3 less li1 to place.
 
-Three ideas did not help and were dropped. Distances as 7-bit vectors in place of integers made route0_7_2 of re_aoi221_1 about three times slower. A parent literal for each pair of neighbouring squares, in place of the per-net distance clauses, gave the same layouts, but in one build each re_aoi221_1 took 10.9 s in place of 8.3 s and re_mux2i_1 20.1 s in place of 6.9 s. A first check without the pins is barely cheaper once the tabs are shared (0.6 to 1.9 million steps against 0.8 to 2.4 million on re_mux2i_1's unsat problems), which does not pay for a second check. Note also that z3's pd-maxres engine returned re_mux2i_1's routing one licon short of the best, so the runner keeps z3's default engine.
+Three ideas did not help and were dropped. Distances as 7-bit vectors in place of integers made route0_7_2 of re_aoi221_1, as d1911cc wrote it, about three times slower. A parent literal for each pair of neighbouring squares, in place of the per-net distance clauses, gave the same layouts, but in one build each on one core, on the working tree of commit d2f0876, re_aoi221_1 took 10.9 s in place of 8.3 s and re_mux2i_1 20.1 s in place of 6.9 s. A first check without the pins is barely cheaper once the tabs are shared (0.6 to 1.9 million steps against 0.8 to 2.4 million on re_mux2i_1's unsat problems), which does not pay for a second check. Note also that z3's pd-maxres engine returned re_mux2i_1's routing one licon short of the best, so the runner keeps z3's default engine.
 
 ## Results
 
