@@ -9,7 +9,7 @@ export RESTICK_PYTHON := $(VENV)/bin/python
 
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all library cells views verilog peer-benches peer-check peer-report widths least-width breaks test test-checker bench-engine bench-layout check-views licons signoff clean
+.PHONY: all library cells views verilog peer-benches peer-check peer-report widths least-width breaks test test-checker bench-engine bench-layout check-views licons size check-sizing check-sizing-all signoff clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -66,6 +66,26 @@ peer-check: bench/peer_re_oai21_1.sp
 RUN_NAME ?= signoff run signoff/restick.toml
 peer-report:
 	python3 bench/peer_report.py build/signoff/restick --out build/reports/peer.md --run-name "$(RUN_NAME)" --cells $(CELLS)
+
+# sizing loop, run while designing: it rewrites cells/$(CELL).cdl, the cell's sized table in cells/cells.toml and
+# reports/sizing/$(CELL).md, which are then committed
+SIZED_CELLS := $(shell sed -n 's/^\[\(.*\)\.sized\]$$/\1/p' cells/cells.toml)
+CORNER ?= tt
+size: $(RESTICK) $(PYTHON_READY)
+	@test -n "$(CELL)" || { echo "usage: make size CELL=NAME" >&2; exit 1; }
+	rm -rf build/size/$(CELL)
+	python3 bench/size.py size $(CELL) --restick $(RESTICK)
+
+# one evaluation of the committed design by the loop's code, against the peer bench on the built layout
+check-sizing: $(PYTHON_READY)
+	@test -n "$(CELL)" || { echo "usage: make check-sizing CELL=NAME CORNER=tt" >&2; exit 1; }
+	$(MAKE) build/gds/$(CELL).gds
+	rm -rf build/check-sizing/$(CELL)
+	python3 bench/size.py check $(CELL) --corner $(CORNER) --restick $(RESTICK)
+
+check-sizing-all:
+	@test -n "$(SIZED_CELLS)" || { echo "cells/cells.toml has no sized cell" >&2; exit 1; }
+	for cell in $(SIZED_CELLS); do $(MAKE) --no-print-directory check-sizing CELL=$$cell CORNER=tt || exit 1; done
 
 # width sweep: each cell at its least widths (NAME_wmin) and at mixed widths (NAME_wmix), drawn
 # checks only; a variant that restick refuses leaves no GDS, and signoff fails it
@@ -136,6 +156,7 @@ test: $(PYTHON_READY)
 	python3 tests/bench/hand_check_test.py
 	python3 tests/bench/peer_report_test.py
 	python3 tests/bench/layout_time_test.py
+	python3 tests/bench/size_test.py
 	$(KLAYOUT_PYTHON) tests/bench/licons_test.py
 
 # the Euler checker's tests alone, which the planted checker fault must make fail
