@@ -1,7 +1,7 @@
 use crate::expr::{self, Expr};
 use serde::Deserialize;
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 #[derive(Deserialize, Debug, Clone)]
 #[serde(deny_unknown_fields)]
@@ -14,6 +14,25 @@ struct RawCell {
     output: Option<String>,
     #[serde(default)]
     internal: BTreeMap<String, String>,
+    #[serde(default)]
+    sized: Option<Sizing>,
+}
+
+// The sizing loop's problem for one cell: its gate order and site count, and where the form as written is
+// not the engine's best, the read-back of that form and the arc that needs it
+#[derive(Deserialize, Debug, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Sizing {
+    pub gates: Vec<String>,
+    pub sites: i64,
+    #[serde(default)]
+    pub pull_down: Option<String>,
+    #[serde(default)]
+    pub pull_up: Option<String>,
+    #[serde(default)]
+    pub arc: Option<String>,
+    #[serde(default)]
+    pub report: Option<PathBuf>,
 }
 
 #[derive(Debug, Clone)]
@@ -27,6 +46,7 @@ pub struct CellSpec {
     pub output: String,
     // signals between stages, each as a function of the inputs (S_N = !S)
     pub internal: BTreeMap<String, Expr>,
+    pub sized: Option<Sizing>,
 }
 
 impl CellSpec {
@@ -78,6 +98,11 @@ pub fn read_cells(path: &Path) -> Result<BTreeMap<String, CellSpec>, String> {
         let function = expr::parse(&cell.function).map_err(|e| format!("{}: [{}] {}", path.display(), name, e))?;
         let output = cell.output.clone().unwrap_or_else(|| "Y".to_string());
         let internal = internal_signals(&cell, &function, &output).map_err(|e| format!("{}: [{}] {}", path.display(), name, e))?;
+        if let Some(sized) = &cell.sized {
+            if sized.sites < 1 {
+                return Err(format!("{}: [{}.sized] sites = {} is no site count", path.display(), name, sized.sites));
+            }
+        }
         out.insert(
             name.clone(),
             CellSpec {
@@ -88,6 +113,7 @@ pub fn read_cells(path: &Path) -> Result<BTreeMap<String, CellSpec>, String> {
                 drive: cell.drive,
                 output,
                 internal,
+                sized: cell.sized,
             },
         );
     }
@@ -135,5 +161,18 @@ mod tests {
             let error = read(&format!("bad_{}", test), &format!("{}internal = {{ {} }}\n", MUX, line)).unwrap_err();
             assert!(error.contains("[re_mux2i_1]") && error.contains(expected), "{}: {}", test, error);
         }
+    }
+
+    #[test]
+    fn sized_entries_are_read_and_checked() {
+        let entry = "\n[re_mux2i_1.sized]\ngates = [\"S\", \"A0\", \"S_N\", \"A1\", \"S\"]\nsites = 8\n";
+        let cells = read("sized", &format!("{}{}", MUX, entry)).unwrap();
+        let sized = cells["re_mux2i_1"].sized.clone().unwrap();
+        assert_eq!((sized.gates.len(), sized.sites, sized.arc), (5, 8, None));
+
+        let error = read("sized_unknown", &format!("{}{}order = 2\n", MUX, entry)).unwrap_err();
+        assert!(error.contains("unknown field `order`"), "{}", error);
+        let error = read("sized_zero", &format!("{}{}", MUX, entry.replace("sites = 8", "sites = 0"))).unwrap_err();
+        assert!(error.contains("[re_mux2i_1.sized] sites = 0"), "{}", error);
     }
 }

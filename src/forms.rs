@@ -310,6 +310,7 @@ mod tests {
             drive: 1,
             output: "Y".into(),
             internal: BTreeMap::new(),
+            sized: None,
         }
     }
 

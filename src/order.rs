@@ -198,6 +198,46 @@ pub fn write_better(problem: &Problem, than: (usize, usize, usize)) -> Result<St
     Ok(s)
 }
 
+// A gate list fits the problem when it names each gate as many times as the gate has columns
+pub fn check_gates(problem: &Problem, gates: &[String]) -> Result<(), String> {
+    let columns = problem.down.edges.len();
+    let mut wanted: BTreeMap<&str, usize> = BTreeMap::new();
+    for e in &problem.down.edges {
+        *wanted.entry(&e.gate).or_default() += 1;
+    }
+    let cell_gates = wanted.keys().copied().collect::<Vec<_>>().join(" ");
+    if gates.len() != columns {
+        return Err(format!("{} gates are listed for {} columns (gates {})", gates.len(), columns, cell_gates));
+    }
+    if let Some(foreign) = gates.iter().find(|g| !wanted.contains_key(g.as_str())) {
+        return Err(format!("{} is no gate of the cell (gates {})", foreign, cell_gates));
+    }
+    let mut given: BTreeMap<&str, usize> = BTreeMap::new();
+    for g in gates {
+        *given.entry(g).or_default() += 1;
+    }
+    for (gate, count) in &wanted {
+        let listed = given.get(gate).copied().unwrap_or(0);
+        if listed != *count {
+            return Err(format!("{} is listed {} times but has {} columns", gate, listed, count));
+        }
+    }
+    Ok(())
+}
+
+// The order problem with every column's gate fixed; flips and breaks are still the solver's, fewest first
+pub fn write_fixed(problem: &Problem, gates: &[String]) -> Result<String, String> {
+    check_gates(problem, gates)?;
+    let (_, ids) = ids(problem);
+    let text = write(problem, &[])?;
+    let (head, objectives) = text.split_at(text.find("(minimize ").unwrap_or(text.len()));
+    let mut s = head.to_string();
+    for (k, gate) in gates.iter().enumerate() {
+        writeln!(s, "(assert (= gn_{} {}))", k, ids[gate]).unwrap();
+    }
+    Ok(s + objectives)
+}
+
 pub fn read(problem: &Problem, model: &smt::Model) -> Result<Order, String> {
     let columns = problem.down.edges.len();
     let mut rows = Vec::new();

@@ -191,6 +191,7 @@ mod tests {
             drive: 1,
             output: "Y".to_string(),
             internal: BTreeMap::new(),
+            sized: None,
         }
     }
 
