@@ -206,17 +206,24 @@ pub fn choose(cell: &Subckt, spec: &CellSpec, read_back: &ReadBack, work: &Path,
     Ok(Choice { scored, best })
 }
 
-// The form as written, scored, once no other form can score better; each other form is asked only
-// whether it beats the written score, which z3 answers far faster than it finds a form's best order.
-// Where one does, every form is scored so that the refusal can give the best.
-pub fn check_written(cell: &Subckt, spec: &CellSpec, read_back: &ReadBack, work: &Path, runner: &mut smt::Runner, rlimit: u64) -> Result<(Scored, usize), String> {
+pub struct Written {
+    pub scored: Scored,
+    pub count: usize,
+    // every form scored, where some form beats the one as written
+    pub beaten: Option<Choice>,
+}
+
+// The form as written, scored. Each other form is asked only whether it beats the written score, which z3
+// answers far faster than it finds a form's best order. Where one does, every form is scored, so that a
+// refusal can give the best.
+pub fn check_written(cell: &Subckt, spec: &CellSpec, read_back: &ReadBack, work: &Path, runner: &mut smt::Runner, rlimit: u64) -> Result<Written, String> {
     let all = written_first(cell, read_back)?;
     let count = all.len();
     std::fs::create_dir_all(work).map_err(|e| format!("{}: {}", work.display(), e))?;
     let rows = (Graph::of(cell, Polarity::N), Graph::of(cell, Polarity::P));
     let mut others = all.into_iter();
-    let written = score(cell, spec, others.next().unwrap(), &rows, &work.join("form0.smt2"), runner, rlimit)?;
-    let than = key(&written.order);
+    let scored = score(cell, spec, others.next().unwrap(), &rows, &work.join("form0.smt2"), runner, rlimit)?;
+    let than = key(&scored.order);
     for (index, form) in others.enumerate().map(|(k, f)| (k + 1, f)) {
         let (down, up) = (form.graph(&rows.0), form.graph(&rows.1));
         let text = order::write_better(&Problem { down: &down, up: &up, output: &spec.output }, than).map_err(|e| format!("{}: {}", cell.name, e))?;
@@ -225,21 +232,87 @@ pub fn check_written(cell: &Subckt, spec: &CellSpec, read_back: &ReadBack, work:
         match runner.solve(&file, rlimit) {
             Err(e) if e.failure == smt::Failure::Unsat => continue,
             Err(e) => return Err(e.message),
-            Ok(_) => return Err(refusal(cell, &choose(cell, spec, read_back, work, runner, rlimit)?)),
+            Ok(_) => {
+                let choice = choose(cell, spec, read_back, work, runner, rlimit)?;
+                return Ok(Written { scored, count, beaten: Some(choice) });
+            }
         }
     }
-    Ok((written, count))
+    Ok(Written { scored, count, beaten: None })
 }
 
-// The devices as they must be written for the chosen form, in the netlist's order
+const ARC_LINE: &str = "Arc that needs this form:";
+
+// A form that is not the best is laid out only for the sizing loop: with --any-form while it screens
+// forms, or with its sized entry, whose read-back names the form and whose report names the arc that
+// needs it. Gives the line to print, or None where the written form is the best.
+pub fn permit(cell: &Subckt, spec: &CellSpec, read_back: &ReadBack, choice: &Choice, any_form: bool) -> Result<Option<String>, String> {
+    if choice.written_is_best() {
+        return Ok(None);
+    }
+    let (w, b) = (key(&choice.written().order), key(&choice.best().order));
+    let counts = |k: (usize, usize, usize)| format!("{} breaks, {} output regions, {} split slots", k.0, k.1, k.2);
+    if any_form {
+        return Ok(Some(format!(
+            "{}: form laid out as written for the sizing loop, with {}, where the best form has {}",
+            cell.name,
+            counts(w),
+            counts(b)
+        )));
+    }
+    let Some(sized) = &spec.sized else {
+        return Err(format!(
+            "{}\nA form that is not the best is laid out only with the sizing loop's [{}.sized] entry in cells.toml and its report.",
+            refusal(cell, choice).trim_end(),
+            cell.name
+        ));
+    };
+    let table = format!("{}: [{}.sized]", cell.name, cell.name);
+    for (field, given, read) in [("pull_down", &sized.pull_down, &read_back.pull_down), ("pull_up", &sized.pull_up, &read_back.pull_up)] {
+        match given {
+            None => return Err(format!("{} names no {}, so it does not say which form it laid out", table, field)),
+            Some(text) if *text != read.to_string() => {
+                return Err(format!("{} {} is \"{}\", but the CDL as written reads back \"{}\"", table, field, text, read));
+            }
+            Some(_) => {}
+        }
+    }
+    let arc = sized.arc.as_deref().filter(|a| !a.trim().is_empty()).ok_or_else(|| format!("{} names no arc that needs this form", table))?;
+    let report = sized.report.as_ref().ok_or_else(|| format!("{} names no report", table))?;
+    let text = std::fs::read_to_string(report).map_err(|e| format!("{} report {}: {}", table, report.display(), e))?;
+    let wanted = format!("{} {}", ARC_LINE, arc);
+    if !text.lines().any(|l| l.trim() == wanted) {
+        return Err(format!("{} report {} has no line '{}'", table, report.display(), wanted));
+    }
+    Ok(Some(format!(
+        "{}: lays out the sizing loop's form for arc {} ({}), with {}, where the best form has {}",
+        cell.name,
+        arc,
+        report.display(),
+        counts(w),
+        counts(b)
+    )))
+}
+
+// The devices as they must be written for the chosen form, in the netlist's order. A device whose two
+// nets stay as written keeps its drain and source as written, because the order problem reads them as
+// its two ends, and a swap alone can lead z3 to another order of equal score.
 pub fn netlist_text(cell: &Subckt, form: &Form) -> String {
     let mut s = String::new();
     for (index, d) in cell.devices.iter().enumerate() {
-        let (a, b) = &form.ends[&index];
+        let (mut a, mut b) = (&form.ends[&index].0, &form.ends[&index].1);
+        if (b, a) == (&d.drain, &d.source) {
+            (a, b) = (b, a);
+        }
         let model = netlist::model(d.polarity, d.width);
         writeln!(s, "{} {} {} {} {} {} w={} l={}", d.name, a, d.gate, b, d.body, model, d.width, d.length).unwrap();
     }
     s
+}
+
+// A whole CDL of the cell in one form, widths as written
+pub fn cdl(cell: &Subckt, form: &Form, title: &str) -> String {
+    format!("* {}\n.SUBCKT {} {}\n{}.ENDS {}\n", title, cell.name, cell.ports.join(" "), netlist_text(cell, form), cell.name)
 }
 
 pub fn refusal(cell: &Subckt, choice: &Choice) -> String {
@@ -263,7 +336,9 @@ pub fn refusal(cell: &Subckt, choice: &Choice) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::config::Sizing;
     use crate::graph;
+    use std::path::PathBuf;
 
     #[test]
     fn permutations_start_with_the_identity() {
@@ -366,5 +441,51 @@ MP2 Y C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
             let rb = graph::read_back(&c, &spec(&function)).unwrap();
             assert_eq!(forms(&c, &rb).is_ok(), fine, "{} devices", count);
         }
+    }
+
+    // case_a_bc_d as written needs one break and its best form none
+    #[test]
+    fn a_form_that_is_not_best_needs_the_loops_entry() {
+        let cases = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases");
+        let mut spec = crate::config::cell_spec(&cases.join("cells.toml"), "case_a_bc_d").unwrap();
+        let c = crate::netlist::read_cell(&cases.join("case_a_bc_d.cdl"), "case_a_bc_d").unwrap();
+        let rb = graph::read_back(&c, &spec).unwrap();
+        let folder = crate::test_folder("forms/permit");
+        let mut runner = smt::Runner::start().unwrap();
+        let choice = choose(&c, &spec, &rb, &folder.join("work"), &mut runner, 20_000_000).unwrap();
+        runner.finish().unwrap();
+        assert!(!choice.written_is_best());
+
+        let error = permit(&c, &spec, &rb, &choice, false).unwrap_err();
+        assert!(error.contains("not in its best form") && error.contains("[case_a_bc_d.sized] entry"), "{}", error);
+        let line = permit(&c, &spec, &rb, &choice, true).unwrap().unwrap();
+        assert!(line.contains("as written for the sizing loop, with 1 breaks") && line.contains("best form has 0 breaks"), "{}", line);
+
+        let report = folder.join("report.md");
+        std::fs::write(&report, "# Sizing\n\n  Arc that needs this form: a_fall_yrise \n").unwrap();
+        let entry = |pull_down: String, arc: Option<&str>, report: &Path| Sizing {
+            gates: Vec::new(),
+            sites: 1,
+            pull_down: Some(pull_down),
+            pull_up: Some(rb.pull_up.to_string()),
+            arc: arc.map(String::from),
+            report: Some(report.to_path_buf()),
+        };
+        let cases = [
+            ("other form", entry("A".into(), Some("a_fall_yrise"), &report), "pull_down is \"A\""),
+            ("no arc", entry(rb.pull_down.to_string(), None, &report), "names no arc"),
+            ("empty arc", entry(rb.pull_down.to_string(), Some(""), &report), "names no arc"),
+            ("other arc", entry(rb.pull_down.to_string(), Some("d_rise_yfall"), &report), "has no line 'Arc that needs this form: d_rise_yfall'"),
+            ("no report", entry(rb.pull_down.to_string(), Some("a_fall_yrise"), &PathBuf::from("build/test/forms/permit/none.md")), "none.md"),
+        ];
+        for (test, sized, expected) in cases {
+            spec.sized = Some(sized);
+            let error = permit(&c, &spec, &rb, &choice, false).unwrap_err();
+            assert!(error.contains("[case_a_bc_d.sized]") && error.contains(expected), "{}: {}", test, error);
+        }
+
+        spec.sized = Some(entry(rb.pull_down.to_string(), Some("a_fall_yrise"), &report));
+        let line = permit(&c, &spec, &rb, &choice, false).unwrap().unwrap();
+        assert!(line.contains("sizing loop's form for arc a_fall_yrise"), "{}", line);
     }
 }

@@ -12,17 +12,13 @@ use crate::route::{self, Grid, Request, Routing};
 use crate::rules::{GATE_LENGTH, SITE};
 use crate::smt::{Failure, Runner, SolveError};
 use std::collections::BTreeSet;
-use std::fmt::Write;
 use std::ops::RangeInclusive;
 use std::path::Path;
 
 pub const ORDER_RLIMIT: u64 = 20_000_000;
 pub const ROUTE_RLIMIT: u64 = 400_000_000;
-// Orders of equal breaks and output regions that are routed before the narrowest is kept, and
-// orders of one break count that may fail to route before the search moves to more breaks
-pub const ORDER_TRIES: usize = 6;
-// Orders tried in all, over every break count
-pub const ORDER_LIMIT: usize = 4 * ORDER_TRIES;
+// Orders laid out by one build, in the engine's rank order
+pub const ORDER_LIMIT: usize = 4;
 // Routing problems solved for one order, over every site count and pitch vector
 pub const ROUTE_TRIES: usize = 16;
 // Pitch vectors tried at one site count, and site counts tried past the least
@@ -45,6 +41,70 @@ pub struct Built {
     pub tried: usize,
     pub forms: usize,
     pub read_back: graph::ReadBack,
+}
+
+// How far a build's search goes; a cell with a sized entry in cells.toml takes that problem instead
+pub struct Search {
+    // the most sites an order may take, in place of the least count plus SITE_TRIES
+    pub ceiling: Option<i64>,
+    // the form as written is laid out whatever its rank
+    pub any_form: bool,
+    pub order_rlimit: u64,
+    pub route_rlimit: u64,
+}
+
+impl Default for Search {
+    fn default() -> Search {
+        Search { ceiling: None, any_form: false, order_rlimit: ORDER_RLIMIT, route_rlimit: ROUTE_RLIMIT }
+    }
+}
+
+// One order that did not route, and the site counts it was given
+#[derive(Debug)]
+pub struct Unrouted {
+    pub gates: Vec<String>,
+    pub breaks: usize,
+    // the counts tried, empty where even the least is past the ceiling
+    pub sites: RangeInclusive<i64>,
+    pub detail: String,
+}
+
+#[derive(Debug)]
+pub enum BuildError {
+    // every order tried was unsat at every site count tried, or needs more sites than the ceiling
+    Unroutable { cell: String, sized: bool, tried: Vec<Unrouted> },
+    Failed(String),
+}
+
+impl From<String> for BuildError {
+    fn from(message: String) -> BuildError {
+        BuildError::Failed(message)
+    }
+}
+
+impl std::fmt::Display for BuildError {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            BuildError::Failed(message) => write!(f, "{}", message),
+            BuildError::Unroutable { cell, sized, tried } => {
+                if *sized {
+                    write!(f, "{}: the problem of the sized entry in cells.toml does not route", cell)?;
+                } else {
+                    write!(f, "{}: no order could be laid out. Every order tried was unsat at every site count tried, or needs more sites than the ceiling", cell)?;
+                }
+                for order in tried {
+                    let (least, most) = (order.sites.start(), order.sites.end());
+                    let sites = match least.cmp(most) {
+                        std::cmp::Ordering::Greater => String::new(),
+                        std::cmp::Ordering::Equal => format!(" at {} sites", least),
+                        std::cmp::Ordering::Less => format!(" at {} to {} sites", least, most),
+                    };
+                    write!(f, "\n  gates {} with {} breaks{}: {}", order.gates.join(" "), order.breaks, sites, order.detail)?;
+                }
+                Ok(())
+            }
+        }
+    }
 }
 
 fn nm(value: Decimal) -> Option<i64> {
@@ -110,57 +170,48 @@ fn strip_slots(graph: &Graph, row: &order::Row) -> Vec<Slot> {
     (0..=columns).map(slot).collect()
 }
 
-// The best order not yet tried that has at least the given number of breaks
-fn next_order(problem: &Problem, tried: &[Order], least_breaks: usize, file: &Path, runner: &mut Runner) -> Result<Order, SolveError> {
-    if least_breaks == 0 {
-        return order::solve(problem, tried, file, runner, ORDER_RLIMIT);
-    }
-    let mut text = order::write(problem, tried).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
-    writeln!(text, "(assert (>= breaks {}))", least_breaks).unwrap();
-    std::fs::write(file, text).map_err(|e| SolveError::other(format!("{}: {}", file.display(), e)))?;
-    let model = runner.solve(file, ORDER_RLIMIT)?;
-    order::read(problem, &model).map_err(SolveError::other)
-}
-
-// The form as written must score as well as the best form the function allows
+// The form as written must score as well as the best form the function allows, unless the sizing loop asks for it
 fn check_forms(
     cell: &Subckt,
     spec: &CellSpec,
+    search: &Search,
     work: &Path,
     runner: &mut Runner,
     progress: &mut dyn FnMut(&str),
 ) -> Result<(graph::ReadBack, usize), String> {
     let read_back = graph::read_back(cell, spec)?;
-    let (scored, count) = forms::check_written(cell, spec, &read_back, &work.join("forms"), runner, ORDER_RLIMIT)?;
-    let written = forms::key(&scored.order);
-    progress(&format!(
-        "{}: best of {} forms as written, {} breaks, {} output regions, {} split slots",
-        cell.name, count, written.0, written.1, written.2
-    ));
-    Ok((read_back, count))
+    let written = forms::check_written(cell, spec, &read_back, &work.join("forms"), runner, search.order_rlimit)?;
+    match &written.beaten {
+        Some(choice) => {
+            if let Some(line) = forms::permit(cell, spec, &read_back, choice, search.any_form)? {
+                progress(&line);
+            }
+        }
+        None => {
+            let key = forms::key(&written.scored.order);
+            progress(&format!(
+                "{}: best of {} forms as written, {} breaks, {} output regions, {} split slots",
+                cell.name, written.count, key.0, key.1, key.2
+            ));
+        }
+    }
+    Ok((read_back, written.count))
 }
 
-// Orders tried so far, and how many of them have the current break count
+// Orders tried so far, best first
 struct Orders<'a> {
     problem: &'a Problem<'a>,
     tried: Vec<Order>,
-    least_breaks: usize,
-    breaks_now: usize,
-    orders_now: usize,
 }
 
 impl<'a> Orders<'a> {
     fn new(problem: &'a Problem<'a>) -> Orders<'a> {
-        Orders { problem, tried: Vec::new(), least_breaks: 0, breaks_now: 0, orders_now: 0 }
+        Orders { problem, tried: Vec::new() }
     }
 
-    // The next order to lay out, or None once the search is over: enough orders tried after one was laid
-    // out, no order left, or none left as good as the best layout's
-    fn next(&mut self, attempt: usize, file: &Path, best: Option<&Order>, runner: &mut Runner) -> Result<Option<Order>, String> {
-        if best.is_some() && self.orders_now == ORDER_TRIES {
-            return Ok(None);
-        }
-        let found = match next_order(self.problem, &self.tried, self.least_breaks, file, runner) {
+    // The next order to lay out, or None once no order is left or none left as good as the best layout's
+    fn next(&mut self, attempt: usize, file: &Path, best: Option<&Order>, runner: &mut Runner, rlimit: u64) -> Result<Option<Order>, String> {
+        let found = match order::solve(self.problem, &self.tried, file, runner, rlimit) {
             Ok(o) => o,
             Err(e) if attempt > 0 && e.failure == Failure::Unsat => return Ok(None),
             Err(e) => return Err(e.message),
@@ -173,17 +224,22 @@ impl<'a> Orders<'a> {
             }
         }
         self.tried.push(found.clone());
-
-        // orders of one break count, counted so that a count whose orders all fail gives way to the next
-        if found.breaks != self.breaks_now {
-            (self.breaks_now, self.orders_now) = (found.breaks, 0);
-        }
-        self.orders_now += 1;
-        if self.orders_now == ORDER_TRIES {
-            self.least_breaks = found.breaks + 1;
-        }
         Ok(Some(found))
     }
+}
+
+// The sizing loop's order: every column's gate as stored, checked like any other
+fn sized_order(problem: &Problem, gates: &[String], file: &Path, runner: &mut Runner, rlimit: u64) -> Result<Order, String> {
+    let text = order::write_fixed(problem, gates)?;
+    std::fs::write(file, text).map_err(|e| format!("{}: {}", file.display(), e))?;
+    let model = runner.solve(file, rlimit)?;
+    let found = order::read(problem, &model)?;
+    checker::check(problem.down, problem.up, &found, problem.output).map_err(|e| format!("{}: checker refuses the solver's order: {}", file.display(), e))?;
+    let placed: Vec<&str> = found.down.placed.iter().map(|p| problem.down.edges[p.edge].gate.as_str()).collect();
+    if placed != gates {
+        return Err(format!("{}: the solver's order has gates {} where {} were asked for", file.display(), placed.join(" "), gates.join(" ")));
+    }
+    Ok(found)
 }
 
 // What placement and routing need of one order
@@ -220,14 +276,8 @@ impl Rows {
     }
 }
 
-// Site counts to try, from the least up to SITE_TRIES past it, and narrower than the best layout so far
-fn site_counts(
-    place_spec: &place::CellSpec,
-    found: &Order,
-    attempt: usize,
-    best_width: Option<i64>,
-    progress: &mut dyn FnMut(&str),
-) -> RangeInclusive<i64> {
+// The least site count of an order, said with the order
+fn least_sites(place_spec: &place::CellSpec, found: &Order, attempt: usize, progress: &mut dyn FnMut(&str)) -> i64 {
     let least_sites = place::least_sites(place_spec);
     progress(&format!(
         "{}: order {} gates {} breaks {} output regions {}, least pitches {} um, {} sites at least",
@@ -239,10 +289,15 @@ fn site_counts(
         place::least_pitches(place_spec, true).iter().map(|p| format!("{:.3}", *p as f64 / 1000.0)).collect::<Vec<_>>().join(" "),
         least_sites
     ));
-    let most_sites = match best_width {
-        Some(width) => (width / SITE - 1).min(least_sites + SITE_TRIES),
-        None => least_sites + SITE_TRIES,
-    };
+    least_sites
+}
+
+// Site counts to try, from the least up to the ceiling, and narrower than the best layout so far
+fn site_counts(least_sites: i64, ceiling: Option<i64>, best_width: Option<i64>) -> RangeInclusive<i64> {
+    let mut most_sites = ceiling.unwrap_or(least_sites + SITE_TRIES);
+    if let Some(width) = best_width {
+        most_sites = most_sites.min(width / SITE - 1);
+    }
     least_sites..=most_sites
 }
 
@@ -254,21 +309,24 @@ struct Sites {
 }
 
 impl Sites {
-    fn failure(mut self, file: &Path, gates: &[String], breaks: usize, sites: &RangeInclusive<i64>) -> String {
+    fn failure(mut self, file: &Path, gates: &[String], breaks: usize, sites: RangeInclusive<i64>, least: i64) -> Unrouted {
         self.skipped.sort();
         self.skipped.dedup();
-        format!(
-            "{}: gates {} with {} breaks: no routing in {} to {} sites ({} problems solved, {} shapes refused before solving{}{})",
-            file.display(),
-            gates.join(" "),
-            breaks,
-            sites.start(),
-            sites.end(),
-            self.problems,
-            self.skipped.len(),
-            if self.skipped.is_empty() { "" } else { ", the first: " },
-            self.skipped.first().cloned().unwrap_or_default()
-        )
+        let detail = if sites.is_empty() {
+            format!("no site count tried, as the order needs {} at least ({})", least, file.display())
+        } else if *sites.end() < least {
+            format!("no shape fits, as the order needs {} sites at least ({})", least, file.display())
+        } else {
+            format!(
+                "no routing, {} problems solved and {} shapes refused before solving{}{} ({})",
+                self.problems,
+                self.skipped.len(),
+                if self.skipped.is_empty() { "" } else { ", the first: " },
+                self.skipped.first().cloned().unwrap_or_default(),
+                file.display()
+            )
+        };
+        Unrouted { gates: gates.to_vec(), breaks, sites, detail }
     }
 }
 
@@ -276,6 +334,7 @@ impl Sites {
 // of a symmetric function give problems that differ only in names, and those are not solved twice
 struct Routes {
     runner: Runner,
+    rlimit: u64,
     unsat: BTreeSet<String>,
     solved: usize,
     repeated: usize,
@@ -290,7 +349,7 @@ impl Routes {
             return Err(SolveError { failure: Failure::Unsat, message });
         }
         self.solved += 1;
-        let result = route::solve(grid, request, file, &mut self.runner, ROUTE_RLIMIT);
+        let result = route::solve(grid, request, file, &mut self.runner, self.rlimit);
         if result.as_ref().is_err_and(|e| e.failure == Failure::Unsat) {
             self.unsat.insert(renamed);
         }
@@ -406,42 +465,33 @@ fn draw(name: &str, attempt: usize, rows: &Rows, routing: &Routing, progress: &m
     Ok(layout)
 }
 
-// One runner solves every problem of the build. An unsat order or route is normal here, so finish
-// checks only that the runner's exit code agrees with its answers.
-pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnMut(&str)) -> Result<Built, String> {
-    let runner = Runner::start().map_err(|e| format!("{}: {}", cell.name, e))?;
-    let mut routes = Routes { runner, unsat: BTreeSet::new(), solved: 0, repeated: 0 };
-    let (read_back, forms) = check_forms(cell, spec, work, &mut routes.runner, progress)?;
-    let widths = device_widths(cell)?;
-    let down = Graph::of(cell, Polarity::N);
-    let up = Graph::of(cell, Polarity::P);
-    let problem = Problem { down: &down, up: &up, output: &spec.output };
-    let mut pins: Vec<String> = spec.inputs();
-    pins.push(spec.output.clone());
-
+// The engine's orders in rank order, each over its site counts up to the ceiling, the best layout kept
+fn search_orders(strips: &Strips, search: &Search, work: &Path, routes: &mut Routes, progress: &mut dyn FnMut(&str)) -> Result<Laid, BuildError> {
+    let problem = strips.problem();
     let mut orders = Orders::new(&problem);
     let mut best: Option<(Order, Routing, CellLayout)> = None;
     let mut failures = Vec::new();
     for attempt in 0..ORDER_LIMIT {
         let file = work.join(format!("order{}.smt2", attempt));
-        let Some(found) = orders.next(attempt, &file, best.as_ref().map(|(o, _, _)| o), &mut routes.runner)? else {
+        let Some(found) = orders.next(attempt, &file, best.as_ref().map(|(o, _, _)| o), &mut routes.runner, search.order_rlimit)? else {
             break;
         };
 
-        let rows = Rows::of(&down, &up, &found, &widths, &pins);
-        let place_spec = rows.spec(&cell.name);
-        let sites = site_counts(&place_spec, &found, attempt, best.as_ref().map(|(_, _, l)| l.width), progress);
+        let rows = strips.rows(&found);
+        let place_spec = rows.spec(&strips.name);
+        let least = least_sites(&place_spec, &found, attempt, progress);
+        let sites = site_counts(least, search.ceiling, best.as_ref().map(|(_, _, l)| l.width));
 
-        let first = route_sites(&place_spec, &rows.request, work, attempt, sites.clone(), &mut routes)?;
+        let first = route_sites(&place_spec, &rows.request, work, attempt, sites.clone(), routes)?;
         let routing = match first.routing {
-            Some(r) => tighten(&place_spec, &rows.request, work, attempt, r, &mut routes)?,
+            Some(r) => tighten(&place_spec, &rows.request, work, attempt, r, routes)?,
             None => {
-                failures.push(first.failure(&file, &rows.gates, found.breaks, &sites));
+                failures.push(first.failure(&file, &rows.gates, found.breaks, sites, least));
                 continue;
             }
         };
 
-        let layout = draw(&cell.name, attempt, &rows, &routing, progress)?;
+        let layout = draw(&strips.name, attempt, &rows, &routing, progress)?;
         let better = match &best {
             None => true,
             Some((o, r, l)) => {
@@ -453,14 +503,159 @@ pub fn build(cell: &Subckt, spec: &CellSpec, work: &Path, progress: &mut dyn FnM
             best = Some((found, routing, layout));
         }
     }
-    progress(&format!(
-        "{}: {} routing problems solved, {} more known unsat as an earlier problem with its nets renamed",
-        cell.name, routes.solved, routes.repeated
-    ));
-    routes.runner.finish().map_err(|e| format!("{}: {}", cell.name, e))?;
-    let count = orders.tried.len();
+    let tried = orders.tried.len();
     match best {
-        Some((order, routing, layout)) => Ok(Built { order, routing, layout, down, up, tried: count, forms, read_back }),
-        None => Err(format!("{}: no order could be laid out:\n  {}", cell.name, failures.join("\n  "))),
+        Some((order, routing, layout)) => Ok(Laid { order, routing, layout, tried }),
+        None => Err(BuildError::Unroutable { cell: strips.name.clone(), sized: false, tried: failures }),
+    }
+}
+
+// The sizing loop's problem alone: its gate order at its site count, tightened at that count as any other
+fn lay_out_sized(strips: &Strips, gates: &[String], sites: i64, search: &Search, work: &Path, routes: &mut Routes, progress: &mut dyn FnMut(&str)) -> Result<Laid, BuildError> {
+    let problem = strips.problem();
+    let file = work.join("order0.smt2");
+    let found = sized_order(&problem, gates, &file, &mut routes.runner, search.order_rlimit)?;
+    progress(&format!("{}: the sized entry fixes the gates {} and {} sites", strips.name, gates.join(" "), sites));
+    let rows = strips.rows(&found);
+    let place_spec = rows.spec(&strips.name);
+    let least = least_sites(&place_spec, &found, 0, progress);
+
+    let first = route_sites(&place_spec, &rows.request, work, 0, sites..=sites, routes)?;
+    let Some(routed) = first.routing else {
+        let failure = first.failure(&file, &rows.gates, found.breaks, sites..=sites, least);
+        return Err(BuildError::Unroutable { cell: strips.name.clone(), sized: true, tried: vec![failure] });
+    };
+    let routing = tighten(&place_spec, &rows.request, work, 0, routed, routes)?;
+    let layout = draw(&strips.name, 0, &rows, &routing, progress)?;
+    Ok(Laid { order: found, routing, layout, tried: 1 })
+}
+
+// Both strips of the cell, with its device widths and pins
+struct Strips {
+    name: String,
+    down: Graph,
+    up: Graph,
+    output: String,
+    widths: Vec<Option<i64>>,
+    pins: Vec<String>,
+}
+
+impl Strips {
+    fn problem(&self) -> Problem<'_> {
+        Problem { down: &self.down, up: &self.up, output: &self.output }
+    }
+
+    fn rows(&self, found: &Order) -> Rows {
+        Rows::of(&self.down, &self.up, found, &self.widths, &self.pins)
+    }
+}
+
+struct Laid {
+    order: Order,
+    routing: Routing,
+    layout: CellLayout,
+    tried: usize,
+}
+
+// One runner solves every problem of the build. An unsat order or route is normal here, so finish
+// checks only that the runner's exit code agrees with its answers.
+pub fn build(cell: &Subckt, spec: &CellSpec, search: &Search, work: &Path, progress: &mut dyn FnMut(&str)) -> Result<Built, BuildError> {
+    if let (Some(sized), Some(_)) = (&spec.sized, search.ceiling) {
+        return Err(BuildError::Failed(format!(
+            "{}: --ceiling is refused for a cell with a sized entry, whose site count is fixed at {}",
+            cell.name, sized.sites
+        )));
+    }
+    let runner = Runner::start().map_err(|e| format!("{}: {}", cell.name, e))?;
+    let mut routes = Routes { runner, rlimit: search.route_rlimit, unsat: BTreeSet::new(), solved: 0, repeated: 0 };
+    let (read_back, forms) = check_forms(cell, spec, search, work, &mut routes.runner, progress)?;
+    let widths = device_widths(cell)?;
+    let mut pins: Vec<String> = spec.inputs();
+    pins.push(spec.output.clone());
+    let strips = Strips { name: cell.name.clone(), down: Graph::of(cell, Polarity::N), up: Graph::of(cell, Polarity::P), output: spec.output.clone(), widths, pins };
+    if let Some(sized) = &spec.sized {
+        order::check_gates(&strips.problem(), &sized.gates)
+            .map_err(|e| format!("{}: [{}.sized] gates {}: {}", cell.name, cell.name, sized.gates.join(" "), e))?;
+    }
+
+    let laid = match &spec.sized {
+        Some(sized) => lay_out_sized(&strips, &sized.gates, sized.sites, search, work, &mut routes, progress),
+        None => search_orders(&strips, search, work, &mut routes, progress),
+    };
+    if matches!(laid, Ok(_) | Err(BuildError::Unroutable { .. })) {
+        progress(&format!(
+            "{}: {} routing problems solved, {} more known unsat as an earlier problem with its nets renamed",
+            cell.name, routes.solved, routes.repeated
+        ));
+        routes.runner.finish().map_err(|e| format!("{}: {}", cell.name, e))?;
+    }
+    let Laid { order, routing, layout, tried } = laid?;
+    Ok(Built { order, routing, layout, down: strips.down, up: strips.up, tried, forms, read_back })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::{config, netlist};
+
+    // re_aoi211_1 with C1 next to Y in the pull-up, a form that needs one break
+    const AOI211_C1_ON_Y: &str = ".SUBCKT re_aoi211_1 A1 A2 B1 C1 VGND VNB VPB VPWR Y
+MP0 pa A1 pb VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP1 pa A2 pb VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP2 VPWR B1 pa VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP3 pb C1 Y VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MN0 Y A1 na VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MN1 na A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MN2 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MN3 Y C1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ENDS re_aoi211_1
+";
+
+    // A sized cell is rebuilt as the sizing loop scored it only where the sized problem of each order that the
+    // search lays out gives that order again, flips and breaks included. Gates alone leave z3 free to return
+    // another order of the same score, and here it returns one with the break in another slot.
+    #[test]
+    fn a_sized_problem_gives_the_searched_order_again() {
+        let folder = crate::test_folder("layout/sized_again");
+        let path = folder.join("re_aoi211_1.cdl");
+        std::fs::write(&path, AOI211_C1_ON_Y).unwrap();
+        let cell = netlist::read_cell(&path, "re_aoi211_1").unwrap();
+        let (down, up) = (Graph::of(&cell, Polarity::N), Graph::of(&cell, Polarity::P));
+        let problem = Problem { down: &down, up: &up, output: "Y" };
+        let mut runner = Runner::start().unwrap();
+        let mut orders = Orders::new(&problem);
+        let mut differ = Vec::new();
+        for attempt in 0..ORDER_LIMIT {
+            let file = folder.join(format!("order{}.smt2", attempt));
+            let Some(found) = orders.next(attempt, &file, None, &mut runner, ORDER_RLIMIT).unwrap() else { break };
+            let gates: Vec<String> = found.down.placed.iter().map(|p| down.edges[p.edge].gate.clone()).collect();
+            let again = sized_order(&problem, &gates, &folder.join(format!("sized{}.smt2", attempt)), &mut runner, ORDER_RLIMIT).unwrap();
+            if again != found {
+                differ.push(format!("order {} ({})", attempt, gates.join(" ")));
+            }
+        }
+        runner.finish().unwrap();
+        let result = if differ.is_empty() { Ok(()) } else { Err(format!("the sized problem gives another order for {}", differ.join(", "))) };
+        match (result, crate::listed("open:sized:flips")) {
+            (Ok(()), false) => {}
+            (Err(e), true) => eprintln!("listed miss: {}", e),
+            (Err(e), false) => panic!("{}", e),
+            (Ok(()), true) => panic!("every sized problem gives its order again, so open:sized:flips must leave signoff/pending"),
+        }
+    }
+
+    // A routing problem that runs out of its rlimit was never proved unsat, so the cell is no unroutable one
+    #[test]
+    fn an_exhausted_rlimit_is_a_failure() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let spec = config::cell_spec(&root.join("cells/cells.toml"), "re_oai21_1").unwrap();
+        let cell = netlist::read_cell(&root.join("cells/re_oai21_1.cdl"), "re_oai21_1").unwrap();
+        let work = crate::test_folder("layout/rlimit");
+        let search = Search { route_rlimit: 1000, ..Search::default() };
+        match build(&cell, &spec, &search, &work, &mut |_| {}) {
+            Err(BuildError::Failed(message)) => assert!(message.contains("route0_4_0.smt2") && message.contains("rlimit"), "{}", message),
+            Err(e) => panic!("not a plain failure: {}", e),
+            Ok(_) => panic!("routed within 1000 steps"),
+        }
     }
 }

@@ -20,6 +20,7 @@ mod smt;
 mod variant;
 mod views;
 
+use layout::BuildError;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -31,23 +32,42 @@ const USAGE: &str = "usage:
   restick peer-bench CELL...         write build/bench/peer_CELL.sp, each cell beside its kit peer
   restick forms CELL...              every form of each cell with its least breaks and output regions
                                      (with --time only the written and best forms, and the times)
-options: --cells DIR (default cells), --build DIR (default build), --time (forms: time the engine and brute force)";
+  restick screen CELL --out DIR      write every form of the cell as DIR/formK.cdl, and DIR/forms.toml
+options: --cells DIR (default cells), --build DIR (default build), --time (forms: time the engine and brute force),
+  --ceiling N (build: try no order wider than N sites), --any-form (build: lay out the form as written, for the sizing loop)
+build exits with code 3 when every order tried was unsat at every site count tried, and 1 on any other failure";
 
 struct Options {
     cells: PathBuf,
     build: PathBuf,
     time: bool,
+    ceiling: Option<i64>,
+    any_form: bool,
+    out: Option<PathBuf>,
     words: Vec<String>,
 }
 
+impl Options {
+    fn new(cells: PathBuf, build: PathBuf) -> Options {
+        Options { cells, build, time: false, ceiling: None, any_form: false, out: None, words: Vec::new() }
+    }
+}
+
 fn options(args: Vec<String>) -> Result<Options, String> {
-    let mut o = Options { cells: PathBuf::from("cells"), build: PathBuf::from("build"), time: false, words: Vec::new() };
+    let mut o = Options::new(PathBuf::from("cells"), PathBuf::from("build"));
     let mut it = args.into_iter();
     while let Some(a) = it.next() {
         match a.as_str() {
             "--cells" => o.cells = PathBuf::from(it.next().ok_or("--cells needs a folder")?),
             "--build" => o.build = PathBuf::from(it.next().ok_or("--build needs a folder")?),
+            "--out" => o.out = Some(PathBuf::from(it.next().ok_or("--out needs a folder")?)),
             "--time" => o.time = true,
+            "--any-form" => o.any_form = true,
+            "--ceiling" => {
+                let count = it.next().ok_or("--ceiling needs a site count")?;
+                let sites: u32 = count.parse().map_err(|_| format!("--ceiling {} is no site count", count))?;
+                o.ceiling = Some(i64::from(sites));
+            }
             "-h" | "--help" => return Err(USAGE.to_string()),
             s if s.starts_with('-') => return Err(format!("unknown option {}\n{}", s, USAGE)),
             _ => o.words.push(a),
@@ -107,7 +127,7 @@ fn clear_problems(work: &Path) -> Result<(), String> {
     Ok(())
 }
 
-fn build(o: &Options, name: &str) -> Result<(), String> {
+fn build(o: &Options, name: &str) -> Result<(), BuildError> {
     let started = std::time::Instant::now();
     let (cell, spec) = load(o, name)?;
     let work = o.build.join(name);
@@ -115,14 +135,15 @@ fn build(o: &Options, name: &str) -> Result<(), String> {
         create(dir)?;
     }
     clear_problems(&work)?;
-    let built = layout::build(&cell, &spec, &work, &mut |line| eprintln!("restick: {}", line))?;
+    let search = layout::Search { ceiling: o.ceiling, any_form: o.any_form, ..layout::Search::default() };
+    let built = layout::build(&cell, &spec, &search, &work, &mut |line| eprintln!("restick: {}", line))?;
     let outputs = vec![spec.output.clone()];
     mag::write(&built.layout, &cell.ports, &outputs, &work.join(format!("{}.mag", name)))?;
     gds::write(&built.layout, &o.build.join("gds").join(format!("{}.gds", name)))?;
     lef::write(&built.layout, &cell.ports, &outputs, &o.build.join("lef").join(format!("{}.lef", name)))?;
     let gates: Vec<String> = built.order.down.placed.iter().map(|p| built.down.edges[p.edge].gate.clone()).collect();
     let summary = format!(
-        "# Written by restick build\ncell = \"{}\"\n{}drive = {}\npull_down = \"{}\"\npull_up = \"{}\"\nstages = {:?}\nwidth_um = {:.3}\narea_um2 = {:.4}\ngates = {:?}\nnfet_row = {:?}\npfet_row = {:?}\nbreaks = {}\noutput_regions = {}\nforms = {}\nslot_pitches_um = \"{}\"\nwidened_slots = {}\nsplit_slots = {}\nli1_squares = {}\nlicons = {}\nlicons_short = {}\ncontacts = {:?}\norders_tried = {}\n",
+        "# Written by restick build\ncell = \"{}\"\n{}drive = {}\npull_down = \"{}\"\npull_up = \"{}\"\nstages = {:?}\nwidth_um = {:.3}\nsites = {}\narea_um2 = {:.4}\ngates = {:?}\nnfet_row = {:?}\npfet_row = {:?}\nbreaks = {}\noutput_regions = {}\nforms = {}\nslot_pitches_um = \"{}\"\nwidened_slots = {}\nsplit_slots = {}\nli1_squares = {}\nlicons = {}\nlicons_short = {}\ncontacts = {:?}\norders_tried = {}\n",
         name,
         spec.peer.as_ref().map(|p| format!("peer = \"{}\"\n", p)).unwrap_or_default(),
         spec.drive,
@@ -130,6 +151,7 @@ fn build(o: &Options, name: &str) -> Result<(), String> {
         built.read_back.pull_up,
         built.read_back.stages.iter().map(|s| s.output.as_str()).collect::<Vec<_>>(),
         built.layout.width as f64 / 1000.0,
+        built.layout.width / rules::SITE,
         built.layout.width as f64 * rules::HEIGHT as f64 / 1e6,
         gates,
         layout::strip_nets(&built.down, &built.order.down),
@@ -285,17 +307,90 @@ fn forms_report(o: &Options, names: &[String]) -> Result<(), String> {
     if refused.is_empty() { Ok(()) } else { Err(format!("refused: {}", refused.join(" "))) }
 }
 
-fn run(args: Vec<String>) -> Result<(), String> {
+// Every form of the cell as a CDL of its own, with its rank, for the sizing loop to lay out
+fn screen(o: &Options, name: &str) -> Result<(), String> {
+    let out = o.out.as_ref().ok_or("screen needs --out DIR")?;
+    let (cell, spec) = load(o, name)?;
+    let read_back = graph::read_back(&cell, &spec)?;
+    create(out)?;
+    let mut runner = smt::Runner::start()?;
+    let choice = forms::choose(&cell, &spec, &read_back, &o.build.join(name).join("screen"), &mut runner, layout::ORDER_RLIMIT)?;
+    runner.finish()?;
+
+    // each form's CDL, and its read-back from that file
+    let mut read = Vec::new();
+    for (index, scored) in choice.scored.iter().enumerate() {
+        let file = format!("form{}.cdl", index);
+        let path = out.join(&file);
+        let text = forms::cdl(&cell, &scored.form, &format!("{} form {}, written by restick screen", name, index));
+        std::fs::write(&path, text).map_err(|e| format!("{}: {}", path.display(), e))?;
+        let written = netlist::read_cell(&path, name)?;
+        let back = graph::read_back(&written, &spec)?;
+        read.push((file, back.pull_down.to_string(), back.pull_up.to_string()));
+    }
+
+    let best = forms::key(&choice.best().order);
+    let mut ranked: Vec<usize> = (0..choice.scored.len()).collect();
+    ranked.sort_by_key(|i| (forms::key(&choice.scored[*i].order), *i));
+    let mut table = format!("# Generated by restick screen from {}: every form, best first\n", cell.file.display());
+    for index in ranked {
+        let scored = &choice.scored[index];
+        let key = forms::key(&scored.order);
+        let gates: Vec<&str> = scored.order.down.placed.iter().map(|p| scored.down.edges[p.edge].gate.as_str()).collect();
+        let (file, pull_down, pull_up) = &read[index];
+        table.push_str(&format!(
+            "\n[[form]]\nindex = {}\nfile = {:?}\nbreaks = {}\noutput_regions = {}\nsplit_slots = {}\ngates = {:?}\npull_down = {:?}\npull_up = {:?}\nwritten = {}\nbest = {}\n",
+            index,
+            file,
+            key.0,
+            key.1,
+            key.2,
+            gates,
+            pull_down,
+            pull_up,
+            index == 0,
+            key == best
+        ));
+        println!(
+            "{} form {}{}{}: {} breaks, {} output regions, {} split slots, gates {}, pull-down {}, pull-up {}, {}",
+            name,
+            index,
+            if index == 0 { " (written)" } else { "" },
+            if key == best { " (best)" } else { "" },
+            key.0,
+            key.1,
+            key.2,
+            gates.join(" "),
+            pull_down,
+            pull_up,
+            out.join(file).display()
+        );
+    }
+    let path = out.join("forms.toml");
+    std::fs::write(&path, table).map_err(|e| format!("{}: {}", path.display(), e))
+}
+
+fn run(args: Vec<String>) -> Result<(), BuildError> {
     let o = options(args)?;
     let (command, rest) = o.words.split_first().ok_or_else(|| USAGE.to_string())?;
-    match (command.as_str(), rest) {
-        ("build", [name]) => build(&o, name),
+    let done = match (command.as_str(), rest) {
+        ("build", [name]) => return build(&o, name),
         ("verilog", [name]) => verilog(&o, name),
         ("stub-liberty", names) if !names.is_empty() => stub_liberty(&o, names),
         ("variants", names) if !names.is_empty() => variants(&o, names),
         ("forms", names) if !names.is_empty() => forms_report(&o, names),
+        ("screen", [name]) => screen(&o, name),
         ("peer-bench", names) if !names.is_empty() => peer_bench(&o, names),
         _ => Err(USAGE.to_string()),
+    };
+    Ok(done?)
+}
+
+// The sizing loop rejects its point on code 3 alone, so only an unroutable cell gives it
+fn exit_code(error: &BuildError) -> u8 {
+    match error {
+        BuildError::Unroutable { .. } => 3,
+        BuildError::Failed(_) => 1,
     }
 }
 
@@ -304,7 +399,11 @@ fn main() -> ExitCode {
         Ok(()) => ExitCode::SUCCESS,
         Err(e) => {
             eprintln!("restick: {}", e);
-            ExitCode::FAILURE
+            let code = exit_code(&e);
+            if code == 3 {
+                eprintln!("restick: exit code 3, as no order was laid out within the search");
+            }
+            ExitCode::from(code)
         }
     }
 }
@@ -344,7 +443,7 @@ mod tests {
         std::fs::create_dir_all(folder.join("cells")).unwrap();
         std::fs::write(folder.join("cells/cells.toml"), toml).unwrap();
         std::fs::write(folder.join(format!("cells/{}.cdl", name)), cdl).unwrap();
-        Options { cells: folder.join("cells"), build: folder.join("build"), time: false, words: Vec::new() }
+        Options::new(folder.join("cells"), folder.join("build"))
     }
 
     const OAI21_TOML: &str = "[re_oai21_1]\nfunction = \"!((A1 | A2) & B1)\"\npeer = \"sky130_fd_sc_hd__o21ai_1\"\ndrive = 1\n";
@@ -358,7 +457,7 @@ mod tests {
         let folder = test_folder("repeat");
         let mut files = Vec::new();
         for run in ["first", "second"] {
-            let o = Options { cells: root().join("cells"), build: folder.join(run), time: false, words: Vec::new() };
+            let o = Options::new(root().join("cells"), folder.join(run));
             build(&o, "re_oai21_1").unwrap();
             let read = |p: PathBuf| std::fs::read(&p).unwrap_or_else(|e| panic!("{}: {}", p.display(), e));
             files.push((
@@ -372,8 +471,8 @@ mod tests {
 
     #[test]
     fn unknown_cell_and_option_fail() {
-        assert!(run(vec!["build".into(), "re_nokit_1".into()]).unwrap_err().contains("re_nokit_1"));
-        assert!(run(vec!["--fast".into()]).unwrap_err().contains("unknown option"));
+        assert!(run(vec!["build".into(), "re_nokit_1".into()]).unwrap_err().to_string().contains("re_nokit_1"));
+        assert!(run(vec!["--fast".into()]).unwrap_err().to_string().contains("unknown option"));
     }
 
     #[test]
@@ -387,8 +486,7 @@ mod tests {
             let ports = if test == "no_wells" { format!("{} VGND VPWR Y", inputs) } else { format!("{} VGND VNB VPB VPWR Y", inputs) };
             let cdl = oai21_cdl().replace(".SUBCKT re_oai21_1 A1 A2 B1 VGND VNB VPB VPWR Y", &format!(".SUBCKT re_oai21_1 {}", ports));
             let o = cells_folder(&format!("ports/{}", test), OAI21_TOML, "re_oai21_1", &cdl);
-            for command in [build as fn(&Options, &str) -> Result<(), String>, verilog] {
-                let error = command(&o, "re_oai21_1").unwrap_err();
+            for error in [build(&o, "re_oai21_1").unwrap_err().to_string(), verilog(&o, "re_oai21_1").unwrap_err()] {
                 assert!(error.contains(expected) && error.contains("re_oai21_1.cdl:2:"), "{}: {}", test, error);
             }
         }
@@ -400,7 +498,8 @@ mod tests {
             let toml = OAI21_TOML.replace("[re_oai21_1]", &format!("[\"{}\"]", name));
             let o = cells_folder(&format!("names/{}", name.len()), &toml, "re_oai21_1", &oai21_cdl());
             let error = run(vec!["--cells".into(), o.cells.display().to_string(), "--build".into(), o.build.display().to_string(), "build".into(), name.into()])
-                .unwrap_err();
+                .unwrap_err()
+                .to_string();
             assert!(error.contains("must match"), "{}: {}", name, error);
             let error = config::read_cells(&o.cells.join("cells.toml")).unwrap_err();
             assert!(error.contains("cells.toml:1:") && error.contains("must match"), "{}: {}", name, error);
@@ -445,7 +544,7 @@ mod tests {
         for (test, text, at, expected) in cases {
             assert_ne!(text, cdl, "{}: the edit changed nothing", test);
             let o = cells_folder(&format!("refusals/{}", test), OAI21_TOML, "re_oai21_1", &text);
-            let error = build(&o, "re_oai21_1").unwrap_err();
+            let error = build(&o, "re_oai21_1").unwrap_err().to_string();
             assert!(error.contains(at) && error.contains(expected), "{}: {}", test, error);
         }
     }
@@ -475,13 +574,109 @@ mod tests {
         assert_ne!(kit_order, cdl);
         let toml = "[re_aoi221_1]\nfunction = \"!(A1 & A2 | B1 & B2 | C1)\"\npeer = \"sky130_fd_sc_hd__a221oi_1\"\ndrive = 1\n";
         let o = cells_folder("not_best", toml, "re_aoi221_1", &kit_order);
-        let error = build(&o, "re_aoi221_1").unwrap_err();
+        let error = build(&o, "re_aoi221_1").unwrap_err().to_string();
         assert!(error.contains("re_aoi221_1.cdl:3:") && error.contains("not in its best form"), "{}", error);
         assert!(error.contains("As written it needs 1 breaks") && error.contains("the form below needs 0"), "{}", error);
 
         // the form to write puts C1 between the two pairs again
         let c1 = error.lines().find(|l| l.starts_with("MP2 ")).unwrap();
         assert!(!c1.contains(" Y ") && !c1.contains("VPWR"), "{}", c1);
+        assert!(error.contains("[re_aoi221_1.sized] entry"), "{}", error);
         assert!(!o.build.join("gds/re_aoi221_1.gds").exists());
+    }
+
+    fn summary(o: &Options, name: &str) -> toml::Table {
+        let path = o.build.join(name).join("summary.toml");
+        toml::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap()
+    }
+
+    fn sized(gates: &str, sites: i64) -> String {
+        format!("{}\n[re_oai21_1.sized]\ngates = [{}]\nsites = {}\n", OAI21_TOML, gates, sites)
+    }
+
+    // A2 A1 B1 is not the engine's first order, and five sites are one more than the least
+    #[test]
+    fn a_sized_entry_fixes_the_gates_and_sites() {
+        let o = cells_folder("sized/fixed", &sized("\"A2\", \"A1\", \"B1\"", 5), "re_oai21_1", &oai21_cdl());
+        build(&o, "re_oai21_1").unwrap();
+        let table = summary(&o, "re_oai21_1");
+        assert_eq!(table["gates"].as_array().unwrap().iter().map(|g| g.as_str().unwrap()).collect::<Vec<_>>(), ["A2", "A1", "B1"]);
+        assert_eq!((table["sites"].as_integer(), table["orders_tried"].as_integer()), (Some(5), Some(1)));
+
+        // below the least count the stored problem does not route, and no other count is tried
+        let o = cells_folder("sized/narrow", &sized("\"A2\", \"A1\", \"B1\"", 3), "re_oai21_1", &oai21_cdl());
+        let error = build(&o, "re_oai21_1").unwrap_err();
+        let text = error.to_string();
+        assert!(matches!(error, BuildError::Unroutable { sized: true, .. }) && exit_code(&error) == 3, "{}", text);
+        assert!(text.contains("gates A2 A1 B1 with 0 breaks at 3 sites"), "{}", text);
+
+        let mut ceiling = o;
+        ceiling.ceiling = Some(6);
+        assert!(build(&ceiling, "re_oai21_1").unwrap_err().to_string().contains("--ceiling is refused"));
+    }
+
+    #[test]
+    fn sized_gates_must_fit_the_cell() {
+        let cases = [
+            ("short", "\"B1\", \"A2\"", "2 gates are listed for 3 columns"),
+            ("foreign", "\"B1\", \"A2\", \"C1\"", "C1 is no gate of the cell"),
+            ("twice", "\"B1\", \"A2\", \"A2\"", "A1 is listed 0 times"),
+        ];
+        for (test, gates, expected) in cases {
+            let o = cells_folder(&format!("sized/{}", test), &sized(gates, 4), "re_oai21_1", &oai21_cdl());
+            let error = build(&o, "re_oai21_1").unwrap_err();
+            assert_eq!(exit_code(&error), 1, "{}", error);
+            assert!(error.to_string().contains("[re_oai21_1.sized] gates") && error.to_string().contains(expected), "{}: {}", test, error);
+        }
+    }
+
+    // Under a ceiling below every order's least count, the search ends after exactly four orders
+    #[test]
+    fn a_ceiling_below_every_order_is_unroutable() {
+        let mut o = cells_folder("ceiling/below", OAI21_TOML, "re_oai21_1", &oai21_cdl());
+        o.ceiling = Some(3);
+        let error = build(&o, "re_oai21_1").unwrap_err();
+        assert_eq!(exit_code(&error), 3, "{}", error);
+        let BuildError::Unroutable { tried, .. } = &error else { panic!("{}", error) };
+        assert_eq!(tried.len(), layout::ORDER_LIMIT);
+        assert_eq!(layout::ORDER_LIMIT, 4);
+        assert!(tried.iter().all(|t| t.sites.is_empty()), "{}", error);
+        assert!(error.to_string().contains("gates B1 A2 A1 with 0 breaks: no site count tried"), "{}", error);
+    }
+
+    // re_aoi211_1 needs six sites, and every shape tried at its least count of five is unsat
+    #[test]
+    fn a_ceiling_at_the_least_count_is_unroutable() {
+        let mut o = Options::new(root().join("cells"), test_folder("ceiling/least"));
+        o.ceiling = Some(5);
+        let error = build(&o, "re_aoi211_1").unwrap_err();
+        assert_eq!(exit_code(&error), 3, "{}", error);
+        let BuildError::Unroutable { tried, .. } = &error else { panic!("{}", error) };
+        assert!(tried.len() <= layout::ORDER_LIMIT && tried.iter().any(|t| t.sites == (5..=5)), "{}", error);
+    }
+
+    #[test]
+    fn screen_writes_every_form() {
+        let mut o = Options::new(root().join("cells"), test_folder("screen"));
+        o.out = Some(o.build.join("forms"));
+        screen(&o, "re_oai21_1").unwrap();
+        let out = o.out.as_ref().unwrap();
+        let table: toml::Table = toml::from_str(&std::fs::read_to_string(out.join("forms.toml")).unwrap()).unwrap();
+        let forms = table["form"].as_array().unwrap();
+        assert_eq!(forms.len(), 4);
+        let key = |f: &toml::Value| ["breaks", "output_regions", "split_slots", "index"].map(|k| f[k].as_integer().unwrap());
+        assert!(forms.windows(2).all(|w| key(&w[0]) < key(&w[1])));
+        assert_eq!(forms.iter().filter(|f| f["written"].as_bool() == Some(true)).count(), 1);
+
+        // each file is the cell again, and reads back as its entry says
+        let (_, spec) = load(&o, "re_oai21_1").unwrap();
+        for form in forms {
+            let path = out.join(form["file"].as_str().unwrap());
+            let cell = netlist::read_cell(&path, "re_oai21_1").unwrap();
+            check_ports(&cell, &spec).unwrap();
+            let read_back = graph::read_back(&cell, &spec).unwrap();
+            assert_eq!(form["pull_up"].as_str(), Some(read_back.pull_up.to_string().as_str()));
+            assert_eq!(form["pull_down"].as_str(), Some(read_back.pull_down.to_string().as_str()));
+        }
     }
 }
