@@ -37,10 +37,11 @@ On a fresh machine, from the repository root:
 | Drawn checks of the width sweep | `signoff run signoff/widths.toml --only drc,abutment,lvs,lef` |
 | Build case_oai222, whose strip must break, and its drawn checks | `make breaks`, then `signoff run signoff/breaks.toml --only drc,abutment,lvs,lef` |
 | List every form of a cell with its breaks and output regions | `build/target/debug/restick forms CELL` |
+| Write every form of a cell as a netlist of its own, with DIR/forms.toml, for the sizing loop | `build/target/debug/restick screen CELL --out DIR` |
 | Time the Euler engine and brute force on every cell and case | `make bench-engine` |
 | Time each cell's layout on one core, three runs a cell | `make bench-layout` (`BENCH_CORE=6`, `BENCH_RUNS=5` to change) |
 
-`make library` builds one cell with `build/target/debug/restick build CELL` and writes build/gds/CELL.gds, build/lef/CELL.lef and build/CELL/ (the SMT-LIB2 problems, the solver's models, the .mag view and a text picture of the routing). `make views` copies the built LEF, Verilog and peer bench decks into lef/, verilog/ and bench/, which are committed and compared with fresh builds by signoff's rebuilt check. `.ci/run` does all of the above with the time of each step and prints signoff/pending last.
+`make library` builds one cell with `build/target/debug/restick build CELL` and writes build/gds/CELL.gds, build/lef/CELL.lef and build/CELL/ (the SMT-LIB2 problems, the solver's models, the .mag view, a text picture of the routing and summary.toml). A build lays out at most four gate orders, each at up to two site counts past its least, or up to the count that `--ceiling N` gives. It exits with code 3 when no order was laid out because every order tried was unsat at every site count tried, and with code 1 on any other failure. `--any-form` lays out a netlist that is not in its best form, and a `sized` table for the cell in cells.toml fixes its gate order and site count. Both are for the sizing loop, and doc/engine.md describes them. `make views` copies the built LEF, Verilog and peer bench decks into lef/, verilog/ and bench/, which are committed and compared with fresh builds by signoff's rebuilt check. `.ci/run` does all of the above with the time of each step and prints signoff/pending last.
 
 ## Tools the project needs
 
@@ -54,7 +55,7 @@ On a fresh machine, from the repository root:
 
 ## Euler engine
 
-restick reads the function back from every stage of a cell, tries every order of every series stack, and lays out a netlist only if it is already in its best form: the fewest breaks, then the fewest diffusion regions on the output, then the fewest slots split by a break. Otherwise it prints the devices as they should be written. A brute-force enumerator of every order and flip checks the engine's three counts in `make test` on every committed cell and on the graphs of tests/cases, whose least break counts are worked out in their files. doc/engine.md describes the engine and gives its benchmark.
+restick reads the function back from every stage of a cell, tries every order of every series stack, and lays out a netlist only if it is already in its best form: the fewest breaks, then the fewest diffusion regions on the output, then the fewest slots split by a break. Otherwise it prints the devices as they should be written, unless the sizing loop has asked for that form. A brute-force enumerator of every order and flip checks the engine's three counts in `make test` on every committed cell and on the graphs of tests/cases, whose least break counts are worked out in their files. doc/engine.md describes the engine and gives its benchmark.
 
 ## z3 runner
 

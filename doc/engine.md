@@ -20,7 +20,7 @@ Every device of one polarity lands in one strip, whatever its stage, so the sele
 
 A series stack can be written in any order without changing the function, but the order changes the inner nets, and with them the Euler paths. Reordering parallel branches leaves the graph as it is. restick therefore takes the series-parallel tree of every network, tries every order of every series group (keeping inner net names by position), and solves the order problem on each form. The forms are ranked by the fewest breaks, then the fewest diffusion regions on the output node (Lesson 3, slides 83 to 88), then the fewest slots split by a break, which is what makes one form's cell wider than another's while every strip has one width.
 
-Because netgen does not swap series devices, restick lays out only a netlist that is already in its best form. For any other it stops and prints the devices as they should be written. A build scores the form as written and then asks of every other form only whether some order of it scores better, a question z3 answers without minimising. Only where one does are all forms scored, so that the refusal can print the best. For example, re_aoi221_1 with its pull-up in the kit's order (VPWR, A1 ∥ A2, B1 ∥ B2, C1, Y) needs one break, and restick prints the pull-up with C1 between the two pairs, which needs none. `restick forms CELL` lists every form with its counts.
+Because netgen does not swap series devices, restick lays out only a netlist that is already in its best form, unless the sizing loop asks for another (see Sizing loop below). For any other it stops and prints the devices as they should be written. A build scores the form as written and then asks of every other form only whether some order of it scores better, a question z3 answers without minimising. Only where one does are all forms scored, so that the refusal can print the best. For example, re_aoi221_1 with its pull-up in the kit's order (VPWR, A1 ∥ A2, B1 ∥ B2, C1, Y) needs one break, and restick prints the pull-up with C1 between the two pairs, which needs none. `restick forms CELL` lists every form with its counts.
 
 A cell with more than 720 forms is refused rather than cut short. Six devices in one stack give exactly 720.
 
@@ -29,6 +29,46 @@ A cell with more than 720 forms is refused rather than cut short. Six devices in
 The order problem has one column for each pair of an nfet and a pfet on the same gate, so a gate may own several columns (S in the mux, both fingers of a folded input). Each device has a column and a flip, and each neighbour pair in a strip has a break flag that is set exactly when the two devices share no net. z3 minimises the breaks, then the output regions, then the split slots. The checker confirms every order apart from the search: each device once in its row, neighbours sharing a net unless a break stands between them, the same gate in both rows at each column, and the counts as claimed.
 
 An output region is a diffusion region that carries the output. A region touches at most two devices, so a strip needs at least half of the output's device ends in it, rounded up. `order::tests::series_device_on_the_output_cuts_its_regions` shows the effect that Lesson 3 shows on slides 86 and 87. For Y = !((A + B + C + D + E)·F·G), the five parallel nfets on the output give 3 nfet and 2 pfet regions, while F on the output gives 1 and 2. The count falls from 5 to 3.
+
+## Sizing loop
+
+The sizing loop (bench/size.py) lays out many candidate netlists at new widths, and a cell that it sizes must later be rebuilt as the loop scored it. `restick build` therefore runs one capped search for every cell: at most four gate orders, taken in the engine's rank order, and for each order the site counts from its least up to a ceiling. The ceiling is the least count plus two, or the absolute count that `--ceiling N` gives, which the loop sets to the start design's width. An order whose least count is above the ceiling is not routed at all. Of the orders that route, the build keeps the one with the fewest breaks, then output regions, then sites, licons short of full stacks and li1 squares. summary.toml gives the width in sites (`sites`) beside the gate order (`gates`).
+
+Once the loop has picked a point, it writes the cell's problem into cells.toml:
+
+```toml
+[re_aoi221_1.sized]
+gates = ["C1", "B1", "B2", "A2", "A1"]
+sites = 8
+pull_down = "C1 | A1 & A2 | B1 & B2"
+pull_up = "(A1 | A2) & (B1 | B2) & C1"
+arc = "c1_fall_yrise"
+report = "reports/sizing/re_aoi221_1.md"
+```
+
+A build of a cell with this table solves one order problem with every column's gate fixed to `gates` (z3 still picks the flips and breaks, fewest first), checks it, and routes it at exactly `sites` sites, with the usual pitch vectors and tightening at that count. No other order or count is tried, and `--ceiling` is refused. A `gates` list that does not name each of the cell's gates once for each of its columns is refused, and so are unknown keys. Note that the table fixes neither the flips nor the breaks. Where an order needs a break, z3 can return another order of the same score for the same gates, and the rebuilt cell then differs from the one the loop scored (open:sized:flips in signoff/pending).
+
+The last four keys are needed only where the form as written is not the best, which the loop may choose because an arc is faster in it (C1 next to Y in re_aoi221_1, for example). Such a form is laid out when `pull_down` and `pull_up` equal the read-back of the netlist as written (the strings that summary.toml prints), `arc` names the arc, and the file `report` (relative to the working folder) holds the line `Arc that needs this form: ARC`. Anything short of that is refused with the reason. While it screens forms, the loop builds with `--any-form`, which lays out the form as written whatever its rank and says so with both forms' counts.
+
+`restick screen CELL --out DIR` scores every form as `restick forms` does and writes each as a netlist of its own, DIR/formK.cdl, where K is the form's index and form 0 is the netlist as written. Devices whose nets stay as written keep their drain and source as written. DIR/forms.toml has one `[[form]]` table for each form, best first:
+
+| Key | Value |
+|---|---|
+| index | K, the form's index |
+| file | the netlist's file name in DIR |
+| breaks, output_regions, split_slots | the form's score |
+| gates | the gate order of the form's best order |
+| pull_down, pull_up | the read-back of DIR/formK.cdl, as `restick build` prints it |
+| written | true for form 0 |
+| best | true for every form with the best score |
+
+`restick build` exits with one of three codes, so that the loop can tell a point that does not fit from a broken run:
+
+| Code | Meaning |
+|---|---|
+| 0 | the cell is laid out |
+| 3 | no order was laid out, because every order tried was unsat at every site count tried or needs more sites than the ceiling (or the sized problem does not route); stderr lists each order's gates and site counts |
+| 1 | any other failure, such as an unknown answer or an exhausted rlimit from the runner, a file error or a refused netlist |
 
 ## Brute force
 

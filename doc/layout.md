@@ -17,7 +17,7 @@ A slot holds a diffusion contact where its net needs li1 in either strip: a supp
 
 Each end of the cell takes one of three shapes. Tight: the outer gate stands 0.47 um from the cell edge, the end contact keeps licon.5a 0.04 um in x, and only the rows that keep licon.5c 0.06 um in y remain (row 2 of a full nfet strip, rows 5 and 6 of a full pfet strip). Wide: 0.49 um, with licon.5c in x and every row that licon.5a allows in y. Crossing: 0.51 um, so that li1 can cross the channel between the cell edge and the outer gate's pad on its line, li.3 from the pad and half of li.3 from the edge. A broken slot takes tight or wide contacts the same way.
 
-The outer loop tries site counts upward from the least that the least pitches and tight ends allow. For each count it lists the shapes that fit: every choice of the two ends and of the broken slots' contacts, with each inner slot at its least pitch, at 0.48 um (two pads on their lines) or at 0.68 um (li1 between two pads on their lines). The roomiest come first, because a shape that does not route at a site count leaves little hope for a tighter one at that count. A shape whose pads cannot all keep poly.2, or with a region of a routed net that has no contact row, is refused before solving. At most four shapes a count and sixteen routing problems an order go to z3, each with every piece at a fixed place, and at most two counts past the least are tried. Once a shape routes, up to three tighter shapes at the same count are solved, fewest widened slots first, and the first that routes is kept: a widened slot adds diffusion, and with it capacitance, to the nets beside it. At the commit before that step, re_aoi211_1 kept slots of 0.42, 0.68 and 0.68 um, and its A2 falling arc read 1.023 of a211oi_1's delay at ss, 5 fF, 50 ps in a `signoff run` on the working tree before that commit; with the step it took 0.42, 0.48 and 0.42 um. Since contacts hold licon stacks, that tighter shape routes with six licons short of full stacks against two, and it is kept all the same, as the section Licon stacks explains.
+The outer loop tries site counts upward from the least that the least pitches and tight ends allow. For each count it lists the shapes that fit: every choice of the two ends and of the broken slots' contacts, with each inner slot at its least pitch, at 0.48 um (two pads on their lines) or at 0.68 um (li1 between two pads on their lines). The roomiest come first, because a shape that does not route at a site count leaves little hope for a tighter one at that count. A shape whose pads cannot all keep poly.2, or with a region of a routed net that has no contact row, is refused before solving. At most four shapes a count and sixteen routing problems an order go to z3, each with every piece at a fixed place, and at most two counts past the least are tried, or up to the count that `--ceiling` gives. Once a shape routes, up to three tighter shapes at the same count are solved, fewest widened slots first, and the first that routes is kept: a widened slot adds diffusion, and with it capacitance, to the nets beside it. At the commit before that step, re_aoi211_1 kept slots of 0.42, 0.68 and 0.68 um, and its A2 falling arc read 1.023 of a211oi_1's delay at ss, 5 fF, 50 ps in a `signoff run` on the working tree before that commit; with the step it took 0.42, 0.48 and 0.42 um. Since contacts hold licon stacks, that tighter shape routes with six licons short of full stacks against two, and it is kept all the same, as the section Licon stacks explains.
 
 ## Polysilicon pads
 
@@ -116,7 +116,7 @@ Some functions have no order that walks both rows without a break. tests/cases/c
 
 In the broken row, slot k carries the left region's net and split k the right region's net, and each is a terminal of its own. In the unbroken row the slot's one net may take its contact on either column. A net on more than one region needs li1, as it does without a break, so the two sides of a break are joined by li1 wherever they carry one net. A split slot is never widened, because its polysilicon pads are already 0.67 um or more apart. Note that li1 cannot cross the channel there either, because each contact column stands 0.21 um from a gate's pad.
 
-Orders come from the solver with the fewest breaks first and then the fewest output regions. Up to six orders of one break count are routed. When none of them routes, the search asks for orders with more breaks, with at most 24 orders in all.
+Orders come from the solver with the fewest breaks first and then the fewest output regions. At most four orders are laid out, so where the orders with the fewest breaks do not route, the next ones in rank carry more breaks.
 
 For example, at commit 591acd6, with the fixed 0.48 um pitch that came before this placement, `make breaks` built case_oai222 in the order A2, A1, B1, B2, C2, C1. The nfet strip breaks at slot 3, with n2 on the left and n1 on the right, and the pfet strip runs on through the split slot, where pb needs no contact because it has only that one region. In route.txt the split column is headed s3. n1 runs along row 1 from slot 0 to split 3, under the contacts of Y and n2, and n2 joins its three regions along row 2.
 
