@@ -303,6 +303,7 @@ class Result:
     routed: bool
     sites: int = 0
     gates: list = field(default_factory=list)
+    strips: tuple = ("", "")
     why: str = ""
     figures: dict = field(default_factory=dict)  # (corner, point) -> Figures
 
@@ -605,8 +606,11 @@ class Evaluator:
             result = Result(widths, False, why=why)
         else:
             netlist = self.extract(self.config(folder), self.cell, os.path.join(folder, "extracted"))
-            result = Result(widths, True, int(summary["sites"]), list(summary["gates"]),
-                            figures=self.score(netlist, folder, corners or self.corners))
+            try:
+                laid = (int(summary["sites"]), list(summary["gates"]), (summary["nfet_strip"], summary["pfet_strip"]))
+            except (KeyError, TypeError, ValueError) as error:
+                raise SizeError(f"{folder}/build/{self.cell}/summary.toml: cannot read {error}") from None
+            result = Result(widths, True, *laid, figures=self.score(netlist, folder, corners or self.corners))
         result.folder = folder
         self.cache[key] = result
         return result
@@ -711,8 +715,9 @@ def install_cdl(path, template, form, widths):
 
 
 def sized_table(cell, result, form, arc, report):
-    lines = [f"[{cell}.sized]", "# written by make size (bench/size.py): the gate order and site count that the loop scored",
-             f"gates = {json.dumps(result.gates)}", f"sites = {result.sites}"]
+    lines = [f"[{cell}.sized]", "# written by make size (bench/size.py): the order and site count that the loop scored",
+             f"gates = {json.dumps(result.gates)}", f"nfet_strip = {json.dumps(result.strips[0])}",
+             f"pfet_strip = {json.dumps(result.strips[1])}", f"sites = {result.sites}"]
     if not form.best:
         lines += [f"pull_down = {json.dumps(form.pull_down)}", f"pull_up = {json.dumps(form.pull_up)}",
                   f"arc = {json.dumps(arc)}", f"report = {json.dumps(report)}"]

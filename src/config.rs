@@ -18,12 +18,14 @@ struct RawCell {
     sized: Option<Sizing>,
 }
 
-// The sizing loop's problem for one cell: its gate order and site count, and where the form as written is
-// not the engine's best, the read-back of that form and the arc that needs it
+// The sizing loop's problem for one cell: its gate order, each strip as drawn and the site count, and where
+// the form as written is not the engine's best, the read-back of that form and the arc that needs it
 #[derive(Deserialize, Debug, Clone, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Sizing {
     pub gates: Vec<String>,
+    pub nfet_strip: String,
+    pub pfet_strip: String,
     pub sites: i64,
     #[serde(default)]
     pub pull_down: Option<String>,
@@ -165,13 +167,16 @@ mod tests {
 
     #[test]
     fn sized_entries_are_read_and_checked() {
-        let entry = "\n[re_mux2i_1.sized]\ngates = [\"S\", \"A0\", \"S_N\", \"A1\", \"S\"]\nsites = 8\n";
+        let entry = "\n[re_mux2i_1.sized]\ngates = [\"S\", \"A0\", \"S_N\", \"A1\", \"S\"]\n\
+                     nfet_strip = \"S_N S VGND A0 nb S_N Y A1 na S VGND\"\npfet_strip = \"VPWR S pb A0 Y S_N pa A1 VPWR S S_N\"\nsites = 8\n";
         let cells = read("sized", &format!("{}{}", MUX, entry)).unwrap();
         let sized = cells["re_mux2i_1"].sized.clone().unwrap();
         assert_eq!((sized.gates.len(), sized.sites, sized.arc), (5, 8, None));
 
         let error = read("sized_unknown", &format!("{}{}order = 2\n", MUX, entry)).unwrap_err();
         assert!(error.contains("unknown field `order`"), "{}", error);
+        let error = read("sized_no_strip", &format!("{}{}", MUX, entry.replace("nfet_strip", "# nfet_strip"))).unwrap_err();
+        assert!(error.contains("missing field `nfet_strip`"), "{}", error);
         let error = read("sized_zero", &format!("{}{}", MUX, entry.replace("sites = 8", "sites = 0"))).unwrap_err();
         assert!(error.contains("[re_mux2i_1.sized] sites = 0"), "{}", error);
     }

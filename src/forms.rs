@@ -465,6 +465,8 @@ MP2 Y C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
         std::fs::write(&report, "# Sizing\n\n  Arc that needs this form: a_fall_yrise \n").unwrap();
         let entry = |pull_down: String, arc: Option<&str>, report: &Path| Sizing {
             gates: Vec::new(),
+            nfet_strip: String::new(),
+            pfet_strip: String::new(),
             sites: 1,
             pull_down: Some(pull_down),
             pull_up: Some(rb.pull_up.to_string()),

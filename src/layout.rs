@@ -1,5 +1,5 @@
 use crate::checker;
-use crate::config::CellSpec;
+use crate::config::{CellSpec, Sizing};
 use crate::forms;
 use crate::geometry::{self, CellLayout};
 use crate::place::{self, Placement, RowSpec, Slot};
@@ -229,8 +229,8 @@ impl<'a> Orders<'a> {
 }
 
 // The sizing loop's order: every column's gate as stored, checked like any other
-fn sized_order(problem: &Problem, gates: &[String], file: &Path, runner: &mut Runner, rlimit: u64) -> Result<Order, String> {
-    let text = order::write_fixed(problem, gates)?;
+fn sized_order(problem: &Problem, gates: &[String], strips: (&str, &str), file: &Path, runner: &mut Runner, rlimit: u64) -> Result<Order, String> {
+    let text = order::write_fixed(problem, gates, strips)?;
     std::fs::write(file, text).map_err(|e| format!("{}: {}", file.display(), e))?;
     let model = runner.solve(file, rlimit)?;
     let found = order::read(problem, &model)?;
@@ -238,6 +238,10 @@ fn sized_order(problem: &Problem, gates: &[String], file: &Path, runner: &mut Ru
     let placed: Vec<&str> = found.down.placed.iter().map(|p| problem.down.edges[p.edge].gate.as_str()).collect();
     if placed != gates {
         return Err(format!("{}: the solver's order has gates {} where {} were asked for", file.display(), placed.join(" "), gates.join(" ")));
+    }
+    let drawn = (found.down.strip(problem.down), found.up.strip(problem.up));
+    if drawn.0 != strips.0 || drawn.1 != strips.1 {
+        return Err(format!("{}: the solver's strips are \"{}\" and \"{}\" where \"{}\" and \"{}\" were asked for", file.display(), drawn.0, drawn.1, strips.0, strips.1));
     }
     Ok(found)
 }
@@ -511,11 +515,16 @@ fn search_orders(strips: &Strips, search: &Search, work: &Path, routes: &mut Rou
 }
 
 // The sizing loop's problem alone: its gate order at its site count, tightened at that count as any other
-fn lay_out_sized(strips: &Strips, gates: &[String], sites: i64, search: &Search, work: &Path, routes: &mut Routes, progress: &mut dyn FnMut(&str)) -> Result<Laid, BuildError> {
+fn lay_out_sized(strips: &Strips, sized: &Sizing, search: &Search, work: &Path, routes: &mut Routes, progress: &mut dyn FnMut(&str)) -> Result<Laid, BuildError> {
+    let (gates, sites) = (&sized.gates, sized.sites);
     let problem = strips.problem();
     let file = work.join("order0.smt2");
-    let found = sized_order(&problem, gates, &file, &mut routes.runner, search.order_rlimit)?;
-    progress(&format!("{}: the sized entry fixes the gates {} and {} sites", strips.name, gates.join(" "), sites));
+    let found = sized_order(&problem, gates, (&sized.nfet_strip, &sized.pfet_strip), &file, &mut routes.runner, search.order_rlimit)
+        .map_err(|e| format!("{}: [{}.sized] {}", strips.name, strips.name, e))?;
+    progress(&format!(
+        "{}: the sized entry fixes the strips \"{}\" and \"{}\" at {} sites",
+        strips.name, sized.nfet_strip, sized.pfet_strip, sites
+    ));
     let rows = strips.rows(&found);
     let place_spec = rows.spec(&strips.name);
     let least = least_sites(&place_spec, &found, 0, progress);
@@ -579,7 +588,7 @@ pub fn build(cell: &Subckt, spec: &CellSpec, search: &Search, work: &Path, progr
     }
 
     let laid = match &spec.sized {
-        Some(sized) => lay_out_sized(&strips, &sized.gates, sized.sites, search, work, &mut routes, progress),
+        Some(sized) => lay_out_sized(&strips, sized, search, work, &mut routes, progress),
         None => search_orders(&strips, search, work, &mut routes, progress),
     };
     if matches!(laid, Ok(_) | Err(BuildError::Unroutable { .. })) {
@@ -613,7 +622,7 @@ MN3 Y C1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 
     // A sized cell is rebuilt as the sizing loop scored it only where the sized problem of each order that the
     // search lays out gives that order again, flips and breaks included. Gates alone leave z3 free to return
-    // another order of the same score, and here it returns one with the break in another slot.
+    // another order of the same score (here one with the break in another slot), so the entry holds both strips.
     #[test]
     fn a_sized_problem_gives_the_searched_order_again() {
         let folder = crate::test_folder("layout/sized_again");
@@ -629,19 +638,14 @@ MN3 Y C1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
             let file = folder.join(format!("order{}.smt2", attempt));
             let Some(found) = orders.next(attempt, &file, None, &mut runner, ORDER_RLIMIT).unwrap() else { break };
             let gates: Vec<String> = found.down.placed.iter().map(|p| down.edges[p.edge].gate.clone()).collect();
-            let again = sized_order(&problem, &gates, &folder.join(format!("sized{}.smt2", attempt)), &mut runner, ORDER_RLIMIT).unwrap();
+            let strips = (found.down.strip(&down), found.up.strip(&up));
+            let again = sized_order(&problem, &gates, (&strips.0, &strips.1), &folder.join(format!("sized{}.smt2", attempt)), &mut runner, ORDER_RLIMIT).unwrap();
             if again != found {
                 differ.push(format!("order {} ({})", attempt, gates.join(" ")));
             }
         }
         runner.finish().unwrap();
-        let result = if differ.is_empty() { Ok(()) } else { Err(format!("the sized problem gives another order for {}", differ.join(", "))) };
-        match (result, crate::listed("open:sized:flips")) {
-            (Ok(()), false) => {}
-            (Err(e), true) => eprintln!("listed miss: {}", e),
-            (Err(e), false) => panic!("{}", e),
-            (Ok(()), true) => panic!("every sized problem gives its order again, so open:sized:flips must leave signoff/pending"),
-        }
+        assert!(differ.is_empty(), "the sized problem gives another order for {}", differ.join(", "));
     }
 
     // A routing problem that runs out of its rlimit was never proved unsat, so the cell is no unroutable one

@@ -143,7 +143,7 @@ fn build(o: &Options, name: &str) -> Result<(), BuildError> {
     lef::write(&built.layout, &cell.ports, &outputs, &o.build.join("lef").join(format!("{}.lef", name)))?;
     let gates: Vec<String> = built.order.down.placed.iter().map(|p| built.down.edges[p.edge].gate.clone()).collect();
     let summary = format!(
-        "# Written by restick build\ncell = \"{}\"\n{}drive = {}\npull_down = \"{}\"\npull_up = \"{}\"\nstages = {:?}\nwidth_um = {:.3}\nsites = {}\narea_um2 = {:.4}\ngates = {:?}\nnfet_row = {:?}\npfet_row = {:?}\nbreaks = {}\noutput_regions = {}\nforms = {}\nslot_pitches_um = \"{}\"\nwidened_slots = {}\nsplit_slots = {}\nli1_squares = {}\nlicons = {}\nlicons_short = {}\ncontacts = {:?}\norders_tried = {}\n",
+        "# Written by restick build\ncell = \"{}\"\n{}drive = {}\npull_down = \"{}\"\npull_up = \"{}\"\nstages = {:?}\nwidth_um = {:.3}\nsites = {}\narea_um2 = {:.4}\ngates = {:?}\nnfet_row = {:?}\npfet_row = {:?}\nnfet_strip = \"{}\"\npfet_strip = \"{}\"\nbreaks = {}\noutput_regions = {}\nforms = {}\nslot_pitches_um = \"{}\"\nwidened_slots = {}\nsplit_slots = {}\nli1_squares = {}\nlicons = {}\nlicons_short = {}\ncontacts = {:?}\norders_tried = {}\n",
         name,
         spec.peer.as_ref().map(|p| format!("peer = \"{}\"\n", p)).unwrap_or_default(),
         spec.drive,
@@ -156,6 +156,8 @@ fn build(o: &Options, name: &str) -> Result<(), BuildError> {
         gates,
         layout::strip_nets(&built.down, &built.order.down),
         layout::strip_nets(&built.up, &built.order.up),
+        built.order.down.strip(&built.down),
+        built.order.up.strip(&built.up),
         built.order.breaks,
         built.order.output_regions,
         built.forms,
@@ -590,8 +592,12 @@ mod tests {
         toml::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap()
     }
 
+    // The strips of A2 A1 B1 with no break, worked from the CDL's nets
     fn sized(gates: &str, sites: i64) -> String {
-        format!("{}\n[re_oai21_1.sized]\ngates = [{}]\nsites = {}\n", OAI21_TOML, gates, sites)
+        format!(
+            "{}\n[re_oai21_1.sized]\ngates = [{}]\nnfet_strip = \"na A2 VGND A1 na B1 Y\"\npfet_strip = \"Y A2 pa A1 VPWR B1 Y\"\nsites = {}\n",
+            OAI21_TOML, gates, sites
+        )
     }
 
     // A2 A1 B1 is not the engine's first order, and five sites are one more than the least

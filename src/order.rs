@@ -34,6 +34,23 @@ impl Row {
         if p.flipped { (&e.b, &e.a) } else { (&e.a, &e.b) }
     }
 
+    // The strip as drawn, nets and gates left to right with | at a break: "na A2 VGND A1 na B1 Y"
+    pub fn strip(&self, graph: &Graph) -> String {
+        let mut words = Vec::new();
+        for column in 0..self.placed.len() {
+            let (left, right) = self.ends(graph, column);
+            if column > 0 && self.breaks[column - 1] {
+                words.push("|");
+            }
+            if column == 0 || self.breaks[column - 1] {
+                words.push(left);
+            }
+            words.push(&graph.edges[self.placed[column].edge].gate);
+            words.push(right);
+        }
+        words.join(" ")
+    }
+
     // Diffusion regions in order; a break splits one slot into two regions
     pub fn regions<'a>(&self, graph: &'a Graph) -> Vec<&'a str> {
         let mut out = Vec::new();
@@ -225,15 +242,53 @@ pub fn check_gates(problem: &Problem, gates: &[String]) -> Result<(), String> {
     Ok(())
 }
 
-// The order problem with every column's gate fixed; flips and breaks are still the solver's, fewest first
-pub fn write_fixed(problem: &Problem, gates: &[String]) -> Result<String, String> {
+// Left net, gate and right net of every column of a strip as Row::strip writes it
+pub fn read_strip(text: &str, columns: usize) -> Result<Vec<(String, String, String)>, String> {
+    let words: Vec<&str> = text.split_whitespace().collect();
+    let mut out = Vec::new();
+    let mut at = 0;
+    let mut left = words.first().ok_or("the strip is empty")?.to_string();
+    at += 1;
+    while at < words.len() {
+        if words[at] == "|" {
+            left = words.get(at + 1).ok_or("the strip ends at a break")?.to_string();
+            at += 2;
+            continue;
+        }
+        let right = words.get(at + 1).ok_or_else(|| format!("gate {} has no net on its right", words[at]))?.to_string();
+        if right == "|" {
+            return Err(format!("gate {} has a break on its right", words[at]));
+        }
+        out.push((left, words[at].to_string(), right.clone()));
+        left = right;
+        at += 2;
+    }
+    if out.len() != columns {
+        return Err(format!("the strip holds {} gates for {} columns", out.len(), columns));
+    }
+    Ok(out)
+}
+
+// The order problem with every column's gate, and every device's ends in both strips, fixed as stored
+pub fn write_fixed(problem: &Problem, gates: &[String], strips: (&str, &str)) -> Result<String, String> {
     check_gates(problem, gates)?;
-    let (_, ids) = ids(problem);
+    let (nets, ids) = ids(problem);
     let text = write(problem, &[])?;
     let (head, objectives) = text.split_at(text.find("(minimize ").unwrap_or(text.len()));
     let mut s = head.to_string();
     for (k, gate) in gates.iter().enumerate() {
         writeln!(s, "(assert (= gn_{} {}))", k, ids[gate]).unwrap();
+    }
+    for (graph, strip) in [(problem.down, strips.0), (problem.up, strips.1)] {
+        let r = tag(graph.polarity);
+        let columns = read_strip(strip, gates.len()).map_err(|e| format!("{} strip \"{}\": {}", graph.polarity, strip, e))?;
+        for (k, (left, gate, right)) in columns.iter().enumerate() {
+            if gate != &gates[k] {
+                return Err(format!("{} strip \"{}\" has {} in column {} where the gates have {}", graph.polarity, strip, gate, k, gates[k]));
+            }
+            let id = |net: &str| nets.get(net).copied().ok_or_else(|| format!("{} strip \"{}\": {} is on no {}", graph.polarity, strip, net, graph.polarity));
+            writeln!(s, "(assert (and (= l{r}_{k} {}) (= r{r}_{k} {})))", id(left)?, id(right)?, r = r, k = k).unwrap();
+        }
     }
     Ok(s + objectives)
 }
@@ -279,6 +334,23 @@ pub fn solve(problem: &Problem, excluded: &[Order], file: &Path, runner: &mut sm
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn strips_are_read_column_by_column() {
+        let columns = read_strip("VGND A2 na A1 Y | Y C1 VGND", 3).unwrap();
+        let triple = |l: &str, g: &str, r: &str| (l.to_string(), g.to_string(), r.to_string());
+        assert_eq!(columns, vec![triple("VGND", "A2", "na"), triple("na", "A1", "Y"), triple("Y", "C1", "VGND")]);
+        for (text, count, expected) in [
+            ("VGND A2 na A1 Y", 3, "2 gates for 3 columns"),
+            ("VGND A2 na A1", 2, "A1 has no net on its right"),
+            ("VGND A2 | na A1 Y", 2, "A2 has a break on its right"),
+            ("VGND A2 na |", 1, "ends at a break"),
+            ("", 1, "empty"),
+        ] {
+            let error = read_strip(text, count).unwrap_err();
+            assert!(error.contains(expected), "{}: {}", text, error);
+        }
+    }
     use crate::{checker, config, netlist};
     use std::path::{Path, PathBuf};
 

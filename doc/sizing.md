@@ -1,0 +1,47 @@
+# Sizing loop
+
+`make size CELL=NAME` chooses a cell's form and device widths. The goal is the least energy per output transition at a delay no worse than the kit peer's, which is the specification's delay row: a ratio of at most 1.0 on every arc, at every bench point (5 and 20 fF, 50 and 200 ps) and at both corners (tt and ss). The loop only narrows devices, because every kit peer already uses 0.65 um nfets and 1.00 um pfets, which fill our strips. It starts from the peer's widths and can trade form against width where the form in the engine's first rank is slow.
+
+## How a candidate is scored
+
+Each candidate (a form and a width for every device) is one evaluation in its own folder, build/size/NAME/pNNN/:
+
+1. bench/size.py writes the CDL, with each nfet below 0.42 um named sky130_fd_pr__special_nfet_01v8 as the kit's netlist does.
+2. `restick build` lays it out through the capped search (at most four gate orders in rank order, site counts from the least up to a ceiling). The candidate may be in a form that is not the engine's best, so the loop passes `--any-form`.
+3. `signoff extract` extracts it through a configuration written into the folder, so the netlist is the one that sign-off simulates.
+4. One ngspice session per corner, with one thread each, runs the cell's half of its peer bench deck (bench/peer_NAME.sp) at all four bench points. The deck is the committed one, the models are the kit's combined models at the corner's section, and the points are set by `alterparam` between runs.
+5. bench/peer.py's own functions turn the measures into every arc's delay at its slowest side state, the energy per output transition and the leakage. The peer's half of the deck runs once per corner on the peer's own `signoff extract` netlist at the start of the run, and its figures are kept in build/size/NAME/peer/.
+
+An evaluation that cannot be read fails the run. A missing or garbled measure, an ngspice error line or a non-zero exit, a crash of restick, or an unknown answer or exhausted rlimit from z3 all stop the loop with the folder named. The only layout outcome that rejects a point and lets the loop go on is restick's exit code 3, which means that every order tried was proved unsat at every site count up to the ceiling.
+
+## Form screen
+
+A fixed list of forms is evaluated once at the peer's widths:
+
+- the engine's best forms by breaks, output regions and split slots (two at most);
+- the form whose stacks follow the peer's order, read from the kit's netlist (each device's distance in devices from Y, walked over the nets of its own polarity and never through a rail, against the peer's device on the same gate);
+- for each arc that misses at the start of a form above, the best-ranked form that puts that arc's input next to Y in both networks.
+
+No more than six forms are screened. The forms whose worst ratio is at most 1.05 are sized, best first and two at most, or the best two where none is within 1.05. A sized form whose start misses the delay row is reported as infeasible and is not searched, because the loop can only narrow from the start.
+
+## Width search
+
+Devices in the same position of a symmetric stack share one variable. Within each polarity, two devices share where some exchange of inputs, with a renaming of inner nets, maps that network onto itself and one device onto the other. The parallel nfets of re_oai21_1 share one variable, for example, while the two pfets of its series stack do not.
+
+For each variable the search first tries its least width (0.36 um for an nfet, 0.42 um for a pfet) with the others held. If that point is rejected, the variable is bisected on the 0.005 um grid between the least width and its current width, so the bisection always lies between a rejected and an accepted point. The pass over all variables is repeated once. A point is accepted only if it routes within the start's site count, meets the delay row everywhere, and has less energy than the point it replaces, where the energy is the mean energy per output transition over both corners and all four bench points. A narrow point that needs more sites, or that draws more energy through longer li1, is never taken for being narrow.
+
+Across the sized forms the design with the least energy wins, and ties go to fewer sites and then fewer output regions.
+
+## What is committed
+
+The loop writes three files, which are then committed:
+
+| File | Contents |
+|---|---|
+| cells/NAME.cdl | the chosen form with the loop's widths, the comment lines kept |
+| cells/cells.toml, table NAME.sized | the gate order and site count of the chosen point, and for a form that is not the engine's best its read-back pull-down and pull-up, the arc that needs it and the report |
+| reports/sizing/NAME.md | the forms screened, the start and end designs, the figures at each corner and point beside the peer's, and every evaluated point with its verdict and reason |
+
+`restick build` then solves exactly the stored problem, one gate order at one site count, so the library draws the layout that the loop scored. A form that is not the engine's best is laid out only when the sized table names it and the report holds the line `Arc that needs this form: ARC`.
+
+`make check-sizing CELL=NAME CORNER=tt` runs one evaluation of the committed design through the loop's code and compares every arc's delay and energy, the cell's and the peer's, with the figures that bench/peer.py prints for `signoff sim` of the peer bench on the built layout. They must agree within 2%. CI runs it at tt for every sized cell.
