@@ -83,9 +83,15 @@ check-sizing: $(PYTHON_READY)
 	rm -rf build/check-sizing/$(CELL)
 	python3 bench/size.py check $(CELL) --corner $(CORNER) --restick $(RESTICK)
 
-check-sizing-all:
+# every sized cell at tt, as CI runs them
+CHECK_SIZING := $(SIZED_CELLS:%=check-sizing-%)
+.PHONY: $(CHECK_SIZING)
+check-sizing-all: $(CHECK_SIZING)
 	@test -n "$(SIZED_CELLS)" || { echo "cells/cells.toml has no sized cell" >&2; exit 1; }
-	for cell in $(SIZED_CELLS); do $(MAKE) --no-print-directory check-sizing CELL=$$cell CORNER=tt || exit 1; done
+
+$(CHECK_SIZING): check-sizing-%: build/gds/%.gds $(PYTHON_READY)
+	rm -rf build/check-sizing/$*
+	python3 bench/size.py check $* --corner tt --restick $(RESTICK)
 
 # width sweep: each cell at its least widths (NAME_wmin) and at mixed widths (NAME_wmix), drawn
 # checks only; a variant that restick refuses leaves no GDS, and signoff fails it

@@ -3,6 +3,7 @@
 than its kit peer, scoring every candidate on the netlist that signoff extract writes for its layout."""
 
 import argparse
+import fcntl
 import itertools
 import json
 import os
@@ -556,8 +557,9 @@ class Evaluator:
         with open(os.path.join(folder, "restick.log"), "w", encoding="utf-8") as handle:
             handle.write(result.stdout + result.stderr)
         if result.returncode == UNROUTABLE:
-            tried = [line.split("restick: ", 1)[-1] for line in result.stderr.splitlines() if "gates" in line]
-            return None, f"not routed within {ceiling} sites: " + "; ".join(tried[-4:])
+            tried = [re.sub(r"\s*\([^()]*\.smt2\)", "", line).strip() for line in result.stderr.splitlines()
+                     if line.strip().startswith("gates ")]
+            return None, f"not routed within {ceiling} sites: " + "; ".join(tried)
         if result.returncode != 0:
             raise SizeError(f"restick build failed ({result.returncode}), log {folder}/restick.log: {result.stderr.strip()[-400:]}")
         summary = os.path.join(folder, "build", self.cell, "summary.toml")
@@ -719,7 +721,8 @@ def sized_table(cell, result, form, arc, report):
              f"gates = {json.dumps(result.gates)}", f"nfet_strip = {json.dumps(result.strips[0])}",
              f"pfet_strip = {json.dumps(result.strips[1])}", f"sites = {result.sites}"]
     if not form.best:
-        lines += [f"pull_down = {json.dumps(form.pull_down)}", f"pull_up = {json.dumps(form.pull_up)}",
+        lines += ["", f"[{cell}.form]", "# written by make size (bench/size.py): the form that the loop chose, which is not the engine's best",
+                  f"pull_down = {json.dumps(form.pull_down)}", f"pull_up = {json.dumps(form.pull_up)}",
                   f"arc = {json.dumps(arc)}", f"report = {json.dumps(report)}"]
     return "\n".join(lines) + "\n"
 
@@ -736,29 +739,35 @@ def cell_entry(text, cell, where):
     return "\n".join(lines[start[0]:end]).rstrip() + "\n", start[0], end
 
 
-def sized_text(text, cell):
-    """The cell's sized table of cells.toml as text, or an empty string."""
+def own_tables(text, cell):
+    """Line ranges of the cell's own sub-tables of cells.toml, such as [CELL.sized] and [CELL.form]."""
     lines = text.splitlines()
-    if f"[{cell}.sized]" not in [line.strip() for line in lines]:
-        return ""
-    start = [line.strip() for line in lines].index(f"[{cell}.sized]")
-    end = start + 1
-    while end < len(lines) and not lines[end].startswith("["):
-        end += 1
-    return "\n".join(lines[start:end]).rstrip() + "\n"
+    ranges = []
+    for start, line in enumerate(lines):
+        if line.strip().startswith(f"[{cell}.") and line.strip().endswith("]"):
+            end = start + 1
+            while end < len(lines) and not lines[end].startswith("["):
+                end += 1
+            ranges.append((start, end))
+    return ranges
+
+
+def sized_text(text, cell):
+    """The cell's sized and form tables of cells.toml as text, or an empty string."""
+    lines = text.splitlines()
+    return "".join("\n".join(lines[a:b]).rstrip() + "\n\n" for a, b in own_tables(text, cell)).rstrip() + "\n" \
+        if own_tables(text, cell) else ""
 
 
 def replace_sized(text, cell, table, where):
-    """cells.toml with the cell's sized table replaced by the given one."""
-    _, start, end = cell_entry(text, cell, where)
+    """cells.toml with the cell's own sub-tables replaced by the given text, right after the cell's table."""
+    cell_entry(text, cell, where)
     lines = text.splitlines()
-    after = end
-    if after < len(lines) and lines[after].strip() == f"[{cell}.sized]":
-        after += 1
-        while after < len(lines) and not lines[after].startswith("["):
-            after += 1
-    head = "\n".join(lines[:end]).rstrip() + "\n\n" + table
-    tail = "\n".join(lines[after:]).strip()
+    dropped = {k for a, b in own_tables(text, cell) for k in range(a, b)}
+    kept = [line for k, line in enumerate(lines) if k not in dropped]
+    _, start, end = cell_entry("\n".join(kept), cell, where)
+    head = "\n".join(kept[:end]).rstrip() + "\n\n" + table
+    tail = "\n".join(kept[end:]).strip()
     return head + ("\n" + tail + "\n" if tail else "")
 
 
@@ -871,8 +880,14 @@ def size(options):
     with open(report_path, "w", encoding="utf-8") as handle:
         handle.write(report)
     install_cdl(cdl_path, template, form, end.widths)
-    with open(cells_toml, "w", encoding="utf-8") as handle:
-        handle.write(replace_sized(cells_text, cell, table, cells_toml))
+
+    # read again under a lock, because other cells may be sized at the same time
+    with open(cells_toml, "r+", encoding="utf-8") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        text = replace_sized(handle.read(), cell, table, cells_toml)
+        handle.seek(0)
+        handle.write(text)
+        handle.truncate()
     say(f"chose {form.label()} with gates {' '.join(end.gates)} in {end.sites} sites; wrote {cdl_path}, {cells_toml} "
         f"and {report_path} after {evaluator.count} evaluations in {minutes:.1f} min")
     return 0

@@ -400,8 +400,10 @@ forms as well as widths.
        that misses the best form with that input next to Y.
      - ``cases::tests::case_aoi221_c1_folded`` states 1 break as written
        and 0 over every form, worked in its file, and compares the engine
-       with brute force on both. The screen's own test and the sizing
-       report come with the sizing loop.
+       with brute force on both. tests/bench/size_test.py holds the
+       screen's test (1.051 dropped, 1.049 kept), and
+       reports/sizing/re_aoi221_1.md names the forms screened and the one
+       chosen.
    * - R17
      - The plan described re_mux2i_1 with the dual pull-up, in which no
        reordering puts both data pfets next to Y, while the built cell has
@@ -411,7 +413,8 @@ forms as well as widths.
        A cell whose fast topology is not a reordering of its CDL needs a
        second hand-written CDL.
      - ``cases::tests::case_mux2i_kit`` (2 breaks as written, 0 over every
-       form). The form screen of re_mux2i_1 comes with the sizing loop.
+       form), and the form screen in reports/sizing/re_mux2i_1.md, which
+       found the peer's stack order among the reorderings of the CDL.
    * - R18
      - A Yosys and ABC mapping of gcd used restick's inv, oai21, aoi21,
        aoi211 and oai22 and none of aoi221, mux2i, aoi22 or the x2 cells,
@@ -433,8 +436,10 @@ forms as well as widths.
      - Medium
      - Each variable is bisected over its whole range, from 0.42 um to the
        strip, and the pass is repeated once.
-     - Not built yet. Comes with the sizing loop and its report of every
-       width evaluated.
+     - ``size_test.py``'s bisection test (a stand-in whose threshold lies
+       between two grid points keeps the narrowest accepted width, and the
+       least width is tried first), and reports/sizing/NAME.md, which lists
+       every width evaluated.
    * - R21
      - Measured figures were given under gate orders that did not produce
        them.
@@ -459,3 +464,86 @@ forms as well as widths.
        misnamed 0.36 um nfet_01v8 that must fail and a special_nfet_01v8
        that must pass at both corners, and netlist::tests refuses each
        wrong name just past 0.42 um in both directions.
+
+Findings on the third amendment
+-------------------------------
+
+The third amendment lowered the least nfet width to 0.36 um and made one
+capped layout search serve the build, the width sweep and the sizing loop.
+R22's row above gives the change of the least width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The search started at the peer's widths and asked for a delay ratio
+       of at most 0.98, while re_oai21_1 and re_aoi211_1 measure 0.996 and
+       0.995 there, so the two cells that met the row would have come out
+       infeasible and no bisection had a passing end.
+     - High
+     - A point is feasible when it meets the specification's row itself,
+       at most 1.0 at every point and corner, read by bench/peer.py's own
+       code on the point's extraction. The start is evaluated first, then
+       each variable at its least width, and a variable is bisected only
+       between a rejected and an accepted point. A form whose start fails
+       is reported and not sized.
+     - ``size_test.py``: a ratio of 1.001 rejected and 0.999 accepted, the
+       worst corner deciding in either order, the bisection stand-in, and an
+       infeasible start that is never searched. reports/sizing/re_mux2i_1.md
+       reports both of its sized forms as infeasible at their starts.
+   * - R24
+     - The site window was counted from the least site count, while
+       re_oai21_1 at its least widths routed in 6 sites against 4, and a
+       0.005 um step that widens a 0.42 um slot to 0.475 um moves the window.
+     - High
+     - The ceiling is the start's site count, fixed for each form, and
+       restick's ``--ceiling`` holds the layout to it. A point that does not
+       route within it is rejected with the orders tried.
+     - ``size_test.py``'s tests of a point with more sites and of an
+       unrouted point, and the rejected points in reports/sizing/NAME.md
+       (re_oai21_1's nfets at 0.36 to 0.575 um need 5 sites).
+   * - R25
+     - ``restick build`` tried up to six orders over three site counts and
+       kept the narrowest, so at the committed widths it could draw another
+       layout than the loop scored. The width sweep took 423 s of the 801 s
+       CI run at 7716fc8.
+     - High
+     - One capped search (four orders in rank order, site counts up to a
+       ceiling) serves the loop, the build and the sweep. cells.toml keeps
+       the scored gate order, both strips as drawn and the site count, and
+       ``restick build`` solves exactly that problem. Gates alone did not
+       fix the flips and breaks of an order with a break, so the strips are
+       stored too.
+     - ``make check-sizing``, which CI runs at tt for every sized cell and
+       which compares the loop's figures with the peer bench on the built
+       layout within 2%, ``layout::tests::a_sized_problem_gives_the_searched_order_again``,
+       ``tests::a_sized_entry_fixes_the_gates_and_sites`` and
+       ``tests::a_ceiling_below_every_order_is_unroutable`` (exactly four
+       orders), and the step times of .ci/run.
+   * - R26
+     - A CDL that names a 0.36 um nfet nfet_01v8 cannot be simulated with
+       the combined models, so the planted pre-layout fault would fail on a
+       model error rather than on the 2% disagreement.
+     - High
+     - The CDL names an nfet below 0.42 um special_nfet_01v8, as the kit's
+       netlist does, and restick and bench/size.py write it so.
+     - ``size_test.py``'s test of the narrow nfet's name, R22's tests, and
+       the fault tests/faults/sizing_scores_the_schematic.patch, whose
+       [[fault]] entry runs ``make check-sizing CELL=re_oai21_1 CORNER=tt``
+       and must print "past the 2% bound".
+   * - R27
+     - The bisection kept the narrowest feasible point without comparing
+       energy, so a narrow point that costs sites and longer li1 could win.
+     - Medium
+     - A point is accepted only if it is feasible, fits the start's site
+       count and has less energy than the point it replaces. Across forms the
+       least energy wins, then fewer sites, then fewer output regions.
+     - ``size_test.py``: a narrower point with more sites or with more
+       energy rejected, and two designs of unequal energy and unequal sites
+       picked right in both orders.

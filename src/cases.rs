@@ -147,6 +147,7 @@ mod tests {
 
     // Every committed cell is in its best form, and the engine equals brute force on it
     #[test]
+    // or in the form that the sizing loop chose, with its entry and report
     fn committed_cells_are_in_their_best_form() {
         let cells = root().join("cells");
         for name in config::read_cells(&cells.join("cells.toml")).unwrap().keys() {
@@ -155,7 +156,9 @@ mod tests {
             let read_back = graph::read_back(&cell, &spec).unwrap();
             let work = crate::test_folder(&format!("cases/cells/{}", name));
             let choice = choose(&cell, &spec, &read_back, &work).unwrap();
-            assert!(choice.written_is_best(), "{}", forms::refusal(&cell, &choice));
+            if let Err(e) = forms::permit(&cell, &spec, &read_back, &choice, false) {
+                panic!("{}", e);
+            }
             compare(name, "as written", choice.written(), &spec.output).unwrap();
             compare(name, "best form", choice.best(), &spec.output).unwrap();
         }

@@ -16,10 +16,11 @@ struct RawCell {
     internal: BTreeMap<String, String>,
     #[serde(default)]
     sized: Option<Sizing>,
+    #[serde(default)]
+    form: Option<FormChoice>,
 }
 
-// The sizing loop's problem for one cell: its gate order, each strip as drawn and the site count, and where
-// the form as written is not the engine's best, the read-back of that form and the arc that needs it
+// The sizing loop's problem for one cell: its gate order, each strip as drawn and the site count
 #[derive(Deserialize, Debug, Clone, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Sizing {
@@ -27,14 +28,17 @@ pub struct Sizing {
     pub nfet_strip: String,
     pub pfet_strip: String,
     pub sites: i64,
-    #[serde(default)]
-    pub pull_down: Option<String>,
-    #[serde(default)]
-    pub pull_up: Option<String>,
-    #[serde(default)]
-    pub arc: Option<String>,
-    #[serde(default)]
-    pub report: Option<PathBuf>,
+}
+
+// The sizing loop's choice of a form that is not the engine's best: the form's read-back, the arc that
+// needs it and the report that says so. Width variants of the cell carry it too.
+#[derive(Deserialize, Debug, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct FormChoice {
+    pub pull_down: String,
+    pub pull_up: String,
+    pub arc: String,
+    pub report: PathBuf,
 }
 
 #[derive(Debug, Clone)]
@@ -49,6 +53,7 @@ pub struct CellSpec {
     // signals between stages, each as a function of the inputs (S_N = !S)
     pub internal: BTreeMap<String, Expr>,
     pub sized: Option<Sizing>,
+    pub form: Option<FormChoice>,
 }
 
 impl CellSpec {
@@ -116,6 +121,7 @@ pub fn read_cells(path: &Path) -> Result<BTreeMap<String, CellSpec>, String> {
                 output,
                 internal,
                 sized: cell.sized,
+                form: cell.form,
             },
         );
     }
@@ -171,7 +177,14 @@ mod tests {
                      nfet_strip = \"S_N S VGND A0 nb S_N Y A1 na S VGND\"\npfet_strip = \"VPWR S pb A0 Y S_N pa A1 VPWR S S_N\"\nsites = 8\n";
         let cells = read("sized", &format!("{}{}", MUX, entry)).unwrap();
         let sized = cells["re_mux2i_1"].sized.clone().unwrap();
-        assert_eq!((sized.gates.len(), sized.sites, sized.arc), (5, 8, None));
+        assert_eq!((sized.gates.len(), sized.sites), (5, 8));
+        assert_eq!(cells["re_mux2i_1"].form, None);
+
+        let form = "\n[re_mux2i_1.form]\npull_down = \"A1 & S | A0 & S_N\"\npull_up = \"S_N & A1 | S & A0\"\narc = \"a0_fall_yrise\"\n";
+        let error = read("form_no_report", &format!("{}{}{}", MUX, entry, form)).unwrap_err();
+        assert!(error.contains("missing field `report`"), "{}", error);
+        let cells = read("form", &format!("{}{}{}report = \"reports/sizing/re_mux2i_1.md\"\n", MUX, entry, form)).unwrap();
+        assert_eq!(cells["re_mux2i_1"].form.as_ref().map(|f| f.arc.as_str()), Some("a0_fall_yrise"));
 
         let error = read("sized_unknown", &format!("{}{}order = 2\n", MUX, entry)).unwrap_err();
         assert!(error.contains("unknown field `order`"), "{}", error);

@@ -260,25 +260,21 @@ pub fn permit(cell: &Subckt, spec: &CellSpec, read_back: &ReadBack, choice: &Cho
             counts(b)
         )));
     }
-    let Some(sized) = &spec.sized else {
+    let Some(chosen) = &spec.form else {
         return Err(format!(
-            "{}\nA form that is not the best is laid out only with the sizing loop's [{}.sized] entry in cells.toml and its report.",
+            "{}\nA form that is not the best is laid out only with the sizing loop's [{}.form] entry in cells.toml and its report.",
             refusal(cell, choice).trim_end(),
             cell.name
         ));
     };
-    let table = format!("{}: [{}.sized]", cell.name, cell.name);
-    for (field, given, read) in [("pull_down", &sized.pull_down, &read_back.pull_down), ("pull_up", &sized.pull_up, &read_back.pull_up)] {
-        match given {
-            None => return Err(format!("{} names no {}, so it does not say which form it laid out", table, field)),
-            Some(text) if *text != read.to_string() => {
-                return Err(format!("{} {} is \"{}\", but the CDL as written reads back \"{}\"", table, field, text, read));
-            }
-            Some(_) => {}
+    let table = format!("{}: [{}.form]", cell.name, cell.name);
+    for (field, given, read) in [("pull_down", &chosen.pull_down, &read_back.pull_down), ("pull_up", &chosen.pull_up, &read_back.pull_up)] {
+        if *given != read.to_string() {
+            return Err(format!("{} {} is \"{}\", but the CDL as written reads back \"{}\"", table, field, given, read));
         }
     }
-    let arc = sized.arc.as_deref().filter(|a| !a.trim().is_empty()).ok_or_else(|| format!("{} names no arc that needs this form", table))?;
-    let report = sized.report.as_ref().ok_or_else(|| format!("{} names no report", table))?;
+    let arc = Some(chosen.arc.as_str()).filter(|a| !a.trim().is_empty()).ok_or_else(|| format!("{} names no arc that needs this form", table))?;
+    let report = &chosen.report;
     let text = std::fs::read_to_string(report).map_err(|e| format!("{} report {}: {}", table, report.display(), e))?;
     let wanted = format!("{} {}", ARC_LINE, arc);
     if !text.lines().any(|l| l.trim() == wanted) {
@@ -336,7 +332,7 @@ pub fn refusal(cell: &Subckt, choice: &Choice) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::config::Sizing;
+    use crate::config::FormChoice;
     use crate::graph;
     use std::path::PathBuf;
 
@@ -386,6 +382,7 @@ mod tests {
             output: "Y".into(),
             internal: BTreeMap::new(),
             sized: None,
+            form: None,
         }
     }
 
@@ -457,36 +454,31 @@ MP2 Y C VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
         assert!(!choice.written_is_best());
 
         let error = permit(&c, &spec, &rb, &choice, false).unwrap_err();
-        assert!(error.contains("not in its best form") && error.contains("[case_a_bc_d.sized] entry"), "{}", error);
+        assert!(error.contains("not in its best form") && error.contains("[case_a_bc_d.form] entry"), "{}", error);
         let line = permit(&c, &spec, &rb, &choice, true).unwrap().unwrap();
         assert!(line.contains("as written for the sizing loop, with 1 breaks") && line.contains("best form has 0 breaks"), "{}", line);
 
         let report = folder.join("report.md");
         std::fs::write(&report, "# Sizing\n\n  Arc that needs this form: a_fall_yrise \n").unwrap();
-        let entry = |pull_down: String, arc: Option<&str>, report: &Path| Sizing {
-            gates: Vec::new(),
-            nfet_strip: String::new(),
-            pfet_strip: String::new(),
-            sites: 1,
-            pull_down: Some(pull_down),
-            pull_up: Some(rb.pull_up.to_string()),
-            arc: arc.map(String::from),
-            report: Some(report.to_path_buf()),
+        let entry = |pull_down: String, arc: Option<&str>, report: &Path| FormChoice {
+            pull_down,
+            pull_up: rb.pull_up.to_string(),
+            arc: arc.unwrap_or("").to_string(),
+            report: report.to_path_buf(),
         };
         let cases = [
             ("other form", entry("A".into(), Some("a_fall_yrise"), &report), "pull_down is \"A\""),
-            ("no arc", entry(rb.pull_down.to_string(), None, &report), "names no arc"),
             ("empty arc", entry(rb.pull_down.to_string(), Some(""), &report), "names no arc"),
             ("other arc", entry(rb.pull_down.to_string(), Some("d_rise_yfall"), &report), "has no line 'Arc that needs this form: d_rise_yfall'"),
             ("no report", entry(rb.pull_down.to_string(), Some("a_fall_yrise"), &PathBuf::from("build/test/forms/permit/none.md")), "none.md"),
         ];
         for (test, sized, expected) in cases {
-            spec.sized = Some(sized);
+            spec.form = Some(sized);
             let error = permit(&c, &spec, &rb, &choice, false).unwrap_err();
-            assert!(error.contains("[case_a_bc_d.sized]") && error.contains(expected), "{}: {}", test, error);
+            assert!(error.contains("[case_a_bc_d.form]") && error.contains(expected), "{}: {}", test, error);
         }
 
-        spec.sized = Some(entry(rb.pull_down.to_string(), Some("a_fall_yrise"), &report));
+        spec.form = Some(entry(rb.pull_down.to_string(), Some("a_fall_yrise"), &report));
         let line = permit(&c, &spec, &rb, &choice, false).unwrap().unwrap();
         assert!(line.contains("sizing loop's form for arc a_fall_yrise"), "{}", line);
     }

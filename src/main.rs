@@ -583,7 +583,7 @@ mod tests {
         // the form to write puts C1 between the two pairs again
         let c1 = error.lines().find(|l| l.starts_with("MP2 ")).unwrap();
         assert!(!c1.contains(" Y ") && !c1.contains("VPWR"), "{}", c1);
-        assert!(error.contains("[re_aoi221_1.sized] entry"), "{}", error);
+        assert!(error.contains("[re_aoi221_1.form] entry"), "{}", error);
         assert!(!o.build.join("gds/re_aoi221_1.gds").exists());
     }
 

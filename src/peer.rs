@@ -192,6 +192,7 @@ mod tests {
             output: "Y".to_string(),
             internal: BTreeMap::new(),
             sized: None,
+            form: None,
         }
     }
 

@@ -138,6 +138,20 @@ pub fn spec_entry(spec: &CellSpec, sweep: Sweep) -> String {
         let signals: Vec<String> = spec.internal.iter().map(|(name, e)| format!("{} = \"{}\"", name, e)).collect();
         writeln!(s, "internal = {{ {} }}", signals.join(", ")).unwrap();
     }
+
+    // a variant keeps the form that the loop chose for its cell, at other widths
+    if let Some(form) = &spec.form {
+        writeln!(
+            s,
+            "\n[{}.form]\npull_down = \"{}\"\npull_up = \"{}\"\narc = \"{}\"\nreport = \"{}\"",
+            name(&spec.name, sweep),
+            form.pull_down,
+            form.pull_up,
+            form.arc,
+            form.report.display()
+        )
+        .unwrap();
+    }
     s
 }
 

@@ -218,13 +218,20 @@ def test_garbled_schematic_lines_fail():
 
 
 def test_sized_table_is_replaced_and_kept_apart():
-    text = "# cells\n[a]\nfunction = \"!A\"\n\n[a.sized]\ngates = [\"A\"]\nsites = 3\n\n[b]\nfunction = \"!B\"\n"
+    text = ("# cells\n[a]\nfunction = \"!A\"\n\n[a.sized]\ngates = [\"A\"]\nsites = 3\n\n[a.form]\narc = \"x\"\n\n"
+            "[b]\nfunction = \"!B\"\n")
     table = size.sized_table("a", point(0.9, sites=4), types.SimpleNamespace(best=True), "", "")
     out = size.replace_sized(text, "a", table, "cells.toml")
-    assert "sites = 4" in out and "sites = 3" not in out and "[b]" in out, out
+    assert "sites = 4" in out and "sites = 3" not in out and "[a.form]" not in out and "[b]" in out, out
     assert size.sized_text(out, "a").startswith("[a.sized]") and size.sized_text(out, "b") == ""
     entry, _, _ = size.cell_entry(out, "a", "cells.toml")
     assert "sized" not in entry, entry
+
+    # a form that is not the best gets its own table beside the sized one
+    chosen = types.SimpleNamespace(best=False, pull_down="A", pull_up="A")
+    out = size.replace_sized(out, "a", size.sized_table("a", point(0.9, sites=5), chosen, "a_rise_yfall", "r.md"), "cells.toml")
+    assert out.count("[a.sized]") == 1 and "[a.form]" in out and "arc = \"a_rise_yfall\"" in out, out
+    assert "[a.form]" in size.sized_text(out, "a") and out.index("[a.form]") < out.index("[b]"), out
 
 
 # ngspice output
@@ -305,7 +312,8 @@ def test_deck_keeps_one_side_of_the_bench():
 def fake_restick(folder, code, message):
     path = os.path.join(folder, "restick")
     with open(path, "w", encoding="utf-8") as handle:
-        handle.write(f"#!/bin/sh\necho 'restick: {message}' >&2\nexit {code}\n")
+        handle.write(f"#!/bin/sh\necho 'restick: case: {message}' >&2\necho '  gates B1 A2 A1 with 0 breaks at 4 to 4 sites: no routing' >&2\n"
+                     f"exit {code}\n")
     os.chmod(path, os.stat(path).st_mode | stat.S_IXUSR)
     return path
 
@@ -324,7 +332,7 @@ def test_an_unsat_layout_is_rejected_and_an_unknown_one_fails():
     form = size.Form(0, size.read_devices(OAI21, "x"), (0, 2, 0), [], "", "", True, True, OAI21)
     widths = {d.name: d.width for d in form.devices}
     with tempfile.TemporaryDirectory() as folder:
-        unsat = evaluator(folder, fake_restick(folder, size.UNROUTABLE, "gates B1 A2 A1 with 0 breaks: no routing in 4 to 4 sites"))
+        unsat = evaluator(folder, fake_restick(folder, size.UNROUTABLE, "no order could be laid out"))
         result = unsat.evaluate(form, widths, ceiling=4)
         assert not result.routed and "not routed within 4 sites" in result.why and "B1 A2 A1" in result.why, result.why
         assert not size.accept(result, point(0.99), 4)[0]

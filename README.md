@@ -38,6 +38,8 @@ On a fresh machine, from the repository root:
 | Build case_oai222, whose strip must break, and its drawn checks | `make breaks`, then `signoff run signoff/breaks.toml --only drc,abutment,lvs,lef` |
 | List every form of a cell with its breaks and output regions | `build/target/debug/restick forms CELL` |
 | Write every form of a cell as a netlist of its own, with DIR/forms.toml, for the sizing loop | `build/target/debug/restick screen CELL --out DIR` |
+| Size a cell: choose its form and widths against its kit peer, and rewrite its CDL, its sized table in cells/cells.toml and reports/sizing/CELL.md | `make size CELL=re_aoi221_1` |
+| One evaluation of a sized cell by the loop's code, against the peer bench on the built layout (within 2%) | `make check-sizing CELL=re_oai21_1 CORNER=tt`, or `make check-sizing-all` at tt |
 | Time the Euler engine and brute force on every cell and case | `make bench-engine` |
 | Time each cell's layout on one core, three runs a cell | `make bench-layout` (`BENCH_CORE=6`, `BENCH_RUNS=5` to change) |
 
@@ -75,11 +77,15 @@ An unsat routing is normal in a build, because restick then tries the next shape
 
 Each cell is held against its sky130_fd_sc_hd peer by the bench peer_CELL, a deck that `restick peer-bench` writes and that signoff runs at tt and ss, at 5 and 20 fF and 50 and 200 ps, on the extracted netlists of both cells. It times every input, both edges, at every side state that moves the output, and integrates each copy's own supply current. bench/peer.py gives delay_ratio, the largest over all arcs of the cell's slowest side state against the peer's, and energy_ratio, the mean energy per output transition less leakage and the load's C·V², against the peer's. `make peer-check` simulates re_oai21_1's A1 falling again in a deck written by hand and requires the bench's figures within 2%. doc/peer_bench.md gives the method and reports/peer.md the figures of the last CI run.
 
+## Sizing loop
+
+`make size CELL=NAME` chooses a cell's form and widths. It screens a fixed list of forms at the peer's widths (the engine's best, the one in the peer's stack order, and for each arc that misses the best one with that input next to Y), then narrows each variable of a feasible form toward its least width. A point is accepted only if every arc meets the delay row at every bench point and both corners, it routes within the start's site count, and its energy per transition is lower. Every candidate is laid out, extracted with `signoff extract` and simulated with the committed peer bench in its own folder under build/size/NAME/. The result is committed as the cell's CDL, a `sized` table in cells/cells.toml that fixes the gate order, strips and site count that `restick build` then draws, and reports/sizing/NAME.md. doc/sizing.md describes the loop, and `make check-sizing` holds the committed design's figures to the peer bench's within 2% in CI.
+
 ## Width sweep
 
 The sizing loop will ask for widths that no committed cell uses, so every cell is also drawn at two other sets of widths. `restick variants` writes, from the cell's own CDL, NAME_wmin with every nfet at 0.36 um and every pfet at 0.42 um, and NAME_wmix with no two devices of a strip at one width, so that neighbours differ in any order. Each variant's subcircuit and top cell carry the variant's name. The variants are built under build/widths/ and get only the drawn checks (drc, abutment, lvs, lef) of signoff/widths.toml. They are no part of the library. A variant that restick cannot draw yet leaves no layout, and its rows in signoff/pending give the reason.
 
-The specification allows nfets from 0.36 um and pfets from 0.42 um, and these are the least widths of the width sweep and of the sizing loop that is still to be built. The kit's combined models, which `signoff` simulates with, bin sky130_fd_pr__nfet_01v8 from 0.42 um and sky130_fd_pr__special_nfet_01v8 from 0.36 to 0.42 um at L = 0.15 um. The kit's own netlist names its narrow standard-cell nfets special_nfet_01v8, and Magic extracts them so. Our schematics follow the kit: restick reads and writes an nfet narrower than 0.42 um as special_nfet_01v8, and it refuses a special_nfet_01v8 at 0.42 um or wider, or an nfet_01v8 below 0.42 um, with the file and line. `make least-width` walks every input state of re_oai21_1_wmin, whose nfets are all 0.36 um, with the combined models at tt and ss, once from its schematic and once from its extraction, and simulates the extraction a second time with the kit's older ngspice models at tt. The note Least nfet width in doc/ gives the bench and its levels.
+The specification allows nfets from 0.36 um and pfets from 0.42 um, and these are the least widths of the width sweep and of the sizing loop. The kit's combined models, which `signoff` simulates with, bin sky130_fd_pr__nfet_01v8 from 0.42 um and sky130_fd_pr__special_nfet_01v8 from 0.36 to 0.42 um at L = 0.15 um. The kit's own netlist names its narrow standard-cell nfets special_nfet_01v8, and Magic extracts them so. Our schematics follow the kit: restick reads and writes an nfet narrower than 0.42 um as special_nfet_01v8, and it refuses a special_nfet_01v8 at 0.42 um or wider, or an nfet_01v8 below 0.42 um, with the file and line. `make least-width` walks every input state of re_oai21_1_wmin, whose nfets are all 0.36 um, with the combined models at tt and ss, once from its schematic and once from its extraction, and simulates the extraction a second time with the kit's older ngspice models at tt. The note Least nfet width in doc/ gives the bench and its levels.
 
 ## Open items
 

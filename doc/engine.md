@@ -46,7 +46,7 @@ arc = "c1_fall_yrise"
 report = "reports/sizing/re_aoi221_1.md"
 ```
 
-A build of a cell with this table solves one order problem with every column's gate fixed to `gates` (z3 still picks the flips and breaks, fewest first), checks it, and routes it at exactly `sites` sites, with the usual pitch vectors and tightening at that count. No other order or count is tried, and `--ceiling` is refused. A `gates` list that does not name each of the cell's gates once for each of its columns is refused, and so are unknown keys. Note that the table fixes neither the flips nor the breaks. Where an order needs a break, z3 can return another order of the same score for the same gates, and the rebuilt cell then differs from the one the loop scored (open:sized:flips in signoff/pending).
+A build of a cell with this table solves one order problem with every column's gate fixed to `gates` and both strips fixed to `nfet_strip` and `pfet_strip`, checks it, and routes it at exactly `sites` sites, with the usual pitch vectors and tightening at that count. No other order or count is tried, and `--ceiling` is refused. A strip lists nets and gates left to right with `|` at a break, as summary.toml prints it, so it fixes every device's flip and every break. Gates alone would not: where an order needs a break, z3 can return another order of the same score for the same gates, as `layout::tests::a_sized_problem_gives_the_searched_order_again` shows for re_aoi211_1 with C1 next to Y, where three of four orders came back with the break in another slot before the strips were stored. A `gates` list that does not name each of the cell's gates once for each of its columns is refused, and so are a strip that does not read back as those gates and unknown keys.
 
 The last four keys are needed only where the form as written is not the best, which the loop may choose because an arc is faster in it (C1 next to Y in re_aoi221_1, for example). Such a form is laid out when `pull_down` and `pull_up` equal the read-back of the netlist as written (the strings that summary.toml prints), `arc` names the arc, and the file `report` (relative to the working folder) holds the line `Arc that needs this form: ARC`. Anything short of that is refused with the reason. While it screens forms, the loop builds with `--any-form`, which lays out the form as written whatever its rank and says so with both forms' counts.
 
