@@ -568,7 +568,7 @@ mod tests {
     // The kit's pull-up order for re_aoi221_1, C1 next to Y, needs a break where C1 between the pairs needs none
     #[test]
     fn build_refuses_a_form_that_is_not_best() {
-        let cdl = std::fs::read_to_string(root().join("cells/re_aoi221_1.cdl")).unwrap();
+        let cdl = std::fs::read_to_string(root().join("tests/fixtures/re_aoi221_1_c1_between.cdl")).unwrap();
         let kit_order = cdl
             .replace("MP2 pc C1 pa", "MP2 Y C1 pb")
             .replace("MP3 Y B1 pc", "MP3 pb B1 pa")

@@ -354,10 +354,10 @@ mod tests {
     use crate::{checker, config, netlist};
     use std::path::{Path, PathBuf};
 
-    fn solve_cell(name: &str) -> Order {
+    fn solve_cell(name: &str, file: &str) -> Order {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let spec = config::cell_spec(&root.join("cells/cells.toml"), name).unwrap();
-        let cell = netlist::read_cell(&root.join(format!("cells/{}.cdl", name)), name).unwrap();
+        let cell = netlist::read_cell(&root.join(file), name).unwrap();
         let down = Graph::of(&cell, Polarity::N);
         let up = Graph::of(&cell, Polarity::P);
         let dir = PathBuf::from("build/test/order");
@@ -375,16 +375,18 @@ mod tests {
     // Y touches one nfet region and one pfet region, the least possible.
     #[test]
     fn oai21_needs_no_break() {
-        let order = solve_cell("re_oai21_1");
+        let order = solve_cell("re_oai21_1", "cells/re_oai21_1.cdl");
         assert_eq!((order.breaks, order.output_regions), (0, 2));
     }
+
+    const C1_BETWEEN: &str = "tests/fixtures/re_aoi221_1_c1_between.cdl";
 
     // Worked out: with C1 between the pairs, the pull-up pa|VPWR|pa|pc|Y|pc and the pull-down
     // Y|na|VGND|Y|nb|VGND share the gate order A1 A2 C1 B1 B2, so no break is needed. Y sits on
     // one pfet region and two nfet regions; two nfet stacks and C1 end on Y, so no order does better.
     #[test]
     fn aoi221_needs_no_break() {
-        let order = solve_cell("re_aoi221_1");
+        let order = solve_cell("re_aoi221_1", C1_BETWEEN);
         assert_eq!((order.breaks, order.output_regions), (0, 3));
     }
 
@@ -394,7 +396,7 @@ mod tests {
     fn better_is_asked_in_the_order_breaks_regions_splits() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let spec = config::cell_spec(&root.join("cells/cells.toml"), "re_aoi221_1").unwrap();
-        let cell = netlist::read_cell(&root.join("cells/re_aoi221_1.cdl"), "re_aoi221_1").unwrap();
+        let cell = netlist::read_cell(&root.join(C1_BETWEEN), "re_aoi221_1").unwrap();
         let (down, up) = (Graph::of(&cell, Polarity::N), Graph::of(&cell, Polarity::P));
         let problem = Problem { down: &down, up: &up, output: &spec.output };
         let dir = crate::test_folder("order/better");
