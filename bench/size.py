@@ -920,6 +920,18 @@ def write_report(options, cell, peer_cell, forms, screened, chosen, designs, for
             lines.append(f"Form {f.index} is infeasible at its start (worst {r.worst[0]:.4f}, {r.worst[1]}) and was not sized.")
     lines += ["", "## Chosen design", "",
               f"Form {form.index}, gates {' '.join(end.gates)}, {end.sites} sites. Pull-down {form.pull_down}, pull-up {form.pull_up}.", ""]
+    best = next(((f, s) for f, s in screened if f.best and s.routed), None)
+    chosen_start = next(s for f, s in screened if f is form)
+    rows = [("engine's best form at the peer's widths", best[1] if best else None), ("chosen form at the peer's widths", chosen_start),
+            ("chosen design", end)]
+    lines += ["| Design | Sites | Worst ratio tt | Worst ratio ss | Energy ratio tt | Energy ratio ss |", "|---|---|---|---|---|---|"]
+    for label, result in rows:
+        if result is None or not result.routed:
+            continue
+        tt, ss = corner_summary(result, "tt"), corner_summary(result, "ss")
+        lines.append(f"| {label} | {result.sites} | {tt[0]:.4f} ({tt[1]}) | {ss[0]:.4f} ({ss[1]}) | {tt[2]:.4f} | {ss[2]:.4f} |")
+    verdict = "meets" if end.feasible else "misses"
+    lines += ["", f"The chosen design {verdict} the delay row at every point and both corners.", ""]
     lines += ["| Device | Gate | Start (um) | End (um) | Variable |", "|---|---|---|---|---|"]
     for d in form.devices:
         lines.append(f"| {d.name} | {d.gate} | {width_text(start_widths[d.name])} | {width_text(end.widths[d.name])} | {variable_of[d.name]} |")

@@ -234,6 +234,27 @@ def test_sized_table_is_replaced_and_kept_apart():
     assert "[a.form]" in size.sized_text(out, "a") and out.index("[a.form]") < out.index("[b]"), out
 
 
+def test_report_names_the_arc_and_every_point():
+    devices = size.read_devices(OAI21, "oai21")
+    widths = {d.name: d.width for d in devices}
+    best = size.Form(0, devices, (0, 2, 0), ["B1", "A2", "A1"], "B1 & (A1 | A2)", "B1 | A1 & A2", True, True, OAI21, ["engine's best"])
+    other = size.Form(2, devices, (1, 2, 1), ["A1", "A2", "B1"], "x", "y", False, False, OAI21, ["peer's stack order"])
+    slow, fast = point(1.08, 2e-15, widths=widths), point(0.99, 1.8e-15, sites=5, widths=dict(widths, MN2=600))
+    unrouted = size.Result(dict(widths, MN2=360), False, why="not routed within 5 sites: gates A1 A2 B1")
+    for r, name in ((slow, "p001"), (fast, "p002"), (unrouted, "p003")):
+        r.folder = name
+    evaluations = [(best, "start", slow, "screened", "4 sites"), (other, "start", fast, "screened", "5 sites"),
+                   (other, "pass 1 MN2", unrouted, "rejected", unrouted.why)]
+    options = types.SimpleNamespace()
+    text = size.write_report(options, "re_oai21_1", "kit_cell", [best, other], [(best, slow), (other, fast)], [((other, fast), 0.99)],
+                             [(other, fast, [["MN2"]], True)], other, fast, [[d.name] for d in devices], "b1_rise_yfall",
+                             evaluations, 3, 0.5, widths, devices)
+    assert size.REPORT_LINE.format("b1_rise_yfall") in text.splitlines(), text
+    assert "| p003 | 2 | pass 1 MN2 | MN2 0.36 |" in text and "not routed within 5 sites" in text, text
+    assert "engine's best form at the peer's widths | 4 | 1.0800" in text and "chosen design | 5 | 0.9900" in text, text
+    assert "meets the delay row" in text, text
+
+
 # ngspice output
 
 BENCH = """*@ window 3e-9
