@@ -914,7 +914,7 @@ def write_report(options, cell, peer_cell, forms, screened, chosen, designs, for
                          f"| {s.sites} | {ratio:.4f} | {arc_name} | {energy:.4f} |")
         else:
             lines.append(f"| {f.index} | - | {f.key[0]}, {f.key[1]}, {f.key[2]} | {', '.join(f.why)} | - | not routed | - | - |")
-    lines += ["", "Sized: " + ", ".join(f"form {f.index}" for (f, _), _ in chosen) + "."]
+    lines += ["", "Taken to the width search: " + ", ".join(f"form {f.index}" for (f, _), _ in chosen) + "."]
     for f, r, _, sized in designs:
         if not sized:
             lines.append(f"Form {f.index} is infeasible at its start (worst {r.worst[0]:.4f}, {r.worst[1]}) and was not sized.")
@@ -930,8 +930,13 @@ def write_report(options, cell, peer_cell, forms, screened, chosen, designs, for
             continue
         tt, ss = corner_summary(result, "tt"), corner_summary(result, "ss")
         lines.append(f"| {label} | {result.sites} | {tt[0]:.4f} ({tt[1]}) | {ss[0]:.4f} ({ss[1]}) | {tt[2]:.4f} | {ss[2]:.4f} |")
-    verdict = "meets" if end.feasible else "misses"
-    lines += ["", f"The chosen design {verdict} the delay row at every point and both corners.", ""]
+    if end.feasible:
+        lines += ["", "The chosen design meets the delay row at every point and both corners.", ""]
+    else:
+        ratio, arc_name, (corner, point) = end.worst
+        lines += ["", f"The chosen design misses the delay row, with a worst ratio of {ratio:.4f} ({arc_name}, {corner} {point}). "
+                      "No form screened meets the row at the peer's widths, and the loop only narrows from there, so the form "
+                      "with the least worst ratio is kept at the peer's widths.", ""]
     lines += ["| Device | Gate | Start (um) | End (um) | Variable |", "|---|---|---|---|---|"]
     for d in form.devices:
         lines.append(f"| {d.name} | {d.gate} | {width_text(start_widths[d.name])} | {width_text(end.widths[d.name])} | {variable_of[d.name]} |")
