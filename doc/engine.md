@@ -34,21 +34,25 @@ An output region is a diffusion region that carries the output. A region touches
 
 The sizing loop (bench/size.py) lays out many candidate netlists at new widths, and a cell that it sizes must later be rebuilt as the loop scored it. `restick build` therefore runs one capped search for every cell: at most four gate orders, taken in the engine's rank order, and for each order the site counts from its least up to a ceiling. The ceiling is the least count plus two, or the absolute count that `--ceiling N` gives, which the loop sets to the start design's width. An order whose least count is above the ceiling is not routed at all. Of the orders that route, the build keeps the one with the fewest breaks, then output regions, then sites, licons short of full stacks and li1 squares. summary.toml gives the width in sites (`sites`) beside the gate order (`gates`).
 
-Once the loop has picked a point, it writes the cell's problem into cells.toml:
+Once the loop has picked a point, it writes the cell's problem into cells.toml. Where the chosen form is not the engine's best, a second table names it. re_mux2i_1 has both:
 
 ```toml
-[re_aoi221_1.sized]
-gates = ["C1", "B1", "B2", "A2", "A1"]
-sites = 8
-pull_down = "C1 | A1 & A2 | B1 & B2"
-pull_up = "(A1 | A2) & (B1 | B2) & C1"
-arc = "c1_fall_yrise"
-report = "reports/sizing/re_aoi221_1.md"
+[re_mux2i_1.sized]
+gates = ["S", "S_N", "A0", "A1", "S"]
+nfet_strip = "S_N S VGND S_N nb A0 Y A1 na S VGND"
+pfet_strip = "S_N S VPWR S_N pa | pb A0 Y A1 pa | pb S VPWR"
+sites = 10
+
+[re_mux2i_1.form]
+pull_down = "A1 & S | A0 & S_N"
+pull_up = "S_N & A1 | S & A0"
+arc = "a0_fall_yrise"
+report = "reports/sizing/re_mux2i_1.md"
 ```
 
 A build of a cell with this table solves one order problem with every column's gate fixed to `gates` and both strips fixed to `nfet_strip` and `pfet_strip`, checks it, and routes it at exactly `sites` sites, with the usual pitch vectors and tightening at that count. No other order or count is tried, and `--ceiling` is refused. A strip lists nets and gates left to right with `|` at a break, as summary.toml prints it, so it fixes every device's flip and every break. Gates alone would not: where an order needs a break, z3 can return another order of the same score for the same gates, as `layout::tests::a_sized_problem_gives_the_searched_order_again` shows for re_aoi211_1 with C1 next to Y, where three of four orders came back with the break in another slot before the strips were stored. A `gates` list that does not name each of the cell's gates once for each of its columns is refused, and so are a strip that does not read back as those gates and unknown keys.
 
-The last four keys are needed only where the form as written is not the best, which the loop may choose because an arc is faster in it (C1 next to Y in re_aoi221_1, for example). Such a form is laid out when `pull_down` and `pull_up` equal the read-back of the netlist as written (the strings that summary.toml prints), `arc` names the arc, and the file `report` (relative to the working folder) holds the line `Arc that needs this form: ARC`. Anything short of that is refused with the reason. While it screens forms, the loop builds with `--any-form`, which lays out the form as written whatever its rank and says so with both forms' counts.
+The form table is needed only where the form as written is not the best, which the loop may choose because an arc is faster in it (the peer's stack order in re_mux2i_1, for example). Such a form is laid out when `pull_down` and `pull_up` equal the read-back of the netlist as written (the strings that summary.toml prints), `arc` names the arc, and the file `report` (relative to the working folder) holds the line `Arc that needs this form: ARC`. Anything short of that is refused with the reason. `restick variants` copies the form table to each width variant of the cell, whose netlist is the same form at other widths. While it screens forms, the loop builds with `--any-form`, which lays out the form as written whatever its rank and says so with both forms' counts.
 
 `restick screen CELL --out DIR` scores every form as `restick forms` does and writes each as a netlist of its own, DIR/formK.cdl, where K is the form's index and form 0 is the netlist as written. Devices whose nets stay as written keep their drain and source as written. DIR/forms.toml has one `[[form]]` table for each form, best first:
 
