@@ -15,6 +15,7 @@ import tomllib
 from dataclasses import dataclass, field
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import least_width  # noqa: E402
 import peer  # noqa: E402
 
 GRID = 5
@@ -127,20 +128,6 @@ def write_cdl(template, form_devices, widths):
         else:
             out.append(line)
     return "\n".join(out) + "\n"
-
-
-def subckt_ports(text, cell, where):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise SizeError(f"{where}: no .subckt {cell}")
 
 
 def kit_devices(text, cell, where):
@@ -394,12 +381,15 @@ def search(start, variables, polarity, evaluate, log):
 
 # ngspice
 
-def read_limits(path, cell):
+def read_toml(path):
     try:
-        with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizeError(f"{path}: {error}") from None
+        return least_width.read_toml(path)
+    except least_width.BenchError as error:
+        raise SizeError(str(error)) from None
+
+
+def read_limits(path, cell):
+    limits = read_toml(path)
     corners = []
     for corner in limits.get("corner", []):
         try:
@@ -562,12 +552,7 @@ class Evaluator:
             return None, f"not routed within {ceiling} sites: " + "; ".join(tried)
         if result.returncode != 0:
             raise SizeError(f"restick build failed ({result.returncode}), log {folder}/restick.log: {result.stderr.strip()[-400:]}")
-        summary = os.path.join(folder, "build", self.cell, "summary.toml")
-        try:
-            with open(summary, "rb") as handle:
-                return tomllib.load(handle), ""
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise SizeError(f"{summary}: {error}") from None
+        return read_toml(os.path.join(folder, "build", self.cell, "summary.toml")), ""
 
     def config(self, folder):
         path = os.path.join(folder, "signoff.toml")
@@ -647,11 +632,7 @@ class Form:
 
 def read_forms(folder, where):
     path = os.path.join(folder, "forms.toml")
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizeError(f"{path}: {error}") from None
+    table = read_toml(path)
     forms = []
     for entry in table.get("form", []):
         try:
@@ -784,7 +765,10 @@ def size(options):
     cdl_path = os.path.join(options.cells, f"{cell}.cdl")
     template = read_text(cdl_path, "schematic")
     written = read_devices(template, cdl_path)
-    ports = subckt_ports(template, cell, cdl_path)
+    try:
+        ports = least_width.read_ports(cdl_path, cell)
+    except least_width.BenchError as error:
+        raise SizeError(str(error)) from None
     inputs = [p for p in ports if p not in SUPPLIES and p != spec.get("output", "Y")]
     kit_path = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     kit = kit_devices(read_text(kit_path, "kit netlist"), peer_cell, kit_path)
