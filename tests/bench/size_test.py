@@ -245,7 +245,7 @@ def test_report_names_the_arc_and_every_point():
         r.folder = name
     evaluations = [(best, "start", slow, "screened", "4 sites"), (other, "start", fast, "screened", "5 sites"),
                    (other, "pass 1 MN2", unrouted, "rejected", unrouted.why)]
-    options = types.SimpleNamespace()
+    options = types.SimpleNamespace(commit="abc1234")
     text = size.write_report(options, "re_oai21_1", "kit_cell", [best, other], [(best, slow), (other, fast)], [((other, fast), 0.99)],
                              [(other, fast, [["MN2"]], True)], other, fast, [[d.name] for d in devices], "b1_rise_yfall",
                              evaluations, 3, 0.5, widths, devices)
