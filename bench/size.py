@@ -943,6 +943,14 @@ def write_report(options, cell, peer_cell, forms, screened, chosen, designs, for
 
 # check-sizing
 
+MISSED = re.compile(r"^row \S+, missed: ", re.M)
+
+
+def sim_ran(code, text):
+    """signoff sim exits 1 where a row misses its bound, which check-sizing does not judge; any other exit fails."""
+    return code == 0 or (code == 1 and bool(MISSED.search(text)) and not TROUBLE.search(MISSED.sub("", text)))
+
+
 def compare(figures, logs):
     """Each arc's delay and energy, the cell's and the peer's, from the loop's figures and from the peer bench's
     printed figures at every point: rows of (relative difference, text) and the largest row."""
@@ -995,7 +1003,7 @@ def check(options):
     # the peer bench as signoff runs it
     sim = os.path.join(options.run, "sim")
     outcome = run(["signoff", "sim", options.config, f"peer_{cell}", "--corner", options.corner, "--out", sim, "-j", "1"], "signoff sim")
-    if outcome.returncode != 0:
+    if not sim_ran(outcome.returncode, outcome.stdout + outcome.stderr):
         raise SizeError(f"signoff sim peer_{cell} failed ({outcome.returncode}): {(outcome.stdout + outcome.stderr).strip()[-400:]}")
     logs = {}
     for point in points:

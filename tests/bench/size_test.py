@@ -318,6 +318,15 @@ def test_check_bound_just_past_two_percent_fails():
     expect_error(size.SizeError, lambda: size.compare(mine, {"cload=20f tin=50p": printed}), "points")
 
 
+def test_signoff_sim_may_miss_a_row_but_not_fail():
+    missed = "row re_x_delay, missed: 1.06 (at most 1) at tt cload=5f tin=50p\nNot a sign-off.\n"
+    assert size.sim_ran(0, "row re_x_delay, met: 0.99\n")
+    assert size.sim_ran(1, missed)
+    assert not size.sim_ran(1, "error: ngspice stopped\n")
+    assert not size.sim_ran(1, missed + "ngspice: fatal error\n")
+    assert not size.sim_ran(2, missed)
+
+
 def test_deck_keeps_one_side_of_the_bench():
     body = ("* title\n*@ window 3e-9\nvhigh high 0 {vdd}\nxdut0_rise a y re_x\nxpeer0_rise a y kit_x\ncpeer0_rise y 0 1f\n"
             ".tran 5p 4n\n.meas tran dut0_rise_tp param='1'\n.meas tran peer0_rise_tp param='1'\n.meas tran vdd_volts param='vdd'\n.end\n")
