@@ -1,8 +1,8 @@
 * re_aoi211_1: Y = !(A1 * A2 + B1 + C1)
 .SUBCKT re_aoi211_1 A1 A2 B1 C1 VGND VNB VPB VPWR Y
 * pull-up
-MP0 pa A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-MP1 pa A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP0 pa A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.995 l=0.15
+MP1 pa A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.995 l=0.15
 MP2 pb B1 pa VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 MP3 Y C1 pb VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 * pull-down

@@ -3,7 +3,7 @@
 * pull-up
 MP0 VPWR A1 pa VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 MP1 pa A2 Y VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-MP2 VPWR B1 Y VPB sky130_fd_pr__pfet_01v8_hvt w=0.70 l=0.15
+MP2 VPWR B1 Y VPB sky130_fd_pr__pfet_01v8_hvt w=0.7 l=0.15
 * pull-down
 MN0 na A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 MN1 na A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
