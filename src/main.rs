@@ -650,10 +650,13 @@ mod tests {
         assert!(error.to_string().contains("gates B1 A2 A1 with 0 breaks: no site count tried"), "{}", error);
     }
 
-    // re_aoi211_1 needs six sites, and every shape tried at its least count of five is unsat
+    // re_aoi211_1 needs six sites, and every shape tried at its least count of five is unsat; its cells.toml
+    // entry goes without the sized table, which would fix the site count
     #[test]
     fn a_ceiling_at_the_least_count_is_unroutable() {
-        let mut o = Options::new(root().join("cells"), test_folder("ceiling/least"));
+        let toml = "[re_aoi211_1]\nfunction = \"!(A1 & A2 | B1 | C1)\"\npeer = \"sky130_fd_sc_hd__a211oi_1\"\ndrive = 1\n";
+        let cdl = std::fs::read_to_string(root().join("cells/re_aoi211_1.cdl")).unwrap();
+        let mut o = cells_folder("ceiling/least", toml, "re_aoi211_1", &cdl);
         o.ceiling = Some(5);
         let error = build(&o, "re_aoi211_1").unwrap_err();
         assert_eq!(exit_code(&error), 3, "{}", error);
