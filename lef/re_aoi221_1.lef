@@ -5,7 +5,7 @@ MACRO re_aoi221_1
     CLASS CORE  ;
     FOREIGN re_aoi221_1 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 3.220 BY 2.720 ;
+    SIZE 3.680 BY 2.720 ;
     SYMMETRY X Y R90 ;
     SITE unithd ;
     PIN A1 
@@ -13,15 +13,9 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.605 0.275 0.805 0.595 ; 
-                RECT 0.635 0.275 0.805 0.445 ; 
-                RECT 0.635 0.275 0.805 0.785 ; 
-                RECT 0.635 0.615 0.805 0.785 ; 
-                RECT 0.635 0.615 0.805 1.125 ; 
-                RECT 0.635 0.955 0.805 1.125 ; 
-                RECT 0.635 0.955 1.015 1.125 ; 
-                RECT 0.845 0.955 1.015 1.125 ; 
-                RECT 0.845 0.995 1.015 1.325 ; 
+                RECT 2.875 0.955 3.045 1.125 ; 
+                RECT 2.875 0.955 3.075 1.275 ; 
+                RECT 2.875 0.995 3.045 1.325 ; 
         END 
     END A1 
     PIN A2 
@@ -29,9 +23,9 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.145 0.955 0.385 1.275 ; 
-                RECT 0.215 0.955 0.385 1.125 ; 
-                RECT 0.215 0.995 0.385 1.325 ; 
+                RECT 2.245 0.955 2.415 1.125 ; 
+                RECT 2.245 0.955 2.615 1.275 ; 
+                RECT 2.245 0.995 2.415 1.325 ; 
         END 
     END A2 
     PIN B1 
@@ -39,9 +33,9 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.835 0.955 3.005 1.125 ; 
-                RECT 2.835 0.955 3.075 1.275 ; 
-                RECT 2.835 0.995 3.005 1.325 ; 
+                RECT 0.605 0.955 0.995 1.275 ; 
+                RECT 0.825 0.955 0.995 1.125 ; 
+                RECT 0.825 0.995 0.995 1.325 ; 
         END 
     END B1 
     PIN B2 
@@ -49,9 +43,9 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.985 0.955 2.375 1.275 ; 
-                RECT 2.205 0.955 2.375 1.125 ; 
-                RECT 2.205 0.995 2.375 1.325 ; 
+                RECT 1.305 0.955 1.475 1.125 ; 
+                RECT 1.305 0.955 1.695 1.275 ; 
+                RECT 1.305 0.995 1.475 1.325 ; 
         END 
     END B2 
     PIN C1 
@@ -59,9 +53,9 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.525 0.955 1.695 1.125 ; 
-                RECT 1.525 0.955 1.695 1.275 ; 
-                RECT 1.525 0.995 1.695 1.325 ; 
+                RECT 0.145 0.955 0.365 1.275 ; 
+                RECT 0.195 0.955 0.365 1.125 ; 
+                RECT 0.195 0.995 0.365 1.325 ; 
         END 
     END C1 
     PIN VGND 
@@ -70,7 +64,7 @@ MACRO re_aoi221_1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER met1 ;
-                RECT 0.000 -0.240 3.220 0.240 ; 
+                RECT 0.000 -0.240 3.680 0.240 ; 
         END 
     END VGND 
     PIN VNB 
@@ -78,7 +72,7 @@ MACRO re_aoi221_1
         USE GROUND ; 
         PORT 
             LAYER pwell ;
-                RECT 0.000 0.105 3.220 1.015 ; 
+                RECT 0.000 0.105 3.680 1.015 ; 
         END 
     END VNB 
     PIN VPB 
@@ -86,7 +80,7 @@ MACRO re_aoi221_1
         USE POWER ; 
         PORT 
             LAYER nwell ;
-                RECT -0.190 1.305 3.410 2.910 ; 
+                RECT -0.190 1.305 3.870 2.910 ; 
         END 
     END VPB 
     PIN VPWR 
@@ -95,7 +89,7 @@ MACRO re_aoi221_1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER met1 ;
-                RECT 0.000 2.480 3.220 2.960 ; 
+                RECT 0.000 2.480 3.680 2.960 ; 
         END 
     END VPWR 
     PIN Y 
@@ -103,125 +97,151 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.065 0.275 1.355 0.595 ; 
-                RECT 1.105 0.275 1.185 0.445 ; 
-                RECT 1.185 0.275 1.355 0.445 ; 
-                RECT 1.185 0.275 1.355 0.785 ; 
-                RECT 1.185 0.615 1.355 0.785 ; 
-                RECT 1.185 0.615 1.355 1.125 ; 
-                RECT 1.185 0.615 1.695 0.785 ; 
-                RECT 1.185 0.955 1.355 1.125 ; 
-                RECT 1.185 0.955 1.355 1.705 ; 
-                RECT 1.185 1.535 1.355 1.705 ; 
-                RECT 1.185 1.535 1.695 1.705 ; 
-                RECT 1.355 0.275 1.435 0.445 ; 
-                RECT 1.525 0.615 1.695 0.785 ; 
-                RECT 1.525 0.615 2.035 0.785 ; 
-                RECT 1.525 1.535 1.695 1.705 ; 
-                RECT 1.525 1.535 2.035 1.705 ; 
-                RECT 1.865 0.615 2.035 0.785 ; 
-                RECT 1.865 0.615 2.375 0.785 ; 
-                RECT 1.865 1.535 2.035 1.705 ; 
-                RECT 1.865 1.535 2.375 1.705 ; 
-                RECT 2.205 0.615 2.375 0.785 ; 
-                RECT 2.205 0.615 2.585 0.785 ; 
-                RECT 2.205 1.535 2.375 1.705 ; 
-                RECT 2.205 1.535 2.585 1.705 ; 
-                RECT 2.335 1.875 2.415 2.045 ; 
-                RECT 2.415 0.615 2.585 0.785 ; 
-                RECT 2.415 0.615 2.795 0.785 ; 
-                RECT 2.415 1.535 2.585 1.705 ; 
-                RECT 2.415 1.535 2.585 2.045 ; 
-                RECT 2.415 1.875 2.585 2.045 ; 
-                RECT 2.585 1.535 2.665 1.705 ; 
-                RECT 2.585 1.875 2.665 2.045 ; 
-                RECT 2.625 0.615 2.795 0.785 ; 
-                RECT 2.625 0.615 3.005 0.785 ; 
-                RECT 2.755 0.275 2.835 0.445 ; 
-                RECT 2.835 0.275 3.005 0.445 ; 
-                RECT 2.835 0.275 3.005 0.785 ; 
-                RECT 2.835 0.615 3.005 0.785 ; 
-                RECT 3.005 0.275 3.085 0.445 ; 
-                RECT 3.005 0.615 3.085 0.785 ; 
+                RECT 0.115 1.535 0.195 1.705 ; 
+                RECT 0.195 1.535 0.365 1.705 ; 
+                RECT 0.195 1.535 0.365 2.045 ; 
+                RECT 0.195 1.535 0.575 1.705 ; 
+                RECT 0.195 1.875 0.365 2.045 ; 
+                RECT 0.195 1.875 0.365 2.385 ; 
+                RECT 0.195 2.215 0.365 2.385 ; 
+                RECT 0.195 2.385 0.365 2.465 ; 
+                RECT 0.405 1.535 0.575 1.705 ; 
+                RECT 0.405 1.535 0.785 1.705 ; 
+                RECT 0.535 0.275 0.615 0.445 ; 
+                RECT 0.535 0.615 0.615 0.785 ; 
+                RECT 0.615 0.275 0.785 0.445 ; 
+                RECT 0.615 0.275 0.785 0.785 ; 
+                RECT 0.615 0.615 0.785 0.785 ; 
+                RECT 0.615 0.615 0.995 0.785 ; 
+                RECT 0.615 1.535 0.785 1.705 ; 
+                RECT 0.615 1.535 0.995 1.705 ; 
+                RECT 0.785 0.275 0.865 0.445 ; 
+                RECT 0.825 0.615 0.995 0.785 ; 
+                RECT 0.825 0.615 1.235 0.785 ; 
+                RECT 0.825 1.535 0.995 1.705 ; 
+                RECT 0.825 1.535 1.235 1.705 ; 
+                RECT 1.065 0.615 1.235 0.785 ; 
+                RECT 1.065 0.615 1.475 0.785 ; 
+                RECT 1.065 1.535 1.235 1.705 ; 
+                RECT 1.065 1.535 1.475 1.705 ; 
+                RECT 1.305 0.615 1.475 0.785 ; 
+                RECT 1.305 0.615 1.685 0.785 ; 
+                RECT 1.305 1.535 1.475 1.705 ; 
+                RECT 1.305 1.535 1.685 1.705 ; 
+                RECT 1.515 0.615 1.685 0.785 ; 
+                RECT 1.515 0.615 2.205 0.785 ; 
+                RECT 1.515 1.535 1.685 1.705 ; 
+                RECT 1.515 1.535 2.205 1.705 ; 
+                RECT 2.035 0.615 2.205 0.785 ; 
+                RECT 2.035 0.615 2.415 0.785 ; 
+                RECT 2.035 1.535 2.205 1.705 ; 
+                RECT 2.035 1.535 2.415 1.705 ; 
+                RECT 2.245 0.615 2.415 0.785 ; 
+                RECT 2.245 0.615 2.625 0.785 ; 
+                RECT 2.245 1.535 2.415 1.705 ; 
+                RECT 2.245 1.535 2.625 1.705 ; 
+                RECT 2.455 0.615 2.625 0.785 ; 
+                RECT 2.455 0.615 2.835 0.785 ; 
+                RECT 2.455 1.535 2.625 1.705 ; 
+                RECT 2.455 1.535 2.835 1.705 ; 
+                RECT 2.665 0.615 2.835 0.785 ; 
+                RECT 2.665 0.615 3.045 0.785 ; 
+                RECT 2.665 1.535 2.835 1.705 ; 
+                RECT 2.665 1.535 3.045 1.705 ; 
+                RECT 2.875 0.615 3.045 0.785 ; 
+                RECT 2.875 0.615 3.595 0.785 ; 
+                RECT 2.875 1.535 3.045 1.705 ; 
+                RECT 2.875 1.535 3.595 1.705 ; 
+                RECT 3.365 1.445 3.595 1.705 ; 
+                RECT 3.425 0.615 3.595 0.785 ; 
+                RECT 3.425 0.615 3.595 1.125 ; 
+                RECT 3.425 0.955 3.595 1.125 ; 
+                RECT 3.425 0.955 3.595 1.705 ; 
+                RECT 3.425 1.535 3.595 1.705 ; 
         END 
     END Y 
     OBS 
         LAYER li1 ;
-            RECT 0.000 -0.085 3.220 0.085 ; 
-            RECT 0.085 -0.085 0.385 0.085 ; 
-            RECT 0.215 -0.085 0.385 0.445 ; 
-            RECT 0.215 -0.085 0.595 0.085 ; 
-            RECT 0.215 0.275 0.385 0.445 ; 
-            RECT 0.215 0.445 0.385 0.525 ; 
-            RECT 0.425 -0.085 0.805 0.085 ; 
-            RECT 0.635 -0.085 1.015 0.085 ; 
-            RECT 0.845 -0.085 1.355 0.085 ; 
-            RECT 1.185 -0.085 1.695 0.085 ; 
-            RECT 1.525 -0.085 2.035 0.085 ; 
-            RECT 1.785 0.275 1.865 0.445 ; 
-            RECT 1.865 -0.085 2.035 0.445 ; 
-            RECT 1.865 -0.085 2.375 0.085 ; 
-            RECT 1.865 0.275 2.035 0.445 ; 
-            RECT 2.035 0.275 2.115 0.445 ; 
-            RECT 2.205 -0.085 2.585 0.085 ; 
-            RECT 2.415 -0.085 2.795 0.085 ; 
-            RECT 2.625 -0.085 3.005 0.085 ; 
-            RECT 2.835 -0.085 3.135 0.085 ; 
-            RECT 0.000 2.635 3.220 2.805 ; 
-            RECT 0.085 2.635 0.385 2.805 ; 
-            RECT 0.215 2.635 0.595 2.805 ; 
-            RECT 0.425 2.635 0.805 2.805 ; 
-            RECT 0.555 2.215 0.635 2.385 ; 
-            RECT 0.635 2.215 0.805 2.385 ; 
-            RECT 0.635 2.215 0.805 2.805 ; 
-            RECT 0.635 2.635 1.015 2.805 ; 
-            RECT 0.805 2.215 0.885 2.385 ; 
-            RECT 0.845 2.635 1.355 2.805 ; 
-            RECT 1.185 2.635 1.695 2.805 ; 
-            RECT 1.525 2.635 2.035 2.805 ; 
-            RECT 1.865 2.635 2.375 2.805 ; 
-            RECT 2.205 2.635 2.585 2.805 ; 
-            RECT 2.415 2.635 2.795 2.805 ; 
-            RECT 2.625 2.635 3.005 2.805 ; 
-            RECT 2.835 2.635 3.135 2.805 ; 
-            RECT 0.135 1.535 0.215 1.705 ; 
-            RECT 0.215 1.535 0.385 1.705 ; 
-            RECT 0.215 1.535 0.385 2.045 ; 
-            RECT 0.215 1.875 0.385 2.045 ; 
-            RECT 0.215 1.875 0.385 2.385 ; 
-            RECT 0.215 1.875 0.595 2.045 ; 
-            RECT 0.215 2.215 0.385 2.385 ; 
-            RECT 0.215 2.385 0.385 2.465 ; 
-            RECT 0.385 1.535 0.465 1.705 ; 
-            RECT 0.425 1.875 0.595 2.045 ; 
-            RECT 0.425 1.875 0.805 2.045 ; 
-            RECT 0.635 1.875 0.805 2.045 ; 
-            RECT 0.635 1.875 1.015 2.045 ; 
-            RECT 0.845 1.875 1.015 2.045 ; 
-            RECT 0.845 1.875 1.355 2.045 ; 
-            RECT 1.185 1.875 1.355 2.045 ; 
-            RECT 1.185 1.875 1.355 2.385 ; 
-            RECT 1.185 2.215 1.355 2.385 ; 
-            RECT 1.185 2.385 1.355 2.465 ; 
-            RECT 1.355 1.875 1.435 2.045 ; 
-            RECT 1.785 1.875 1.865 2.045 ; 
-            RECT 1.865 1.875 2.035 2.045 ; 
-            RECT 1.865 1.875 2.035 2.385 ; 
-            RECT 1.865 2.215 2.035 2.385 ; 
-            RECT 1.865 2.215 2.375 2.385 ; 
-            RECT 1.865 2.385 2.035 2.465 ; 
-            RECT 2.035 1.875 2.115 2.045 ; 
-            RECT 2.205 2.215 2.375 2.385 ; 
-            RECT 2.205 2.215 2.585 2.385 ; 
-            RECT 2.415 2.215 2.585 2.385 ; 
-            RECT 2.415 2.215 2.795 2.385 ; 
-            RECT 2.625 2.215 2.795 2.385 ; 
-            RECT 2.625 2.215 3.005 2.385 ; 
-            RECT 2.835 1.795 3.005 1.875 ; 
-            RECT 2.835 1.875 3.005 2.045 ; 
-            RECT 2.835 1.875 3.005 2.385 ; 
-            RECT 2.835 2.215 3.005 2.385 ; 
-            RECT 2.835 2.385 3.005 2.465 ; 
+            RECT 0.000 -0.085 3.680 0.085 ; 
+            RECT 0.085 -0.085 0.365 0.085 ; 
+            RECT 0.195 -0.085 0.365 0.445 ; 
+            RECT 0.195 -0.085 0.575 0.085 ; 
+            RECT 0.195 0.275 0.365 0.445 ; 
+            RECT 0.195 0.445 0.365 0.525 ; 
+            RECT 0.405 -0.085 0.785 0.085 ; 
+            RECT 0.615 -0.085 0.995 0.085 ; 
+            RECT 0.825 -0.085 1.235 0.085 ; 
+            RECT 1.065 -0.085 1.475 0.085 ; 
+            RECT 1.305 -0.085 1.685 0.085 ; 
+            RECT 1.435 0.275 1.515 0.445 ; 
+            RECT 1.515 -0.085 1.685 0.445 ; 
+            RECT 1.515 -0.085 2.205 0.085 ; 
+            RECT 1.515 0.275 1.685 0.445 ; 
+            RECT 1.515 0.275 2.205 0.445 ; 
+            RECT 2.035 -0.085 2.205 0.445 ; 
+            RECT 2.035 -0.085 2.415 0.085 ; 
+            RECT 2.035 0.275 2.205 0.445 ; 
+            RECT 2.205 0.275 2.285 0.445 ; 
+            RECT 2.245 -0.085 2.625 0.085 ; 
+            RECT 2.455 -0.085 2.835 0.085 ; 
+            RECT 2.665 -0.085 3.045 0.085 ; 
+            RECT 2.875 -0.085 3.595 0.085 ; 
+            RECT 0.000 2.635 3.680 2.805 ; 
+            RECT 0.085 2.635 0.365 2.805 ; 
+            RECT 0.195 2.635 0.575 2.805 ; 
+            RECT 0.405 2.635 0.785 2.805 ; 
+            RECT 0.615 2.635 0.995 2.805 ; 
+            RECT 0.825 2.635 1.235 2.805 ; 
+            RECT 1.065 2.635 1.475 2.805 ; 
+            RECT 1.305 2.635 1.685 2.805 ; 
+            RECT 1.515 2.635 2.205 2.805 ; 
+            RECT 2.035 2.635 2.415 2.805 ; 
+            RECT 2.245 2.635 2.625 2.805 ; 
+            RECT 2.375 2.215 2.455 2.385 ; 
+            RECT 2.455 2.215 2.625 2.385 ; 
+            RECT 2.455 2.215 2.625 2.805 ; 
+            RECT 2.455 2.635 2.835 2.805 ; 
+            RECT 2.625 2.215 2.705 2.385 ; 
+            RECT 2.665 2.635 3.045 2.805 ; 
+            RECT 2.875 2.635 3.595 2.805 ; 
+            RECT 0.985 2.215 1.065 2.385 ; 
+            RECT 1.065 2.215 1.235 2.385 ; 
+            RECT 1.065 2.215 1.475 2.385 ; 
+            RECT 1.305 2.215 1.475 2.385 ; 
+            RECT 1.305 2.215 1.685 2.385 ; 
+            RECT 1.515 2.215 1.685 2.385 ; 
+            RECT 1.515 2.215 2.205 2.385 ; 
+            RECT 1.955 1.875 2.035 2.045 ; 
+            RECT 2.035 1.875 2.205 2.045 ; 
+            RECT 2.035 1.875 2.205 2.385 ; 
+            RECT 2.035 1.875 2.415 2.045 ; 
+            RECT 2.035 2.215 2.205 2.385 ; 
+            RECT 2.035 2.385 2.205 2.465 ; 
+            RECT 2.245 1.875 2.415 2.045 ; 
+            RECT 2.245 1.875 2.625 2.045 ; 
+            RECT 2.455 1.875 2.625 2.045 ; 
+            RECT 2.455 1.875 2.835 2.045 ; 
+            RECT 2.665 1.875 2.835 2.045 ; 
+            RECT 2.665 1.875 3.045 2.045 ; 
+            RECT 2.875 1.875 3.045 2.045 ; 
+            RECT 2.875 1.875 3.045 2.385 ; 
+            RECT 2.875 2.215 3.045 2.385 ; 
+            RECT 2.875 2.385 3.045 2.465 ; 
+            RECT 3.045 1.875 3.125 2.045 ; 
+            RECT 0.535 1.875 0.615 2.045 ; 
+            RECT 0.615 1.875 0.785 2.045 ; 
+            RECT 0.615 1.875 0.785 2.385 ; 
+            RECT 0.615 1.875 0.995 2.045 ; 
+            RECT 0.615 2.215 0.785 2.385 ; 
+            RECT 0.615 2.385 0.785 2.465 ; 
+            RECT 0.825 1.875 0.995 2.045 ; 
+            RECT 0.825 1.875 1.235 2.045 ; 
+            RECT 1.065 1.875 1.235 2.045 ; 
+            RECT 1.065 1.875 1.475 2.045 ; 
+            RECT 1.305 1.875 1.475 2.045 ; 
+            RECT 1.305 1.875 1.685 2.045 ; 
+            RECT 1.515 1.875 1.685 2.045 ; 
+            RECT 1.685 1.875 1.765 2.045 ; 
     END 
 END re_aoi221_1 
 END LIBRARY 

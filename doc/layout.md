@@ -132,6 +132,8 @@ For example, at commit 591acd6, with the fixed 0.48 um pitch that came before th
     0    g   g   g   g   g   g   g   g   g   g   g   g   g   g   g   g
 ```
 
+Two library cells carry breaks because the sizing loop chose the peer's stack order for speed (doc/sizing.md). re_aoi221_1 puts C1 next to Y in the pull-up, Y C1 pc B1 pa B2 pc | pa A2 VPWR A1 pa, and the break after B2 splits the third slot into two contact columns, so the cell takes 8 sites against a221oi_1's 7. re_mux2i_1 keeps a data pfet next to Y in both branches, S_N S VPWR S_N pa | pb A0 Y A1 pa | pb S VPWR, with two breaks, and takes 10 sites against mux2i_1's 8. Both area rows are stretch rows, printed and gating nothing, and the loop ranks a form's delay against the peer's before its width.
+
 ## A net that is both a diffusion net and a gate
 
 In re_mux2i_1 the select inverter's output S_N is a diffusion net at the two ends of the strips and the gate of the middle column. The router needs nothing special for it: S_N's polysilicon contact is one more terminal of the net, beside its two diffusion contacts, and the distance that falls along the net reaches all three. The same holds for a signal that owns two columns, as S does here; its two polysilicon contacts are joined by li1 like any two terminals of one net.

@@ -30,7 +30,7 @@ Devices in the same position of a symmetric stack share one variable. Within eac
 
 For each variable the search first tries its least width (0.36 um for an nfet, 0.42 um for a pfet) with the others held. If that point is rejected, the variable is bisected on the 0.005 um grid between the least width and its current width, so the bisection always lies between a rejected and an accepted point. The pass over all variables is repeated once. A point is accepted only if it routes within the start's site count, meets the delay row everywhere, and has less energy than the point it replaces, where the energy is the mean energy per output transition over both corners and all four bench points. A narrow point that needs more sites, or that draws more energy through longer li1, is never taken for being narrow.
 
-Across the sized forms the design with the least energy wins, and ties go to fewer sites and then fewer output regions.
+Across the sized forms the design with the least energy wins, and ties go to fewer sites and then fewer output regions. Where no form screened meets the row at the peer's widths, the form with the least worst ratio is kept at the peer's widths and the report says so. A point met again in the second pass is listed again in the report under the same folder and is not simulated again.
 
 ## What is committed
 
