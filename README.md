@@ -9,15 +9,15 @@ Only a run of `signoff` that ends in SIGNOFF PASS is signed off. Everything that
 | Cell | Function | Kit peer | Width (sites) | Diffusion licons |
 |---|---|---|---|---|
 | re_oai21_1 | Y = !((A1 + A2)·B1) | sky130_fd_sc_hd__o21ai_1 | 4 (peer 4) | 10 (peer 11) |
-| re_aoi221_1 | Y = !(A1·A2 + B1·B2 + C1) | sky130_fd_sc_hd__a221oi_1 | 7 (peer 7) | 18 (peer 16) |
+| re_aoi221_1 | Y = !(A1·A2 + B1·B2 + C1) | sky130_fd_sc_hd__a221oi_1 | 8 (peer 7) | 18 (peer 16) |
 | re_aoi211_1 | Y = !(A1·A2 + B1 + C1) | sky130_fd_sc_hd__a211oi_1 | 6 (peer 6) | 12 (peer 12) |
-| re_mux2i_1 | Y = !(S ? A1 : A0), with its select inverter | sky130_fd_sc_hd__mux2i_1 | 8 (peer 8) | 9 (peer 25) |
+| re_mux2i_1 | Y = !(S ? A1 : A0), with its select inverter | sky130_fd_sc_hd__mux2i_1 | 10 (peer 8) | 22 (peer 25) |
 
-The widths are those of the layouts that `make library` builds from the committed sources, as built by the .ci/run on a clean clone of commit a884799, and the peers' widths are their SIZE in the kit's LEF. Each slot between two gates is as narrow as what it holds allows (0.36 um with no diffusion contact, 0.42 um with one, 0.475 um at a width step), and re_oai21_1 reaches the kit's four sites as o21ai_1 does: its B1 pfet is 0.70 um like the peer's, and B1's polysilicon pad rises over that pfet at the cell's end so that Y crosses the channel beside it. doc/layout.md describes the placement. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit.
+The widths are those of the layouts that `make library` builds from the committed sources, as built by the .ci/run on a clean clone of commit f127a96, and the peers' widths are their SIZE in the kit's LEF. re_aoi221_1 and re_mux2i_1 are one and two sites wider than their peers, because the sizing loop chose the peer's stack order for speed, and that order needs one and two breaks in these cells (doc/sizing.md and doc/layout.md). Each slot between two gates is as narrow as what it holds allows (0.36 um with no diffusion contact, 0.42 um with one, 0.475 um at a width step), and re_oai21_1 reaches the kit's four sites as o21ai_1 does: its B1 pfet is 0.70 um like the peer's, and B1's polysilicon pad rises over that pfet at the cell's end so that Y crosses the channel beside it. doc/layout.md describes the placement. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit.
 
-Every diffusion contact holds as many licons as its strip allows where the routing leaves its li1 free, two in a 0.65 um nfet strip and three in a 1.00 um pfet strip, as the kit's cells do. The licon counts are those of `make licons` in the .ci/run on a clean clone of commit 0684af1, which counts the licons over diffusion in each cell's GDS and in the peer's GDS from the kit, and holds ours against the build's own count. re_mux2i_1 falls far short of mux2i_1: its full stacks would hold 20 licons, and 11 rows of them stay without a licon. S and S_N, which run from one end of the cell to the other, carry li1 over five of those rows, and the other six carry no li1 at all. The build names every contact that gives up licons and the net that took each row.
+Every diffusion contact holds as many licons as its strip allows where the routing leaves its li1 free, two in a 0.65 um nfet strip and three in a 1.00 um pfet strip, as the kit's cells do. The licon counts are those of `make licons` in the .ci/run on a clean clone of commit f127a96, which counts the licons over diffusion in each cell's GDS and in the peer's GDS from the kit, and holds ours against the build's own count. The build names every contact that gives up licons and the net that took each row. re_mux2i_1 gives up 10 licons of its full stacks, and re_aoi221_1 and re_aoi211_1 give up 6 each.
 
-A layout takes 1.0 to 6.3 s on one core in `make bench-layout` at commit 0684af1, against 2.1 to 13.6 s at commit d1911cc. The note Layout time in doc/ gives each cell's figure and where the time goes.
+A sized cell's layout solves its stored problem alone and takes 1.0 to 5.3 s on one core in `make bench-layout` at commit adaf003. The full search took 1.0 to 6.3 s at commit 0684af1 and 2.1 to 13.6 s at commit d1911cc. The note Layout time in doc/ gives each cell's figure and where the time goes.
 
 ## Commands
 
@@ -86,6 +86,22 @@ Each cell is held against its sky130_fd_sc_hd peer by the bench peer_CELL, a dec
 The sizing loop will ask for widths that no committed cell uses, so every cell is also drawn at two other sets of widths. `restick variants` writes, from the cell's own CDL, NAME_wmin with every nfet at 0.36 um and every pfet at 0.42 um, and NAME_wmix with no two devices of a strip at one width, so that neighbours differ in any order. Each variant's subcircuit and top cell carry the variant's name. The variants are built under build/widths/ and get only the drawn checks (drc, abutment, lvs, lef) of signoff/widths.toml. They are no part of the library. A variant that restick cannot draw yet leaves no layout, and its rows in signoff/pending give the reason.
 
 The specification allows nfets from 0.36 um and pfets from 0.42 um, and these are the least widths of the width sweep and of the sizing loop. The kit's combined models, which `signoff` simulates with, bin sky130_fd_pr__nfet_01v8 from 0.42 um and sky130_fd_pr__special_nfet_01v8 from 0.36 to 0.42 um at L = 0.15 um. The kit's own netlist names its narrow standard-cell nfets special_nfet_01v8, and Magic extracts them so. Our schematics follow the kit: restick reads and writes an nfet narrower than 0.42 um as special_nfet_01v8, and it refuses a special_nfet_01v8 at 0.42 um or wider, or an nfet_01v8 below 0.42 um, with the file and line. `make least-width` walks every input state of re_oai21_1_wmin, whose nfets are all 0.36 um, with the combined models at tt and ss, once from its schematic and once from its extraction, and simulates the extraction a second time with the kit's older ngspice models at tt. The note Least nfet width in doc/ gives the bench and its levels.
+
+## CI time
+
+.ci/run prints the time of every step. The table holds the steps of a run on a clean clone of commit f127a96 with an empty HOME, pinned to two cores (taskset -c 0,1), beside the rows of the architecture's budget for two cores. The run passed in 802 s.
+
+| Budget row | Budget | Measured | Steps of .ci/run |
+|---|---|---|---|
+| Installs and cargo build | 6 min | 9 s | install (the cargo build falls in the next row) |
+| cargo test, brute force and the benches' tests | 3 min | 138 s | test, with the cargo build |
+| Layout of every cell and its width variants, with their drawn checks | 5 and 2 min | 83 s and 57 s | library (cells, views, the routed block and case_oai222), widths |
+| Kit peers extracted, sizing check at tt for every sized cell | 4 min | 157 s | check-sizing |
+| Characterisation | 10 min | not built | |
+| Routed block | 4 min | in library | library |
+| signoff run, faults included | 14 min | 287 s | signoff |
+| Other steps | none | 71 s | views, licons, peer-check, peer-report, least-width, breaks |
+| Total | 48 min | 802 s | |
 
 ## Open items
 

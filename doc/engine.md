@@ -20,7 +20,7 @@ Every device of one polarity lands in one strip, whatever its stage, so the sele
 
 A series stack can be written in any order without changing the function, but the order changes the inner nets, and with them the Euler paths. Reordering parallel branches leaves the graph as it is. restick therefore takes the series-parallel tree of every network, tries every order of every series group (keeping inner net names by position), and solves the order problem on each form. The forms are ranked by the fewest breaks, then the fewest diffusion regions on the output node (Lesson 3, slides 83 to 88), then the fewest slots split by a break, which is what makes one form's cell wider than another's while every strip has one width.
 
-Because netgen does not swap series devices, restick lays out only a netlist that is already in its best form, unless the sizing loop asks for another (see Sizing loop below). For any other it stops and prints the devices as they should be written. A build scores the form as written and then asks of every other form only whether some order of it scores better, a question z3 answers without minimising. Only where one does are all forms scored, so that the refusal can print the best. For example, re_aoi221_1 with its pull-up in the kit's order (VPWR, A1 ∥ A2, B1 ∥ B2, C1, Y) needs one break, and restick prints the pull-up with C1 between the two pairs, which needs none. `restick forms CELL` lists every form with its counts.
+Because netgen does not swap series devices, restick lays out only a netlist that is already in its best form, unless the sizing loop asks for another (see Sizing loop below). For any other it stops and prints the devices as they should be written. A build scores the form as written and then asks of every other form only whether some order of it scores better, a question z3 answers without minimising. Only where one does are all forms scored, so that the refusal can print the best. For example, re_aoi221_1 with its pull-up in the kit's order (VPWR, A1 ∥ A2, B1 ∥ B2, C1, Y) needs one break, and without the sizing loop's form table restick prints the pull-up with C1 between the two pairs, which needs none. `restick forms CELL` lists every form with its counts.
 
 A cell with more than 720 forms is refused rather than cut short. Six devices in one stack give exactly 720.
 
@@ -107,12 +107,12 @@ case_oai222 needs a break in every form, so it is also built and taken through t
 | Cell | Forms | Breaks | Output regions | Gate order of the layout |
 |---|---|---|---|---|
 | re_oai21_1 | 4 | 0 | 2 | B1 A2 A1 |
-| re_aoi221_1 | 24 | 0 | 3 | A2 A1 C1 B2 B1 |
-| re_aoi211_1 | 12 | 0 | 3 | A2 A1 B1 C1 |
-| re_mux2i_1 | 16 | 0 | 2 | S A0 S_N A1 S |
+| re_aoi221_1 | 24 | 1 | 3 | C1 B1 B2 A2 A1 |
+| re_aoi211_1 | 12 | 0 | 3 | A1 A2 B1 C1 |
+| re_mux2i_1 | 16 | 2 | 2 | S S_N A0 A1 S |
 | case_oai222 | 48 | 1 | 3 | A2 A1 B1 B2 C2 C1 |
 
-These are the figures of `make library breaks`, at commit 591acd6 for re_oai21_1, re_aoi221_1 and case_oai222 and at commit f759b00 for re_aoi211_1 and re_mux2i_1, which every build also writes to build/NAME/summary.toml. Every library cell is written in its best form, which needs no break. re_mux2i_1 has two stages, and its forms are the orders of the series pairs of its second stage; the select inverter has none. case_oai222 is a test case, not a library cell, and its drawn break is shown in doc/layout.md.
+The library cells' figures are those of their stored problems (cells.toml's sized tables, written by `make size` at commit 470290b), as `make library` builds them at commit adaf003, and case_oai222's are those of `make library breaks` at commit 591acd6. Every build writes them to build/NAME/summary.toml. re_oai21_1 and re_aoi211_1 are in their best form, with no break. re_aoi221_1 and re_mux2i_1 are in the peer's stack order, which the sizing loop chose for speed, with one and two breaks (doc/sizing.md). re_mux2i_1 has two stages, and its forms are the orders of the series pairs of its second stage; the select inverter has none. case_oai222 is a test case, not a library cell, and its drawn break is shown in doc/layout.md.
 
 ## Benchmark
 

@@ -136,7 +136,7 @@ Two library cells carry breaks because the sizing loop chose the peer's stack or
 
 ## A net that is both a diffusion net and a gate
 
-In re_mux2i_1 the select inverter's output S_N is a diffusion net at the two ends of the strips and the gate of the middle column. The router needs nothing special for it: S_N's polysilicon contact is one more terminal of the net, beside its two diffusion contacts, and the distance that falls along the net reaches all three. The same holds for a signal that owns two columns, as S does here; its two polysilicon contacts are joined by li1 like any two terminals of one net.
+In re_mux2i_1 the select inverter's output S_N is a diffusion net and the gate of a column: the middle column in the order S, A0, S_N, A1, S that the cell had before sizing, and the second in the sized order S, S_N, A0, A1, S. The router needs nothing special for it: S_N's polysilicon contact is one more terminal of the net, beside its two diffusion contacts, and the distance that falls along the net reaches all three. The same holds for a signal that owns two columns, as S does here; its two polysilicon contacts are joined by li1 like any two terminals of one net.
 
 At commit f759b00, with the fixed 0.48 um pitch that came before this placement, `make library` built re_mux2i_1 in the order S, A0, S_N, A1, S, in the kit peer's eight sites, with slots 2, 3 and 4 widened to 0.68 um. S_N joins the nfet contact at slot 0 to its gate in column g3 along row 2, and passes under Y's nfet contact at slot 3 along row 1 to reach the pfet contact at slot 5 through column R. Y crosses the channel in the widened slot 3. S joins its two gates over the pfet strip along row 6, above Y's pfet contact. The second review of the plan (case C3 in doc/design_review.rst) expected no room for S_N to pass Y on a grid of li1 tracks; on rows that follow the contacts, the lower nfet row gives it that room.
 
