@@ -105,7 +105,7 @@ The specification allows nfets from 0.36 um and pfets from 0.42 um, and these ar
 
 ## Open items
 
-signoff/pending lists every item that is not met or not built yet, and .ci/run prints it last. The specification's area rows compare the bounding box of every drawn layer of a cell with the peer's bounding box measured the same way, so the nwell overhang and the rails count on both sides. In .ci/run on a clean clone of commit 9b513fd, re_aoi221_1 met its row at 11.52 um2 and re_oai21_1, one site wider than o21ai_1, read 8.576 um2 against 7.104 um2. Those rows are stretch rows and gate nothing.
+signoff/pending lists every item that is not met or not built yet, and .ci/run prints it last. The specification's area rows compare the bounding box of every drawn layer of a cell with the peer's bounding box measured the same way, so the nwell overhang and the rails count on both sides. In the .ci/run on a clean clone of commit f127a96, re_oai21_1 and re_aoi211_1 met their rows at their peers' areas, while re_aoi221_1 read 12.992 um2 against 11.52 um2 and re_mux2i_1 15.936 um2 against 12.992 um2, one and two sites wider for the breaks of the forms that the sizing loop chose. Those rows are stretch rows and gate nothing.
 
 ## Layout
 
