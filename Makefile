@@ -67,7 +67,7 @@ RUN_NAME ?= signoff run signoff/restick.toml
 peer-report:
 	python3 bench/peer_report.py build/signoff/restick --out build/reports/peer.md --run-name "$(RUN_NAME)" --cells $(CELLS)
 
-# sizing loop, run while designing: it rewrites cells/$(CELL).cdl, the cell's sized table in cells/cells.toml and
+# sizing loop, run while designing: it rewrites cells/$(CELL).cdl, the cell's tables in cells/cells.toml and
 # reports/sizing/$(CELL).md, which are then committed
 SIZED_CELLS := $(shell sed -n 's/^\[\(.*\)\.sized\]$$/\1/p' cells/cells.toml)
 CORNER ?= tt

@@ -244,8 +244,8 @@ pub fn check_written(cell: &Subckt, spec: &CellSpec, read_back: &ReadBack, work:
 const ARC_LINE: &str = "Arc that needs this form:";
 
 // A form that is not the best is laid out only for the sizing loop: with --any-form while it screens
-// forms, or with its sized entry, whose read-back names the form and whose report names the arc that
-// needs it. Gives the line to print, or None where the written form is the best.
+// forms, or with the cell's form entry in cells.toml, whose read-back names the form and whose report
+// names the arc that needs it. Gives the line to print, or None where the written form is the best.
 pub fn permit(cell: &Subckt, spec: &CellSpec, read_back: &ReadBack, choice: &Choice, any_form: bool) -> Result<Option<String>, String> {
     if choice.written_is_best() {
         return Ok(None);

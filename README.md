@@ -38,7 +38,7 @@ On a fresh machine, from the repository root:
 | Build case_oai222, whose strip must break, and its drawn checks | `make breaks`, then `signoff run signoff/breaks.toml --only drc,abutment,lvs,lef` |
 | List every form of a cell with its breaks and output regions | `build/target/debug/restick forms CELL` |
 | Write every form of a cell as a netlist of its own, with DIR/forms.toml, for the sizing loop | `build/target/debug/restick screen CELL --out DIR` |
-| Size a cell: choose its form and widths against its kit peer, and rewrite its CDL, its sized table in cells/cells.toml and reports/sizing/CELL.md | `make size CELL=re_aoi221_1` |
+| Size a cell: choose its form and widths against its kit peer, and rewrite its CDL, its sized and form tables in cells/cells.toml and reports/sizing/CELL.md | `make size CELL=re_aoi221_1` |
 | One evaluation of a sized cell by the loop's code, against the peer bench on the built layout (within 2%) | `make check-sizing CELL=re_oai21_1 CORNER=tt`, or `make check-sizing-all` at tt |
 | Time the Euler engine and brute force on every cell and case | `make bench-engine` |
 | Time each cell's layout on one core, three runs a cell | `make bench-layout` (`BENCH_CORE=6`, `BENCH_RUNS=5` to change) |
