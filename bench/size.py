@@ -86,7 +86,7 @@ def read_devices(text, where):
     """The transistors of a CDL, in their order; every M line must read as one."""
     devices = []
     for number, line in enumerate(text.splitlines(), 1):
-        if not line[:1] in ("M", "m"):
+        if line[:1] not in ("M", "m"):
             continue
         words = line.split()
         at = f"{where}:{number}"
@@ -270,17 +270,16 @@ class Figures:
 
 
 def point_figures(bench, values):
-    found = peer.transitions(bench, values)
-    ratio, arc = peer.delay_ratio(found)
-    worst = peer.worst_delays(found)
+    """The figures that bench/peer.py prints for one point, back in seconds and joules, and the cell's leakage."""
+    printed, arc = peer.figures(bench, values)
+    named = dict(printed)
     arcs = {}
-    for each in sorted({t.arc for t in found}):
-        energies = {who: [t.energy for t in found if t.who == who and t.arc == each] for who in ("dut", "peer")}
-        arcs[peer.arc_name(each)] = (worst[("dut", each)][0], worst[("peer", each)][0],
-                                     sum(energies["dut"]) / len(energies["dut"]), sum(energies["peer"]) / len(energies["peer"]))
+    for name in sorted(n[:-len("_dut_ps")] for n in named if n.endswith("_dut_ps") and n != "worst_dut_ps"):
+        arcs[name] = (named[f"{name}_dut_ps"] * 1e-12, named[f"{name}_peer_ps"] * 1e-12,
+                      named[f"{name}_dut_fj"] * 1e-15, named[f"{name}_peer_fj"] * 1e-15)
     vdd = peer.number(values, "vdd_volts")
     currents = [-peer.number(values, f"dut{p.index}_{edge}_i") for p in bench.pairs for edge in peer.EDGES]
-    return Figures(ratio, peer.arc_name(arc), peer.mean_energy(found, "dut"), peer.mean_energy(found, "peer"),
+    return Figures(named["delay_ratio"], peer.arc_name(arc), named["dut_energy_fj"] * 1e-15, named["peer_energy_fj"] * 1e-15,
                    vdd * sum(currents) / len(currents), arcs)
 
 
@@ -381,11 +380,16 @@ def search(start, variables, polarity, evaluate, log):
 
 # ngspice
 
-def read_toml(path):
+def borrowed(reader, *arguments):
+    """A reader of bench/least_width.py, its errors raised as the loop's own."""
     try:
-        return least_width.read_toml(path)
+        return reader(*arguments)
     except least_width.BenchError as error:
         raise SizeError(str(error)) from None
+
+
+def read_toml(path):
+    return borrowed(least_width.read_toml, path)
 
 
 def read_limits(path, cell):
@@ -604,11 +608,7 @@ class Evaluator:
 
 
 def read_text(path, what):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            return handle.read()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SizeError(f"{what} {path}: {error}") from None
+    return borrowed(least_width.read_text, path, what)
 
 
 # forms
@@ -768,10 +768,7 @@ def size(options):
     cdl_path = os.path.join(options.cells, f"{cell}.cdl")
     template = read_text(cdl_path, "schematic")
     written = read_devices(template, cdl_path)
-    try:
-        ports = least_width.read_ports(cdl_path, cell)
-    except least_width.BenchError as error:
-        raise SizeError(str(error)) from None
+    ports = borrowed(least_width.read_ports, cdl_path, cell)
     inputs = [p for p in ports if p not in SUPPLIES and p != spec.get("output", "Y")]
     kit_path = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     kit = kit_devices(read_text(kit_path, "kit netlist"), peer_cell, kit_path)

@@ -315,6 +315,15 @@ fn screen(o: &Options, name: &str) -> Result<(), String> {
     let (cell, spec) = load(o, name)?;
     let read_back = graph::read_back(&cell, &spec)?;
     create(out)?;
+
+    // forms of an earlier screen go first, so that the folder holds this one's alone
+    for entry in std::fs::read_dir(out).map_err(|e| format!("{}: {}", out.display(), e))? {
+        let path = entry.map_err(|e| format!("{}: {}", out.display(), e))?.path();
+        let name = path.file_name().and_then(|n| n.to_str()).unwrap_or("");
+        if name == "forms.toml" || (name.starts_with("form") && name.ends_with(".cdl")) {
+            std::fs::remove_file(&path).map_err(|e| format!("{}: {}", path.display(), e))?;
+        }
+    }
     let mut runner = smt::Runner::start()?;
     let choice = forms::choose(&cell, &spec, &read_back, &o.build.join(name).join("screen"), &mut runner, layout::ORDER_RLIMIT)?;
     runner.finish()?;
@@ -375,6 +384,11 @@ fn screen(o: &Options, name: &str) -> Result<(), String> {
 fn run(args: Vec<String>) -> Result<(), BuildError> {
     let o = options(args)?;
     let (command, rest) = o.words.split_first().ok_or_else(|| USAGE.to_string())?;
+    for (given, option, owner) in [(o.ceiling.is_some(), "--ceiling", "build"), (o.any_form, "--any-form", "build"), (o.out.is_some(), "--out", "screen")] {
+        if given && command != owner {
+            return Err(BuildError::Failed(format!("{} is an option of {} only, not of {}", option, owner, command)));
+        }
+    }
     let done = match (command.as_str(), rest) {
         ("build", [name]) => return build(&o, name),
         ("verilog", [name]) => verilog(&o, name),
@@ -475,6 +489,14 @@ mod tests {
     fn unknown_cell_and_option_fail() {
         assert!(run(vec!["build".into(), "re_nokit_1".into()]).unwrap_err().to_string().contains("re_nokit_1"));
         assert!(run(vec!["--fast".into()]).unwrap_err().to_string().contains("unknown option"));
+        for (words, expected) in [
+            (vec!["--ceiling", "5", "verilog", "re_oai21_1"], "--ceiling is an option of build only, not of verilog"),
+            (vec!["--any-form", "forms", "re_oai21_1"], "--any-form is an option of build only, not of forms"),
+            (vec!["build", "re_oai21_1", "--out", "x"], "--out is an option of screen only, not of build"),
+        ] {
+            let error = run(words.iter().map(|w| w.to_string()).collect()).unwrap_err().to_string();
+            assert!(error.contains(expected), "{}", error);
+        }
     }
 
     #[test]
@@ -668,8 +690,13 @@ mod tests {
     fn screen_writes_every_form() {
         let mut o = Options::new(root().join("cells"), test_folder("screen"));
         o.out = Some(o.build.join("forms"));
-        screen(&o, "re_oai21_1").unwrap();
         let out = o.out.as_ref().unwrap();
+
+        // a form file of an earlier screen of another cell is gone
+        std::fs::create_dir_all(out).unwrap();
+        std::fs::write(out.join("form9.cdl"), "* left over\n").unwrap();
+        screen(&o, "re_oai21_1").unwrap();
+        assert!(!out.join("form9.cdl").exists());
         let table: toml::Table = toml::from_str(&std::fs::read_to_string(out.join("forms.toml")).unwrap()).unwrap();
         let forms = table["form"].as_array().unwrap();
         assert_eq!(forms.len(), 4);
