@@ -23,6 +23,9 @@ BUILT_FIGURES = re.compile(r"^(\S+) um wide \((\S+) sites\), in (\S+) s$")
 SOLVED = re.compile(r"^restick: (\S+): (\S+) routing problems solved, (\S+) more known unsat\b")
 TAIL_LINES = 12
 
+# the wall clock of time_command; its tests put a stand-in clock here that reads recorded figures
+clock = time.perf_counter
+
 
 class BenchError(Exception):
     pass
@@ -103,9 +106,9 @@ def tail(text):
 def time_command(command):
     """Run command with its stderr captured; wall time, CPU time of it and its children, exit code, stderr."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    started = time.perf_counter()
+    started = clock()
     result = subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True, check=False)
-    wall = time.perf_counter() - started
+    wall = clock() - started
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return wall, cpu, result.returncode, result.stderr

@@ -436,6 +436,29 @@ mod tests {
         }
     }
 
+    // A runner that closes its output and then reads its input to the end must be given that end:
+    // the runner records whether it saw it, and gives up after a count of polls, so that an input
+    // left open shows as a failed test and not as a build that waits for ever
+    #[test]
+    fn runner_that_closes_its_output_sees_its_input_end() {
+        let p = problem("closes_output", "p.smt2", MINIMISE);
+        let record = p.with_file_name("input.txt");
+        let _ = std::fs::remove_file(&record);
+        let body = format!(
+            "import os, select\nos.close(1)\nseen = 'input still open after 400 polls'\nfor poll in range(400):\n    \
+             ready, _, _ = select.select([0], [], [], 0.05)\n    if ready and not os.read(0, 4096):\n        \
+             seen = 'end seen after ' + str(poll + 1) + ' polls'\n        break\nopen({:?}, 'w').write(seen)\n",
+            record.display().to_string()
+        );
+        let script = fake(&p, &body);
+        let mut runner = Runner::start_with(&script).unwrap();
+        let error = runner.solve(&p, 100_000).err().unwrap();
+        assert!(error.message.contains("stopped without an answer"), "{}", error.message);
+        let seen = std::fs::read_to_string(&record).unwrap_or_else(|e| panic!("{}: {}", record.display(), e));
+        assert!(seen.starts_with("end seen"), "the runner: {}", seen);
+        assert!(runner.finish().is_err());
+    }
+
     #[test]
     fn missing_runner_fails_every_problem() {
         let p = problem("no_runner", "p.smt2", MINIMISE);

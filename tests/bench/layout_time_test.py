@@ -92,20 +92,40 @@ class Stand:
         self.folder.cleanup()
 
 
+class StandInClock:
+    """Reads recorded wall times: each run's two readings are 0 at its start and its time at its end,
+    so that the differences are the recorded figures exactly."""
+
+    def __init__(self, walls):
+        self.readings = []
+        for wall in walls:
+            self.readings += [0.0, wall]
+
+    def __call__(self):
+        return self.readings.pop(0)
+
+
 def test_median_least_and_greatest_in_both_orders():
-    for sleeps in ([0.35, 0.05, 0.20], [0.20, 0.05, 0.35]):
-        with Stand(sleeps=sleeps, reported=[f"{sleep:.2f}" for sleep in sleeps]) as stand:
-            [row] = stand.run()
-        assert row.reported_text == "0.20", (sleeps, row)
-        assert 0.05 <= row.least < row.wall < row.greatest, (sleeps, row)
-        assert 0.20 <= row.wall < 0.35 <= row.greatest, (sleeps, row)
+    # the stand-in sleeps not at all; the walls are the stand-in clock's, so load cannot change them
+    for walls in ([0.35, 0.05, 0.20], [0.20, 0.05, 0.35], [0.05, 0.35, 0.20]):
+        clock = StandInClock(walls)
+        with Stand(reported=[f"{wall:.2f}" for wall in walls]) as stand:
+            real, layout_time.clock = layout_time.clock, clock
+            try:
+                [row] = stand.run()
+            finally:
+                layout_time.clock = real
+        assert clock.readings == [], (walls, clock.readings)
+        assert row.reported_text == "0.20", (walls, row)
+        assert (row.least, row.wall, row.greatest) == (0.05, 0.20, 0.35), (walls, row)
         assert (row.cell, row.sites, row.solved) == (CELL, 4, 2), row
 
 
+# Only a lower bound: a loaded machine may stretch the wall time of a real sleep without limit
 def test_wall_time_of_a_known_sleep():
     with Stand(sleeps=[0.30], reported=["0.3"]) as stand:
         runs = stand.measure(1)
-    assert 0.30 <= runs[0].wall <= 0.60, runs
+    assert runs[0].wall >= 0.30, runs
     assert runs[0].reported == 0.3 and runs[0].reported_text == "0.3", runs
 
 
