@@ -66,7 +66,8 @@ pub fn draw(name: &str, gates: &[String], routing: &Routing, pins: &[String]) ->
     if gates.len() != place.gates.len() || routing.pads.len() != gates.len() {
         return Err(format!("{}: {} gate nets and {} pads for {} gate lines", name, gates.len(), routing.pads.len(), place.gates.len()));
     }
-    let chosen: Vec<&Pad> = routing.pads.iter().enumerate().map(|(k, p)| &place.pads[k][*p]).collect();
+    let taken: Vec<Option<&Pad>> = routing.pads.iter().enumerate().map(|(k, p)| p.map(|p| &place.pads[k][p])).collect();
+    let chosen: Vec<&Pad> = taken.iter().flatten().copied().collect();
 
     // wells, implants and markers, at the kit's heights so neighbours merge; psdm steps up round a raised pad
     let mut notches = Vec::new();
@@ -114,8 +115,10 @@ pub fn draw(name: &str, gates: &[String], routing: &Routing, pins: &[String]) ->
     for (k, net) in gates.iter().enumerate() {
         let gx = place.gates[k];
         add(Layer::Poly, Rect::new(gx - GATE_LENGTH / 2, POLY_BOTTOM, gx + GATE_LENGTH / 2, POLY_TOP), net);
-        add(Layer::Poly, chosen[k].poly, net);
-        add(Layer::PolyContact, chosen[k].licon, net);
+        if let Some(pad) = taken[k] {
+            add(Layer::Poly, pad.poly, net);
+            add(Layer::PolyContact, pad.licon, net);
+        }
     }
     // npc across the whole cell at the pad row, as the kit draws it, so that neighbours' bands merge; a raised
     // pad's npc runs on to the cell edge beyond it, so that two raised pads back to back merge too

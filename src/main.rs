@@ -669,7 +669,7 @@ mod tests {
         assert_eq!(tried.len(), layout::ORDER_LIMIT);
         assert_eq!(layout::ORDER_LIMIT, 4);
         assert!(tried.iter().all(|t| t.sites.is_empty()), "{}", error);
-        assert!(error.to_string().contains("gates B1 A2 A1 with 0 breaks: no site count tried"), "{}", error);
+        assert!(error.to_string().contains(" with 0 breaks: no site count tried, as the order needs 4 at least"), "{}", error);
     }
 
     // re_aoi211_1 needs six sites, and every shape tried at its least count of five is unsat; its cells.toml

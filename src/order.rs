@@ -1,4 +1,4 @@
-use crate::graph::{Edge, Graph};
+use crate::graph::{Edge, Graph, VGND, VPWR};
 use crate::netlist::Polarity;
 use crate::smt::{self, SolveError};
 use std::collections::BTreeMap;
@@ -184,6 +184,28 @@ pub fn write(problem: &Problem, excluded: &[Order]) -> Result<String, String> {
     writeln!(s, "(declare-const regions Int)\n(assert (= regions (+ {})))", regions.join(" ")).unwrap();
     writeln!(s, "(declare-const splits Int)\n(assert (= splits (+ {})))", splits.join(" ")).unwrap();
 
+    // then fingers of one input side by side, which share one pad on a strap and leave the channel clear
+    let mut straps = vec!["0".to_string()];
+    for k in 0..columns.saturating_sub(1) {
+        straps.push(format!("(ite (= gn_{k} gn_{j}) 1 0)", k = k, j = k + 1));
+    }
+    writeln!(s, "(declare-const straps Int)\n(assert (= straps (+ {})))", straps.join(" ")).unwrap();
+
+    // last, the span of every net but the supplies from its leftmost to its rightmost region over both
+    // strips, which li1 must cover: an inner node that an order splits to both ends of a strip costs most
+    let mut spans = vec!["0".to_string()];
+    for id in nets.iter().filter(|(net, _)| net.as_str() != VGND && net.as_str() != VPWR).map(|(_, id)| id) {
+        writeln!(s, "(declare-const lo_{id} Int)\n(declare-const hi_{id} Int)\n(assert (<= lo_{id} hi_{id}))", id = id).unwrap();
+        for r in ["n", "p"] {
+            for k in 0..columns {
+                writeln!(s, "(assert (=> (= l{r}_{k} {id}) (and (<= lo_{id} {k}) (>= hi_{id} {k}))))", r = r, k = k, id = id).unwrap();
+                writeln!(s, "(assert (=> (= r{r}_{k} {id}) (and (<= lo_{id} {j}) (>= hi_{id} {j}))))", r = r, k = k, j = k + 1, id = id).unwrap();
+            }
+        }
+        spans.push(format!("(- hi_{id} lo_{id})", id = id));
+    }
+    writeln!(s, "(declare-const span Int)\n(assert (= span (+ {})))", spans.join(" ")).unwrap();
+
     // orders already tried, with their mirror images
     for order in excluded {
         for mirror in [false, true] {
@@ -200,7 +222,7 @@ pub fn write(problem: &Problem, excluded: &[Order]) -> Result<String, String> {
             writeln!(s, "(assert (not (and {})))", terms.join(" ")).unwrap();
         }
     }
-    writeln!(s, "(minimize breaks)\n(minimize regions)\n(minimize splits)").unwrap();
+    writeln!(s, "(minimize breaks)\n(minimize regions)\n(minimize splits)\n(maximize straps)\n(minimize span)").unwrap();
     Ok(s)
 }
 
@@ -377,6 +399,26 @@ mod tests {
     fn oai21_needs_no_break() {
         let order = solve_cell("re_oai21_1", "cells/re_oai21_1.cdl");
         assert_eq!((order.breaks, order.output_regions), (0, 2));
+    }
+
+    // re_aoi21_2 has 0 breaks and 3 output regions in several gate orders. Fingers side by side come next:
+    // A2 A1 B1 B1 A1 A2 sets one pair, A2 A1 A1 A2 B1 B1 two. Among the orders with two pairs, A2 A2 A1 B1 B1 A1
+    // puts one inner node at both ends of the nfet strip (span 12 against 9), so the span must turn it down.
+    #[test]
+    fn folded_fingers_go_side_by_side_and_inner_nodes_stay_short() {
+        let order = solve_cell("re_aoi21_2", "cells/re_aoi21_2.cdl");
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let cell = netlist::read_cell(&root.join("cells/re_aoi21_2.cdl"), "re_aoi21_2").unwrap();
+        let down = Graph::of(&cell, Polarity::N);
+        let gates: Vec<&str> = order.down.placed.iter().map(|p| down.edges[p.edge].gate.as_str()).collect();
+        assert_eq!((order.breaks, order.output_regions), (0, 3));
+        let pairs = gates.windows(2).filter(|w| w[0] == w[1]).count();
+        assert_eq!(pairs, 2, "{:?}", gates);
+        let regions = order.down.regions(&down);
+        let inner = |net: &&str| *net != "Y" && *net != VGND && *net != VPWR;
+        let ends = [regions[0], regions[regions.len() - 1]];
+        assert!(!(inner(&ends[0]) && ends[0] == ends[1]), "{}", order.down.strip(&down));
+        assert!(gates == ["A2", "A1", "A1", "A2", "B1", "B1"] || gates == ["B1", "B1", "A2", "A1", "A1", "A2"], "{:?}", gates);
     }
 
     const C1_BETWEEN: &str = "tests/fixtures/re_aoi221_1_c1_between.cdl";

@@ -87,6 +87,11 @@ impl CellSpec<'_> {
     fn stepped(&self, slot: usize) -> bool {
         [self.down, self.up].iter().any(|r| r.widths[slot - 1] != r.widths[slot])
     }
+
+    // Fingers of one input side by side share one pad on a strap across the slot between them
+    pub fn straps(&self) -> BTreeSet<usize> {
+        (1..self.gates.len()).filter(|d| self.gates[*d] == self.gates[d - 1]).collect()
+    }
 }
 
 // A polysilicon pad that a gate may take, with the li1 over it and the grid square that li1 joins
@@ -113,6 +118,8 @@ pub struct Placement {
     // contact rows of each contact column in each strip, from the diffusion drawn
     pub rows: BTreeMap<(Column, Strip), Vec<usize>>,
     pub pads: Vec<Vec<Pad>>,
+    // gates that take no pad of their own, because a poly strap in the pad row joins them to the gate on their left
+    pub straps: BTreeSet<usize>,
     pub splits: BTreeSet<usize>,
     // from cell edge to cell edge, less the slack at the right end
     pub span: i64,
@@ -302,12 +309,13 @@ pub fn vectors(cell: &CellSpec, sites: i64, limit: usize) -> Vec<Vector> {
                 }
                 let room = sites * SITE - ends.left_offset - ends.right_offset;
                 let least = least_pitches(cell, tight_splits);
+                let straps = cell.straps();
                 let choices: Vec<Vec<i64>> = least
                     .iter()
                     .enumerate()
                     .map(|(k, p)| {
                         let mut c = vec![*p];
-                        if !ends.splits.contains_key(&(k + 1)) {
+                        if !ends.splits.contains_key(&(k + 1)) && !straps.contains(&(k + 1)) {
                             c.extend([PITCH_PADS, PITCH_CROSS].into_iter().filter(|w| w > p));
                         }
                         c
@@ -460,6 +468,7 @@ impl Placement {
             pdiff: diff[&Strip::P].clone(),
             rows,
             pads: Vec::new(),
+            straps: cell.straps(),
             splits,
             span: need,
         };
@@ -494,31 +503,61 @@ impl Placement {
         self.ndiff.iter().chain(&self.pdiff).copied().collect()
     }
 
+    // The gates that share gate d's pad: d and the fingers strapped to it on its right
+    pub fn fingers(&self, d: usize) -> std::ops::RangeInclusive<usize> {
+        let mut last = d;
+        while self.straps.contains(&(last + 1)) {
+            last += 1;
+        }
+        d..=last
+    }
+
     // The pads a gate may take: on its line in the channel row, or at an end of the cell jogged outward,
-    // or raised over a narrowed pfet and jogged outward onto the end contact column
+    // or raised over a narrowed pfet and jogged outward onto the end contact column. Fingers strapped
+    // together take one pad on the line of any of them, its poly drawn as one rectangle with the strap,
+    // and never a raised one, because the strap stays in the channel row.
     fn pad_options(&self, d: usize) -> Vec<Pad> {
+        if self.straps.contains(&d) {
+            return Vec::new();
+        }
         let n = self.gates.len();
-        let g = self.gates[d];
-        let channel = |x: i64, what: String, anchor: Column| Pad {
-            licon: Rect::around(x, PAD_Y, CONTACT / 2, CONTACT / 2),
-            poly: Rect::around(x, PAD_Y, PAD_HALF_X, PAD_HALF_Y),
-            li: Rect::around(x, PAD_Y, LI_WIDTH / 2, LI_PAD_HALF_Y),
-            anchor: (anchor, CHANNEL_ROW),
-            raised: false,
-            what,
+        let fingers = self.fingers(d);
+        let (first, last) = (*fingers.start(), *fingers.end());
+        let strap = (last > first).then(|| {
+            Rect::new(self.gates[first] - GATE_LENGTH / 2, PAD_Y - PAD_HALF_Y, self.gates[last] + GATE_LENGTH / 2, PAD_Y + PAD_HALF_Y)
+        });
+        let channel = |x: i64, what: String, anchor: Column| {
+            let poly = Rect::around(x, PAD_Y, PAD_HALF_X, PAD_HALF_Y);
+            Pad {
+                licon: Rect::around(x, PAD_Y, CONTACT / 2, CONTACT / 2),
+                poly: strap.map_or(poly, |s| Rect::new(poly.x0.min(s.x0), poly.y0, poly.x1.max(s.x1), poly.y1)),
+                li: Rect::around(x, PAD_Y, LI_WIDTH / 2, LI_PAD_HALF_Y),
+                anchor: (anchor, CHANNEL_ROW),
+                raised: false,
+                what,
+            }
         };
-        let mut list = vec![channel(g, "on its line".into(), Column::Gate(d + 1))];
+        let mut list = Vec::new();
+        for e in fingers.clone() {
+            let what = if strap.is_some() { format!("strapped, on the line of finger {}", e - first + 1) } else { "on its line".into() };
+            list.push(channel(self.gates[e], what, Column::Gate(e + 1)));
+        }
         let mut sides = Vec::new();
-        if d == 0 {
-            sides.push((-1, Column::Contact(0)));
+        if first == 0 {
+            sides.push((-1, Column::Contact(0), first));
         }
-        if d == n - 1 {
-            sides.push((1, Column::Contact(n)));
+        if last == n - 1 {
+            sides.push((1, Column::Contact(n), last));
         }
-        for (sign, end) in sides {
+        for (sign, end, outer) in sides {
+            let g = self.gates[outer];
             for jog in END_JOGS {
-                let anchor = if jog == GATE_TO_CONTACT { end } else { Column::Gate(d + 1) };
-                list.push(channel(g + sign * jog, format!("jogged {} um outward", um(jog)), anchor));
+                let anchor = if jog == GATE_TO_CONTACT { end } else { Column::Gate(outer + 1) };
+                let what = if strap.is_some() { format!("strapped, jogged {} um outward", um(jog)) } else { format!("jogged {} um outward", um(jog)) };
+                list.push(channel(g + sign * jog, what, anchor));
+            }
+            if strap.is_some() {
+                continue;
             }
             let x = g + sign * GATE_TO_CONTACT;
             list.push(Pad {
@@ -536,7 +575,8 @@ impl Placement {
     // A pad keeps poly.2 to every other gate line, its distance to the cell edges, licon.14 to all diffusion,
     // licon.9 with psdm.5a to p-diffusion, poly.4 to diffusion, and for a raised pad room for psdm to step round it
     pub fn pad_fits(&self, d: usize, pad: &Pad) -> bool {
-        let lines_clear = self.gates.iter().enumerate().filter(|(e, _)| *e != d).all(|(_, x)| {
+        let own = self.fingers(d);
+        let lines_clear = self.gates.iter().enumerate().filter(|(e, _)| !own.contains(e)).all(|(_, x)| {
             let line = Rect::new(x - GATE_LENGTH / 2, 0, x + GATE_LENGTH / 2, HEIGHT);
             distance(&line, &pad.poly) >= POLY_SPACE as f64
         });
@@ -558,15 +598,25 @@ impl Placement {
 
     // Whether some choice of one pad a gate keeps poly.2 between every two, found by search before solving
     pub fn pads_possible(&self) -> bool {
-        fn walk(pads: &[Vec<Pad>], chosen: &mut Vec<usize>) -> bool {
+        // a strapped gate has no options and takes None
+        fn walk(pads: &[Vec<Pad>], straps: &BTreeSet<usize>, chosen: &mut Vec<Option<usize>>) -> bool {
             let d = chosen.len();
             if d == pads.len() {
                 return true;
             }
+            if straps.contains(&d) {
+                chosen.push(None);
+                if walk(pads, straps, chosen) {
+                    return true;
+                }
+                chosen.pop();
+                return false;
+            }
             for o in 0..pads[d].len() {
-                if chosen.iter().enumerate().all(|(e, p)| !Placement::pads_clash(&pads[e][*p], &pads[d][o])) {
-                    chosen.push(o);
-                    if walk(pads, chosen) {
+                let clear = chosen.iter().enumerate().all(|(e, p)| p.is_none_or(|p| !Placement::pads_clash(&pads[e][p], &pads[d][o])));
+                if clear {
+                    chosen.push(Some(o));
+                    if walk(pads, straps, chosen) {
                         return true;
                     }
                     chosen.pop();
@@ -574,7 +624,7 @@ impl Placement {
             }
             false
         }
-        walk(&self.pads, &mut Vec::new())
+        walk(&self.pads, &self.straps, &mut Vec::new())
     }
 
     pub fn summary(&self) -> String {
@@ -861,6 +911,41 @@ mod tests {
         names.sort();
         names.dedup();
         assert_eq!(names.len(), placed.columns.len());
+    }
+
+    // re_aoi21_2 in the order A2 A1 A1 A2 B1 B1 at 0.42 um: the A1 and B1 fingers share one pad each on a
+    // strap, which may sit on either finger's line or, at the end, jog outward, while two pads on
+    // neighbouring lines 0.42 um apart would break poly.2
+    #[test]
+    fn strapped_fingers_share_one_pad() {
+        let gates = list(&["A2", "A1", "A1", "A2", "B1", "B1"]);
+        let down = RowSpec { slots: through(&["VGND", "na", "Y", "nb", "VGND", "Y", "VGND"]), widths: vec![650; 6] };
+        let up = RowSpec { slots: through(&["pa", "VPWR", "pa", "VPWR", "pa", "Y", "pa"]), widths: vec![1000; 6] };
+        let routed: BTreeSet<String> = list(&["A1", "A2", "B1", "Y", "pa", "VGND", "VPWR"]).into_iter().collect();
+        let cell = CellSpec { name: "re_aoi21_2", gates: &gates, down: &down, up: &up, routed: &routed };
+        assert_eq!(cell.straps(), [2, 5].into_iter().collect());
+        let placed = Placement::new(&cell, &tight(&[420; 5]), 7).unwrap();
+        assert_eq!(placed.straps, [2, 5].into_iter().collect());
+        assert!(placed.pads[2].is_empty() && placed.pads[5].is_empty());
+        assert_eq!(placed.fingers(1), 1..=2);
+        assert_eq!(placed.fingers(3), 3..=3);
+        let strap = &placed.pads[1];
+        assert!(strap.iter().any(|p| p.what == "strapped, on the line of finger 2"), "{:?}", strap);
+        for pad in strap {
+            assert!(pad.poly.x0 <= placed.gates[1] - GATE_LENGTH / 2 && pad.poly.x1 >= placed.gates[2] + GATE_LENGTH / 2, "{:?}", pad);
+            assert!(!pad.raised);
+        }
+        assert!(placed.pads[4].iter().any(|p| p.what.starts_with("strapped, jogged")), "{:?}", placed.pads[4]);
+        assert!(placed.pads_possible());
+        // the same gates without straps: A1 and B1 on neighbouring lines need pads of their own
+        let apart = list(&["A2", "A1", "C1", "A2", "B1", "D1"]);
+        let cell = CellSpec { name: "apart", gates: &apart, down: &down, up: &up, routed: &routed };
+        assert!(cell.straps().is_empty());
+        let placed = Placement::new(&cell, &tight(&[420; 5]), 7).unwrap();
+        assert!(!placed.pads_possible());
+        // a strapped slot is never widened for pads
+        let cell = CellSpec { name: "re_aoi21_2", gates: &gates, down: &down, up: &up, routed: &routed };
+        assert!(vectors(&cell, 9, 1000).iter().all(|v| v.pitches[1] == 420 && v.pitches[4] == 420));
     }
 
     #[test]

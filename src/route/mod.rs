@@ -137,7 +137,8 @@ pub struct Routing {
     pub nets: Vec<String>,
     pub cells: Vec<Vec<usize>>,
     pub xs: Vec<i64>,
-    pub pads: Vec<usize>,
+    // the option each gate took, None for a gate strapped to its left neighbour's pad
+    pub pads: Vec<Option<usize>>,
     pub shapes: Vec<(Rect, String)>,
     pub contacts: Vec<(usize, usize, String)>,
     pub stacks: Vec<Contact>,
@@ -198,7 +199,8 @@ pub fn unroutable(grid: &Grid, request: &Request) -> Option<String> {
     if let Some(net) = without_row(&listed, &request.routed()) {
         return Some(format!("a region of {} has no contact row", net));
     }
-    if grid.place.pads.iter().any(|p| p.is_empty()) || !grid.place.pads_possible() {
+    let padless = grid.place.pads.iter().enumerate().any(|(gate, p)| p.is_empty() && !grid.place.straps.contains(&gate));
+    if padless || !grid.place.pads_possible() {
         return Some("no choice of polysilicon pads keeps poly.2".to_string());
     }
     None
@@ -246,8 +248,9 @@ pub fn read(grid: &Grid, encoding: &Encoding, model: &smt::Model) -> Result<Rout
                 chosen.push(p);
             }
         }
-        match chosen[..] {
-            [p] => pads.push(p),
+        match (chosen.as_slice(), grid.place.straps.contains(&gate)) {
+            ([p], false) => pads.push(Some(*p)),
+            ([], true) => pads.push(None),
             _ => return Err(format!("the model gives gate {} {} pads", gate + 1, chosen.len())),
         }
     }

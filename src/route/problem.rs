@@ -65,7 +65,7 @@ fn check(grid: &Grid, request: &Request) -> Result<(), String> {
         return Err(format!("the strips break at slots {:?} but the grid splits slots {:?}", request.splits(), grid.splits));
     }
     for (k, gate) in request.gates.iter().enumerate() {
-        if grid.place.pads[k].is_empty() {
+        if grid.place.pads[k].is_empty() && !grid.place.straps.contains(&k) {
             return Err(format!("gate {} of {} has no place for its polysilicon pad", k + 1, gate));
         }
     }
@@ -136,11 +136,11 @@ impl Writer<'_> {
         }
     }
 
-    // one pad a gate, and poly.2 between the pads of every two gates
+    // one pad a gate or a group of strapped fingers, and poly.2 between the pads of every two
     fn pads(&mut self) {
         let pads = &self.grid.place.pads;
-        self.text.comment("polysilicon pads: one a gate, poly.2 between any two");
-        for (gate, options) in pads.iter().enumerate() {
+        self.text.comment("polysilicon pads: one a gate or strapped fingers, poly.2 between any two");
+        for (gate, options) in pads.iter().enumerate().filter(|(_, options)| !options.is_empty()) {
             let names: Vec<String> = (0..options.len()).map(|p| a(gate, p)).collect();
             self.text.assert(&or(&names));
             self.text.assert(&format!("((_ at-most 1) {})", names.join(" ")));
