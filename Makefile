@@ -1,5 +1,5 @@
 # restick: build the library (cells, views, block) and run the tests
-CELLS := re_oai21_1 re_aoi221_1 re_aoi211_1 re_mux2i_1
+CELLS := re_oai21_1 re_aoi221_1 re_aoi211_1 re_mux2i_1 re_aoi21_1 re_aoi22_1 re_oai22_1 re_inv_1 re_aoi21_2 re_oai21_2
 export CELLS
 
 export CARGO_TARGET_DIR := build/target

@@ -1,4 +1,4 @@
-CELLS ?= re_oai21_1 re_aoi221_1 re_aoi211_1 re_mux2i_1
+CELLS ?= re_oai21_1 re_aoi221_1 re_aoi211_1 re_mux2i_1 re_aoi21_1 re_aoi22_1 re_oai22_1 re_inv_1 re_aoi21_2 re_oai21_2
 
 BLOCK_WORK := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/restick_block/base

@@ -26,7 +26,7 @@ A cell with more than 720 forms is refused rather than cut short. Six devices in
 
 ## Order problem
 
-The order problem has one column for each pair of an nfet and a pfet on the same gate, so a gate may own several columns (S in the mux, both fingers of a folded input). Each device has a column and a flip, and each neighbour pair in a strip has a break flag that is set exactly when the two devices share no net. z3 minimises the breaks, then the output regions, then the split slots. The checker confirms every order apart from the search: each device once in its row, neighbours sharing a net unless a break stands between them, the same gate in both rows at each column, and the counts as claimed.
+The order problem has one column for each pair of an nfet and a pfet on the same gate, so a gate may own several columns (S in the mux, both fingers of a folded input). Each device has a column and a flip, and each neighbour pair in a strip has a break flag that is set exactly when the two devices share no net. z3 minimises the breaks, then the output regions, then the split slots. Two more counts only break ties. Fingers of one input that stand side by side share one pad on a poly strap (see the note Cell layout), so z3 then takes the most neighbour pairs on one gate, and last the least span, summed over every net but the supplies, from the net's leftmost region to its rightmost in either strip. re_aoi21_2 shows why both are needed. A2 A1 B1 B1 A1 A2 sets one pair of fingers side by side and leaves B1's pad beside the only slot where Y can cross the channel, and A2 A2 A1 B1 B1 A1 sets two but puts one A1 stack's inner node at both ends of the nfet strip (span 12). A2 A1 A1 A2 B1 B1, the kit's own order, sets two at span 9, and it routes at 7 sites where neither of the others routed at 7 to 9 in `restick build` at the peer's widths on the working tree of commit cdebafe (`order::tests::folded_fingers_go_side_by_side_and_inner_nodes_stay_short`). The checker confirms every order apart from the search: each device once in its row, neighbours sharing a net unless a break stands between them, the same gate in both rows at each column, and the counts as claimed.
 
 An output region is a diffusion region that carries the output. A region touches at most two devices, so a strip needs at least half of the output's device ends in it, rounded up. `order::tests::series_device_on_the_output_cuts_its_regions` shows the effect that Lesson 3 shows on slides 86 and 87. For Y = !((A + B + C + D + E)·F·G), the five parallel nfets on the output give 3 nfet and 2 pfet regions, while F on the output gives 1 and 2. The count falls from 5 to 3.
 

@@ -32,7 +32,9 @@ A pad is licon.1 with licon.8 and licon.8a round it, 0.27 by 0.33 um of poly, wi
 
 The row of pads sits at 1.160 um: licon.14 puts the licon 0.19 um above a full nfet strip, and licon.9 puts it 0.11 um below the kit's psdm edge at 1.355 um. Magic checks a poly contact 0.235 um from p-diffusion (licon.9 with psdm.5a). A raised pad's licon stands exactly that far below a pfet narrowed to 0.70 um. psdm then steps up round it: it gives way from 0.11 um beside the licon to the cell edge, up to 0.11 um above it, and the step must leave psdm.5a 0.125 um round every p-diffusion, or the pad is not offered. Neither deck checks licon.9 against psdm, so restick keeps it by construction, and geometry::draw refuses a layout whose raised licon comes closer to psdm than 0.11 um. npc runs across the whole cell at the pad row, 0.975 to 1.345 um, as the kit draws it, so that the bands of neighbouring cells merge, and over a raised pad it runs on to the cell edge.
 
-The solver picks one pad a gate, and any two pads that would break poly.2 are barred as a pair. A pad's li1 joins one grid square, its anchor: the channel square of its column, or for a raised pad the row 4 square of the end contact column. A gate net that reaches no diffusion has its root at the first gate's pad, wherever the solver puts it.
+Fingers of one input that stand side by side share one pad, as in the kit's a21oi_2 and o21ai_2. A poly strap 0.33 um tall joins their lines across the slot between them in the pad row, and the pad may sit on the line of either finger, or jog outward where the pair ends the cell. The strap and the pad are drawn as one rectangle, and the second finger takes no pad of its own. A slot between strapped fingers is never widened for pads. li1 may cross the channel over the strap, because only the pad's licon and li1 stand in the way, and in re_aoi21_2 (order A2 A1 A1 A2 B1 B1) Y crosses over B1's strap while B1's pad jogs outward over the end contact column.
+
+The solver picks one pad a gate, or one for each group of strapped fingers, and any two pads that would break poly.2 are barred as a pair. A pad's li1 joins one grid square, its anchor: the channel square of its column, or for a raised pad the row 4 square of the end contact column. A gate net that reaches no diffusion has its root at the first gate's pad, wherever the solver puts it.
 
 ## Columns
 
@@ -133,6 +135,8 @@ For example, at commit 591acd6, with the fixed 0.48 um pitch that came before th
 ```
 
 Two library cells carry breaks because the sizing loop chose the peer's stack order for speed (doc/sizing.md). re_aoi221_1 puts C1 next to Y in the pull-up, Y C1 pc B1 pa B2 pc | pa A2 VPWR A1 pa, and the break after B2 splits the third slot into two contact columns, so the cell takes 8 sites against a221oi_1's 7. re_mux2i_1 keeps a data pfet next to Y in both branches, S_N S VPWR S_N pa | pb A0 Y A1 pa | pb S VPWR, with two breaks, and takes 10 sites against mux2i_1's 8. Both area rows are stretch rows, printed and gating nothing, and the loop ranks a form's delay against the peer's before its width.
+
+Three of the remaining cells are one site wider than their peers with no break at all: re_aoi21_1 (5 sites against a21oi_1's 4), re_oai22_1 (6 against o22ai_1's 5) and re_oai21_2 (8 against o21ai_2's 7). In each, Y must cross the channel next to an outer gate whose pad stands beside the crossing, and no shape at the peer's count routed. In re_oai22_1 Y crosses in a 0.68 um slot between B1's pad, jogged over the end contact, and B2's pad on its line, and in re_oai21_2 Y runs round the right end beside B1's strapped pad. For re_aoi21_1 we took z3's unsat core of one four-site problem, with a trial crossing column 0.34 um from the inner pad (which restick does not offer). The core pointed at the VGND contact at the tight end: a tight end keeps only row 2 of the nfet strip (licon.5c in y), and Y's crossing beside it and B1's pad above it leave that contact no li.5 on either side. The kit's a21oi_1 takes the same contact at 0.38 um, which our rows at 0.36 and 0.70 um do not offer. The other two cells have not been taken apart this way. All three keep their stretch area rows printed, and each misses its delay row by 0.6 to 2.2% at the wider count (doc/sizing.md).
 
 ## A net that is both a diffusion net and a gate
 
