@@ -211,8 +211,9 @@ def orbits(devices, inputs):
     inner = sorted({n for d in devices for n in (d.drain, d.source) if n not in fixed})
     gates_here = [i for i in inputs if any(d.gate == i for d in devices)]
 
+    # drain and source as a sorted pair: frozensets only order by inclusion, so a sorted list of them is no canon
     def shape(d, gates, nets):
-        return (gates.get(d.gate, d.gate), frozenset((nets.get(d.drain, d.drain), nets.get(d.source, d.source))))
+        return (gates.get(d.gate, d.gate), tuple(sorted((nets.get(d.drain, d.drain), nets.get(d.source, d.source)))))
 
     whole = sorted((shape(d, {}, {}), d.name) for d in devices)
     shapes = sorted(s for s, _ in whole)

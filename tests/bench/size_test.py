@@ -169,6 +169,37 @@ def test_variables_share_only_symmetric_positions():
     assert groups == [["MN0", "MN2"], ["MN1", "MN3"], ["MP0", "MP1"], ["MP2", "MP3"]], groups
 
 
+
+# The folded re_aoi21_2: each A1 finger heads a stack with its own inner node, so the fingers are one
+# variable only if the inner nodes na and nb are renamed into each other. Under the older canon the
+# drain and source were a frozenset, which orders by inclusion, and these four nfets stayed apart.
+AOI21_FOLDED = """.SUBCKT aoi21x2 A1 A2 B1 VGND VNB VPB VPWR Y
+MP0 pa A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP1 pa A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP2 pa A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP3 pa A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP4 Y B1 pa VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP5 Y B1 pa VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MN0 Y A1 na VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MN1 na A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MN2 Y A1 nb VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MN3 nb A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MN4 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+MN5 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ENDS aoi21x2
+"""
+
+
+def test_fingers_with_their_own_inner_nodes_share_a_variable():
+    folded = size.read_devices(AOI21_FOLDED, "aoi21x2")
+    groups = size.variables(folded, ["A1", "A2", "B1"])
+    assert groups == [["MN0", "MN2"], ["MN1", "MN3"], ["MN4", "MN5"], ["MP0", "MP1", "MP2", "MP3"], ["MP4", "MP5"]], groups
+    # the same devices listed in another order give the same groups
+    reordered = size.read_devices("\n".join(reversed(AOI21_FOLDED.strip().splitlines()[1:-1])).join(
+        [AOI21_FOLDED.splitlines()[0] + "\n", "\n.ENDS aoi21x2\n"]), "aoi21x2")
+    assert size.variables(reordered, ["A1", "A2", "B1"]) == groups
+
+
 def test_depths_from_the_output():
     oai21 = size.read_devices(OAI21, "oai21")
     found = size.depths(oai21)
