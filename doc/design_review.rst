@@ -67,9 +67,15 @@ later part of the project the row says so.
      - The folded graph is in ``tests/cases`` (``case_aoi21_2``, two
        fingers a device, six devices a row, 0 breaks), and
        ``cases::tests::case_aoi21_2`` compares the engine with brute force on
-       it. re_aoi21_2 and re_oai21_2 through ``signoff run`` with their delay
-       rows met come with folding and the x2 cells, which are not built
-       yet.
+       it. Fingers side by side share one pad on a poly strap
+       (``place::tests::strapped_fingers_share_one_pad``), and the order
+       search sets them side by side before it shortens inner nets
+       (``order::tests::folded_fingers_go_side_by_side_and_inner_nodes_stay_short``).
+       re_aoi21_2 is built in the kit's gate order A2 A1 A1 A2 B1 B1 at 7
+       sites, and its delay row is met (worst 0.9987 at tt and 0.9977 at
+       ss in ``make size``, doc/sizing.md). re_oai21_2 is built at 8 sites
+       against o21ai_2's 7 and misses its row by 1.4%, which stays in
+       signoff/pending.
    * - R3
      - The sizing loop extracted layout with a Magic script of its own, while
        the re-simulation, the peer rows and the Liberty all use the netlist

@@ -45,6 +45,19 @@ The four central cells were sized by `make size` at commit 470290b, all four sid
 
 The width search found little to take. In re_oai21_1 an nfet variable at 0.36, 0.505 or 0.575 um makes a width step that the cell's four sites cannot hold, from 0.61 to 0.645 um the delay row fails, and each A pfet narrowed alone needs a fifth site at every width tried. re_aoi211_1 starts at 0.9999 at ss, so almost every narrowing fails the row. Putting C1 next to Y is what brings re_aoi221_1 under the row, at the cost of a site. No form of re_mux2i_1 meets the row at the peer's widths, so the least infeasible form is kept and its delay row stays in signoff/pending. The architecture allows the loop to tie neighbouring devices to one width where a step does not pay for itself, which the search does not do yet.
 
+The six remaining cells were sized by `make size` on the folding code of commit cdebafe, all six side by side (their reports name the parent commit f14e6fe with uncommitted changes, which were that code). re_aoi21_2 was sized again at commit 79a0bce, whose loop gives each pair of finger stacks one variable, and came to the same design in fewer evaluations. Its row gives that run.
+
+| Cell | Form chosen | Sites (peer) | Worst ratio tt / ss, peer's widths, engine's best form | Worst ratio tt / ss, chosen design | Energy ratio tt / ss, chosen design | Evaluations, minutes |
+|---|---|---|---|---|---|---|
+| re_inv_1 | A, pfet at 0.995 um | 3 (3) | 0.9970 / 0.9973 | 0.9994 / 0.9976 | 0.933 / 0.935 | 29, 11.2 |
+| re_aoi21_1 | engine's best, A2 A1 B1, peer's widths | 5 (4) | 1.0056 / 1.0059 | 1.0056 / 1.0059 | 1.015 / 1.012 | 3, 3.4 |
+| re_aoi22_1 | engine's best, A2 A1 B1 B2, every device narrowed by 0.005 to 0.025 um | 6 (6) | 0.9888 / 0.9817 | 0.9993 / 0.9945 | 0.840 / 0.813 | 63, 43.6 |
+| re_oai22_1 | engine's best, B1 B2 A2 A1, peer's widths | 6 (5) | 1.0214 / 1.0216 | 1.0214 / 1.0216 | 1.041 / 1.042 | 4, 6.4 |
+| re_aoi21_2 | engine's best, A2 A1 A1 A2 B1 B1, B1 pfets at 0.995 um | 7 (7) | 0.9976 / 0.9977 | 0.9987 / 0.9977 | 0.973 / 0.973 | 74, 31.5 |
+| re_oai21_2 | engine's best, A1 A2 A2 A1 B1 B1, peer's widths | 8 (7) | 1.0128 / 1.0142 | 1.0128 / 1.0142 | 1.010 / 1.015 | 2, 3.6 |
+
+Each cell that keeps its peer's site count meets the delay row. re_aoi21_1, re_oai22_1 and re_oai21_2 are a site wider than their peers (doc/layout.md, section Cells wider than their peers, gives what is known of why), miss the row by 0.6 to 2.2% at the peer's widths, and stay in signoff/pending. In the first run, re_aoi21_2's two A1 nfets (MN0 and MN2, each heading a stack with its own inner node) were searched as separate variables, and it took 102 evaluations. The symmetry test compared sorted lists of frozensets, which order by inclusion only, so the renaming of na into nb was missed. With drain and source as a sorted pair the fingers share one variable (`test_fingers_with_their_own_inner_nodes_share_a_variable`), and the second run took 74.
+
 ## What is committed
 
 The loop writes three files, which are then committed:
