@@ -104,9 +104,12 @@ later part of the project the row says so.
        through the loop's code, and compares its delay and energy with the
        peer bench run on the ``signoff extract`` netlist. The fault's command
        is narrowed to one cell at one corner.
-     - Not built yet. Comes with the sizing loop and re_aoi21_1, as the
-       ``[[fault]]`` entry for the pre-layout patch with the command
-       ``make check-sizing CELL=re_aoi21_1 CORNER=tt``.
+     - The fault tests/faults/sizing_scores_the_schematic.patch, whose
+       ``[[fault]]`` entry runs ``make check-sizing CELL=re_aoi21_1
+       CORNER=tt`` and must print "past the 2% bound". Applied by hand to
+       a clean clone of commit 06684c4, it printed "b1_rise_yfall energy
+       at cload=20f tin=50p: loop -1.131 fJ, peer bench -0.031 fJ,
+       3500.74% apart, past the 2% bound".
    * - R5
      - If re_aoi221_1's pull-up is written in the kit's order (VPWR, A1∥A2,
        B1∥B2, C1, Y), every transistor order needs one break. The engine
@@ -541,7 +544,7 @@ R22's row above gives the change of the least width.
        netlist does, and restick and bench/size.py write it so.
      - ``size_test.py``'s test of the narrow nfet's name, R22's tests, and
        the fault tests/faults/sizing_scores_the_schematic.patch, whose
-       [[fault]] entry runs ``make check-sizing CELL=re_oai21_1 CORNER=tt``
+       [[fault]] entry runs ``make check-sizing CELL=re_aoi21_1 CORNER=tt``
        and must print "past the 2% bound".
    * - R27
      - The bisection kept the narrowest feasible point without comparing
