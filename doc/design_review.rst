@@ -73,9 +73,9 @@ later part of the project the row says so.
        (``order::tests::folded_fingers_go_side_by_side_and_inner_nodes_stay_short``).
        re_aoi21_2 is built in the kit's gate order A2 A1 A1 A2 B1 B1 at 7
        sites, and its delay row is met (worst 0.9987 at tt and 0.9977 at
-       ss in ``make size``, doc/sizing.md). re_oai21_2 is built at 8 sites
-       against o21ai_2's 7 and misses its row by 1.4%, which stays in
-       signoff/pending.
+       ss in ``make size`` at commit 79a0bce, doc/sizing.md). re_oai21_2
+       is built at 8 sites against o21ai_2's 7 and misses its row by 1.4%
+       (the .ci/run at commit 85533a6), which stays in signoff/pending.
    * - R3
      - The sizing loop extracted layout with a Magic script of its own, while
        the re-simulation, the peer rows and the Liberty all use the netlist

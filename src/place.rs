@@ -537,6 +537,7 @@ impl Placement {
                 what,
             }
         };
+        let strapped = if strap.is_some() { "strapped, " } else { "" };
         let mut list = Vec::new();
         for e in fingers.clone() {
             let what = if strap.is_some() { format!("strapped, on the line of finger {}", e - first + 1) } else { "on its line".into() };
@@ -553,8 +554,7 @@ impl Placement {
             let g = self.gates[outer];
             for jog in END_JOGS {
                 let anchor = if jog == GATE_TO_CONTACT { end } else { Column::Gate(outer + 1) };
-                let what = if strap.is_some() { format!("strapped, jogged {} um outward", um(jog)) } else { format!("jogged {} um outward", um(jog)) };
-                list.push(channel(g + sign * jog, what, anchor));
+                list.push(channel(g + sign * jog, format!("{}jogged {} um outward", strapped, um(jog)), anchor));
             }
             if strap.is_some() {
                 continue;
@@ -591,6 +591,11 @@ impl Placement {
         lines_clear && edges && clear && psdm
     }
 
+    // The first gate with no pad to take that is not strapped to its left neighbour's
+    pub fn padless(&self) -> Option<usize> {
+        (0..self.pads.len()).find(|d| self.pads[*d].is_empty() && !self.straps.contains(d))
+    }
+
     // Whether two gates' pads keep poly.2
     pub fn pads_clash(a: &Pad, b: &Pad) -> bool {
         distance(&a.poly, &b.poly) < POLY_SPACE as f64
@@ -606,11 +611,9 @@ impl Placement {
             }
             if straps.contains(&d) {
                 chosen.push(None);
-                if walk(pads, straps, chosen) {
-                    return true;
-                }
+                let found = walk(pads, straps, chosen);
                 chosen.pop();
-                return false;
+                return found;
             }
             for o in 0..pads[d].len() {
                 let clear = chosen.iter().enumerate().all(|(e, p)| p.is_none_or(|p| !Placement::pads_clash(&pads[e][p], &pads[d][o])));

@@ -199,8 +199,7 @@ pub fn unroutable(grid: &Grid, request: &Request) -> Option<String> {
     if let Some(net) = without_row(&listed, &request.routed()) {
         return Some(format!("a region of {} has no contact row", net));
     }
-    let padless = grid.place.pads.iter().enumerate().any(|(gate, p)| p.is_empty() && !grid.place.straps.contains(&gate));
-    if padless || !grid.place.pads_possible() {
+    if grid.place.padless().is_some() || !grid.place.pads_possible() {
         return Some("no choice of polysilicon pads keeps poly.2".to_string());
     }
     None

@@ -64,10 +64,8 @@ fn check(grid: &Grid, request: &Request) -> Result<(), String> {
     if request.splits() != grid.splits {
         return Err(format!("the strips break at slots {:?} but the grid splits slots {:?}", request.splits(), grid.splits));
     }
-    for (k, gate) in request.gates.iter().enumerate() {
-        if grid.place.pads[k].is_empty() && !grid.place.straps.contains(&k) {
-            return Err(format!("gate {} of {} has no place for its polysilicon pad", k + 1, gate));
-        }
+    if let Some(k) = grid.place.padless() {
+        return Err(format!("gate {} of {} has no place for its polysilicon pad", k + 1, request.gates[k]));
     }
     Ok(())
 }

@@ -169,7 +169,6 @@ def test_variables_share_only_symmetric_positions():
     assert groups == [["MN0", "MN2"], ["MN1", "MN3"], ["MP0", "MP1"], ["MP2", "MP3"]], groups
 
 
-
 # The folded re_aoi21_2: each A1 finger heads a stack with its own inner node, so the fingers are one
 # variable only if the inner nodes na and nb are renamed into each other. Under the older canon the
 # drain and source were a frozenset, which orders by inclusion, and these four nfets stayed apart.
@@ -194,9 +193,9 @@ def test_fingers_with_their_own_inner_nodes_share_a_variable():
     folded = size.read_devices(AOI21_FOLDED, "aoi21x2")
     groups = size.variables(folded, ["A1", "A2", "B1"])
     assert groups == [["MN0", "MN2"], ["MN1", "MN3"], ["MN4", "MN5"], ["MP0", "MP1", "MP2", "MP3"], ["MP4", "MP5"]], groups
-    # the same devices listed in another order give the same groups
-    reordered = size.read_devices("\n".join(reversed(AOI21_FOLDED.strip().splitlines()[1:-1])).join(
-        [AOI21_FOLDED.splitlines()[0] + "\n", "\n.ENDS aoi21x2\n"]), "aoi21x2")
+    # the same devices listed in the other order give the same groups
+    lines = AOI21_FOLDED.splitlines()
+    reordered = size.read_devices("\n".join([lines[0], *reversed(lines[1:-1]), lines[-1]]) + "\n", "aoi21x2")
     assert size.variables(reordered, ["A1", "A2", "B1"]) == groups
 
 

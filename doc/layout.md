@@ -138,7 +138,7 @@ Two library cells carry breaks because the sizing loop chose the peer's stack or
 
 ## Cells wider than their peers
 
-Three of the remaining cells are one site wider than their peers with no break at all: re_aoi21_1 (5 sites against a21oi_1's 4), re_oai22_1 (6 against o22ai_1's 5) and re_oai21_2 (8 against o21ai_2's 7). In each, Y must cross the channel next to an outer gate whose pad stands beside the crossing, and no shape at the peer's count routed. In re_oai22_1 Y crosses in a 0.68 um slot between B1's pad, jogged over the end contact, and B2's pad on its line, and in re_oai21_2 Y runs round the right end beside B1's strapped pad. For re_aoi21_1 we took z3's unsat core of one four-site problem, with a trial crossing column 0.34 um from the inner pad (which restick does not offer). The core pointed at the VGND contact at the tight end: a tight end keeps only row 2 of the nfet strip (licon.5c in y), and Y's crossing beside it and B1's pad above it leave that contact no li.5 on either side. The kit's a21oi_1 takes the same contact at 0.38 um, which our rows at 0.36 and 0.70 um do not offer. The other two cells have not been taken apart this way. All three keep their stretch area rows printed, and each misses its delay row by 0.6 to 2.2% at the wider count (doc/sizing.md).
+Three of the remaining cells are one site wider than their peers with no break at all: re_aoi21_1 (5 sites against a21oi_1's 4), re_oai22_1 (6 against o22ai_1's 5) and re_oai21_2 (8 against o21ai_2's 7). In each, Y must cross the channel next to an outer gate whose pad stands beside the crossing, and no shape at the peer's count routed. In re_oai22_1 Y crosses in a 0.68 um slot between B1's pad, jogged over the end contact, and B2's pad on its line, and in re_oai21_2 Y runs round the right end beside B1's strapped pad. For re_aoi21_1 we took z3's unsat core of one four-site problem, with a trial crossing column 0.34 um from the inner pad (which restick does not offer). The core pointed at the VGND contact at the tight end: a tight end keeps only row 2 of the nfet strip (licon.5c in y), and Y's crossing beside it and B1's pad above it leave that contact no li.5 on either side. The kit's a21oi_1 takes the same contact at 0.38 um, which our rows at 0.36 and 0.70 um do not offer. The other two cells have not been taken apart this way. All three keep their stretch area rows printed, and each misses its delay row by 0.6 to 2.2% at the wider count (the spec check of the .ci/run at commit 85533a6, and doc/sizing.md).
 
 ## A net that is both a diffusion net and a gate
 
