@@ -9,6 +9,7 @@ mod geometry;
 mod graph;
 mod layout;
 mod lef;
+mod liberty;
 mod mag;
 mod netlist;
 mod order;
@@ -26,7 +27,8 @@ use std::process::ExitCode;
 
 const USAGE: &str = "usage:
   restick build CELL                 lay out cells/CELL.cdl into build/
-  restick verilog CELL               write build/verilog/CELL.v
+  restick verilog CELL --liberty FILE
+                                     write build/verilog/CELL.v, with a specify block of delays from FILE
   restick stub-liberty CELL...       write build/lib/restick_stub.lib (no timing)
   restick variants CELL...           write the width sweep's CDL and cells.toml into build/widths/cells
   restick peer-bench CELL...         write build/bench/peer_CELL.sp, each cell beside its kit peer
@@ -34,7 +36,8 @@ const USAGE: &str = "usage:
                                      (with --time only the written and best forms, and the times)
   restick screen CELL --out DIR      write every form of the cell as DIR/formK.cdl, and DIR/forms.toml
 options: --cells DIR (default cells), --build DIR (default build), --time (forms: time the engine and brute force),
-  --ceiling N (build: try no order wider than N sites), --any-form (build: lay out the form as written, for the sizing loop)
+  --ceiling N (build: try no order wider than N sites), --any-form (build: lay out the form as written, for the sizing loop),
+  --liberty FILE (verilog, required: the tt Liberty that the delays are read from)
 build exits with code 3 when every order tried was unsat at every site count tried, and 1 on any other failure";
 
 struct Options {
@@ -44,12 +47,13 @@ struct Options {
     ceiling: Option<i64>,
     any_form: bool,
     out: Option<PathBuf>,
+    liberty: Option<PathBuf>,
     words: Vec<String>,
 }
 
 impl Options {
     fn new(cells: PathBuf, build: PathBuf) -> Options {
-        Options { cells, build, time: false, ceiling: None, any_form: false, out: None, words: Vec::new() }
+        Options { cells, build, time: false, ceiling: None, any_form: false, out: None, liberty: None, words: Vec::new() }
     }
 }
 
@@ -61,6 +65,7 @@ fn options(args: Vec<String>) -> Result<Options, String> {
             "--cells" => o.cells = PathBuf::from(it.next().ok_or("--cells needs a folder")?),
             "--build" => o.build = PathBuf::from(it.next().ok_or("--build needs a folder")?),
             "--out" => o.out = Some(PathBuf::from(it.next().ok_or("--out needs a folder")?)),
+            "--liberty" => o.liberty = Some(PathBuf::from(it.next().ok_or("--liberty needs a file")?)),
             "--time" => o.time = true,
             "--any-form" => o.any_form = true,
             "--ceiling" => {
@@ -188,10 +193,12 @@ fn build(o: &Options, name: &str) -> Result<(), BuildError> {
 fn verilog(o: &Options, name: &str) -> Result<(), String> {
     let (cell, spec) = load(o, name)?;
     graph::read_back(&cell, &spec)?;
+    let source = o.liberty.as_ref().ok_or("verilog needs --liberty FILE, the Liberty its delays are read from")?;
+    let text = views::verilog(&spec, &cell.ports, &liberty::read(source)?)?;
     let dir = o.build.join("verilog");
     create(&dir)?;
     let path = dir.join(format!("{}.v", name));
-    std::fs::write(&path, views::verilog(&spec, &cell.ports)).map_err(|e| format!("{}: {}", path.display(), e))
+    std::fs::write(&path, text).map_err(|e| format!("{}: {}", path.display(), e))
 }
 
 fn area_of(o: &Options, name: &str) -> Result<f64, String> {
@@ -384,7 +391,13 @@ fn screen(o: &Options, name: &str) -> Result<(), String> {
 fn run(args: Vec<String>) -> Result<(), BuildError> {
     let o = options(args)?;
     let (command, rest) = o.words.split_first().ok_or_else(|| USAGE.to_string())?;
-    for (given, option, owner) in [(o.ceiling.is_some(), "--ceiling", "build"), (o.any_form, "--any-form", "build"), (o.out.is_some(), "--out", "screen")] {
+    let owners = [
+        (o.ceiling.is_some(), "--ceiling", "build"),
+        (o.any_form, "--any-form", "build"),
+        (o.out.is_some(), "--out", "screen"),
+        (o.liberty.is_some(), "--liberty", "verilog"),
+    ];
+    for (given, option, owner) in owners {
         if given && command != owner {
             return Err(BuildError::Failed(format!("{} is an option of {} only, not of {}", option, owner, command)));
         }
@@ -468,6 +481,15 @@ mod tests {
         std::fs::read_to_string(root().join("cells/re_oai21_1.cdl")).unwrap()
     }
 
+    // The test's own tt Liberty for re_oai21_1, beside its cells folder
+    fn with_liberty(mut o: Options) -> Options {
+        let arcs = [("A1", "negative_unate"), ("A2", "negative_unate"), ("B1", "negative_unate")];
+        let path = o.cells.with_file_name("restick__tt_025C_1v80.lib");
+        std::fs::write(&path, liberty::sample::plain("re_oai21_1", "!((A1 | A2) & B1)", &arcs)).unwrap();
+        o.liberty = Some(path);
+        o
+    }
+
     #[test]
     fn two_builds_are_byte_equal() {
         let folder = test_folder("repeat");
@@ -493,6 +515,7 @@ mod tests {
             (vec!["--ceiling", "5", "verilog", "re_oai21_1"], "--ceiling is an option of build only, not of verilog"),
             (vec!["--any-form", "forms", "re_oai21_1"], "--any-form is an option of build only, not of forms"),
             (vec!["build", "re_oai21_1", "--out", "x"], "--out is an option of screen only, not of build"),
+            (vec!["--liberty", "x.lib", "build", "re_oai21_1"], "--liberty is an option of verilog only, not of build"),
         ] {
             let error = run(words.iter().map(|w| w.to_string()).collect()).unwrap_err().to_string();
             assert!(error.contains(expected), "{}", error);
@@ -509,7 +532,7 @@ mod tests {
         for (test, inputs, expected) in cases {
             let ports = if test == "no_wells" { format!("{} VGND VPWR Y", inputs) } else { format!("{} VGND VNB VPB VPWR Y", inputs) };
             let cdl = oai21_cdl().replace(".SUBCKT re_oai21_1 A1 A2 B1 VGND VNB VPB VPWR Y", &format!(".SUBCKT re_oai21_1 {}", ports));
-            let o = cells_folder(&format!("ports/{}", test), OAI21_TOML, "re_oai21_1", &cdl);
+            let o = with_liberty(cells_folder(&format!("ports/{}", test), OAI21_TOML, "re_oai21_1", &cdl));
             for error in [build(&o, "re_oai21_1").unwrap_err().to_string(), verilog(&o, "re_oai21_1").unwrap_err()] {
                 assert!(error.contains(expected) && error.contains("re_oai21_1.cdl:2:"), "{}: {}", test, error);
             }
@@ -536,10 +559,38 @@ mod tests {
     #[test]
     fn verilog_reads_the_function_back() {
         let toml = OAI21_TOML.replace("!((A1 | A2) & B1)", "!((A1 & A2) | B1)");
-        let o = cells_folder("verilog_function", &toml, "re_oai21_1", &oai21_cdl());
+        let o = with_liberty(cells_folder("verilog_function", &toml, "re_oai21_1", &oai21_cdl()));
         let error = verilog(&o, "re_oai21_1").unwrap_err();
         assert!(error.contains("re_oai21_1.cdl:2:") && error.contains("differs"), "{}", error);
         assert!(!o.build.join("verilog/re_oai21_1.v").exists());
+    }
+
+    #[test]
+    fn verilog_takes_its_delays_from_the_liberty() {
+        let o = with_liberty(cells_folder("verilog_delays", OAI21_TOML, "re_oai21_1", &oai21_cdl()));
+        let liberty = o.liberty.clone().unwrap();
+        let words = ["--cells", &o.cells.display().to_string(), "--build", &o.build.display().to_string()]
+            .iter()
+            .chain(&["verilog", "re_oai21_1", "--liberty", &liberty.display().to_string()])
+            .map(|w| w.to_string())
+            .collect();
+        run(words).unwrap();
+        let text = std::fs::read_to_string(o.build.join("verilog/re_oai21_1.v")).unwrap();
+        assert!(text.lines().next().unwrap().contains(&liberty.display().to_string()), "{}", text);
+        assert!(text.contains(
+            "  assign Y = !((A1 | A2) & B1);\n  // cell_rise and cell_fall of restick__tt_025C_1v80 at input transition 0.0531329000 ns and load 0.0063472980 pF\n  specify\n    (A1 -=> Y) = (1.123000, 1.223000);\n    (A2 -=> Y) = (2.123000, 2.223000);\n    (B1 -=> Y) = (3.123000, 3.223000);\n  endspecify\nendmodule\n"
+        ), "{}", text);
+
+        // no Liberty, or a Liberty short of an arc, writes no model
+        let mut bare = cells_folder("verilog_no_liberty", OAI21_TOML, "re_oai21_1", &oai21_cdl());
+        assert!(verilog(&bare, "re_oai21_1").unwrap_err().contains("verilog needs --liberty FILE"));
+        let text = std::fs::read_to_string(&liberty).unwrap().replace("related_pin : \"B1\"", "related_pin : \"A2\"");
+        let short = bare.cells.with_file_name("short.lib");
+        std::fs::write(&short, text).unwrap();
+        bare.liberty = Some(short);
+        let error = verilog(&bare, "re_oai21_1").unwrap_err();
+        assert!(error.contains("short.lib:") && error.contains("2 timing groups with related_pin A2"), "{}", error);
+        assert!(!bare.build.join("verilog").exists());
     }
 
     // Refusals of widths, lengths, the function and a bridge name the file and the line; unequal widths
