@@ -9,12 +9,12 @@ export RESTICK_PYTHON := $(VENV)/bin/python
 
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all library cells views verilog peer-benches peer-check peer-report widths least-width breaks test test-checker bench-engine bench-layout check-views licons size check-sizing check-sizing-all signoff clean
+.PHONY: all library cells views verilog liberty liberty-check peer-benches peer-check peer-report widths least-width breaks test test-checker bench-engine bench-layout check-views licons size check-sizing check-sizing-all signoff clean
 .DELETE_ON_ERROR:
 
 all: library
 
-library: cells verilog peer-benches build/lib/restick_stub.lib block
+library: cells liberty verilog peer-benches block
 
 # The venv's python is a symlink to the machine's interpreter, which touch would follow, and any other
 # venv made on the machine would then make our layouts look stale. A stamp of our own stands in for it.
@@ -33,11 +33,41 @@ cells: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/cells.toml python/restick_smt.py $(RESTICK) $(PYTHON_READY)
 	$(RESTICK) build $*
 
+# characterisation: one job for each cell and corner, each in its own run folder with one ngspice thread,
+# on the netlist that signoff extract writes
+LIBERTY_tt := build/lib/restick__tt_025C_1v80.lib
+LIBERTY_ss := build/lib/restick__ss_n40C_1v60.lib
+KIT_LIBERTY_tt := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_LIBERTY_ss := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+CHARACTERISER := bench/liberty.py bench/liberty_sim.py bench/liberty_tables.py bench/peer.py bench/least_width.py
+
+liberty: $(LIBERTY_tt) $(LIBERTY_ss)
+
+build/extract/%.spice: build/gds/%.gds build/lef/%.lef
+	rm -rf build/extract/$*.signoff $@
+	signoff extract signoff/restick.toml $* --out build/extract/$*.signoff --to build/extract
+
+define characterise
+build/liberty/$(1)/%.json: build/extract/%.spice bench/peer_%.sp build/lef/%.lef cells/cells.toml \
+		signoff/restick.limits.toml signoff/restick.toml $(CHARACTERISER)
+	rm -rf build/liberty/$(1)/$$*
+	python3 bench/liberty.py cell $$* --corner $(1) --netlist $$< --bench bench/peer_$$*.sp \
+		--lef build/lef/$$*.lef --kit-liberty $(KIT_LIBERTY_$(1)) --run build/liberty/$(1)/$$* --out $$@
+
+$(LIBERTY_$(1)): $(CELLS:%=build/liberty/$(1)/%.json) bench/liberty_text.py
+	python3 bench/liberty.py library --corner $(1) --out $$@ $(CELLS:%=build/liberty/$(1)/%.json)
+endef
+$(foreach corner,tt ss,$(eval $(call characterise,$(corner))))
+
+# A1 to Y of re_oai21_1 at tt, in a deck written apart from the characteriser, against the tt Liberty
+liberty-check: $(LIBERTY_tt) build/extract/re_oai21_1.spice
+	python3 bench/liberty_check.py --liberty $(LIBERTY_tt) --netlist build/extract/re_oai21_1.spice --run build/liberty-check
+
 # views
 verilog: $(CELLS:%=build/verilog/%.v)
 
-build/verilog/%.v: cells/%.cdl cells/cells.toml $(RESTICK)
-	$(RESTICK) verilog $*
+build/verilog/%.v: cells/%.cdl cells/cells.toml $(RESTICK) $(LIBERTY_tt)
+	$(RESTICK) verilog $* --liberty $(LIBERTY_tt)
 
 # each cell beside its kit peer, for signoff's delay and energy rows
 peer-benches: $(CELLS:%=build/bench/peer_%.sp)
@@ -45,15 +75,16 @@ peer-benches: $(CELLS:%=build/bench/peer_%.sp)
 build/bench/peer_%.sp: cells/%.cdl cells/cells.toml $(RESTICK)
 	$(RESTICK) peer-bench $*
 
-build/lib/restick_stub.lib: $(CELLS:%=build/gds/%.gds) cells/cells.toml
-	$(RESTICK) stub-liberty $(CELLS)
-
 # copies of the built views that are committed and compared by signoff's rebuilt check
-views: cells verilog peer-benches
-	mkdir -p lef verilog
-	cp $(CELLS:%=build/lef/%.lef) lef/
-	cp $(CELLS:%=build/verilog/%.v) verilog/
-	cp $(CELLS:%=build/bench/peer_%.sp) bench/
+# A copy whose content is unchanged keeps its time, so that the jobs that read bench/peer_CELL.sp
+# are not run again.
+VIEW_COPIES := $(foreach c,$(CELLS),build/lef/$(c).lef:lef/$(c).lef build/verilog/$(c).v:verilog/$(c).v \
+	build/bench/peer_$(c).sp:bench/peer_$(c).sp) $(LIBERTY_tt):lib/$(notdir $(LIBERTY_tt)) $(LIBERTY_ss):lib/$(notdir $(LIBERTY_ss))
+views: cells liberty verilog peer-benches
+	mkdir -p lef verilog lib
+	@for pair in $(VIEW_COPIES); do \
+		from=$${pair%%:*}; to=$${pair#*:}; cmp -s $$from $$to || { cp $$from $$to && echo "updated $$to"; }; \
+	done
 
 # one arc of peer_re_oai21_1 again, in a deck written by hand, timed and integrated from the raw waveforms
 PEER_CHECK_RUN := build/signoff/peer-check/spec/peer_re_oai21_1/tt_cload_5f_tin_50p
@@ -163,6 +194,8 @@ test: $(PYTHON_READY)
 	python3 tests/bench/peer_report_test.py
 	python3 tests/bench/layout_time_test.py
 	python3 tests/bench/size_test.py
+	python3 tests/bench/liberty_test.py
+	python3 tests/bench/liberty_check_test.py
 	$(KLAYOUT_PYTHON) tests/bench/licons_test.py
 
 # the Euler checker's tests alone, which the planted checker fault must make fail

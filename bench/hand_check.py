@@ -29,7 +29,7 @@ class CheckError(Exception):
 
 # waveforms
 
-def read_waves(text):
+def read_waves(text, columns=COLUMNS):
     """wrdata's columns: time and value for each vector in turn. Returns time and a list per vector."""
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -39,9 +39,9 @@ def read_waves(text):
             values = [float(word) for word in line.split()]
         except ValueError:
             raise CheckError(f"waves line {number}: cannot read {line.strip()[:60]!r}") from None
-        if len(values) != 2 * len(COLUMNS):
-            raise CheckError(f"waves line {number}: {len(values)} numbers, expected {2 * len(COLUMNS)}")
-        if any(values[2 * k] != values[0] for k in range(len(COLUMNS))):
+        if len(values) != 2 * len(columns):
+            raise CheckError(f"waves line {number}: {len(values)} numbers, expected {2 * len(columns)}")
+        if any(values[2 * k] != values[0] for k in range(len(columns))):
             raise CheckError(f"waves line {number}: the vectors' times differ")
         rows.append(values)
     if len(rows) < 2:
@@ -49,7 +49,7 @@ def read_waves(text):
     time = [row[0] for row in rows]
     if any(b <= a for a, b in zip(time, time[1:])):
         raise CheckError("the waves' time does not increase")
-    return time, {name: [row[2 * k + 1] for row in rows] for k, name in enumerate(COLUMNS)}
+    return time, {name: [row[2 * k + 1] for row in rows] for k, name in enumerate(columns)}
 
 
 def crossing(time, values, level, rising, after=0.0):

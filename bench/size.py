@@ -16,6 +16,7 @@ from dataclasses import dataclass, field
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import least_width  # noqa: E402
+import liberty_sim  # noqa: E402
 import peer  # noqa: E402
 
 GRID = 5
@@ -420,8 +421,14 @@ def point_name(point):
 def deck(body, who, netlist, corner, points, models):
     """One ngspice session for one side of the peer bench (the cell or the peer) at one corner, over every point."""
     name, process, vdd, temperature = corner
-    lines = [f"* {who} at {name}, {vdd:g} V, {temperature:g} C, written by bench/size.py",
-             f'.lib "{models}" {process}',
+
+    # the section's own lines, as signoff writes them: ngspice reads .lib of the combined models
+    # about 9 s slower
+    try:
+        section = liberty_sim.corner_models(models, process)
+    except liberty_sim.SimError as error:
+        raise SizeError(str(error)) from None
+    lines = [f"* {who} at {name}, {vdd:g} V, {temperature:g} C, written by bench/size.py"] + section + [
              ".option seed=1",
              f".temp {temperature:g}",
              f".param vdd={vdd:g}",

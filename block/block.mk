@@ -2,7 +2,7 @@ CELLS ?= re_oai21_1 re_aoi221_1 re_aoi211_1 re_mux2i_1 re_aoi21_1 re_aoi22_1 re_
 
 BLOCK_WORK := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/restick_block/base
-BLOCK_VIEWS = $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/gds/%.gds) build/lib/restick_stub.lib
+BLOCK_VIEWS = $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/gds/%.gds) build/lib/restick__tt_025C_1v80.lib
 BLOCK_SOURCES := $(addprefix block/,config.mk block.v block.sdc)
 
 .PHONY: block

@@ -29,7 +29,6 @@ const USAGE: &str = "usage:
   restick build CELL                 lay out cells/CELL.cdl into build/
   restick verilog CELL --liberty FILE
                                      write build/verilog/CELL.v, with a specify block of delays from FILE
-  restick stub-liberty CELL...       write build/lib/restick_stub.lib (no timing)
   restick variants CELL...           write the width sweep's CDL and cells.toml into build/widths/cells
   restick peer-bench CELL...         write build/bench/peer_CELL.sp, each cell beside its kit peer
   restick forms CELL...              every form of each cell with its least breaks and output regions
@@ -199,30 +198,6 @@ fn verilog(o: &Options, name: &str) -> Result<(), String> {
     create(&dir)?;
     let path = dir.join(format!("{}.v", name));
     std::fs::write(&path, text).map_err(|e| format!("{}: {}", path.display(), e))
-}
-
-fn area_of(o: &Options, name: &str) -> Result<f64, String> {
-    let path = o.build.join(name).join("summary.toml");
-    let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {} (build the cell first)", path.display(), e))?;
-    let table: toml::Table = toml::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e))?;
-    table
-        .get("area_um2")
-        .and_then(|v| v.as_float())
-        .ok_or_else(|| format!("{}: no area_um2", path.display()))
-}
-
-fn stub_liberty(o: &Options, names: &[String]) -> Result<(), String> {
-    let mut loaded = Vec::new();
-    for name in names {
-        let (cell, spec) = load(o, name)?;
-        loaded.push((cell, spec, area_of(o, name)?));
-    }
-    let cells: Vec<views::StubCell> =
-        loaded.iter().map(|(c, s, a)| views::StubCell { spec: s, ports: &c.ports, area_um2: *a }).collect();
-    let dir = o.build.join("lib");
-    create(&dir)?;
-    let path = dir.join("restick_stub.lib");
-    std::fs::write(&path, views::stub_liberty(&cells)).map_err(|e| format!("{}: {}", path.display(), e))
 }
 
 fn variants(o: &Options, names: &[String]) -> Result<(), String> {
@@ -405,7 +380,6 @@ fn run(args: Vec<String>) -> Result<(), BuildError> {
     let done = match (command.as_str(), rest) {
         ("build", [name]) => return build(&o, name),
         ("verilog", [name]) => verilog(&o, name),
-        ("stub-liberty", names) if !names.is_empty() => stub_liberty(&o, names),
         ("variants", names) if !names.is_empty() => variants(&o, names),
         ("forms", names) if !names.is_empty() => forms_report(&o, names),
         ("screen", [name]) => screen(&o, name),

@@ -360,10 +360,16 @@ def test_signoff_sim_may_miss_a_row_but_not_fail():
 def test_deck_keeps_one_side_of_the_bench():
     body = ("* title\n*@ window 3e-9\nvhigh high 0 {vdd}\nxdut0_rise a y re_x\nxpeer0_rise a y kit_x\ncpeer0_rise y 0 1f\n"
             ".tran 5p 4n\n.meas tran dut0_rise_tp param='1'\n.meas tran peer0_rise_tp param='1'\n.meas tran vdd_volts param='vdd'\n.end\n")
-    text = size.deck(body, "dut", "build/test/x.spice", ("tt", "tt", 1.8, 25.0), [("5f", "50p"), ("20f", "200p")], "models/sky130.lib.spice")
+    with tempfile.TemporaryDirectory() as folder:
+        models = os.path.join(folder, "sky130.lib.spice")
+        with open(models, "w", encoding="utf-8") as handle:
+            handle.write(".lib tt\n.include continuous/fet_tt.spice\n.endl tt\n")
+        text = size.deck(body, "dut", "build/test/x.spice", ("tt", "tt", 1.8, 25.0), [("5f", "50p"), ("20f", "200p")], models)
+        expect_error(size.SizeError, lambda: size.deck(body, "dut", "x.spice", ("ss", "ss", 1.6, -40.0), [("5f", "50p")],
+                                                       models), "no section ss")
     assert "xdut0_rise" in text and "xpeer0_rise" not in text and "cpeer0_rise" not in text, text
     assert "dut0_rise_tp" in text and "peer0_rise_tp" not in text and "vdd_volts" in text, text
-    assert '.lib "models/sky130.lib.spice" tt' in text and ".temp 25" in text
+    assert f".include {os.path.join(folder, 'continuous/fet_tt.spice')}" in text and ".temp 25" in text
     assert text.count("\nrun") == 2 and "alterparam cload=20f" in text and "\nquit\n" in text, text
 
 

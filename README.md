@@ -31,7 +31,9 @@ On a fresh machine, from the repository root:
 
 | What | Command |
 |---|---|
-| Build the library (cells, views, routed block) | `make library` |
+| Build the library (cells, Liberty, views, routed block) | `make library` |
+| Characterise every cell at tt and ss into build/lib/ (one job a cell and corner) | `make -j liberty` |
+| One point of the tt Liberty again, in a deck written by hand | `make liberty-check` |
 | Run the tests | `make test` |
 | Compare each .mag with its GDS (after `make library`) | `make check-views` |
 | Sign off what was built | `signoff run signoff/restick.toml` |
@@ -49,7 +51,7 @@ On a fresh machine, from the repository root:
 | Time the Euler engine and brute force on every cell and case | `make bench-engine` |
 | Time each cell's layout on one core, three runs a cell | `make bench-layout` (`BENCH_CORE=6`, `BENCH_RUNS=5` to change) |
 
-`make library` builds one cell with `build/target/debug/restick build CELL` and writes build/gds/CELL.gds, build/lef/CELL.lef and build/CELL/ (the SMT-LIB2 problems, the solver's models, the .mag view, a text picture of the routing and summary.toml). A build lays out at most four gate orders, each at up to two site counts past its least, or up to the count that `--ceiling N` gives. It exits with code 3 when no order was laid out because every order tried was unsat at every site count tried, and with code 1 on any other failure. `--any-form` lays out a netlist that is not in its best form, and a `sized` table for the cell in cells.toml fixes its gate order and site count. Both are for the sizing loop, and doc/engine.md describes them. `make views` copies the built LEF, Verilog and peer bench decks into lef/, verilog/ and bench/, which are committed and compared with fresh builds by signoff's rebuilt check. `.ci/run` does all of the above with the time of each step and prints signoff/pending last.
+`make library` builds one cell with `build/target/debug/restick build CELL` and writes build/gds/CELL.gds, build/lef/CELL.lef and build/CELL/ (the SMT-LIB2 problems, the solver's models, the .mag view, a text picture of the routing and summary.toml). A build lays out at most four gate orders, each at up to two site counts past its least, or up to the count that `--ceiling N` gives. It exits with code 3 when no order was laid out because every order tried was unsat at every site count tried, and with code 1 on any other failure. `--any-form` lays out a netlist that is not in its best form, and a `sized` table for the cell in cells.toml fixes its gate order and site count. Both are for the sizing loop, and doc/engine.md describes them. `make views` copies the built LEF, Liberty, Verilog and peer bench decks into lef/, lib/, verilog/ and bench/, which are committed and compared with fresh builds by signoff's rebuilt check. `.ci/run` does all of the above with the time of each step and prints signoff/pending last.
 
 ## Tools the project needs
 
@@ -82,6 +84,10 @@ An unsat routing is normal in a build, because restick then tries the next shape
 ## Peer benches
 
 Each cell is held against its sky130_fd_sc_hd peer by the bench peer_CELL, a deck that `restick peer-bench` writes and that signoff runs at tt and ss, at 5 and 20 fF and 50 and 200 ps, on the extracted netlists of both cells. It times every input, both edges, at every side state that moves the output, and integrates each copy's own supply current. bench/peer.py gives delay_ratio, the largest over all arcs of the cell's slowest side state against the peer's, and energy_ratio, the mean energy per output transition less leakage and the load's C·V², against the peer's. `make peer-check` simulates re_oai21_1's A1 falling again in a deck written by hand and requires the bench's figures within 2%. doc/peer_bench.md gives the method and reports/peer.md the figures of the last CI run.
+
+## Characterisation
+
+`make liberty` writes lib/restick__tt_025C_1v80.lib and lib/restick__ss_n40C_1v60.lib from ngspice runs of the netlists that `signoff extract` writes, with the kit's combined models, one job for each cell and corner. The tables are over the kit's seven input transitions and the kit peer's own loads, with points added until linear interpolation between them misses ngspice by no more than 2% (or 1 ps). Each delay is the slowest side state's, with no `when`, and re_mux2i_1's S is non_unate. Energies leave out leakage and, on a rising output, the load's C·V², and leakage is given for every input state. The Verilog models' specify blocks take their delays from the tt tables, and the routed block is timed with the tt file. signoff's liberty and arcs checks read both files and simulate them again. doc/characterisation.md describes the runs, the tables and the checks.
 
 ## Sizing loop
 
