@@ -35,15 +35,15 @@ The input transitions are the kit's seven (0.01 to 1.5 ns). The loads are the ki
 
 An input's timing sense is negative_unate or positive_unate when every input edge moves the output one way. re_mux2i_1's S moves Y down at A0 = 0, A1 = 1 and up at A0 = 1, A1 = 0, so its arc is non_unate and each table takes both input edges' copies. No arc has a `when`.
 
-The energy of one transition is the charge drawn from the supply from the edge until the output is within 1% of vdd of its rail, times vdd, less the leakage current of the input state reached over that time, and on a rising output less the load's charge over that time at vdd, C·vdd·(0.99·vdd − NAME_start), which is C·vdd² within 1%. The supply goes on giving charge long after the output has settled, as an inner node of a stack drifts, so the end of the count has to be fixed. In a hand-written run of re_oai21_1 with A1 rising at tt (0.0531 ns, 1.17 fF), the count rose from 1.09 fJ when Y was within 1% of ground (0.15 ns after the edge) to 1.35 fJ at 1.9 ns, while the held copy's leakage was 7.7 pA, which over 1.9 ns is 0.03 aJ. Leakage is solved at DC for every input state, 2 to 32 states a cell, each copy on its own supply, and given as leakage_power with its `when`, and cell_leakage_power is the mean over the states. An input's rise_capacitance and fall_capacitance are the charge that its driver gave over a rising or a falling edge, over vdd, the greatest over the input's side states, and capacitance is their mean. The charge is taken once the outputs have settled, so it is the same at every table point, and the first point gives it.
+The energy of one transition is the charge drawn from the supply from the edge until the output is within 1% of vdd of its rail, times vdd, less the leakage current of the input state reached over that time, and on a rising output less the load's charge over that time at vdd, C·vdd·(0.99·vdd − NAME_start), which is C·vdd² within 1%. The supply goes on giving charge long after the output has settled, as an inner node of a stack drifts, so the end of the count has to be fixed. In the hand-written deck of `make liberty-check` (re_oai21_1 with A1 rising at tt, 0.0531 ns and 1.17 fF), run on this machine before commit d8d115d with its count taken to 1.9 ns, the count rose from 1.09 fJ when Y was within 1% of ground (0.15 ns after the edge) to 1.35 fJ at 1.9 ns, while the held copy's leakage was 7.7 pA, which over 1.9 ns is 0.03 aJ. Leakage is solved at DC for every input state, 2 to 32 states a cell, each copy on its own supply, and given as leakage_power with its `when`, and cell_leakage_power is the mean over the states. An input's rise_capacitance and fall_capacitance are the charge that its driver gave over a rising or a falling edge, over vdd, the greatest over the input's side states, and capacitance is their mean. The charge is counted to the end of the run, when the outputs have settled, so it is nearly the same at every table point, and the first point gives it.
 
 ## Added points
 
-A timer reads a table by linear interpolation in both indexes, and the kit's seven by seven grid misses ngspice by up to 7% between points (re_oai21_1 at tt, A2 to Y fall at 1.075 ns and 0.5 fF). The job adds index values until no check point misses by more than 2% of ngspice's value, or by more than 1 ps where 2% is less. The runs themselves scatter by about half of that. re_aoi21_1's delays of about 74 ps at tt moved by up to 0.42 ps when the step went from the output slew over 8 to over 32. With a floor of 0.5 ps the jobs of re_aoi21_1, re_aoi211_1 and re_aoi21_2 at tt still missed after five rounds, each by about 0.5 ps at delays of −12 to 21 ps near the slowest input transition and the least load, where the output falls before the input is halfway. signoff's arcs check allows 5% or 2 ps. Only the delay and slew tables are checked, and the power tables share their grid.
+A timer reads a table by linear interpolation in both indexes, and the kit's seven by seven grid misses ngspice by several percent between points. In the .ci/run on a clean clone of commit d8d115d, the first round of re_oai21_1's job at tt found A2 to Y fall 7.0% off at 1.075 ns and 0.5 fF, and the first rounds at ss found misses of 3.6% to 4.8% in every cell. Each job's record (build/liberty/CORNER/CELL.json) keeps each round's worst miss. The job adds index values until no check point misses by more than 2% of ngspice's value, or by more than 1 ps where 2% is less. The runs themselves scatter by about half of that. In runs of the characteriser on this machine before commit d8d115d, re_aoi21_1's delays of about 74 ps at tt moved by up to 0.42 ps when one of its decks was run again with a quarter of the step, and with a floor of 0.5 ps the jobs of re_aoi21_1, re_aoi211_1 and re_aoi21_2 at tt still missed after five rounds, each by about 0.5 ps at delays of −12 to 21 ps near the slowest input transition and the least load, where the output falls before the input is halfway. signoff's arcs check allows 5% or 2 ps. Only the delay and slew tables are checked, and the power tables share their grid.
 
 In the first round the job runs in full every midpoint of every interval of each index at every value of the other, and the centre of every cell. Where a midpoint misses, its value joins the index, and a centre that misses adds both of its midpoints. Every new point of the grid has then been run already. In later rounds the grid's edge midpoints that have not been run get short runs, and each cell's centre is taken to miss by the mean error at its two slew-edge midpoints plus the mean error at its two load-edge midpoints, which is exact where a table is quadratic in each index. The points that join the grid are then run in full. The job stops after the first round with no miss, and fails after five rounds that each had one.
 
-Side states that give no table entry at any point of the kit's grid are left out of the later rounds, and the job's record lists the copies it kept. A side state that becomes the slowest only between the kit's points would be missed there.
+Side states that give no table entry at any point of the kit's grid are left out of the later rounds, and the job's record lists the copies it kept. A side state that becomes the slowest only between the kit's points would be missed there, and signoff's arcs check, which runs every side state at its points, is the check on that.
 
 ## Checks
 
