@@ -101,22 +101,22 @@ The specification allows nfets from 0.36 um and pfets from 0.42 um, and these ar
 
 ## CI time
 
-.ci/run prints the time of every step. The table holds the steps of a run on a clean clone of commit 06684c4 with an empty HOME, pinned to two cores (taskset -c 0,1), beside the rows of the architecture's budget for two cores and the run at commit f127a96, which had four cells where this one has ten. The run passed in 1764 s. For about two minutes of its test step another job shared the machine on other cores.
+.ci/run prints the time of every step. The table holds the steps of a run on a clean clone of commit 5dbcfea with an empty HOME, pinned to two cores (taskset -c 0,1), beside the rows of the architecture's budget for two cores and the run at commit 06684c4, which had no characterisation and read a stub Liberty. The run passed in 3055 s, and nothing else ran on the machine.
 
-| Budget row | Budget | 06684c4, ten cells | f127a96, four cells | Steps of .ci/run |
+| Budget row | Budget | 5dbcfea | 06684c4 | Steps of .ci/run |
 |---|---|---|---|---|
-| Installs and cargo build | 6 min | 15 s | 9 s | install (the cargo build falls in the next row) |
-| cargo test, brute force and the benches' tests | 3 min | 240 s | 138 s | test, with the cargo build |
-| Layout of every cell and its width variants, and the variants' drawn checks | 5 and 2 min | 170 s and 142 s | 83 s and 57 s | library (cells, views, the routed block and case_oai222), widths |
-| Kit peers extracted, sizing check at tt for every sized cell | 7 min | 480 s | 157 s | check-sizing |
+| Installs and cargo build | 6 min | 14 s | 15 s | install (the cargo build falls in the next row) |
+| cargo test, brute force and the benches' tests | 3 min | 248 s | 240 s | test, with the cargo build |
+| Layout of every cell and its width variants, and the variants' drawn checks | 5 and 2 min | 98 s and 165 s | 170 s and 142 s | cells (with the peer benches and case_oai222), widths |
+| Kit peers extracted, sizing check at tt for every sized cell | 7 min | 355 s | 480 s | check-sizing |
 | Energy-delay-area check | 1.5 min | not built | not built | |
-| Characterisation | 10 min | not built | not built | |
-| Routed block | 4 min | in library | in library | library |
-| signoff run, faults included | 14 min | 623 s | 287 s | signoff |
-| Other steps | none | 94 s | 71 s | views, licons, peer-check, peer-report, least-width, breaks |
-| Total | 52.5 min | 1764 s | 802 s | |
+| Characterisation | 10 min | 1372 s and 12 s | not built | liberty, liberty-check |
+| Routed block | 4 min | 108 s | in library | library (the Verilog models and the routed block) |
+| signoff run, faults included | 14 min | 586 s | 623 s | signoff |
+| Other steps | none | 97 s | 94 s | views, licons, peer-check, peer-report, least-width, breaks |
+| Total | 52.5 min | 3055 s | 1764 s | |
 
-Two rows are over their budget: the test step by 60 s, and the sizing check by 60 s at 48 s a cell against the 40 s that the row allows.
+Three rows are over their budget: characterisation by 784 s, the test step by 68 s, and the width variants' drawn checks by 45 s. The sizing check came under its row when bench/size.py began to write the models' section as signoff does, because ngspice reads the same section through `.lib` about 9 s slower in every session. The whole run is under the total by 95 s.
 
 ## Open items
 

@@ -50,3 +50,22 @@ Side states that give no table entry at any point of the kit's grid are left out
 tests/bench/liberty_test.py checks the arithmetic on made-up measures: the slowest side state and the greatest slew with unequal values in both orders, the energy of the slowest transition, the load's charge taken off a rising output and not a falling one (a copy with its output edge swapped gets the other figure), the leakage of the state reached, a settle time missing or before the edge, the pin charge in both orders and a driver that takes charge back, the three senses and the non-unate select, a miss just past 2% that adds a point and one just under that adds none, a centre miss, the 1 ps floor, and missing, garbled or non-finite figures, points and leakage states, which fail the job rather than give a zero. A planted fault (tests/faults/liberty_fastest_side_state.patch) takes the fastest side state, and these tests must catch it.
 
 `make liberty-check` simulates one point again. bench/hand/oai21_a1_rise_liberty.sp, written by hand, runs re_oai21_1 with A1 rising at A2 = 0 and B1 = 1, at tt, with a 53.1329 ps input transition and a 1.16639 fF load (the kit's second load index for o21ai_1), on the netlist that `signoff extract` wrote, with a 0.25 ps step. bench/liberty_check.py takes the delay from the raw waveforms, integrates the supply current by the trapezoid rule until Y is within 1% of vdd of ground, and requires the tt Liberty's A1 cell_fall and fall_power at that index point to lie within 2% of them.
+
+## Results
+
+In the .ci/run on a clean clone of commit 5dbcfea on two cores, every job converged within four rounds, and the built Liberty files were byte for byte the committed ones.
+
+| Cell | Copies | Kept tt / ss | Grid at tt | Grid at ss | Job time tt / ss |
+|---|---|---|---|---|---|
+| re_oai21_1 | 10 | 6 / 7 | 12 x 16 | 11 x 13 | 57 / 54 s |
+| re_aoi221_1 | 42 | 12 / 12 | 13 x 19 | 11 x 13 | 352 / 349 s |
+| re_aoi211_1 | 16 | 8 / 8 | 13 x 19 | 11 x 13 | 131 / 96 s |
+| re_mux2i_1 | 12 | 12 / 12 | 12 x 17 | 13 x 15 | 196 / 231 s |
+| re_aoi21_1 | 10 | 6 / 6 | 13 x 19 | 11 x 13 | 69 / 35 s |
+| re_aoi22_1 | 24 | 12 / 10 | 13 x 17 | 11 x 13 | 190 / 124 s |
+| re_oai22_1 | 24 | 12 / 16 | 11 x 13 | 11 x 13 | 125 / 178 s |
+| re_inv_1 | 2 | 2 / 2 | 15 x 20 | 11 x 13 | 18 / 11 s |
+| re_aoi21_2 | 10 | 6 / 6 | 14 x 22 | 11 x 13 | 155 / 86 s |
+| re_oai21_2 | 10 | 6 / 7 | 12 x 18 | 11 x 13 | 125 / 107 s |
+
+The grids are slews by loads. The jobs took 2689 s together and the liberty step 1372 s, which is over the architecture's 10 min and stays in signoff/pending. In the same run signoff's liberty check passed 118 items and its arcs check 426. The arcs item furthest off in ps was re_aoi22_1's A1 to Y rise at ss, 53.13 ps and 22.21 fF, where the table gives 923.1 ps against 930.1 ps for the slowest side state in ngspice (0.75% fast). The one furthest off in share was re_aoi21_2's B1 to Y fall at tt, 1.075 ns and 0.88 fF, 2.703 ps against 2.353 ps (0.35 ps), within the 1 ps floor of the tables and the 2 ps of the check. `make liberty-check` gave 52.4661 ps against the hand deck's 52.4698 ps (−0.01%) and 1.0878 fJ against 1.0885 fJ (−0.06%). The routed block was placed and routed on the tt file, and the flow reported a slack of 3.395 ns on its 10 ns virtual clock after global routing.
