@@ -123,12 +123,13 @@ def compare(bench, hand, tolerance=TOLERANCE):
     return lines, agree
 
 
-def run_hand_deck(cells, folder):
+def run_hand_deck(cells, folder, deck=DECK, columns=COLUMNS):
+    """Runs a hand-written deck at tt on the netlist cells in folder, and returns its waves."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise CheckError("PDK_ROOT is not set")
     os.makedirs(folder, exist_ok=True)
-    shutil.copyfile(DECK, os.path.join(folder, "deck.sp"))
+    shutil.copyfile(deck, os.path.join(folder, "deck.sp"))
     shutil.copyfile(cells, os.path.join(folder, "cells.spice"))
     with open(os.path.join(folder, "models.spice"), "w", encoding="utf-8") as handle:
         handle.write(f".lib {os.path.join(pdk, MODELS)} tt\n")
@@ -140,12 +141,12 @@ def run_hand_deck(cells, folder):
     try:
         output = least_width.simulate(os.path.join(folder, "deck.sp"), folder, "ngspice")
     except least_width.BenchError as error:
-        raise CheckError(f"{DECK}: {error}") from None
+        raise CheckError(f"{deck}: {error}") from None
     # ngspice may print such lines and still exit 0, for example when a device has no model bin
     if least_width.trouble(output) or not os.path.exists(waves):
-        raise CheckError(f"ngspice on {DECK}: {least_width.trouble(output) or 'no waves.txt'} (log {folder}/ngspice.log)")
+        raise CheckError(f"ngspice on {deck}: {least_width.trouble(output) or 'no waves.txt'} (log {folder}/ngspice.log)")
     with open(waves, encoding="utf-8") as handle:
-        return read_waves(handle.read())
+        return read_waves(handle.read(), columns)
 
 
 def main(arguments):

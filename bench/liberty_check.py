@@ -5,16 +5,13 @@ waveforms, with re_oai21_1's A1 to Y cell_fall and fall_power in the tt Liberty.
 import argparse
 import os
 import re
-import shutil
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import hand_check  # noqa: E402
-import least_width  # noqa: E402
 
 DECK = os.path.join(ROOT, "bench", "hand", "oai21_a1_rise_liberty.sp")
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 CELL = "re_oai21_1"
 PIN = "A1"
 VDD = 1.8
@@ -102,36 +99,11 @@ def hand_figures(time, waves):
     return delay, VDD * drawn - VDD * leakage * (settled - EDGE_AT)
 
 
-def read_waves(text):
+def run_hand_deck(netlist, folder):
     try:
-        return hand_check.read_waves(text, COLUMNS)
+        return hand_check.run_hand_deck(netlist, folder, DECK, COLUMNS)
     except hand_check.CheckError as error:
         raise CheckError(str(error)) from None
-
-
-def run_hand_deck(netlist, folder):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise CheckError("PDK_ROOT is not set")
-    os.makedirs(folder, exist_ok=True)
-    shutil.copyfile(DECK, os.path.join(folder, "deck.sp"))
-    shutil.copyfile(netlist, os.path.join(folder, "cells.spice"))
-    with open(os.path.join(folder, "models.spice"), "w", encoding="utf-8") as handle:
-        handle.write(f".lib {os.path.join(pdk, MODELS)} tt\n")
-    with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as handle:
-        handle.write("set ngbehavior=hsa\nset num_threads=1\n")
-    waves = os.path.join(folder, "waves.txt")
-    if os.path.exists(waves):
-        os.remove(waves)
-    try:
-        output = least_width.simulate(os.path.join(folder, "deck.sp"), folder, "ngspice")
-    except least_width.BenchError as error:
-        raise CheckError(f"{DECK}: {error}") from None
-    # ngspice may print such lines and still exit 0, for example when a device has no model bin
-    if least_width.trouble(output) or not os.path.exists(waves):
-        raise CheckError(f"ngspice on {DECK}: {least_width.trouble(output) or 'no waves.txt'} (log {folder}/ngspice.log)")
-    with open(waves, encoding="utf-8") as handle:
-        return read_waves(handle.read())
 
 
 def compare(table, hand, tolerance=TOLERANCE):
