@@ -351,117 +351,144 @@ pub fn vectors(cell: &CellSpec, sites: i64, limit: usize) -> Vec<Vector> {
     out.into_iter().take(limit).map(|(_, _, _, v)| v).collect()
 }
 
+// The rows and pitches of a request, checked against each other; the least pitch of every inner slot
+fn checked_pitches(cell: &CellSpec, shape: &Vector) -> Result<Vec<i64>, String> {
+    let n = cell.gates.len();
+    if n == 0 {
+        return Err(format!("{}: no gates to place", cell.name));
+    }
+    for (strip, row) in [("nfet", cell.down), ("pfet", cell.up)] {
+        if row.slots.len() != n + 1 || row.widths.len() != n {
+            return Err(format!("{}: the {} row has {} slots and {} widths for {} gates", cell.name, strip, row.slots.len(), row.widths.len(), n));
+        }
+    }
+    let least = least_pitches(cell, shape.tight_splits);
+    if shape.pitches.len() != least.len() {
+        return Err(format!("{}: {} pitches given for {} inner slots", cell.name, shape.pitches.len(), least.len()));
+    }
+    for (k, (p, l)) in shape.pitches.iter().zip(&least).enumerate() {
+        if p < l {
+            return Err(format!("{}: slot {} is {} um apart, under its least pitch of {} um", cell.name, k + 1, um(*p), um(*l)));
+        }
+    }
+    Ok(least)
+}
+
+// Gate lines from the left end's offset, refused where they and the right end pass the site count
+fn gate_lines(cell: &CellSpec, pitches: &[i64], ends: &Ends, sites: i64) -> Result<Vec<i64>, String> {
+    let mut gates = vec![ends.left_offset];
+    for p in pitches {
+        gates.push(gates[gates.len() - 1] + p);
+    }
+    let need = gates[gates.len() - 1] + ends.right_offset;
+    if need > sites * SITE {
+        return Err(format!(
+            "{}: the gates need {} um with their end contacts, more than {} sites ({} um)",
+            cell.name,
+            um(need),
+            sites,
+            um(sites * SITE)
+        ));
+    }
+    Ok(gates)
+}
+
+// Contact columns beside the end gates, in the middle of each inner slot and two at a broken slot, the
+// gate columns, and li1-only columns at the cell edges where there is room
+fn contact_columns(gates: &[i64], splits: &BTreeSet<usize>, width: i64) -> Vec<(Column, i64)> {
+    let n = gates.len();
+    let mut columns: Vec<(Column, i64)> = Vec::new();
+    let first = gates[0] - GATE_TO_CONTACT;
+    let last = gates[n - 1] + GATE_TO_CONTACT;
+    columns.push((Column::Contact(0), first));
+    for d in 0..n {
+        columns.push((Column::Gate(d + 1), gates[d]));
+    }
+    for slot in 1..n {
+        let (a, b) = (gates[slot - 1], gates[slot]);
+        if splits.contains(&slot) {
+            columns.push((Column::Contact(slot), a + GATE_TO_CONTACT));
+            columns.push((Column::Split(slot), b - GATE_TO_CONTACT));
+        } else {
+            columns.push((Column::Contact(slot), a + (b - a) / 2 / 5 * 5));
+        }
+    }
+    columns.push((Column::Contact(n), last));
+    let edge_column = LI_TO_EDGE + LI_WIDTH / 2;
+    if first - edge_column >= 60 {
+        columns.push((Column::Left, edge_column));
+    }
+    if width - edge_column - last >= 60 {
+        columns.push((Column::Right, width - edge_column));
+    }
+    columns
+}
+
+// Each device's width, reaching poly.7 past its gate where its neighbour is narrower
+fn diffusion(cell: &CellSpec, gates: &[i64], columns: &[(Column, i64)], ends: &Ends) -> BTreeMap<Strip, Vec<Rect>> {
+    let n = gates.len();
+    let x_of = |c: Column| columns.iter().find(|(k, _)| *k == c).map(|(_, x)| *x).unwrap();
+    let (first, last) = (x_of(Column::Contact(0)), x_of(Column::Contact(n)));
+    let mut diff: BTreeMap<Strip, Vec<Rect>> = BTreeMap::new();
+    for (strip, row) in [(Strip::N, cell.down), (Strip::P, cell.up)] {
+        let mut rects = Vec::new();
+        for d in 0..n {
+            let w = row.widths[d];
+            let left = if d == 0 {
+                first - CONTACT / 2 - ends.left
+            } else if row.slots[d].is_broken() {
+                x_of(Column::Split(d)) - CONTACT / 2 - ends.splits[&d]
+            } else if row.widths[d - 1] < w {
+                gates[d - 1] + GATE_LENGTH / 2 + POLY_TO_DIFF
+            } else {
+                gates[d - 1]
+            };
+            let right = if d == n - 1 {
+                last + CONTACT / 2 + ends.right
+            } else if row.slots[d + 1].is_broken() {
+                x_of(Column::Contact(d + 1)) + CONTACT / 2 + ends.splits[&(d + 1)]
+            } else if row.widths[d + 1] < w {
+                gates[d + 1] - GATE_LENGTH / 2 - POLY_TO_DIFF
+            } else {
+                gates[d + 1]
+            };
+            rects.push(strip_rect(strip, left, right, w));
+        }
+        diff.insert(strip, rects);
+    }
+    diff
+}
+
+// The contact rows of each contact column in each strip, from the diffusion drawn
+fn contact_rows(columns: &[(Column, i64)], diff: &BTreeMap<Strip, Vec<Rect>>) -> BTreeMap<(Column, Strip), Vec<usize>> {
+    let mut rows = BTreeMap::new();
+    for (c, x) in columns {
+        if matches!(c, Column::Contact(_) | Column::Split(_)) {
+            for strip in [Strip::N, Strip::P] {
+                rows.insert((*c, strip), rows_at(strip, *x, &diff[&strip]));
+            }
+        }
+    }
+    rows
+}
+
 impl Placement {
     // The placement of a cell at the given pitches and site count; refuses a pitch under its slot's least
     pub fn new(cell: &CellSpec, shape: &Vector, sites: i64) -> Result<Placement, String> {
-        let pitches = &shape.pitches[..];
-        let n = cell.gates.len();
-        if n == 0 {
-            return Err(format!("{}: no gates to place", cell.name));
-        }
-        for (strip, row) in [("nfet", cell.down), ("pfet", cell.up)] {
-            if row.slots.len() != n + 1 || row.widths.len() != n {
-                return Err(format!("{}: the {} row has {} slots and {} widths for {} gates", cell.name, strip, row.slots.len(), row.widths.len(), n));
-            }
-        }
-        let least = least_pitches(cell, shape.tight_splits);
-        if pitches.len() != least.len() {
-            return Err(format!("{}: {} pitches given for {} inner slots", cell.name, pitches.len(), least.len()));
-        }
-        for (k, (p, l)) in pitches.iter().zip(&least).enumerate() {
-            if p < l {
-                return Err(format!("{}: slot {} is {} um apart, under its least pitch of {} um", cell.name, k + 1, um(*p), um(*l)));
-            }
-        }
+        let least = checked_pitches(cell, shape)?;
         let ends = ends(cell, shape.left, shape.right, shape.tight_splits);
         let width = sites * SITE;
-        let mut gates = vec![ends.left_offset];
-        for p in pitches {
-            gates.push(gates[gates.len() - 1] + p);
-        }
-        let need = gates[n - 1] + ends.right_offset;
-        if need > width {
-            return Err(format!(
-                "{}: the gates need {} um with their end contacts, more than {} sites ({} um)",
-                cell.name,
-                um(need),
-                sites,
-                um(width)
-            ));
-        }
+        let gates = gate_lines(cell, &shape.pitches, &ends, sites)?;
+        let need = gates[gates.len() - 1] + ends.right_offset;
         let splits: BTreeSet<usize> = ends.splits.keys().copied().collect();
-
-        // contact columns: beside the end gates, in the middle of each inner slot, and two at a broken slot
-        let mut columns: Vec<(Column, i64)> = Vec::new();
-        let first = gates[0] - GATE_TO_CONTACT;
-        let last = gates[n - 1] + GATE_TO_CONTACT;
-        columns.push((Column::Contact(0), first));
-        for d in 0..n {
-            columns.push((Column::Gate(d + 1), gates[d]));
-        }
-        for slot in 1..n {
-            let (a, b) = (gates[slot - 1], gates[slot]);
-            if splits.contains(&slot) {
-                columns.push((Column::Contact(slot), a + GATE_TO_CONTACT));
-                columns.push((Column::Split(slot), b - GATE_TO_CONTACT));
-            } else {
-                columns.push((Column::Contact(slot), a + (b - a) / 2 / 5 * 5));
-            }
-        }
-        columns.push((Column::Contact(n), last));
-        let edge_column = LI_TO_EDGE + LI_WIDTH / 2;
-        if first - edge_column >= 60 {
-            columns.push((Column::Left, edge_column));
-        }
-        if width - edge_column - last >= 60 {
-            columns.push((Column::Right, width - edge_column));
-        }
-
-        // diffusion: each device's width, reaching poly.7 past its gate where its neighbour is narrower
-        let x_of = |c: Column| columns.iter().find(|(k, _)| *k == c).map(|(_, x)| *x).unwrap();
-        let mut diff: BTreeMap<Strip, Vec<Rect>> = BTreeMap::new();
-        for (strip, row) in [(Strip::N, cell.down), (Strip::P, cell.up)] {
-            let mut rects = Vec::new();
-            for d in 0..n {
-                let w = row.widths[d];
-                let left = if d == 0 {
-                    first - CONTACT / 2 - ends.left
-                } else if row.slots[d].is_broken() {
-                    x_of(Column::Split(d)) - CONTACT / 2 - ends.splits[&d]
-                } else if row.widths[d - 1] < w {
-                    gates[d - 1] + GATE_LENGTH / 2 + POLY_TO_DIFF
-                } else {
-                    gates[d - 1]
-                };
-                let right = if d == n - 1 {
-                    last + CONTACT / 2 + ends.right
-                } else if row.slots[d + 1].is_broken() {
-                    x_of(Column::Contact(d + 1)) + CONTACT / 2 + ends.splits[&(d + 1)]
-                } else if row.widths[d + 1] < w {
-                    gates[d + 1] - GATE_LENGTH / 2 - POLY_TO_DIFF
-                } else {
-                    gates[d + 1]
-                };
-                rects.push(strip_rect(strip, left, right, w));
-            }
-            diff.insert(strip, rects);
-        }
-
-        // contact rows of each contact column, in each strip
-        let mut rows = BTreeMap::new();
-        for (c, x) in &columns {
-            if matches!(c, Column::Contact(_) | Column::Split(_)) {
-                for strip in [Strip::N, Strip::P] {
-                    rows.insert((*c, strip), rows_at(strip, *x, &diff[&strip]));
-                }
-            }
-        }
-
+        let columns = contact_columns(&gates, &splits, width);
+        let diff = diffusion(cell, &gates, &columns, &ends);
+        let rows = contact_rows(&columns, &diff);
         let mut placement = Placement {
             name: cell.name.to_string(),
             width,
             gates,
-            pitches: pitches.to_vec(),
+            pitches: shape.pitches.clone(),
             least,
             columns,
             ndiff: diff[&Strip::N].clone(),
@@ -472,26 +499,30 @@ impl Placement {
             splits,
             span: need,
         };
-        placement.pads = (0..n).map(|d| placement.pad_options(d)).collect();
+        placement.pads = (0..placement.gates.len()).map(|d| placement.pad_options(d)).collect();
+        placement.add_cross_columns();
+        placement.columns.sort_by_key(|(c, x)| (*x, *c));
+        Ok(placement)
+    }
 
-        // li1 that crosses the channel beside a raised end pad
+    // li1 that crosses the channel beside a raised end pad
+    fn add_cross_columns(&mut self) {
+        let n = self.gates.len();
         let mut cross = Vec::new();
         if n >= 2 {
-            if placement.pads[0].iter().any(|p| p.raised) {
-                cross.push((Column::Cross(1), placement.gates[1] - CROSS_OFFSET));
+            if self.pads[0].iter().any(|p| p.raised) {
+                cross.push((Column::Cross(1), self.gates[1] - CROSS_OFFSET));
             }
-            if placement.pads[n - 1].iter().any(|p| p.raised) {
-                cross.push((Column::Cross(n - 1), placement.gates[n - 2] + CROSS_OFFSET));
+            if self.pads[n - 1].iter().any(|p| p.raised) {
+                cross.push((Column::Cross(n - 1), self.gates[n - 2] + CROSS_OFFSET));
             }
         }
         for (c, x) in cross {
             // two gates with raised pads at both ends share their one inner slot, and keep one crossing column
-            if placement.columns.iter().all(|(k, y)| *k != c && (x - y).abs() >= 30) {
-                placement.columns.push((c, x));
+            if self.columns.iter().all(|(k, y)| *k != c && (x - y).abs() >= 30) {
+                self.columns.push((c, x));
             }
         }
-        placement.columns.sort_by_key(|(c, x)| (*x, *c));
-        Ok(placement)
     }
 
     #[cfg(test)]
