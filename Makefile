@@ -9,7 +9,7 @@ export RESTICK_PYTHON := $(VENV)/bin/python
 
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all library cells views verilog liberty liberty-check peer-benches peer-check peer-report widths least-width breaks test test-checker bench-engine bench-layout check-views licons size check-sizing check-sizing-all signoff clean
+.PHONY: all library cells views verilog liberty liberty-check peer-benches peer-check peer-report widths least-width breaks test test-checker bench-engine bench-layout check-views licons peer-orders size check-sizing check-sizing-all signoff clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -184,6 +184,13 @@ KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 licons: cells
 	$(KLAYOUT_PYTHON) bench/licons.py report --build build --kit $(KIT_GDS) --out build/reports/licons.md $(CELLS)
 
+# each kit peer's gate order in our net names, as the kit lays it out, with its stack signature;
+# the output is committed as cells/peer_orders.toml
+KIT_NETLIST := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+peer-orders:
+	$(KLAYOUT_PYTHON) bench/peer_orders.py --cells cells/cells.toml --gds $(KIT_GDS) --netlist $(KIT_NETLIST) \
+		--out build/peer_orders.toml
+
 test: $(PYTHON_READY)
 	cargo test --locked
 	python3 tests/bench/case_c1_rise_test.py
@@ -197,6 +204,7 @@ test: $(PYTHON_READY)
 	python3 tests/bench/liberty_test.py
 	python3 tests/bench/liberty_check_test.py
 	$(KLAYOUT_PYTHON) tests/bench/licons_test.py
+	$(KLAYOUT_PYTHON) tests/bench/peer_orders_test.py
 
 # the Euler checker's tests alone, which the planted checker fault must make fail
 test-checker:
