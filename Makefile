@@ -201,6 +201,7 @@ test: $(PYTHON_READY)
 	python3 tests/bench/peer_report_test.py
 	python3 tests/bench/layout_time_test.py
 	python3 tests/bench/size_test.py
+	python3 tests/bench/nets_test.py
 	python3 tests/bench/liberty_test.py
 	python3 tests/bench/liberty_check_test.py
 	$(KLAYOUT_PYTHON) tests/bench/licons_test.py

@@ -17,6 +17,7 @@ from dataclasses import dataclass, field
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import least_width  # noqa: E402
 import liberty_sim  # noqa: E402
+import nets  # noqa: E402
 import peer  # noqa: E402
 
 GRID = 5
@@ -777,7 +778,8 @@ def size(options):
     template = read_text(cdl_path, "schematic")
     written = read_devices(template, cdl_path)
     ports = borrowed(least_width.read_ports, cdl_path, cell)
-    inputs = [p for p in ports if p not in SUPPLIES and p != spec.get("output", "Y")]
+    output = spec.get("output", "Y")
+    inputs = [p for p in ports if p not in SUPPLIES and p != output]
     kit_path = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     kit = kit_devices(read_text(kit_path, "kit netlist"), peer_cell, kit_path)
     corners, points = read_limits(options.limits, cell)
@@ -867,7 +869,7 @@ def size(options):
     table = sized_table(cell, end, form, arc, report_path)
     minutes = (time.monotonic() - started) / 60
     report = write_report(options, cell, peer_cell, forms, screened, chosen, designs, form, end, groups, arc, evaluations,
-                          evaluator.count, minutes, start_widths, written)
+                          evaluator.count, minutes, start_widths, written, inputs, output)
     os.makedirs(options.reports, exist_ok=True)
     with open(report_path, "w", encoding="utf-8") as handle:
         handle.write(report)
@@ -886,7 +888,7 @@ def size(options):
 
 
 def write_report(options, cell, peer_cell, forms, screened, chosen, designs, form, end, groups, arc, evaluations, count,
-                 minutes, start_widths, written):
+                 minutes, start_widths, written, inputs, output):
     commit = options.commit
     variable_of = {name: "/".join(g) for g in groups for name in g}
     lines = [f"# Sizing of {cell}", "",
@@ -934,6 +936,15 @@ def write_report(options, cell, peer_cell, forms, screened, chosen, designs, for
         lines.append(f"| {d.name} | {d.gate} | {width_text(start_widths[d.name])} | {width_text(end.widths[d.name])} | {variable_of[d.name]} |")
     lines += ["", "Figures at the end design, each corner and bench point, beside the peer's:", ""]
     lines += figures_table(end)
+    lines += ["", "## Nodes of the chosen design beside the peer's", "",
+              f"Wiring capacitance and diffusion of {output} and each inner net, from the chosen design's extraction and the peer's. "
+              "Inner nets are paired where exactly one net on each side has the same devices on it, by polarity and "
+              "input gate, and a net without such a partner has a dash on the other side.", ""]
+    try:
+        lines += nets.net_table(os.path.join(end.folder, "extracted", f"{cell}.spice"),
+                                os.path.join(options.run, "peer", f"{peer_cell}.spice"), inputs, output)
+    except nets.NetError as error:
+        raise SizeError(str(error)) from None
     lines += ["", "## Every evaluated point", "",
               "| Point | Form | Step | Changed widths (um) | Sites | Worst ratio | Energy (fJ) | Verdict | Reason |",
               "|---|---|---|---|---|---|---|---|---|"]

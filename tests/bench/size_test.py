@@ -264,7 +264,17 @@ def test_sized_table_is_replaced_and_kept_apart():
     assert "[a.form]" in size.sized_text(out, "a") and out.index("[a.form]") < out.index("[b]"), out
 
 
-def test_report_names_the_arc_and_every_point():
+EXTRACTED = """* {cell}
+.subckt {cell} A1 A2 B1 VGND VNB VPB VPWR Y
+X0 Y B1 na VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.2 ps=2 w=0.65 l=0.15
+X1 na A1 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.1 ps=1 w=0.65 l=0.15
+Cw0 Y na {farads}
+.ends {cell}
+"""
+
+
+def report(folder, peer_netlist=True):
+    """The report of a stand-in run in folder, with the chosen design's extraction and, unless told, the peer's."""
     devices = size.read_devices(OAI21, "oai21")
     widths = {d.name: d.width for d in devices}
     best = size.Form(0, devices, (0, 2, 0), ["B1", "A2", "A1"], "B1 & (A1 | A2)", "B1 | A1 & A2", True, True, OAI21, ["engine's best"])
@@ -272,17 +282,39 @@ def test_report_names_the_arc_and_every_point():
     slow, fast = point(1.08, 2e-15, widths=widths), point(0.99, 1.8e-15, sites=5, widths=dict(widths, MN2=600))
     unrouted = size.Result(dict(widths, MN2=360), False, why="not routed within 5 sites: gates A1 A2 B1")
     for r, name in ((slow, "p001"), (fast, "p002"), (unrouted, "p003")):
-        r.folder = name
+        r.folder = os.path.join(folder, name)
+    netlists = [(os.path.join(fast.folder, "extracted"), "re_oai21_1", "3e-17")]
+    if peer_netlist:
+        netlists.append((os.path.join(folder, "peer"), "kit_cell", "5e-17"))
+    for place, cell, farads in netlists:
+        os.makedirs(place)
+        with open(os.path.join(place, f"{cell}.spice"), "w", encoding="utf-8") as handle:
+            handle.write(EXTRACTED.format(cell=cell, farads=farads))
     evaluations = [(best, "start", slow, "screened", "4 sites"), (other, "start", fast, "screened", "5 sites"),
                    (other, "pass 1 MN2", unrouted, "rejected", unrouted.why)]
-    options = types.SimpleNamespace(commit="abc1234")
-    text = size.write_report(options, "re_oai21_1", "kit_cell", [best, other], [(best, slow), (other, fast)], [((other, fast), 0.99)],
+    options = types.SimpleNamespace(commit="abc1234", run=folder)
+    return size.write_report(options, "re_oai21_1", "kit_cell", [best, other], [(best, slow), (other, fast)], [((other, fast), 0.99)],
                              [(other, fast, [["MN2"]], True)], other, fast, [[d.name] for d in devices], "b1_rise_yfall",
-                             evaluations, 3, 0.5, widths, devices)
+                             evaluations, 3, 0.5, widths, devices, ["A1", "A2", "B1"], "Y")
+
+
+def test_report_names_the_arc_and_every_point():
+    with tempfile.TemporaryDirectory() as folder:
+        text = report(folder)
     assert size.REPORT_LINE.format("b1_rise_yfall") in text.splitlines(), text
     assert "| p003 | 2 | pass 1 MN2 | MN2 0.36 |" in text and "not routed within 5 sites" in text, text
     assert "engine's best form at the peer's widths | 4 | 1.0800" in text and "chosen design | 5 | 0.9900" in text, text
     assert "meets the delay row" in text, text
+
+    # the chosen design's 30 aF on Y beside the peer's 50 aF, and X0's drain beside it
+    assert "| Y | Y | 0.03000 | 0.05000 | 0.1000 | 0.1000 | 1.000 | 1.000 | 0 | 0 | 0 | 0 |" in text, text
+    assert "| na | na | 0.03000 | 0.05000 | 0.4000 | 0.4000 |" in text, text
+    assert text.index("## Nodes of the chosen design") < text.index("## Every evaluated point"), text
+
+
+def test_report_without_the_peer_extraction_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        expect_error(size.SizeError, lambda: report(folder, peer_netlist=False), os.path.join(folder, "peer", "kit_cell.spice"))
 
 
 # ngspice output

@@ -67,8 +67,10 @@ The loop writes three files, which are then committed:
 | cells/NAME.cdl | the chosen form with the loop's widths, the comment lines kept |
 | cells/cells.toml, table NAME.sized | the gate order, both strips as drawn and the site count of the chosen point |
 | cells/cells.toml, table NAME.form | only for a form that is not the engine's best: its read-back pull-down and pull-up, the arc that needs it and the report |
-| reports/sizing/NAME.md | the forms screened, the start and end designs, the figures at each corner and point beside the peer's, and every evaluated point with its verdict and reason |
+| reports/sizing/NAME.md | the forms screened, the start and end designs, the figures at each corner and point beside the peer's, the wiring capacitance and diffusion of each node beside the peer's, and every evaluated point with its verdict and reason |
 
 `restick build` then solves exactly the stored problem, one order at one site count, so the library draws the layout that the loop scored. A form that is not the engine's best is laid out only when the form table names it and the report holds the line `Arc that needs this form: ARC`. doc/engine.md gives both tables.
+
+The node table in the report is written by bench/nets.py from the two extracted netlists. We pair an inner net with the peer's when both carry the same diffusion terminals, counted by polarity and gate (an input keeps its name, any other gate is internal), and no other net on either side carries that set. In re_mux2i_1, for example, na sits between the A1 and S nfets, and so does the peer's a_193_47. A net without a partner is listed with a dash, and Y is always the first row. The same table can be printed by hand with `python3 bench/nets.py OURS.spice PEER.spice --inputs A0,A1,S`.
 
 `make check-sizing CELL=NAME CORNER=tt` runs one evaluation of the committed design through the loop's code and compares every arc's delay and energy, the cell's and the peer's, with the figures that bench/peer.py prints for `signoff sim` of the peer bench on the built layout. They must agree within 2%. CI runs it at tt for every sized cell.
