@@ -41,6 +41,32 @@ pub struct FormChoice {
     pub report: PathBuf,
 }
 
+// A kit peer's gates left to right and its stack signature, read from the kit's layout by bench/peer_orders.py
+#[derive(Deserialize, Debug, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct PeerOrder {
+    pub peer: String,
+    // absent where the kit's two rows give different gate sequences
+    #[serde(default)]
+    pub gates: Option<Vec<String>>,
+    #[serde(default)]
+    pub nfet_gates: Option<Vec<String>>,
+    #[serde(default)]
+    pub pfet_gates: Option<Vec<String>>,
+    pub stacks: Vec<String>,
+}
+
+// The entry of the peer orders file for a kit cell, None where the file has none
+pub fn peer_order(path: &Path, peer: &str) -> Result<Option<PeerOrder>, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {}", path.display(), e))?;
+    let table: BTreeMap<String, PeerOrder> = toml::from_str(&text).map_err(|e| format!("{}: {}", path.display(), e))?;
+    let found: Vec<&PeerOrder> = table.values().filter(|p| p.peer == peer).collect();
+    if found.len() > 1 {
+        return Err(format!("{}: {} entries name the peer {}", path.display(), found.len(), peer));
+    }
+    Ok(found.first().map(|p| (*p).clone()))
+}
+
 #[derive(Debug, Clone)]
 pub struct CellSpec {
     pub name: String,
@@ -137,6 +163,23 @@ pub fn cell_spec(path: &Path, name: &str) -> Result<CellSpec, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_peer_order_is_found_by_its_kit_cell() {
+        let folder = crate::test_folder("config/peer_orders");
+        let path = folder.join("peer_orders.toml");
+        let entry = |cell: &str, peer: &str| format!("[{}]\npeer = \"{}\"\ngates = [\"A\", \"B\"]\nstacks = [\"n A 0\", \"n B 0\"]\n\n", cell, peer);
+        std::fs::write(&path, entry("re_one", "kit_one") + &entry("re_two", "kit_two")).unwrap();
+        let found = peer_order(&path, "kit_two").unwrap().unwrap();
+        assert_eq!((found.peer.as_str(), found.gates.unwrap().len()), ("kit_two", 2));
+        assert_eq!(peer_order(&path, "nokit").unwrap(), None);
+
+        std::fs::write(&path, entry("re_one", "kit_one") + &entry("re_two", "kit_one")).unwrap();
+        assert!(peer_order(&path, "kit_one").unwrap_err().contains("2 entries"));
+        std::fs::write(&path, "[re_one]\npeer = \"kit_one\"\ngates = 3\n").unwrap();
+        assert!(peer_order(&path, "kit_one").is_err());
+        assert!(peer_order(&folder.join("absent.toml"), "kit_one").unwrap_err().contains("absent.toml"));
+    }
 
     fn read(test: &str, text: &str) -> Result<BTreeMap<String, CellSpec>, String> {
         let path = crate::test_folder(&format!("config/{}", test)).join("cells.toml");

@@ -147,6 +147,45 @@ pub struct Choice {
 }
 
 // Slots where either strip breaks, each of which widens the cell
+// Each device in the output's stage as its polarity, its gate (an input by name, any other signal as
+// "internal") and its distance in devices from the output, sorted: two forms with the same list stack
+// their inputs alike. The walk never passes a rail, so another stage's devices are left out.
+pub fn stack_signature(cell: &Subckt, inputs: &[String], output: &str) -> Vec<String> {
+    let mut out = Vec::new();
+    for polarity in [Polarity::N, Polarity::P] {
+        let devices = cell.devices_of(polarity);
+        let mut reached: BTreeMap<&str, usize> = BTreeMap::from([(output, 0)]);
+        let mut frontier = vec![output];
+        while !frontier.is_empty() {
+            let mut next = Vec::new();
+            for net in frontier {
+                for d in &devices {
+                    for (here, there) in [(&d.drain, &d.source), (&d.source, &d.drain)] {
+                        if here == net && !reached.contains_key(there.as_str()) && there != "VGND" && there != "VPWR" {
+                            reached.insert(there, reached[net] + 1);
+                            next.push(there.as_str());
+                        }
+                    }
+                }
+            }
+            frontier = next;
+        }
+        let tag = match polarity {
+            Polarity::N => "n",
+            Polarity::P => "p",
+        };
+        for d in &devices {
+            let depth = [&d.drain, &d.source].iter().filter_map(|n| reached.get(n.as_str())).min();
+            if let Some(depth) = depth {
+                let gate = if inputs.contains(&d.gate) { d.gate.as_str() } else { "internal" };
+                out.push((tag, gate.to_string(), *depth));
+            }
+        }
+    }
+    out.sort();
+    out.into_iter().map(|(tag, gate, depth)| format!("{} {} {}", tag, gate, depth)).collect()
+}
+
 pub fn split_slots(order: &Order) -> usize {
     order.down.breaks.iter().zip(&order.up.breaks).filter(|(n, p)| **n || **p).count()
 }

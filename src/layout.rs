@@ -1,5 +1,5 @@
 use crate::checker;
-use crate::config::{CellSpec, Sizing};
+use crate::config::{CellSpec, PeerOrder, Sizing};
 use crate::forms;
 use crate::geometry::{self, CellLayout};
 use crate::place::{self, Placement, RowSpec, Slot};
@@ -51,11 +51,13 @@ pub struct Search {
     pub any_form: bool,
     pub order_rlimit: u64,
     pub route_rlimit: u64,
+    // the kit peer's gates left to right, laid out as one more order where the form is the peer's stack order
+    pub peer: Option<PeerOrder>,
 }
 
 impl Default for Search {
     fn default() -> Search {
-        Search { ceiling: None, any_form: false, order_rlimit: ORDER_RLIMIT, route_rlimit: ROUTE_RLIMIT }
+        Search { ceiling: None, any_form: false, order_rlimit: ORDER_RLIMIT, route_rlimit: ROUTE_RLIMIT, peer: None }
     }
 }
 
@@ -290,7 +292,7 @@ fn least_sites(place_spec: &place::CellSpec, found: &Order, attempt: usize, prog
         place_spec.gates.join(" "),
         found.breaks,
         found.output_regions,
-        place::least_pitches(place_spec, true).iter().map(|p| format!("{:.3}", *p as f64 / 1000.0)).collect::<Vec<_>>().join(" "),
+        place::least_pitches(place_spec, true, &BTreeSet::new()).iter().map(|p| format!("{:.3}", *p as f64 / 1000.0)).collect::<Vec<_>>().join(" "),
         least_sites
     ));
     least_sites
@@ -401,7 +403,11 @@ fn route_sites(
 }
 
 // At the site count that routed, tighter shapes are tried too, fewest widened slots first: a widened
-// slot adds diffusion, and with it capacitance, to the nets on either side. A tighter shape is kept even where
+// slot adds diffusion, and with it capacitance, to the nets on either side. A slot with only the supplies
+// in both strips is widened at no cost to speed, so the fewest slots widened on signal nets come first, and
+// among those the most widened on supplies. A shape that widens a supply slot has room to spare, and there the
+// widest end and split contacts come first, because they hold the most rows (re_mux2i_1's pa and pb pass each
+// other in the pfet rows of its split slots). A tighter shape is kept even where
 // its contacts hold fewer licons: re_aoi211_1's tighter shape gives up four more, and is still the faster
 // against a211oi_1 with capacitance alone and with our contacts' resistance extracted too.
 fn tighten(
@@ -421,7 +427,12 @@ fn tighten(
             tighter.push(placement);
         }
     }
-    tighter.sort_by_key(|p| (p.widened(), p.span));
+    tighter.sort_by_key(|p| {
+        let signals = p.widened_on_signals(place_spec);
+        let supplies = (p.widened() - signals) as i64;
+        let room = if supplies > 0 { p.contact_room() } else { 0 };
+        (signals, -supplies, -room, p.span)
+    });
     let mut solved = 0;
     for (v, placement) in tighter.iter().enumerate() {
         if solved == TIGHTEN_TRIES {
@@ -469,8 +480,53 @@ fn draw(name: &str, attempt: usize, rows: &Rows, routing: &Routing, progress: &m
     Ok(layout)
 }
 
-// The engine's orders in rank order, each over its site counts up to the ceiling, the best layout kept
-fn search_orders(strips: &Strips, search: &Search, work: &Path, routes: &mut Routes, progress: &mut dyn FnMut(&str)) -> Result<Laid, BuildError> {
+// One order over its site counts, narrower than the best layout so far; None where nothing routed
+fn lay_out_order(
+    strips: &Strips,
+    found: &Order,
+    attempt: usize,
+    search: &Search,
+    best_width: Option<i64>,
+    work: &Path,
+    routes: &mut Routes,
+    progress: &mut dyn FnMut(&str),
+) -> Result<Result<(Routing, CellLayout), Unrouted>, String> {
+    let file = work.join(format!("order{}.smt2", attempt));
+    let rows = strips.rows(found);
+    let place_spec = rows.spec(&strips.name);
+    let least = least_sites(&place_spec, found, attempt, progress);
+    let sites = site_counts(least, search.ceiling, best_width);
+    let first = route_sites(&place_spec, &rows.request, work, attempt, sites.clone(), routes)?;
+    let routing = match first.routing {
+        Some(r) => tighten(&place_spec, &rows.request, work, attempt, r, routes)?,
+        None => return Ok(Err(first.failure(&file, &rows.gates, found.breaks, sites, least))),
+    };
+    let layout = draw(&strips.name, attempt, &rows, &routing, progress)?;
+    Ok(Ok((routing, layout)))
+}
+
+// The order of the peer's gates, where the form is the peer's stack order: the flips and breaks are the
+// engine's best for those gates
+fn peer_gates(cell: &Subckt, spec: &CellSpec, search: &Search, progress: &mut dyn FnMut(&str)) -> Option<Vec<String>> {
+    let peer = search.peer.as_ref()?;
+    let Some(gates) = &peer.gates else {
+        progress(&format!("{}: the rows of {} give different gate orders, so neither is laid out", cell.name, peer.peer));
+        return None;
+    };
+    let mut ours = forms::stack_signature(cell, &spec.inputs(), &spec.output);
+    let mut theirs = peer.stacks.clone();
+    ours.sort();
+    theirs.sort();
+    if ours != theirs {
+        progress(&format!("{}: the form is not {}'s stack order, so the peer's gate order is not laid out", cell.name, peer.peer));
+        return None;
+    }
+    Some(gates.clone())
+}
+
+// The engine's orders in rank order, each over its site counts up to the ceiling, the best layout kept;
+// then the peer's gate order, where the form is the peer's stack order, kept if it routes narrower
+fn search_orders(strips: &Strips, fifth: Option<Vec<String>>, search: &Search, work: &Path, routes: &mut Routes, progress: &mut dyn FnMut(&str)) -> Result<Laid, BuildError> {
     let problem = strips.problem();
     let mut orders = Orders::new(&problem);
     let mut best: Option<(Order, Routing, CellLayout)> = None;
@@ -480,22 +536,14 @@ fn search_orders(strips: &Strips, search: &Search, work: &Path, routes: &mut Rou
         let Some(found) = orders.next(attempt, &file, best.as_ref().map(|(o, _, _)| o), &mut routes.runner, search.order_rlimit)? else {
             break;
         };
-
-        let rows = strips.rows(&found);
-        let place_spec = rows.spec(&strips.name);
-        let least = least_sites(&place_spec, &found, attempt, progress);
-        let sites = site_counts(least, search.ceiling, best.as_ref().map(|(_, _, l)| l.width));
-
-        let first = route_sites(&place_spec, &rows.request, work, attempt, sites.clone(), routes)?;
-        let routing = match first.routing {
-            Some(r) => tighten(&place_spec, &rows.request, work, attempt, r, routes)?,
-            None => {
-                failures.push(first.failure(&file, &rows.gates, found.breaks, sites, least));
+        let best_width = best.as_ref().map(|(_, _, l)| l.width);
+        let (routing, layout) = match lay_out_order(strips, &found, attempt, search, best_width, work, routes, progress)? {
+            Ok(laid) => laid,
+            Err(failure) => {
+                failures.push(failure);
                 continue;
             }
         };
-
-        let layout = draw(&strips.name, attempt, &rows, &routing, progress)?;
         let better = match &best {
             None => true,
             Some((o, r, l)) => {
@@ -505,6 +553,29 @@ fn search_orders(strips: &Strips, search: &Search, work: &Path, routes: &mut Rou
         };
         if better {
             best = Some((found, routing, layout));
+        }
+    }
+
+    if let Some(gates) = fifth {
+        let attempt = ORDER_LIMIT;
+        let file = work.join(format!("order{}.smt2", attempt));
+        let text = order::write_gates(&problem, &gates)?;
+        std::fs::write(&file, text).map_err(|e| format!("{}: {}", file.display(), e))?;
+        let model = routes.runner.solve(&file, search.order_rlimit).map_err(|e| e.message)?;
+        let found = order::read(&problem, &model)?;
+        checker::check(problem.down, problem.up, &found, problem.output).map_err(|e| format!("{}: checker refuses the solver's order: {}", file.display(), e))?;
+        if orders.tried.contains(&found) {
+            progress(&format!("{}: the peer's gate order {} is one of the orders already laid out", strips.name, gates.join(" ")));
+        } else {
+            orders.tried.push(found.clone());
+            let best_width = best.as_ref().map(|(_, _, l)| l.width);
+            match lay_out_order(strips, &found, attempt, search, best_width, work, routes, progress)? {
+                Ok((routing, layout)) => {
+                    progress(&format!("{}: the peer's gate order {} routes in {} sites", strips.name, gates.join(" "), layout.width / SITE));
+                    best = Some((found, routing, layout));
+                }
+                Err(failure) => failures.push(failure),
+            }
         }
     }
     let tried = orders.tried.len();
@@ -589,7 +660,10 @@ pub fn build(cell: &Subckt, spec: &CellSpec, search: &Search, work: &Path, progr
 
     let laid = match &spec.sized {
         Some(sized) => lay_out_sized(&strips, sized, search, work, &mut routes, progress),
-        None => search_orders(&strips, search, work, &mut routes, progress),
+        None => {
+            let fifth = peer_gates(cell, spec, search, progress);
+            search_orders(&strips, fifth, search, work, &mut routes, progress)
+        }
     };
     if matches!(laid, Ok(_) | Err(BuildError::Unroutable { .. })) {
         progress(&format!(
@@ -646,6 +720,36 @@ MN3 Y C1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
         }
         runner.finish().unwrap();
         assert!(differ.is_empty(), "the sized problem gives another order for {}", differ.join(", "));
+    }
+
+    fn peer(cell: &str) -> (Subckt, CellSpec, Search) {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let folder = if cell.starts_with("case_") { "tests/cases" } else { "cells" };
+        let spec = config::cell_spec(&root.join(folder).join("cells.toml"), cell).unwrap();
+        let subckt = netlist::read_cell(&root.join(folder).join(format!("{}.cdl", cell)), cell).unwrap();
+        let order = config::peer_order(&root.join("cells/peer_orders.toml"), spec.peer.as_ref().unwrap()).unwrap();
+        (subckt, spec, Search { peer: order, ..Search::default() })
+    }
+
+    // re_mux2i_1 is drawn in mux2i_1's stack order, so the kit's gates are laid out as well; the structural
+    // dual of the pull-down stacks S_N next to Y, so they are not
+    #[test]
+    fn the_peer_gate_order_goes_with_the_peer_stack_order() {
+        let mut said = Vec::new();
+        let (cell, spec, search) = peer("re_mux2i_1");
+        let gates = peer_gates(&cell, &spec, &search, &mut |line| said.push(line.to_string()));
+        assert_eq!(gates, Some(["A0", "A1", "S_N", "S", "S"].iter().map(|g| g.to_string()).collect()));
+        let (cell, spec, search) = peer("case_mux2i_dual");
+        assert_eq!(peer_gates(&cell, &spec, &search, &mut |line| said.push(line.to_string())), None);
+        assert!(said.iter().any(|l| l.contains("not sky130_fd_sc_hd__mux2i_1's stack order")), "{:?}", said);
+
+        // a kit cell whose two rows differ gives no order
+        let (cell, spec, mut search) = peer("re_mux2i_1");
+        if let Some(order) = search.peer.as_mut() {
+            order.gates = None;
+        }
+        assert_eq!(peer_gates(&cell, &spec, &search, &mut |line| said.push(line.to_string())), None);
+        assert!(said.iter().any(|l| l.contains("give different gate orders")));
     }
 
     // A routing problem that runs out of its rlimit was never proved unsat, so the cell is no unroutable one

@@ -36,7 +36,8 @@ const USAGE: &str = "usage:
   restick screen CELL --out DIR      write every form of the cell as DIR/formK.cdl, and DIR/forms.toml
 options: --cells DIR (default cells), --build DIR (default build), --time (forms: time the engine and brute force),
   --ceiling N (build: try no order wider than N sites), --any-form (build: lay out the form as written, for the sizing loop),
-  --liberty FILE (verilog, required: the tt Liberty that the delays are read from)
+  --liberty FILE (verilog, required: the tt Liberty that the delays are read from),
+  --peer-orders FILE (build: the kit peers' gate orders, default cells/peer_orders.toml)
 build exits with code 3 when every order tried was unsat at every site count tried, and 1 on any other failure";
 
 struct Options {
@@ -47,12 +48,14 @@ struct Options {
     any_form: bool,
     out: Option<PathBuf>,
     liberty: Option<PathBuf>,
+    peer_orders: PathBuf,
     words: Vec<String>,
 }
 
 impl Options {
     fn new(cells: PathBuf, build: PathBuf) -> Options {
-        Options { cells, build, time: false, ceiling: None, any_form: false, out: None, liberty: None, words: Vec::new() }
+        let peer_orders = PathBuf::from("cells/peer_orders.toml");
+        Options { cells, build, time: false, ceiling: None, any_form: false, out: None, liberty: None, peer_orders, words: Vec::new() }
     }
 }
 
@@ -65,6 +68,7 @@ fn options(args: Vec<String>) -> Result<Options, String> {
             "--build" => o.build = PathBuf::from(it.next().ok_or("--build needs a folder")?),
             "--out" => o.out = Some(PathBuf::from(it.next().ok_or("--out needs a folder")?)),
             "--liberty" => o.liberty = Some(PathBuf::from(it.next().ok_or("--liberty needs a file")?)),
+            "--peer-orders" => o.peer_orders = PathBuf::from(it.next().ok_or("--peer-orders needs a file")?),
             "--time" => o.time = true,
             "--any-form" => o.any_form = true,
             "--ceiling" => {
@@ -139,7 +143,14 @@ fn build(o: &Options, name: &str) -> Result<(), BuildError> {
         create(dir)?;
     }
     clear_problems(&work)?;
-    let search = layout::Search { ceiling: o.ceiling, any_form: o.any_form, ..layout::Search::default() };
+    let peer = match &spec.peer {
+        Some(peer) => config::peer_order(&o.peer_orders, peer)?,
+        None => None,
+    };
+    if let (Some(peer), None) = (&spec.peer, &peer) {
+        eprintln!("restick: {}: {} has no gate order in {}", name, peer, o.peer_orders.display());
+    }
+    let search = layout::Search { ceiling: o.ceiling, any_form: o.any_form, peer, ..layout::Search::default() };
     let built = layout::build(&cell, &spec, &search, &work, &mut |line| eprintln!("restick: {}", line))?;
     let outputs = vec![spec.output.clone()];
     mag::write(&built.layout, &cell.ports, &outputs, &work.join(format!("{}.mag", name)))?;

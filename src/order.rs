@@ -291,6 +291,19 @@ pub fn read_strip(text: &str, columns: usize) -> Result<Vec<(String, String, Str
     Ok(out)
 }
 
+// The order problem with every column's gate fixed and the flips and breaks left to the objectives
+pub fn write_gates(problem: &Problem, gates: &[String]) -> Result<String, String> {
+    check_gates(problem, gates)?;
+    let (_, ids) = ids(problem);
+    let text = write(problem, &[])?;
+    let (head, objectives) = text.split_at(text.find("(minimize ").unwrap_or(text.len()));
+    let mut s = head.to_string();
+    for (k, gate) in gates.iter().enumerate() {
+        writeln!(s, "(assert (= gn_{} {}))", k, ids[gate]).unwrap();
+    }
+    Ok(s + objectives)
+}
+
 // The order problem with every column's gate, and every device's ends in both strips, fixed as stored
 pub fn write_fixed(problem: &Problem, gates: &[String], strips: (&str, &str)) -> Result<String, String> {
     check_gates(problem, gates)?;

@@ -2,10 +2,11 @@
 // for each device's width, the contact rows that diffusion holds and the polysilicon pads each gate may take.
 // Every piece has a fixed place here; the routing problem only chooses among them.
 use crate::rules::{
-    gap, Column, Rect, CHANNEL_ROW, CONTACT, DIFF_PAST_GATE, DIFF_SPACE, EDGE_MARGIN, ENCLOSE_TIGHT, ENCLOSE_WIDE, GATE_LENGTH, HEIGHT,
+    gap, Column, Rect, CHANNEL_ROW, CONTACT, DIFF_PAST_GATE, DIFF_SPACE, EDGE_MARGIN, ENCLOSE_TIGHT, ENCLOSE_WIDE, GATE_LENGTH,
     LI_PAD_HALF_Y, LI_SPACE, LI_TO_EDGE, LI_WIDTH, NDIFF_BOTTOM, NFET_ROWS, PAD_HALF_X, PAD_HALF_Y, PC_TO_DIFF, PC_TO_PDIFF, PC_TO_PSDM,
-    PDIFF_TOP, PFET_ROWS, POLY_SPACE, POLY_TO_DIFF, POLY_TO_EDGE, PSDM_BOTTOM, PSDM_PAST_PDIFF, ROW_Y, SITE,
+    PDIFF_TOP, PFET_ROWS, POLY_BOTTOM, POLY_SPACE, POLY_TO_DIFF, POLY_TO_EDGE, POLY_TOP, PSDM_BOTTOM, PSDM_PAST_PDIFF, ROW_Y, SITE,
 };
+use crate::graph::{VGND, VPWR};
 use std::collections::{BTreeMap, BTreeSet};
 
 // Half the gate, licon.11a 0.05 inside areaid.standardc and half the licon: a gate line to a diffusion contact
@@ -31,6 +32,12 @@ pub const RAISED_PAD_Y: i64 = 1465;
 pub const RAISED_ANCHOR_ROW: usize = 4;
 // Outward jogs of an end pad: just enough for a neighbour's pad on its line at 0.42 um, or over the end contact
 pub const END_JOGS: [i64; 2] = [PITCH_PADS - PITCH_CONTACT, GATE_TO_CONTACT];
+// li.3 from a pad's li1 to li1 crossing the channel in the middle of a slot at the contact pitch
+pub const CROSS_CLEAR: i64 = LI_WIDTH + LI_SPACE - PITCH_CONTACT / 2;
+// Jogs of a pad into a split slot beside its gate: for a neighbour's pad on its line at 0.42 um, for li1
+// crossing the slot on the other side at 0.42 um, and over the split slot's near contact column. A pad
+// that jogs further would leave its gate line, because a pad is 0.27 um wide and a line 0.15 um.
+pub const SPLIT_JOGS: [i64; 3] = [PITCH_PADS - PITCH_CONTACT, CROSS_CLEAR, GATE_TO_CONTACT];
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Strip {
@@ -199,12 +206,17 @@ pub enum End {
     Crossing,
 }
 
-// One candidate shape of a cell: how each side ends, whether broken slots take tight contacts, and the pitches
+// One side of a broken slot: the slot, and false for the contact left of the break or true for the one right of it
+pub type SplitSide = (usize, bool);
+
+// One candidate shape of a cell: how each side ends, whether broken slots take tight contacts where they fit
+// (less the sides listed as wide), and the pitches
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub struct Vector {
     pub left: End,
     pub right: End,
     pub tight_splits: bool,
+    pub wide_sides: BTreeSet<SplitSide>,
     pub pitches: Vec<i64>,
 }
 
@@ -222,7 +234,8 @@ pub struct Ends {
     pub right: i64,
     pub left_offset: i64,
     pub right_offset: i64,
-    pub splits: BTreeMap<usize, i64>,
+    // enclosure in x of the contacts left and right of each broken slot
+    pub splits: BTreeMap<usize, (i64, i64)>,
 }
 
 // From the outer gate line to the cell edge: the contact, its enclosure and half of difftap.3
@@ -233,31 +246,37 @@ pub fn end_offset(enclosure: i64) -> i64 {
 // The outer gate where li1 may cross between its pad and the cell edge, li.3 from the next cell's li1
 pub const CROSSING_OFFSET: i64 = LI_TO_EDGE + LI_WIDTH / 2 + CROSS_OFFSET;
 
-pub fn split_pitch(enclosure: i64) -> i64 {
-    2 * (GATE_TO_CONTACT + CONTACT / 2 + enclosure) + DIFF_SPACE
+// From gate line to gate line across a broken slot: a contact and its enclosure on each side of difftap.3
+pub fn split_pitch(left: i64, right: i64) -> i64 {
+    2 * (GATE_TO_CONTACT + CONTACT / 2) + left + right + DIFF_SPACE
 }
 
-// Whether each end can take the tight contact, and each broken slot
-fn tight_ends(cell: &CellSpec) -> (bool, bool, BTreeMap<usize, bool>) {
+// Whether each end can take the tight contact, and each side of each broken slot
+fn tight_ends(cell: &CellSpec) -> (bool, bool, BTreeMap<usize, (bool, bool)>) {
     let n = cell.gates.len();
     let both = |d: usize| vec![(Strip::N, cell.down.widths[d]), (Strip::P, cell.up.widths[d])];
     let mut splits = BTreeMap::new();
     for slot in 1..n {
         if cell.broken(slot) {
-            let mut list = Vec::new();
+            let (mut left, mut right) = (Vec::new(), Vec::new());
             for (strip, row) in [(Strip::N, cell.down), (Strip::P, cell.up)] {
                 if row.slots[slot].is_broken() {
-                    list.push((strip, row.widths[slot - 1]));
-                    list.push((strip, row.widths[slot]));
+                    left.push((strip, row.widths[slot - 1]));
+                    right.push((strip, row.widths[slot]));
                 }
             }
-            splits.insert(slot, tight_fits(&list));
+            splits.insert(slot, (tight_fits(&left), tight_fits(&right)));
         }
     }
     (tight_fits(&both(0)), tight_fits(&both(n - 1)), splits)
 }
 
-pub fn ends(cell: &CellSpec, left: End, right: End, tight_splits: bool) -> Ends {
+// Every side of every broken slot
+pub fn split_sides(cell: &CellSpec) -> BTreeSet<SplitSide> {
+    (1..cell.gates.len()).filter(|k| cell.broken(*k)).flat_map(|k| [(k, false), (k, true)]).collect()
+}
+
+pub fn ends(cell: &CellSpec, left: End, right: End, tight_splits: bool, wide_sides: &BTreeSet<SplitSide>) -> Ends {
     let (tl, tr, ts) = tight_ends(cell);
     let side = |end: End, tight: bool| match end {
         End::Tight if tight => (ENCLOSE_TIGHT, end_offset(ENCLOSE_TIGHT)),
@@ -266,17 +285,18 @@ pub fn ends(cell: &CellSpec, left: End, right: End, tight_splits: bool) -> Ends 
     };
     let (l, lo) = side(left, tl);
     let (r, ro) = side(right, tr);
-    let splits = ts.iter().map(|(k, t)| (*k, if tight_splits && *t { ENCLOSE_TIGHT } else { ENCLOSE_WIDE })).collect();
+    let enclosure = |side: SplitSide, fits: bool| if tight_splits && fits && !wide_sides.contains(&side) { ENCLOSE_TIGHT } else { ENCLOSE_WIDE };
+    let splits = ts.iter().map(|(k, (a, b))| (*k, (enclosure((*k, false), *a), enclosure((*k, true), *b)))).collect();
     Ends { left: l, right: r, left_offset: lo, right_offset: ro, splits }
 }
 
 // The least pitch of every inner slot, from what the slot holds and the widths on either side
-pub fn least_pitches(cell: &CellSpec, tight_splits: bool) -> Vec<i64> {
-    let ends = ends(cell, End::Tight, End::Tight, tight_splits);
+pub fn least_pitches(cell: &CellSpec, tight_splits: bool, wide_sides: &BTreeSet<SplitSide>) -> Vec<i64> {
+    let ends = ends(cell, End::Tight, End::Tight, tight_splits, wide_sides);
     (1..cell.gates.len())
         .map(|slot| {
-            if let Some(enclosure) = ends.splits.get(&slot) {
-                return split_pitch(*enclosure);
+            if let Some((left, right)) = ends.splits.get(&slot) {
+                return split_pitch(*left, *right);
             }
             let base = if cell.contact_in(slot) { PITCH_CONTACT } else { PITCH_OPEN };
             if cell.stepped(slot) { base.max(PITCH_STEP) } else { base }
@@ -285,30 +305,38 @@ pub fn least_pitches(cell: &CellSpec, tight_splits: bool) -> Vec<i64> {
 }
 
 pub fn least_sites(cell: &CellSpec) -> i64 {
-    let ends = ends(cell, End::Tight, End::Tight, true);
-    let span: i64 = least_pitches(cell, true).iter().sum::<i64>() + ends.left_offset + ends.right_offset;
+    let none = BTreeSet::new();
+    let ends = ends(cell, End::Tight, End::Tight, true, &none);
+    let span: i64 = least_pitches(cell, true, &none).iter().sum::<i64>() + ends.left_offset + ends.right_offset;
     (span + SITE - 1) / SITE
 }
 
 // The shapes that fit a site count: each end tight, wide or crossing, and each slot at its least pitch or
 // widened so that two pads sit on their lines or li1 crosses between them. The roomiest come first, because
 // a shape that fails to route at a site count leaves little hope for a tighter one at the same count; then
-// the one with the most room at its ends, then the fewest widened slots. Shapes that give the same
-// placement are listed once.
+// the one with the most room at its ends and broken slots, then the fewest widened slots. A broken slot
+// may take a wide contact on one side and a tight one on the other. Shapes that give the same placement are
+// listed once.
 pub fn vectors(cell: &CellSpec, sites: i64, limit: usize) -> Vec<Vector> {
     let all_ends = [End::Tight, End::Wide, End::Crossing];
+    let sides: Vec<SplitSide> = split_sides(cell).into_iter().collect();
+    let mut split_choices: Vec<(bool, BTreeSet<SplitSide>)> = vec![(false, BTreeSet::new())];
+    for mask in 0..(1usize << sides.len()) {
+        split_choices.push((true, sides.iter().enumerate().filter(|(i, _)| mask >> i & 1 == 1).map(|(_, s)| *s).collect()));
+    }
     let mut out: Vec<(i64, i64, i64, Vector)> = Vec::new();
     let mut seen = BTreeSet::new();
     for left in all_ends {
         for right in all_ends {
-            for tight_splits in [false, true] {
-                let ends = ends(cell, left, right, tight_splits);
+            for (tight_splits, wide_sides) in &split_choices {
+                let tight_splits = *tight_splits;
+                let ends = ends(cell, left, right, tight_splits, wide_sides);
                 let key = (ends.left, ends.right, ends.left_offset, ends.right_offset, ends.splits.clone());
                 if !seen.insert(key) {
                     continue;
                 }
                 let room = sites * SITE - ends.left_offset - ends.right_offset;
-                let least = least_pitches(cell, tight_splits);
+                let least = least_pitches(cell, tight_splits, wide_sides);
                 let straps = cell.straps();
                 let choices: Vec<Vec<i64>> = least
                     .iter()
@@ -328,8 +356,10 @@ pub fn vectors(cell: &CellSpec, sites: i64, limit: usize) -> Vec<Vector> {
                     if sum <= room {
                         let widened = pick.iter().filter(|i| **i > 0).count();
                         let span = sum + ends.left_offset + ends.right_offset;
-                        let end_room = ends.left_offset + ends.right_offset;
-                        out.push((-span, -end_room, widened as i64, Vector { left, right, tight_splits, pitches }));
+                        let split_room: i64 = ends.splits.values().map(|(a, b)| a + b).sum();
+                        let end_room = ends.left_offset + ends.right_offset + split_room;
+                        let shape = Vector { left, right, tight_splits, wide_sides: wide_sides.clone(), pitches };
+                        out.push((-span, -end_room, widened as i64, shape));
                     }
                     let mut k = 0;
                     while k < pick.len() {
@@ -362,7 +392,7 @@ fn checked_pitches(cell: &CellSpec, shape: &Vector) -> Result<Vec<i64>, String> 
             return Err(format!("{}: the {} row has {} slots and {} widths for {} gates", cell.name, strip, row.slots.len(), row.widths.len(), n));
         }
     }
-    let least = least_pitches(cell, shape.tight_splits);
+    let least = least_pitches(cell, shape.tight_splits, &shape.wide_sides);
     if shape.pitches.len() != least.len() {
         return Err(format!("{}: {} pitches given for {} inner slots", cell.name, shape.pitches.len(), least.len()));
     }
@@ -437,7 +467,7 @@ fn diffusion(cell: &CellSpec, gates: &[i64], columns: &[(Column, i64)], ends: &E
             let left = if d == 0 {
                 first - CONTACT / 2 - ends.left
             } else if row.slots[d].is_broken() {
-                x_of(Column::Split(d)) - CONTACT / 2 - ends.splits[&d]
+                x_of(Column::Split(d)) - CONTACT / 2 - ends.splits[&d].1
             } else if row.widths[d - 1] < w {
                 gates[d - 1] + GATE_LENGTH / 2 + POLY_TO_DIFF
             } else {
@@ -446,7 +476,7 @@ fn diffusion(cell: &CellSpec, gates: &[i64], columns: &[(Column, i64)], ends: &E
             let right = if d == n - 1 {
                 last + CONTACT / 2 + ends.right
             } else if row.slots[d + 1].is_broken() {
-                x_of(Column::Contact(d + 1)) + CONTACT / 2 + ends.splits[&(d + 1)]
+                x_of(Column::Contact(d + 1)) + CONTACT / 2 + ends.splits[&(d + 1)].0
             } else if row.widths[d + 1] < w {
                 gates[d + 1] - GATE_LENGTH / 2 - POLY_TO_DIFF
             } else {
@@ -476,7 +506,7 @@ impl Placement {
     // The placement of a cell at the given pitches and site count; refuses a pitch under its slot's least
     pub fn new(cell: &CellSpec, shape: &Vector, sites: i64) -> Result<Placement, String> {
         let least = checked_pitches(cell, shape)?;
-        let ends = ends(cell, shape.left, shape.right, shape.tight_splits);
+        let ends = ends(cell, shape.left, shape.right, shape.tight_splits, &shape.wide_sides);
         let width = sites * SITE;
         let gates = gate_lines(cell, &shape.pitches, &ends, sites)?;
         let need = gates[gates.len() - 1] + ends.right_offset;
@@ -581,6 +611,24 @@ impl Placement {
         if last == n - 1 {
             sides.push((1, Column::Contact(n), last));
         }
+
+        // into a split slot, where no li1 crosses the channel
+        let mut split_sides = Vec::new();
+        if first > 0 && self.splits.contains(&first) {
+            split_sides.push((-1, Column::Split(first), first));
+        }
+        if last < n - 1 && self.splits.contains(&(last + 1)) {
+            split_sides.push((1, Column::Contact(last + 1), last));
+        }
+        for (sign, near, beside) in split_sides {
+            let g = self.gates[beside];
+            for jog in SPLIT_JOGS {
+                let anchor = if jog < CROSS_CLEAR { Column::Gate(beside + 1) } else { near };
+                let toward = if sign < 0 { "left" } else { "right" };
+                list.push(channel(g + sign * jog, format!("{}jogged {} um {} into the split slot", strapped, um(jog), toward), anchor));
+            }
+        }
+
         for (sign, end, outer) in sides {
             let g = self.gates[outer];
             for jog in END_JOGS {
@@ -603,23 +651,44 @@ impl Placement {
         list.into_iter().filter(|p| self.pad_fits(d, p)).collect()
     }
 
-    // A pad keeps poly.2 to every other gate line, its distance to the cell edges, licon.14 to all diffusion,
-    // licon.9 with psdm.5a to p-diffusion, poly.4 to diffusion, and for a raised pad room for psdm to step round it
     pub fn pad_fits(&self, d: usize, pad: &Pad) -> bool {
+        self.pad_refused(d, pad).is_none()
+    }
+
+    // The first rule that a pad of gate d breaks: poly.2 to every other gate line, its own line under it,
+    // its distance to the cell edges, licon.14 to all diffusion, licon.9 with psdm.5a to p-diffusion, poly.4
+    // to diffusion, and for a raised pad room for psdm to step round it
+    pub fn pad_refused(&self, d: usize, pad: &Pad) -> Option<&'static str> {
         let own = self.fingers(d);
-        let lines_clear = self.gates.iter().enumerate().filter(|(e, _)| !own.contains(e)).all(|(_, x)| {
-            let line = Rect::new(x - GATE_LENGTH / 2, 0, x + GATE_LENGTH / 2, HEIGHT);
-            distance(&line, &pad.poly) >= POLY_SPACE as f64
-        });
+        let line = |x: i64| Rect::new(x - GATE_LENGTH / 2, POLY_BOTTOM, x + GATE_LENGTH / 2, POLY_TOP);
+        let lines_clear = self.gates.iter().enumerate().filter(|(e, _)| !own.contains(e)).all(|(_, x)| distance(&line(*x), &pad.poly) >= POLY_SPACE as f64);
+        if !lines_clear {
+            return Some("poly.2 to another gate line");
+        }
+        if !own.clone().any(|e| pad.poly.x0 <= line(self.gates[e]).x1 && pad.poly.x1 >= line(self.gates[e]).x0) {
+            return Some("off its own gate line");
+        }
         let edges = pad.poly.x0 >= POLY_TO_EDGE
             && pad.poly.x1 <= self.width - POLY_TO_EDGE
             && pad.li.x0 >= LI_TO_EDGE
             && pad.li.x1 <= self.width - LI_TO_EDGE;
+        if !edges {
+            return Some("half of poly.2 or li.3 to the cell edge");
+        }
         let diff = self.diff();
-        let clear = diff.iter().all(|r| distance(r, &pad.licon) >= PC_TO_DIFF as f64 && distance(r, &pad.poly) >= POLY_TO_DIFF as f64)
-            && self.pdiff.iter().all(|r| distance(r, &pad.licon) >= PC_TO_PDIFF as f64);
-        let psdm = !pad.raised || psdm_notch(&pad.licon, &self.pdiff, self.width).is_some();
-        lines_clear && edges && clear && psdm
+        if !diff.iter().all(|r| distance(r, &pad.licon) >= PC_TO_DIFF as f64) {
+            return Some("licon.14");
+        }
+        if !diff.iter().all(|r| distance(r, &pad.poly) >= POLY_TO_DIFF as f64) {
+            return Some("poly.4");
+        }
+        if !self.pdiff.iter().all(|r| distance(r, &pad.licon) >= PC_TO_PDIFF as f64) {
+            return Some("licon.9 with psdm.5a");
+        }
+        if pad.raised && psdm_notch(&pad.licon, &self.pdiff, self.width).is_none() {
+            return Some("no room for psdm to step round a raised pad");
+        }
+        None
     }
 
     // The first gate with no pad to take that is not strapped to its left neighbour's
@@ -668,6 +737,20 @@ impl Placement {
     // Slots drawn wider than their least pitch
     pub fn widened(&self) -> usize {
         self.pitches.iter().zip(&self.least).filter(|(p, l)| p > l).count()
+    }
+
+    // Room taken by the end contacts and the broken slots, which grows with their enclosures
+    pub fn contact_room(&self) -> i64 {
+        let inner: i64 = self.pitches.iter().enumerate().filter(|(k, _)| !self.splits.contains(&(k + 1))).map(|(_, p)| p).sum();
+        self.span - inner
+    }
+
+    // Slots drawn wider than their least pitch where either strip holds a net other than a supply
+    pub fn widened_on_signals(&self, cell: &CellSpec) -> usize {
+        let signal = |slot: usize| {
+            [cell.down, cell.up].iter().any(|row| row.slots[slot].regions().iter().any(|n| *n != VGND && *n != VPWR))
+        };
+        self.pitches.iter().zip(&self.least).enumerate().filter(|(k, (p, l))| p > l && signal(k + 1)).count()
     }
 }
 
@@ -741,21 +824,21 @@ mod tests {
     }
 
     fn tight(pitches: &[i64]) -> Vector {
-        Vector { left: End::Tight, right: End::Tight, tight_splits: true, pitches: pitches.to_vec() }
+        Vector { left: End::Tight, right: End::Tight, tight_splits: true, wide_sides: BTreeSet::new(), pitches: pitches.to_vec() }
     }
 
     #[test]
     fn least_pitch_follows_what_the_slot_holds() {
         assert_eq!((PITCH_OPEN, PITCH_CONTACT, PITCH_STEP, PITCH_PADS, PITCH_CROSS), (360, 420, 475, 480, 680));
         let full = oai([650; 3], [1000; 3]);
-        assert_eq!(least_pitches(&full.spec(), true), vec![420, 420]);
+        assert_eq!(least_pitches(&full.spec(), true, &BTreeSet::new()), vec![420, 420]);
         // a step in the pfet strip between A2 and B1
         let narrow = oai([650; 3], [1000, 1000, 700]);
-        assert_eq!(least_pitches(&narrow.spec(), true), vec![420, 475]);
+        assert_eq!(least_pitches(&narrow.spec(), true, &BTreeSet::new()), vec![420, 475]);
         // pa between the two series pfets needs no contact, but VGND in the nfet strip does
         let mut open = oai([650; 3], [1000; 3]);
         open.down.slots[1] = Slot::Through("n0".into());
-        assert_eq!(least_pitches(&open.spec(), true), vec![360, 420]);
+        assert_eq!(least_pitches(&open.spec(), true, &BTreeSet::new()), vec![360, 420]);
         assert_eq!(least_sites(&narrow.spec()), 4);
     }
 
@@ -906,8 +989,8 @@ mod tests {
         let up = RowSpec { slots: through(&["pa", "VPWR", "Y", "pa"]), widths: vec![1000; 3] };
         let routed: BTreeSet<String> = list(&["A", "B", "C", "Y", "VGND", "VPWR", "n1", "pa"]).into_iter().collect();
         let cell = CellSpec { name: "broken", gates: &gates, down: &down, up: &up, routed: &routed };
-        assert_eq!(least_pitches(&cell, true), vec![420, split_pitch(ENCLOSE_TIGHT)]);
-        assert_eq!(split_pitch(ENCLOSE_TIGHT), 940);
+        assert_eq!(least_pitches(&cell, true, &BTreeSet::new()), vec![420, split_pitch(ENCLOSE_TIGHT, ENCLOSE_TIGHT)]);
+        assert_eq!(split_pitch(ENCLOSE_TIGHT, ENCLOSE_TIGHT), 940);
         let placed = Placement::new(&cell, &tight(&[420, 940]), 6).unwrap();
         let x = |c: Column| placed.x(c).unwrap();
         assert_eq!(x(Column::Split(2)) - x(Column::Contact(2)), 520);
@@ -921,11 +1004,108 @@ mod tests {
         }
         // the broken ends take tight contacts in row 2 only, wide ones in both rows
         assert_eq!(placed.rows[&(Column::Contact(2), Strip::N)], vec![2]);
-        let wide = Vector { left: End::Wide, right: End::Wide, tight_splits: false, pitches: vec![420, 980] };
+        let wide = Vector { left: End::Wide, right: End::Wide, tight_splits: false, wide_sides: BTreeSet::new(), pitches: vec![420, 980] };
         let placed = Placement::new(&cell, &wide, 6).unwrap();
         assert_eq!(placed.rows[&(Column::Contact(2), Strip::N)], vec![1, 2]);
-        // the split slot is never widened
-        assert!(vectors(&cell, 8, 100).iter().all(|v| v.pitches[1] == 940 || v.pitches[1] == 980));
+        // the split slot is never widened, though either side may take a wide contact alone
+        let pitches: BTreeSet<i64> = vectors(&cell, 8, 100).iter().map(|v| v.pitches[1]).collect();
+        assert_eq!(pitches, [940, 960, 980].into_iter().collect());
+
+        // a wide contact on the right of the break only: rows 1 and 2 there, row 2 alone on the left
+        let right_wide = Vector { left: End::Tight, right: End::Tight, tight_splits: true, wide_sides: [(2, true)].into_iter().collect(), pitches: vec![420, 960] };
+        assert_eq!(least_pitches(&cell, true, &right_wide.wide_sides), vec![420, 960]);
+        let placed = Placement::new(&cell, &right_wide, 6).unwrap();
+        assert_eq!(placed.rows[&(Column::Contact(2), Strip::N)], vec![2]);
+        assert_eq!(placed.rows[&(Column::Split(2), Strip::N)], vec![1, 2]);
+        let x = |c: Column| placed.x(c).unwrap();
+        assert_eq!(placed.ndiff[1].x1 - x(Column::Contact(2)), CONTACT / 2 + ENCLOSE_TIGHT);
+        assert_eq!(x(Column::Split(2)) - placed.ndiff[2].x0, CONTACT / 2 + ENCLOSE_WIDE);
+        assert_eq!(placed.ndiff[2].x0 - placed.ndiff[1].x1, DIFF_SPACE);
+        assert!(Placement::new(&cell, &right_wide.clone_with(&[420, 940]), 6).unwrap_err().contains("under its least pitch"));
+    }
+
+    impl Vector {
+        fn clone_with(&self, pitches: &[i64]) -> Vector {
+            Vector { pitches: pitches.to_vec(), ..self.clone() }
+        }
+    }
+
+    // The broken cell above with its strip broken at slot 2, placed tight at 0.94 um
+    fn split_cell() -> (Vec<String>, RowSpec, RowSpec, BTreeSet<String>) {
+        let gates = list(&["A", "B", "C"]);
+        let down = RowSpec {
+            slots: vec![Slot::Through("Y".into()), Slot::Through("n1".into()), Slot::Broken("VGND".into(), "n1".into()), Slot::Through("Y".into())],
+            widths: vec![650; 3],
+        };
+        let up = RowSpec { slots: through(&["pa", "VPWR", "Y", "pa"]), widths: vec![1000; 3] };
+        let routed: BTreeSet<String> = list(&["A", "B", "C", "Y", "VGND", "VPWR", "n1", "pa"]).into_iter().collect();
+        (gates, down, up, routed)
+    }
+
+    fn pad_at(x: i64) -> Pad {
+        Pad {
+            licon: Rect::around(x, PAD_Y, CONTACT / 2, CONTACT / 2),
+            poly: Rect::around(x, PAD_Y, PAD_HALF_X, PAD_HALF_Y),
+            li: Rect::around(x, PAD_Y, LI_WIDTH / 2, LI_PAD_HALF_Y),
+            anchor: (Column::Gate(2), CHANNEL_ROW),
+            raised: false,
+            what: "test".into(),
+        }
+    }
+
+    // B stands left of the split slot and C right of it: each may jog its pad into the slot, never away
+    // from it, and no jog leaves its line or comes within poly.2 of the other gate line
+    #[test]
+    fn pads_jog_into_a_split_slot() {
+        let (gates, down, up, routed) = split_cell();
+        let cell = CellSpec { name: "split", gates: &gates, down: &down, up: &up, routed: &routed };
+        let placed = Placement::new(&cell, &tight(&[420, 940]), 6).unwrap();
+        let (b, c) = (placed.gates[1], placed.gates[2]);
+        let jogs = |d: usize, g: i64| -> Vec<i64> {
+            placed.pads[d].iter().filter(|p| p.what.contains("split slot")).map(|p| (p.licon.x0 + p.licon.x1) / 2 - g).collect()
+        };
+        assert_eq!(jogs(1, b), vec![60, 130, 210]);
+        assert_eq!(jogs(2, c), vec![-60, -130, -210]);
+        assert!(jogs(0, placed.gates[0]).is_empty());
+        assert_eq!(CROSS_CLEAR, 130);
+        for pad in placed.pads[1].iter().filter(|p| p.what.contains("0.210")) {
+            assert_eq!(pad.anchor.0, Column::Contact(2));
+        }
+        for pad in placed.pads[2].iter().filter(|p| p.what.contains("0.060")) {
+            assert_eq!(pad.anchor.0, Column::Gate(3));
+        }
+    }
+
+    // A pad jogged into the split slot, 0.005 um inside and 0.005 um past each rule that bounds the jog.
+    // licon.8 and licon.8a fix the pad's size round its licon and move with it, so they bound no jog.
+    #[test]
+    fn a_jogged_pad_keeps_its_line_and_poly_2() {
+        let (gates, down, up, routed) = split_cell();
+        let cell = CellSpec { name: "split", gates: &gates, down: &down, up: &up, routed: &routed };
+        let placed = Placement::new(&cell, &tight(&[420, 940]), 6).unwrap();
+        let b = placed.gates[1];
+
+        // its own line: the pad's poly must still reach the gate line
+        assert_eq!(placed.pad_refused(1, &pad_at(b + 210)), None);
+        assert_eq!(placed.pad_refused(1, &pad_at(b + 215)), Some("off its own gate line"));
+        let c = placed.gates[2];
+        assert_eq!(placed.pad_refused(2, &pad_at(c - 210)), None);
+        assert_eq!(placed.pad_refused(2, &pad_at(c - 215)), Some("off its own gate line"));
+
+        // poly.2 to the line across the slot, with that line moved in so that it binds before the own line
+        let mut near = placed.clone();
+        near.gates[2] = b + 210 + PAD_HALF_X + POLY_SPACE + GATE_LENGTH / 2;
+        assert_eq!(near.pad_refused(1, &pad_at(b + 210)), None);
+        near.gates[2] -= 5;
+        assert_eq!(near.pad_refused(1, &pad_at(b + 210)), Some("poly.2 to another gate line"));
+        // and to A's line on the other side, 0.42 um away
+        assert_eq!(placed.pad_refused(1, &pad_at(b - 60)), Some("poly.2 to another gate line"));
+
+        // poly.2 to the far gate's pad jogged towards it
+        let far = |gap: i64| pad_at(b + 210 + 2 * PAD_HALF_X + gap);
+        assert!(!Placement::pads_clash(&pad_at(b + 210), &far(POLY_SPACE)));
+        assert!(Placement::pads_clash(&pad_at(b + 210), &far(POLY_SPACE - 5)));
+        assert!(Placement::pads_clash(&far(POLY_SPACE - 5), &pad_at(b + 210)));
     }
 
     // Y = !(A & B) with both pfets narrowed: both outer gates may raise their pads, and the one inner slot
@@ -1008,8 +1188,9 @@ mod tests {
     fn roomier_shapes_come_first() {
         let cell = oai([650; 3], [1000; 3]);
         let list = vectors(&cell.spec(), 5, 100);
-        let span = |v: &Vector| v.pitches.iter().sum::<i64>() + ends(&cell.spec(), v.left, v.right, true).left_offset
-            + ends(&cell.spec(), v.left, v.right, true).right_offset;
+        let none = BTreeSet::new();
+        let span = |v: &Vector| v.pitches.iter().sum::<i64>() + ends(&cell.spec(), v.left, v.right, true, &none).left_offset
+            + ends(&cell.spec(), v.left, v.right, true, &none).right_offset;
         assert!(list.windows(2).all(|w| span(&w[0]) >= span(&w[1])));
         assert!(list.iter().all(|v| span(v) <= 5 * SITE));
         assert!(list.iter().any(|v| v.pitches == vec![420, 420]));

@@ -337,7 +337,7 @@ mod tests {
         let routed = request.routed();
         let spec = place::CellSpec { name: "test", gates: &request.gates, down: &down, up: &up, routed: &routed };
         let end = if tight { place::End::Tight } else { place::End::Wide };
-        let shape = place::Vector { left: end, right: end, tight_splits: tight, pitches: pitches.to_vec() };
+        let shape = place::Vector { left: end, right: end, tight_splits: tight, wide_sides: BTreeSet::new(), pitches: pitches.to_vec() };
         Grid::of(&Placement::new(&spec, &shape, sites).unwrap())
     }
 
@@ -465,7 +465,7 @@ mod tests {
         let up = RowSpec { slots: narrow.up.clone(), widths: vec![1000, 1000, 700] };
         let needs_li1 = narrow.routed();
         let spec = place::CellSpec { name: "narrow", gates: &narrow.gates, down: &down, up: &up, routed: &needs_li1 };
-        let shape = place::Vector { left: place::End::Tight, right: place::End::Tight, tight_splits: true, pitches: vec![420, 475] };
+        let shape = place::Vector { left: place::End::Tight, right: place::End::Tight, tight_splits: true, wide_sides: BTreeSet::new(), pitches: vec![420, 475] };
         let crossing = Grid::of(&Placement::new(&spec, &shape, 4).unwrap());
         assert!(crossing.columns.iter().any(|c| matches!(c, Column::Cross(_))));
         for (g, r) in [(&grid, &request()), (&crossing, &narrow)] {
@@ -520,7 +520,7 @@ mod tests {
         let up = RowSpec { slots: request.up.clone(), widths: vec![700, 1000, 1000] };
         let routed = request.routed();
         let spec = place::CellSpec { name: "re_oai21_1", gates: &request.gates, down: &down, up: &up, routed: &routed };
-        let shape = place::Vector { left: place::End::Tight, right: place::End::Tight, tight_splits: true, pitches: vec![475, 420] };
+        let shape = place::Vector { left: place::End::Tight, right: place::End::Tight, tight_splits: true, wide_sides: BTreeSet::new(), pitches: vec![475, 420] };
         let grid = Grid::of(&Placement::new(&spec, &shape, 4).unwrap());
         let encoding = write(&grid, &request).unwrap();
         let routing = solve_encoding("given_up", &grid, &encoding).unwrap();
@@ -618,6 +618,66 @@ mod tests {
         end.down[3] = Slot::Broken("Y".into(), "n1".into());
         let error = write(&full(&request, &[420, 940], 5), &end).err().unwrap();
         assert!(error.contains("cell's end"), "{}", error);
+    }
+
+    // Y crosses the channel at a 0.42 um slot between B and C, each with a split slot on its far side
+    fn crossing_request() -> Request {
+        Request {
+            gates: list(&["A", "B", "C", "D"]),
+            down: vec![
+                Slot::Through("VGND".into()),
+                Slot::Broken("a1".into(), "a2".into()),
+                Slot::Through("Y".into()),
+                Slot::Broken("a3".into(), "a4".into()),
+                Slot::Through("VGND".into()),
+            ],
+            up: through(&["VPWR", "b1", "Y", "b2", "VPWR"]),
+            pins: list(&["A", "B", "C", "D", "Y"]),
+            ground: "VGND".into(),
+            power: "VPWR".into(),
+        }
+    }
+
+    // With B's and C's pads jogged 0.13 um away from the crossing into their split slots, li1 crosses the
+    // channel in the middle of the 0.42 um slot; with either pad on its line li.3 refuses the crossing
+    #[test]
+    fn a_crossing_at_the_contact_pitch_needs_both_pads_off_it() {
+        let request = crossing_request();
+        let grid = grid_of(&request, 650, 1000, true, &[940, 420, 940], 8);
+        let c2 = grid.index(Column::Contact(2));
+        let y = |encoding: &Encoding| encoding.nets.iter().position(|n| n == "Y").unwrap() + 1;
+        let option = |gate: usize, what: &str| grid.place.pads[gate].iter().position(|p| p.what == what).unwrap();
+        let solve_case = |name: &str, b: &str, c: &str| {
+            let mut encoding = write(&grid, &request).unwrap();
+            let net = y(&encoding);
+            for row in [2, CHANNEL_ROW, 4] {
+                encoding.text.push_str(&format!("(assert {})\n", x((c2, row), net)));
+            }
+            encoding.text.push_str(&format!("(assert {})\n(assert {})\n", a(1, option(1, b)), a(2, option(2, c))));
+            solve_encoding(name, &grid, &encoding)
+        };
+        let off = |side: &str| format!("jogged 0.130 um {} into the split slot", side);
+        let routing = solve_case("crossing_off", &off("left"), &off("right")).unwrap();
+        assert_eq!(routing.net(c2, CHANNEL_ROW), Some("Y"));
+        assert_eq!(grid.place.pitches[1], 420);
+        for (name, b, c) in [("crossing_b_on", "on its line".to_string(), off("right")), ("crossing_c_on", off("left"), "on its line".to_string())] {
+            let error = solve_case(name, &b, &c).err().unwrap();
+            assert_eq!(error.failure, smt::Failure::Unsat, "{}", error.message);
+        }
+        // 0.06 um off the line is still too near
+        let near = "jogged 0.060 um left into the split slot";
+        let error = solve_case("crossing_b_near", near, &off("right")).err().unwrap();
+        assert_eq!(error.failure, smt::Failure::Unsat, "{}", error.message);
+    }
+
+    // li.3 between a jogged pad's li1 and a square of another net across the split slot, at 0.17 um and 0.165 um
+    #[test]
+    fn a_jogged_pad_keeps_li_3_to_the_far_side() {
+        let pad = Rect::around(1000, 1160, LI_WIDTH / 2, 165);
+        let square = |gap: i64| Rect::around(1000 + LI_WIDTH + gap, 1040, LI_WIDTH / 2, LI_WIDTH / 2);
+        assert!(!clashes::close(&pad, &square(170)));
+        assert!(clashes::close(&pad, &square(165)));
+        assert!(clashes::close(&square(165), &pad));
     }
 
     // Squares of one net that are neighbours are always joined by a segment, so a walk over them follows li1
