@@ -14,7 +14,7 @@ SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
 all: library
 
-library: cells liberty verilog peer-benches block
+library: cells liberty verilog peer-benches peer-orders block
 
 # The venv's python is a symlink to the machine's interpreter, which touch would follow, and any other
 # venv made on the machine would then make our layouts look stale. A stamp of our own stands in for it.
@@ -30,7 +30,7 @@ $(RESTICK): $(SOURCES)
 # layout
 cells: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/cells.toml python/restick_smt.py $(RESTICK) $(PYTHON_READY)
+build/gds/%.gds build/lef/%.lef: cells/%.cdl cells/cells.toml cells/peer_orders.toml python/restick_smt.py $(RESTICK) $(PYTHON_READY)
 	$(RESTICK) build $*
 
 # characterisation: one job for each cell and corner, each in its own run folder with one ngspice thread,
@@ -80,7 +80,7 @@ build/bench/peer_%.sp: cells/%.cdl cells/cells.toml $(RESTICK)
 # are not run again.
 VIEW_COPIES := $(foreach c,$(CELLS),build/lef/$(c).lef:lef/$(c).lef build/verilog/$(c).v:verilog/$(c).v \
 	build/bench/peer_$(c).sp:bench/peer_$(c).sp) $(LIBERTY_tt):lib/$(notdir $(LIBERTY_tt)) $(LIBERTY_ss):lib/$(notdir $(LIBERTY_ss))
-views: cells liberty verilog peer-benches
+views: cells liberty verilog peer-benches peer-orders
 	mkdir -p lef verilog lib
 	@for pair in $(VIEW_COPIES); do \
 		from=$${pair%%:*}; to=$${pair#*:}; cmp -s $$from $$to || { cp $$from $$to && echo "updated $$to"; }; \
@@ -134,7 +134,7 @@ widths: $(WIDTH_CELLS:%=build/widths/gds/%.gds)
 $(WIDTH_SOURCES) &: $(CELLS:%=cells/%.cdl) cells/cells.toml $(RESTICK)
 	$(RESTICK) variants $(CELLS)
 
-build/widths/gds/%.gds build/widths/lef/%.lef: build/widths/cells/%.cdl build/widths/cells/cells.toml python/restick_smt.py $(RESTICK) $(PYTHON_READY)
+build/widths/gds/%.gds build/widths/lef/%.lef: build/widths/cells/%.cdl build/widths/cells/cells.toml cells/peer_orders.toml python/restick_smt.py $(RESTICK) $(PYTHON_READY)
 	$(RESTICK) --cells build/widths/cells --build build/widths build $*
 
 # re_oai21_1_wmin, whose nfets are all 0.36 um special_nfet_01v8, through every input state with the
@@ -168,7 +168,7 @@ least-width-older-tt: $(LEAST_WIDTH_NETLIST)
 # a drawn diffusion break: case_oai222 needs one in every form, drawn checks only (signoff/breaks.toml)
 breaks: build/breaks/gds/case_oai222.gds
 
-build/breaks/gds/%.gds build/breaks/lef/%.lef: tests/cases/%.cdl tests/cases/cells.toml python/restick_smt.py $(RESTICK) $(PYTHON_READY)
+build/breaks/gds/%.gds build/breaks/lef/%.lef: tests/cases/%.cdl tests/cases/cells.toml cells/peer_orders.toml python/restick_smt.py $(RESTICK) $(PYTHON_READY)
 	$(RESTICK) --cells tests/cases --build build/breaks build $*
 
 include block/block.mk
@@ -187,9 +187,11 @@ licons: cells
 # each kit peer's gate order in our net names, as the kit lays it out, with its stack signature;
 # the output is committed as cells/peer_orders.toml
 KIT_NETLIST := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-peer-orders:
+peer-orders: build/peer_orders.toml
+
+build/peer_orders.toml: cells/cells.toml $(CELLS:%=cells/%.cdl) bench/peer_orders.py
 	$(KLAYOUT_PYTHON) bench/peer_orders.py --cells cells/cells.toml --gds $(KIT_GDS) --netlist $(KIT_NETLIST) \
-		--out build/peer_orders.toml
+		--out $@
 
 test: $(PYTHON_READY)
 	cargo test --locked

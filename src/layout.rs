@@ -410,6 +410,13 @@ fn route_sites(
 // other in the pfet rows of its split slots). A tighter shape is kept even where
 // its contacts hold fewer licons: re_aoi211_1's tighter shape gives up four more, and is still the faster
 // against a211oi_1 with capacitance alone and with our contacts' resistance extracted too.
+fn tighten_key(place_spec: &place::CellSpec, placement: &Placement) -> (usize, i64, i64, i64) {
+    let signals = placement.widened_on_signals(place_spec);
+    let supplies = (placement.widened() - signals) as i64;
+    let room = if supplies > 0 { placement.contact_room() } else { 0 };
+    (signals, -supplies, -room, placement.span)
+}
+
 fn tighten(
     place_spec: &place::CellSpec,
     request: &Request,
@@ -427,12 +434,7 @@ fn tighten(
             tighter.push(placement);
         }
     }
-    tighter.sort_by_key(|p| {
-        let signals = p.widened_on_signals(place_spec);
-        let supplies = (p.widened() - signals) as i64;
-        let room = if supplies > 0 { p.contact_room() } else { 0 };
-        (signals, -supplies, -room, p.span)
-    });
+    tighter.sort_by_key(|p| tighten_key(place_spec, p));
     let mut solved = 0;
     for (v, placement) in tighter.iter().enumerate() {
         if solved == TIGHTEN_TRIES {
@@ -525,7 +527,7 @@ fn peer_gates(cell: &Subckt, spec: &CellSpec, search: &Search, progress: &mut dy
 }
 
 // The engine's orders in rank order, each over its site counts up to the ceiling, the best layout kept;
-// then the peer's gate order, where the form is the peer's stack order, kept if it routes narrower
+// then the peer's gate order, where the form is the peer's stack order, kept if it routes in fewer sites
 fn search_orders(strips: &Strips, fifth: Option<Vec<String>>, search: &Search, work: &Path, routes: &mut Routes, progress: &mut dyn FnMut(&str)) -> Result<Laid, BuildError> {
     let problem = strips.problem();
     let mut orders = Orders::new(&problem);
@@ -567,12 +569,16 @@ fn search_orders(strips: &Strips, fifth: Option<Vec<String>>, search: &Search, w
         if orders.tried.contains(&found) {
             progress(&format!("{}: the peer's gate order {} is one of the orders already laid out", strips.name, gates.join(" ")));
         } else {
+            // tried up to the best layout's own site count, and kept only where it is narrower
             orders.tried.push(found.clone());
             let best_width = best.as_ref().map(|(_, _, l)| l.width);
-            match lay_out_order(strips, &found, attempt, search, best_width, work, routes, progress)? {
-                Ok((routing, layout)) => {
-                    progress(&format!("{}: the peer's gate order {} routes in {} sites", strips.name, gates.join(" "), layout.width / SITE));
+            match lay_out_order(strips, &found, attempt, search, best_width.map(|w| w + SITE), work, routes, progress)? {
+                Ok((routing, layout)) if best_width.is_none_or(|w| layout.width < w) => {
+                    progress(&format!("{}: the peer's gate order {} routes in {} sites and is kept", strips.name, gates.join(" "), layout.width / SITE));
                     best = Some((found, routing, layout));
+                }
+                Ok((_, layout)) => {
+                    progress(&format!("{}: the peer's gate order {} routes in {} sites, no fewer than the order kept", strips.name, gates.join(" "), layout.width / SITE))
                 }
                 Err(failure) => failures.push(failure),
             }
@@ -750,6 +756,39 @@ MN3 Y C1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
         }
         assert_eq!(peer_gates(&cell, &spec, &search, &mut |line| said.push(line.to_string())), None);
         assert!(said.iter().any(|l| l.contains("give different gate orders")));
+    }
+
+    // re_mux2i_1's sized order: slot 1 holds only the supplies, slot 3 holds Y, slots 2 and 4 break the pfets
+    #[test]
+    fn tightening_widens_a_supply_slot_before_a_signal_slot() {
+        let list = |v: &[&str]| v.iter().map(|s| s.to_string()).collect::<Vec<_>>();
+        let through = |v: &[&str]| v.iter().map(|s| Slot::Through(s.to_string())).collect::<Vec<_>>();
+        let gates = list(&["S", "S", "A1", "A0", "S_N"]);
+        let down = RowSpec { slots: through(&["S_N", "VGND", "na", "Y", "nb", "VGND"]), widths: vec![650; 5] };
+        let mut up_slots = through(&["S_N", "VPWR", "", "Y", "", "VPWR"]);
+        up_slots[2] = Slot::Broken("pb".into(), "pa".into());
+        up_slots[4] = Slot::Broken("pb".into(), "pa".into());
+        let up = RowSpec { slots: up_slots, widths: vec![1000; 5] };
+        let routed: BTreeSet<String> = list(&["A0", "A1", "S", "S_N", "VGND", "VPWR", "Y", "pa", "pb"]).into_iter().collect();
+        let spec = place::CellSpec { name: "re_mux2i_1", gates: &gates, down: &down, up: &up, routed: &routed };
+        let shape = |pitches: &[i64], tight: bool| place::Vector {
+            left: place::End::Tight,
+            right: place::End::Tight,
+            tight_splits: tight,
+            wide_sides: BTreeSet::new(),
+            pitches: pitches.to_vec(),
+        };
+        let on_supply = Placement::new(&spec, &shape(&[680, 940, 420, 940], true), 9).unwrap();
+        let on_signal = Placement::new(&spec, &shape(&[420, 940, 680, 940], true), 9).unwrap();
+        assert_eq!((on_supply.widened_on_signals(&spec), on_supply.widened()), (0, 1));
+        assert_eq!((on_signal.widened_on_signals(&spec), on_signal.widened()), (1, 1));
+        let roomy = Placement::new(&spec, &shape(&[680, 980, 420, 980], false), 9).unwrap();
+        assert_eq!(roomy.contact_room() - on_supply.contact_room(), 80);
+        for order in [[&on_signal, &on_supply, &roomy], [&roomy, &on_supply, &on_signal]] {
+            let mut sorted: Vec<&Placement> = order.to_vec();
+            sorted.sort_by_key(|p| tighten_key(&spec, p));
+            assert_eq!(sorted.iter().map(|p| p.summary()).collect::<Vec<_>>(), [&roomy, &on_supply, &on_signal].map(|p| p.summary()));
+        }
     }
 
     // A routing problem that runs out of its rlimit was never proved unsat, so the cell is no unroutable one
