@@ -3,8 +3,8 @@
 * cost of one break (the sizing report of re_aoi221_1)
 .SUBCKT re_aoi221_1 A1 A2 B1 B2 C1 VGND VNB VPB VPWR Y
 * pull-up
-MP0 pa A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.98 l=0.15
-MP1 pa A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.98 l=0.15
+MP0 pa A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+MP1 pa A2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 MP2 pc C1 Y VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 MP3 pa B1 pc VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 MP4 pa B2 pc VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
