@@ -556,3 +556,81 @@ R22's row above gives the change of the least width.
      - ``size_test.py``: a narrower point with more sites or with more
        energy rejected, and two designs of unequal energy and unequal sites
        picked right in both orders.
+
+Findings on the fourth amendment
+--------------------------------
+
+The fourth amendment lets a pad jog into a neighbouring split slot, so that
+li1 can cross a slot at the contact pitch, and lays out the kit peer's own
+gate order where the form is the peer's stack order. It also plans strip
+and joint moves, the energy-delay-area table, the datasheets and the energy
+count, which other issues build. R28 to R30 stay open until those land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - re_oai21_1 fills four sites with 0.47 um tight ends, and any nfet
+       strip below 0.61 um turns both ends to 0.49 um and needs five sites,
+       while from 0.61 to 0.645 um the delay row fails, so a move of one
+       strip alone finds no point.
+     - Medium
+     - A joint move narrows both strips by one factor, and each move's least
+       span, ends included, is known before layout. Not built yet.
+     - The issue "Energy-delay-area table over delay targets, with strip and
+       joint moves in the sizing loop", and the open:step:energy-delay-area
+       row of signoff/pending until then.
+   * - R29
+     - Two rows of the planned table can share form, sites and summed device
+       width with different widths, and with no gate order kept
+       ``check-eda`` would search again and could draw a design that was
+       never scored.
+     - Medium
+     - Each row of reports/eda/NAME.toml keeps form, gate order, strips as
+       drawn, sites and strip widths, and ``check-eda`` solves exactly that
+       problem. Not built yet.
+     - The issue "Energy-delay-area table over delay targets, with strip and
+       joint moves in the sizing loop".
+   * - R30
+     - The kit's Liberty indexes its tables at slews and loads that are not
+       bench points, and comes from another flow, so a datasheet ratio
+       against it could contradict the sign-off row.
+     - Medium
+     - Every peer figure on a datasheet comes from the peer bench at the
+       specification's four points. Our Liberty values are given at two
+       stated index points with no peer column. Not built yet.
+     - The issue "Datasheets and the library's energy count", and the
+       open:view:datasheet row of signoff/pending until then.
+   * - R31
+     - The kit's gate order for mux2i_1 (A0 A1 S_N S, then the inverter's S)
+       has three breaks, so the capped search, which lays out four orders in
+       rank order, never drew it, and the claim that it fits 8 sites rested
+       on summed pitches alone.
+     - Medium
+     - ``make peer-orders`` reads each peer's gate order and stack signature
+       from the kit's GDS into cells/peer_orders.toml. Where a form's stack
+       signature is the peer's, the peer's gate order is laid out as a fifth
+       order, up to the best order's site count, and kept only where it is
+       narrower. Pads may jog into a split slot, which is what let
+       re_mux2i_1 route at 8 sites in the order S S A1 A0 S_N.
+     - ``layout::tests::the_peer_gate_order_goes_with_the_peer_stack_order``,
+       ``config::tests::a_peer_order_is_found_by_its_kit_cell``,
+       tests/bench/peer_orders_test.py, and the build log of the chosen form
+       in ``make size CELL=re_mux2i_1`` at commit e3b57e9, where the kit's
+       order did not route at 8 sites and S S A1 A0 S_N did.
+   * - R32
+     - The architecture's table bound counted one form, the sizing check for
+       ten cells at 40 s a cell overran its 4 min row, and ``check-eda`` had
+       no row.
+     - Low
+     - The architecture's budget gives the sizing check 7 min and
+       ``check-eda`` 1.5 min, 52.5 min in all. Steps over their rows stay in
+       signoff/pending as open:time rows with the run that measured them.
+     - The step times that .ci/run prints, taken on two cores in each
+       closing note.

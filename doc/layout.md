@@ -118,7 +118,7 @@ Some functions have no order that walks both rows without a break. tests/cases/c
 
 In the broken row, slot k carries the left region's net and split k the right region's net, and each is a terminal of its own. In the unbroken row the slot's one net may take its contact on either column. A net on more than one region needs li1, as it does without a break, so the two sides of a break are joined by li1 wherever they carry one net. A split slot is never widened, because its polysilicon pads are already 0.67 um or more apart. Note that li1 cannot cross the channel there either, because each contact column stands 0.21 um from a gate's pad.
 
-Orders come from the solver with the fewest breaks first and then the fewest output regions. At most four orders are laid out, so where the orders with the fewest breaks do not route, the next ones in rank carry more breaks.
+Orders come from the solver with the fewest breaks first and then the fewest output regions. At most four orders are laid out, so where the orders with the fewest breaks do not route, the next ones in rank carry more breaks. Where the form is the kit peer's stack order, the peer's own gate order is laid out after them as a fifth order, with the flips and breaks that the solver finds best for those gates. `make peer-orders` reads each peer's gate order and stack signature from the kit's GDS, in our net names, into cells/peer_orders.toml, which is committed. The fifth order is tried up to the best order's site count and kept only if it routes in fewer sites, because it often carries a break more.
 
 For example, at commit 591acd6, with the fixed 0.48 um pitch that came before this placement, `make breaks` built case_oai222 in the order A2, A1, B1, B2, C2, C1. The nfet strip breaks at slot 3, with n2 on the left and n1 on the right, and the pfet strip runs on through the split slot, where pb needs no contact because it has only that one region. In route.txt the split column is headed s3. n1 runs along row 1 from slot 0 to split 3, under the contacts of Y and n2, and n2 joins its three regions along row 2.
 
@@ -134,7 +134,49 @@ For example, at commit 591acd6, with the fixed 0.48 um pitch that came before th
     0    g   g   g   g   g   g   g   g   g   g   g   g   g   g   g   g
 ```
 
-Two library cells carry breaks because the sizing loop chose the peer's stack order for speed (doc/sizing.md). re_aoi221_1 puts C1 next to Y in the pull-up, Y C1 pc B1 pa B2 pc | pa A2 VPWR A1 pa, and the break after B2 splits the third slot into two contact columns, so the cell takes 8 sites against a221oi_1's 7. re_mux2i_1 keeps a data pfet next to Y in both branches, S_N S VPWR S_N pa | pb A0 Y A1 pa | pb S VPWR, with two breaks, and takes 10 sites against mux2i_1's 8. Both area rows are stretch rows, printed and gating nothing, and the loop ranks a form's delay against the peer's before its width.
+Two library cells carry breaks because the sizing loop chose the peer's stack order for speed (doc/sizing.md). re_aoi221_1 puts C1 next to Y in the pull-up, and the break after B2 splits the third slot into two contact columns. re_mux2i_1 keeps a data pfet next to Y in both branches, with two breaks. Both fit their peers' site counts only because pads may jog into the split slots, as the next section shows.
+
+## Pads beside split slots
+
+A split slot is 0.94 um wide or more, and its two contact columns stand 0.21 um inside the gate lines, so the middle of the slot holds no diffusion contact. A gate next to a split slot may move its pad into that room by one of three jogs, each for a need of its own:
+
+| Jog into the split slot | What it clears | Anchor of the pad's li1 |
+|---|---|---|
+| 0.06 um | poly.2 to a neighbour's pad on its line 0.42 um away on the other side | the gate column |
+| 0.13 um | li.3 to li1 that crosses the channel in the middle of the slot on the other side, at the 0.42 um contact pitch | the split slot's near contact column |
+| 0.21 um | as 0.13 um, and the pad stands over the near contact column | the split slot's near contact column |
+
+A pad 0.27 um wide that jogs more than 0.21 um would leave its 0.15 um gate line, and place::Placement::pad_refused gives that reason, or poly.2 to another gate line or pad, for a pad that is not offered. The 0.13 um jog is li.3 less half the contact pitch: two li1 widths of 0.17 um centred 0.34 um apart keep li.3, and the crossing stands 0.21 um from the gate line.
+
+So a slot at 0.42 um with a pad on each side may carry a net's li1 across the channel, where before it had to widen to 0.68 um, as long as both pads stand at least 0.13 um off the crossing's side. The site search counts these shapes like any other. Each side of a split slot also takes its own tight or wide contact, and where two shapes fit the same site count the one with signal slots at their least pitch is tried first, then the one whose widened slot holds only supplies.
+
+re_mux2i_1 in its sized order S S A1 A0 S_N fits the 8 sites of mux2i_1 this way. The table gives the built layout from `make size CELL=re_mux2i_1` at commit e3b57e9, which lays it out from its stored problem, in x from the cell's left edge.
+
+| Gate | Line (um) | Pad (um) | Pad | Slot to its right | Pitch (um) |
+|---|---|---|---|---|---|
+| S (inverter) | 0.47 | 1.10, strap over both S lines | jogged 0.21 um into split slot 2 | VGND and VPWR | 0.42 |
+| S | 0.89 | | | split slot 2, pfet pb left and pa right | 0.94 |
+| A1 | 1.83 | 1.62 | jogged 0.21 um into split slot 2 | Y in both strips | 0.42 |
+| A0 | 2.25 | 2.46 | jogged 0.21 um into split slot 4 | split slot 4, pfet pb left and pa right | 0.94 |
+| S_N | 3.19 | 3.06 | jogged 0.13 um into split slot 4 | VGND and VPWR at the right end | |
+
+Y's li1 crosses the channel in column c3 at 2.04 um, 0.42 um from both A1's and A0's pads, so Y's slot keeps the contact pitch. In the order the cell had before (S S_N A0 A1 S, 10 sites), Y's slot was 0.68 um because A0's and A1's pads stood on their lines beside it. The sizing report gives the change in Y's wiring capacitance and diffusion.
+
+```
+         L  c0  g1  c1  g2  c2  s2  g3  c3  g4  c4  s4  g5  c5   R
+ 2720    f   f   f   f   f   f   f   f   f   f   f   f   f   f   f      a = A0, b = A1, c = S
+ 2300    .  [D   .  [F   .  [I   i   i   i   i  [I  [H   .  [F   .      d = S_N, e = VGND, f = VPWR
+ 1960    .  [D   .  [F   .  [I  [H   h   h   h   h  [H   .  [F   .      g = Y, h = pa, i = pb
+ 1620    .   d   .  [F   .   .   .   .  [G   .   .   .   .   .   .
+ 1040    .   d   .   .   .   c   b   .   g   .   a   d   .   .   .
+  700    .  [D   d   d   d   d   d   .  [G   .   .   d   .  [E   .
+  360    .   .   .  [E   .   .   d   d   d   d   d   d   .   e   .
+    0    e   e   e   e   e   e   e   e   e   e   e   e   e   e   e
+```
+
+S's pad joins column c2, A1's joins s2 and A0's joins c4, the near contact columns of their split slots. S_N's pad, jogged 0.13 um, joins s4. pa and pb each have a region on both sides of the two breaks and are joined along pfet rows 5 and 6, which is why pa carries 0.37 fF of wiring against 0.03 fF in mux2i_1, whose pa is one region.
+
+The kit's own order, A0 A1 S_N S and then the inverter's S behind a third break, is laid out too, as the fifth order, and did not route at 8 sites in the same run. In its 8-site shapes na and nb must pass each other in the nfet strip, and our nfet contact rows at 0.36 and 0.70 um make their li.5 tabs clash, while the kit runs the passing li1 at 0.255 to 0.425 um under contacts near 0.76 um. Contact rows fixed at 0.36 and 0.70 um are a known limit of the placement, and the kit's a21oi_1 meets the same limit (next section).
 
 ## Cells wider than their peers
 
@@ -142,7 +184,7 @@ Three of the remaining cells are one site wider than their peers with no break a
 
 ## A net that is both a diffusion net and a gate
 
-In re_mux2i_1 the select inverter's output S_N is a diffusion net and the gate of a column: the middle column in the order S, A0, S_N, A1, S that the cell had before sizing, and the second in the sized order S, S_N, A0, A1, S. The router needs nothing special for it: S_N's polysilicon contact is one more terminal of the net, beside its two diffusion contacts, and the distance that falls along the net reaches all three. The same holds for a signal that owns two columns, as S does here; its two polysilicon contacts are joined by li1 like any two terminals of one net.
+In re_mux2i_1 the select inverter's output S_N is a diffusion net and the gate of a column: the middle column in the order S, A0, S_N, A1, S that the cell had before sizing, and the last in the sized order S, S, A1, A0, S_N. The router needs nothing special for it: S_N's polysilicon contact is one more terminal of the net, beside its two diffusion contacts, and the distance that falls along the net reaches all three. The same holds for a signal that owns two columns, as S does here; its two polysilicon contacts are joined by li1 like any two terminals of one net.
 
 At commit f759b00, with the fixed 0.48 um pitch that came before this placement, `make library` built re_mux2i_1 in the order S, A0, S_N, A1, S, in the kit peer's eight sites, with slots 2, 3 and 4 widened to 0.68 um. S_N joins the nfet contact at slot 0 to its gate in column g3 along row 2, and passes under Y's nfet contact at slot 3 along row 1 to reach the pfet contact at slot 5 through column R. Y crosses the channel in the widened slot 3. S joins its two gates over the pfet strip along row 6, above Y's pfet contact. The second review of the plan (case C3 in doc/design_review.rst) expected no room for S_N to pass Y on a grid of li1 tracks; on rows that follow the contacts, the lower nfet row gives it that room.
 
