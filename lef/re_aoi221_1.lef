@@ -5,7 +5,7 @@ MACRO re_aoi221_1
     CLASS CORE  ;
     FOREIGN re_aoi221_1 0.000 0.000 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 3.680 BY 2.720 ;
+    SIZE 3.220 BY 2.720 ;
     SYMMETRY X Y R90 ;
     SITE unithd ;
     PIN A1 
@@ -13,9 +13,9 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.875 0.955 3.045 1.125 ; 
-                RECT 2.875 0.955 3.075 1.275 ; 
-                RECT 2.875 0.995 3.045 1.325 ; 
+                RECT 0.605 0.955 0.975 1.275 ; 
+                RECT 0.805 0.955 0.975 1.125 ; 
+                RECT 0.805 0.995 0.975 1.325 ; 
         END 
     END A1 
     PIN A2 
@@ -23,9 +23,9 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 2.245 0.955 2.415 1.125 ; 
-                RECT 2.245 0.955 2.615 1.275 ; 
-                RECT 2.245 0.995 2.415 1.325 ; 
+                RECT 0.145 0.955 0.345 1.275 ; 
+                RECT 0.175 0.955 0.345 1.125 ; 
+                RECT 0.175 0.995 0.345 1.325 ; 
         END 
     END A2 
     PIN B1 
@@ -33,9 +33,9 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.605 0.955 0.995 1.275 ; 
-                RECT 0.825 0.955 0.995 1.125 ; 
-                RECT 0.825 0.995 0.995 1.325 ; 
+                RECT 1.435 0.955 1.605 1.125 ; 
+                RECT 1.435 0.955 1.695 1.275 ; 
+                RECT 1.435 0.995 1.605 1.325 ; 
         END 
     END B1 
     PIN B2 
@@ -43,9 +43,9 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 1.305 0.955 1.475 1.125 ; 
-                RECT 1.305 0.955 1.695 1.275 ; 
-                RECT 1.305 0.995 1.475 1.325 ; 
+                RECT 1.955 0.955 2.125 1.125 ; 
+                RECT 1.955 0.955 2.155 1.275 ; 
+                RECT 1.955 0.995 2.125 1.325 ; 
         END 
     END B2 
     PIN C1 
@@ -53,9 +53,9 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.145 0.955 0.365 1.275 ; 
-                RECT 0.195 0.955 0.365 1.125 ; 
-                RECT 0.195 0.995 0.365 1.325 ; 
+                RECT 2.445 0.955 2.755 1.275 ; 
+                RECT 2.585 0.955 2.755 1.125 ; 
+                RECT 2.585 0.995 2.755 1.325 ; 
         END 
     END C1 
     PIN VGND 
@@ -64,7 +64,7 @@ MACRO re_aoi221_1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER met1 ;
-                RECT 0.000 -0.240 3.680 0.240 ; 
+                RECT 0.000 -0.240 3.220 0.240 ; 
         END 
     END VGND 
     PIN VNB 
@@ -72,7 +72,7 @@ MACRO re_aoi221_1
         USE GROUND ; 
         PORT 
             LAYER pwell ;
-                RECT 0.000 0.105 3.680 1.015 ; 
+                RECT 0.000 0.105 3.220 1.015 ; 
         END 
     END VNB 
     PIN VPB 
@@ -80,7 +80,7 @@ MACRO re_aoi221_1
         USE POWER ; 
         PORT 
             LAYER nwell ;
-                RECT -0.190 1.305 3.870 2.910 ; 
+                RECT -0.190 1.305 3.410 2.910 ; 
         END 
     END VPB 
     PIN VPWR 
@@ -89,7 +89,7 @@ MACRO re_aoi221_1
         SHAPE ABUTMENT ; 
         PORT 
             LAYER met1 ;
-                RECT 0.000 2.480 3.680 2.960 ; 
+                RECT 0.000 2.480 3.220 2.960 ; 
         END 
     END VPWR 
     PIN Y 
@@ -97,151 +97,136 @@ MACRO re_aoi221_1
         USE SIGNAL ; 
         PORT 
             LAYER li1 ;
-                RECT 0.115 1.535 0.195 1.705 ; 
-                RECT 0.195 1.535 0.365 1.705 ; 
-                RECT 0.195 1.535 0.365 2.045 ; 
-                RECT 0.195 1.535 0.575 1.705 ; 
-                RECT 0.195 1.875 0.365 2.045 ; 
-                RECT 0.195 1.875 0.365 2.385 ; 
-                RECT 0.195 2.215 0.365 2.385 ; 
-                RECT 0.195 2.385 0.365 2.465 ; 
-                RECT 0.405 1.535 0.575 1.705 ; 
-                RECT 0.405 1.535 0.785 1.705 ; 
-                RECT 0.535 0.275 0.615 0.445 ; 
-                RECT 0.535 0.615 0.615 0.785 ; 
-                RECT 0.615 0.275 0.785 0.445 ; 
-                RECT 0.615 0.275 0.785 0.785 ; 
-                RECT 0.615 0.615 0.785 0.785 ; 
-                RECT 0.615 0.615 0.995 0.785 ; 
-                RECT 0.615 1.535 0.785 1.705 ; 
-                RECT 0.615 1.535 0.995 1.705 ; 
-                RECT 0.785 0.275 0.865 0.445 ; 
-                RECT 0.825 0.615 0.995 0.785 ; 
-                RECT 0.825 0.615 1.235 0.785 ; 
-                RECT 0.825 1.535 0.995 1.705 ; 
-                RECT 0.825 1.535 1.235 1.705 ; 
-                RECT 1.065 0.615 1.235 0.785 ; 
-                RECT 1.065 0.615 1.475 0.785 ; 
-                RECT 1.065 1.535 1.235 1.705 ; 
-                RECT 1.065 1.535 1.475 1.705 ; 
-                RECT 1.305 0.615 1.475 0.785 ; 
-                RECT 1.305 0.615 1.685 0.785 ; 
-                RECT 1.305 1.535 1.475 1.705 ; 
-                RECT 1.305 1.535 1.685 1.705 ; 
-                RECT 1.515 0.615 1.685 0.785 ; 
-                RECT 1.515 0.615 2.205 0.785 ; 
-                RECT 1.515 1.535 1.685 1.705 ; 
-                RECT 1.515 1.535 2.205 1.705 ; 
-                RECT 2.035 0.615 2.205 0.785 ; 
-                RECT 2.035 0.615 2.415 0.785 ; 
-                RECT 2.035 1.535 2.205 1.705 ; 
-                RECT 2.035 1.535 2.415 1.705 ; 
-                RECT 2.245 0.615 2.415 0.785 ; 
-                RECT 2.245 0.615 2.625 0.785 ; 
-                RECT 2.245 1.535 2.415 1.705 ; 
-                RECT 2.245 1.535 2.625 1.705 ; 
-                RECT 2.455 0.615 2.625 0.785 ; 
-                RECT 2.455 0.615 2.835 0.785 ; 
-                RECT 2.455 1.535 2.625 1.705 ; 
-                RECT 2.455 1.535 2.835 1.705 ; 
-                RECT 2.665 0.615 2.835 0.785 ; 
-                RECT 2.665 0.615 3.045 0.785 ; 
-                RECT 2.665 1.535 2.835 1.705 ; 
-                RECT 2.665 1.535 3.045 1.705 ; 
-                RECT 2.875 0.615 3.045 0.785 ; 
-                RECT 2.875 0.615 3.595 0.785 ; 
-                RECT 2.875 1.535 3.045 1.705 ; 
-                RECT 2.875 1.535 3.595 1.705 ; 
-                RECT 3.365 1.445 3.595 1.705 ; 
-                RECT 3.425 0.615 3.595 0.785 ; 
-                RECT 3.425 0.615 3.595 1.125 ; 
-                RECT 3.425 0.955 3.595 1.125 ; 
-                RECT 3.425 0.955 3.595 1.705 ; 
-                RECT 3.425 1.535 3.595 1.705 ; 
+                RECT 0.935 0.275 1.015 0.445 ; 
+                RECT 0.935 0.615 1.015 0.785 ; 
+                RECT 1.015 0.275 1.185 0.445 ; 
+                RECT 1.015 0.275 1.185 0.785 ; 
+                RECT 1.015 0.615 1.185 0.785 ; 
+                RECT 1.015 0.615 1.395 0.785 ; 
+                RECT 1.185 0.275 1.265 0.445 ; 
+                RECT 1.225 0.615 1.395 0.785 ; 
+                RECT 1.225 0.615 1.605 0.785 ; 
+                RECT 1.435 0.615 1.605 0.785 ; 
+                RECT 1.435 0.615 2.125 0.785 ; 
+                RECT 1.955 0.615 2.125 0.785 ; 
+                RECT 1.955 0.615 2.335 0.785 ; 
+                RECT 2.165 0.615 2.335 0.785 ; 
+                RECT 2.165 0.615 2.545 0.785 ; 
+                RECT 2.375 0.615 2.545 0.785 ; 
+                RECT 2.375 0.615 2.755 0.785 ; 
+                RECT 2.585 0.615 2.755 0.785 ; 
+                RECT 2.585 0.615 2.965 0.785 ; 
+                RECT 2.795 0.615 2.965 0.785 ; 
+                RECT 2.795 0.615 3.135 0.785 ; 
+                RECT 2.795 1.535 2.965 1.705 ; 
+                RECT 2.795 1.535 2.965 2.045 ; 
+                RECT 2.795 1.535 3.135 1.705 ; 
+                RECT 2.795 1.875 2.965 2.045 ; 
+                RECT 2.795 1.875 2.965 2.385 ; 
+                RECT 2.795 2.125 3.075 2.385 ; 
+                RECT 2.795 2.215 2.965 2.385 ; 
+                RECT 2.795 2.385 2.965 2.465 ; 
+                RECT 2.965 0.615 3.135 0.785 ; 
+                RECT 2.965 0.615 3.135 1.125 ; 
+                RECT 2.965 0.955 3.135 1.125 ; 
+                RECT 2.965 0.955 3.135 1.705 ; 
+                RECT 2.965 1.535 3.135 1.705 ; 
         END 
     END Y 
     OBS 
         LAYER li1 ;
-            RECT 0.000 -0.085 3.680 0.085 ; 
-            RECT 0.085 -0.085 0.365 0.085 ; 
-            RECT 0.195 -0.085 0.365 0.445 ; 
-            RECT 0.195 -0.085 0.575 0.085 ; 
-            RECT 0.195 0.275 0.365 0.445 ; 
-            RECT 0.195 0.445 0.365 0.525 ; 
-            RECT 0.405 -0.085 0.785 0.085 ; 
-            RECT 0.615 -0.085 0.995 0.085 ; 
-            RECT 0.825 -0.085 1.235 0.085 ; 
-            RECT 1.065 -0.085 1.475 0.085 ; 
-            RECT 1.305 -0.085 1.685 0.085 ; 
-            RECT 1.435 0.275 1.515 0.445 ; 
-            RECT 1.515 -0.085 1.685 0.445 ; 
-            RECT 1.515 -0.085 2.205 0.085 ; 
-            RECT 1.515 0.275 1.685 0.445 ; 
-            RECT 1.515 0.275 2.205 0.445 ; 
-            RECT 2.035 -0.085 2.205 0.445 ; 
-            RECT 2.035 -0.085 2.415 0.085 ; 
-            RECT 2.035 0.275 2.205 0.445 ; 
-            RECT 2.205 0.275 2.285 0.445 ; 
-            RECT 2.245 -0.085 2.625 0.085 ; 
-            RECT 2.455 -0.085 2.835 0.085 ; 
-            RECT 2.665 -0.085 3.045 0.085 ; 
-            RECT 2.875 -0.085 3.595 0.085 ; 
-            RECT 0.000 2.635 3.680 2.805 ; 
-            RECT 0.085 2.635 0.365 2.805 ; 
-            RECT 0.195 2.635 0.575 2.805 ; 
-            RECT 0.405 2.635 0.785 2.805 ; 
-            RECT 0.615 2.635 0.995 2.805 ; 
-            RECT 0.825 2.635 1.235 2.805 ; 
-            RECT 1.065 2.635 1.475 2.805 ; 
-            RECT 1.305 2.635 1.685 2.805 ; 
-            RECT 1.515 2.635 2.205 2.805 ; 
-            RECT 2.035 2.635 2.415 2.805 ; 
-            RECT 2.245 2.635 2.625 2.805 ; 
-            RECT 2.375 2.215 2.455 2.385 ; 
-            RECT 2.455 2.215 2.625 2.385 ; 
-            RECT 2.455 2.215 2.625 2.805 ; 
-            RECT 2.455 2.635 2.835 2.805 ; 
-            RECT 2.625 2.215 2.705 2.385 ; 
-            RECT 2.665 2.635 3.045 2.805 ; 
-            RECT 2.875 2.635 3.595 2.805 ; 
-            RECT 0.985 2.215 1.065 2.385 ; 
-            RECT 1.065 2.215 1.235 2.385 ; 
-            RECT 1.065 2.215 1.475 2.385 ; 
-            RECT 1.305 2.215 1.475 2.385 ; 
-            RECT 1.305 2.215 1.685 2.385 ; 
-            RECT 1.515 2.215 1.685 2.385 ; 
-            RECT 1.515 2.215 2.205 2.385 ; 
-            RECT 1.955 1.875 2.035 2.045 ; 
-            RECT 2.035 1.875 2.205 2.045 ; 
-            RECT 2.035 1.875 2.205 2.385 ; 
-            RECT 2.035 1.875 2.415 2.045 ; 
-            RECT 2.035 2.215 2.205 2.385 ; 
-            RECT 2.035 2.385 2.205 2.465 ; 
-            RECT 2.245 1.875 2.415 2.045 ; 
-            RECT 2.245 1.875 2.625 2.045 ; 
-            RECT 2.455 1.875 2.625 2.045 ; 
-            RECT 2.455 1.875 2.835 2.045 ; 
-            RECT 2.665 1.875 2.835 2.045 ; 
-            RECT 2.665 1.875 3.045 2.045 ; 
-            RECT 2.875 1.875 3.045 2.045 ; 
-            RECT 2.875 1.875 3.045 2.385 ; 
-            RECT 2.875 2.215 3.045 2.385 ; 
-            RECT 2.875 2.385 3.045 2.465 ; 
-            RECT 3.045 1.875 3.125 2.045 ; 
-            RECT 0.535 1.875 0.615 2.045 ; 
-            RECT 0.615 1.875 0.785 2.045 ; 
-            RECT 0.615 1.875 0.785 2.385 ; 
-            RECT 0.615 1.875 0.995 2.045 ; 
-            RECT 0.615 2.215 0.785 2.385 ; 
-            RECT 0.615 2.385 0.785 2.465 ; 
-            RECT 0.825 1.875 0.995 2.045 ; 
-            RECT 0.825 1.875 1.235 2.045 ; 
-            RECT 1.065 1.875 1.235 2.045 ; 
-            RECT 1.065 1.875 1.475 2.045 ; 
-            RECT 1.305 1.875 1.475 2.045 ; 
-            RECT 1.305 1.875 1.685 2.045 ; 
-            RECT 1.515 1.875 1.685 2.045 ; 
-            RECT 1.685 1.875 1.765 2.045 ; 
+            RECT 0.000 -0.085 3.220 0.085 ; 
+            RECT 0.085 -0.085 0.345 0.085 ; 
+            RECT 0.095 0.615 0.175 0.785 ; 
+            RECT 0.175 -0.085 0.345 0.445 ; 
+            RECT 0.175 -0.085 0.555 0.085 ; 
+            RECT 0.175 0.275 0.345 0.445 ; 
+            RECT 0.175 0.275 0.345 0.785 ; 
+            RECT 0.175 0.615 0.345 0.785 ; 
+            RECT 0.345 0.615 0.425 0.785 ; 
+            RECT 0.385 -0.085 0.765 0.085 ; 
+            RECT 0.595 -0.085 0.975 0.085 ; 
+            RECT 0.805 -0.085 1.185 0.085 ; 
+            RECT 1.015 -0.085 1.395 0.085 ; 
+            RECT 1.225 -0.085 1.605 0.085 ; 
+            RECT 1.435 -0.085 2.125 0.085 ; 
+            RECT 1.955 -0.085 2.335 0.085 ; 
+            RECT 2.165 -0.085 2.545 0.085 ; 
+            RECT 2.295 0.275 2.375 0.445 ; 
+            RECT 2.375 -0.085 2.545 0.445 ; 
+            RECT 2.375 -0.085 2.755 0.085 ; 
+            RECT 2.375 0.275 2.545 0.445 ; 
+            RECT 2.545 0.275 2.625 0.445 ; 
+            RECT 2.585 -0.085 2.965 0.085 ; 
+            RECT 2.795 -0.085 3.135 0.085 ; 
+            RECT 0.000 2.635 3.220 2.805 ; 
+            RECT 0.085 2.635 0.345 2.805 ; 
+            RECT 0.175 2.635 0.555 2.805 ; 
+            RECT 0.385 2.635 0.765 2.805 ; 
+            RECT 0.515 1.875 0.595 2.045 ; 
+            RECT 0.595 1.875 0.765 2.045 ; 
+            RECT 0.595 1.875 0.765 2.385 ; 
+            RECT 0.595 2.215 0.765 2.385 ; 
+            RECT 0.595 2.215 0.765 2.805 ; 
+            RECT 0.595 2.635 0.975 2.805 ; 
+            RECT 0.765 1.875 0.845 2.045 ; 
+            RECT 0.805 2.635 1.185 2.805 ; 
+            RECT 1.015 2.635 1.395 2.805 ; 
+            RECT 1.225 2.635 1.605 2.805 ; 
+            RECT 1.435 2.635 2.125 2.805 ; 
+            RECT 1.955 2.635 2.335 2.805 ; 
+            RECT 2.165 2.635 2.545 2.805 ; 
+            RECT 2.375 2.635 2.755 2.805 ; 
+            RECT 2.585 2.635 2.965 2.805 ; 
+            RECT 2.795 2.635 3.135 2.805 ; 
+            RECT 0.175 1.535 0.345 1.705 ; 
+            RECT 0.175 1.535 0.345 2.045 ; 
+            RECT 0.175 1.535 0.555 1.705 ; 
+            RECT 0.175 1.875 0.345 2.045 ; 
+            RECT 0.175 1.875 0.345 2.385 ; 
+            RECT 0.175 2.215 0.345 2.385 ; 
+            RECT 0.175 2.385 0.345 2.465 ; 
+            RECT 0.385 1.535 0.555 1.705 ; 
+            RECT 0.385 1.535 0.765 1.705 ; 
+            RECT 0.595 1.535 0.765 1.705 ; 
+            RECT 0.595 1.535 0.975 1.705 ; 
+            RECT 0.805 1.535 0.975 1.705 ; 
+            RECT 0.805 1.535 1.185 1.705 ; 
+            RECT 1.015 1.535 1.185 1.705 ; 
+            RECT 1.015 1.535 1.185 2.045 ; 
+            RECT 1.015 1.535 1.395 1.705 ; 
+            RECT 1.015 1.875 1.185 2.045 ; 
+            RECT 1.015 1.875 1.185 2.385 ; 
+            RECT 1.015 2.215 1.185 2.385 ; 
+            RECT 1.015 2.385 1.185 2.465 ; 
+            RECT 1.225 1.535 1.395 1.705 ; 
+            RECT 1.225 1.535 1.605 1.705 ; 
+            RECT 1.435 1.535 1.605 1.705 ; 
+            RECT 1.435 1.535 2.125 1.705 ; 
+            RECT 1.875 1.875 1.955 2.045 ; 
+            RECT 1.955 1.535 2.125 1.705 ; 
+            RECT 1.955 1.535 2.125 2.045 ; 
+            RECT 1.955 1.875 2.125 2.045 ; 
+            RECT 2.125 1.875 2.205 2.045 ; 
+            RECT 1.355 1.875 1.435 2.045 ; 
+            RECT 1.355 2.215 1.435 2.385 ; 
+            RECT 1.435 1.875 1.605 2.045 ; 
+            RECT 1.435 1.875 1.605 2.385 ; 
+            RECT 1.435 2.215 1.605 2.385 ; 
+            RECT 1.435 2.215 2.125 2.385 ; 
+            RECT 1.605 1.875 1.685 2.045 ; 
+            RECT 1.955 2.215 2.125 2.385 ; 
+            RECT 1.955 2.215 2.335 2.385 ; 
+            RECT 2.165 2.215 2.335 2.385 ; 
+            RECT 2.165 2.215 2.545 2.385 ; 
+            RECT 2.295 1.535 2.375 1.705 ; 
+            RECT 2.375 1.535 2.545 1.705 ; 
+            RECT 2.375 1.535 2.545 2.045 ; 
+            RECT 2.375 1.875 2.545 2.045 ; 
+            RECT 2.375 1.875 2.545 2.385 ; 
+            RECT 2.375 2.215 2.545 2.385 ; 
+            RECT 2.375 2.385 2.545 2.465 ; 
+            RECT 2.545 1.535 2.625 1.705 ; 
     END 
 END re_aoi221_1 
 END LIBRARY 

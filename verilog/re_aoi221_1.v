@@ -15,11 +15,11 @@ module re_aoi221_1 (A1, A2, B1, B2, C1, VGND, VNB, VPB, VPWR, Y);
   assign Y = !(A1 & A2 | B1 & B2 | C1);
   // cell_rise and cell_fall of restick__tt_025C_1v80 at input transition 0.0531329 ns and load 0.00524126 pF
   specify
-    (A1 -=> Y) = (0.32861, 0.0852993);
-    (A2 -=> Y) = (0.357976, 0.0879168);
-    (B1 -=> Y) = (0.299992, 0.0796136);
-    (B2 -=> Y) = (0.330363, 0.0826694);
-    (C1 -=> Y) = (0.280776, 0.0512101);
+    (A1 -=> Y) = (0.32584, 0.082471);
+    (A2 -=> Y) = (0.355078, 0.0850519);
+    (B1 -=> Y) = (0.288779, 0.0767041);
+    (B2 -=> Y) = (0.32713, 0.0817587);
+    (C1 -=> Y) = (0.27652, 0.0496511);
   endspecify
 endmodule
 `endcelldefine
