@@ -625,7 +625,16 @@ impl Placement {
             for jog in SPLIT_JOGS {
                 let anchor = if jog < CROSS_CLEAR { Column::Gate(beside + 1) } else { near };
                 let toward = if sign < 0 { "left" } else { "right" };
-                list.push(channel(g + sign * jog, format!("{}jogged {} um {} into the split slot", strapped, um(jog), toward), anchor));
+                let mut pad = channel(g + sign * jog, format!("{}jogged {} um {} into the split slot", strapped, um(jog), toward), anchor);
+
+                // the 0.13 um jog stands 0.08 um off its anchor column, and the inside corners of its li1 and the
+                // anchor square would be only 0.158 um apart (li.1), so its li1 runs on over the anchor square
+                if anchor == near {
+                    let column = g + sign * GATE_TO_CONTACT;
+                    pad.li.x0 = pad.li.x0.min(column - LI_WIDTH / 2);
+                    pad.li.x1 = pad.li.x1.max(column + LI_WIDTH / 2);
+                }
+                list.push(pad);
             }
         }
 
@@ -1051,6 +1060,48 @@ mod tests {
             raised: false,
             what: "test".into(),
         }
+    }
+
+    // Where a pad's li1 and its anchor square each stick out of the other on two sides, their union has two
+    // inside corners, which li.1 measures across
+    fn inside_corners(li: &Rect, square: &Rect) -> Option<i64> {
+        let covers = |a0: i64, a1: i64, b0: i64, b1: i64| (a0 <= b0 && a1 >= b1) || (b0 <= a0 && b1 >= a1);
+        if covers(li.x0, li.x1, square.x0, square.x1) || covers(li.y0, li.y1, square.y0, square.y1) {
+            return None;
+        }
+        let dx = li.x1.min(square.x1) - li.x0.max(square.x0);
+        let dy = li.y1.min(square.y1) - li.y0.max(square.y0);
+        Some(((dx * dx + dy * dy) as f64).sqrt() as i64)
+    }
+
+    #[test]
+    fn a_pad_and_its_anchor_square_keep_li_1_at_their_inside_corners() {
+        let (gates, down, up, routed) = split_cell();
+        let cell = CellSpec { name: "split", gates: &gates, down: &down, up: &up, routed: &routed };
+        let placed = Placement::new(&cell, &tight(&[420, 940]), 6).unwrap();
+        let square_at = |p: &Pad| Rect::around(placed.x(p.anchor.0).unwrap(), ROW_Y[p.anchor.1], LI_WIDTH / 2, LI_WIDTH / 2);
+        let mut offsets = BTreeSet::new();
+        for pad in placed.pads.iter().flatten() {
+            let square = square_at(pad);
+            offsets.insert((pad.licon.x0 + pad.licon.x1) / 2 - (square.x0 + square.x1) / 2);
+            if let Some(gap) = inside_corners(&pad.li, &square) {
+                assert!(gap >= LI_WIDTH, "{}: {} nm across the inside corners", pad.what, gap);
+            }
+        }
+        assert!(offsets.contains(&80) && offsets.contains(&-80) && offsets.contains(&60), "{:?}", offsets);
+
+        // the 0.13 um jog runs its li1 on over the anchor square, which would otherwise be 0.158 um across
+        let b = placed.gates[1];
+        let jogged = placed.pads[1].iter().find(|p| p.what.contains("0.130")).unwrap();
+        assert_eq!(jogged.li.x1, square_at(jogged).x1);
+        assert_eq!(jogged.li.x0, b + 130 - LI_WIDTH / 2);
+        let bare = |offset: i64| Rect::around(offset, PAD_Y, LI_WIDTH / 2, LI_PAD_HALF_Y);
+        let square = Rect::around(0, ROW_Y[CHANNEL_ROW], LI_WIDTH / 2, LI_WIDTH / 2);
+        assert_eq!(inside_corners(&bare(80), &square), Some(158));
+        assert_eq!(inside_corners(&square, &bare(-80)), Some(158));
+        assert_eq!(inside_corners(&bare(60), &square), Some(170));
+        assert_eq!(inside_corners(&bare(65), &square), Some(167));
+        assert_eq!(inside_corners(&bare(0), &square), None);
     }
 
     // B stands left of the split slot and C right of it: each may jog its pad into the slot, never away
