@@ -622,7 +622,7 @@ count, which other issues build. R28 to R30 stay open until those land.
      - ``layout::tests::the_peer_gate_order_goes_with_the_peer_stack_order``,
        ``config::tests::a_peer_order_is_found_by_its_kit_cell``,
        tests/bench/peer_orders_test.py, and the build log of the chosen form
-       in ``make size CELL=re_mux2i_1`` at commit e3b57e9, where the kit's
+       in ``make size CELL=re_mux2i_1`` at commit 53d3f1d, where the kit's
        order did not route at 8 sites and S S A1 A0 S_N did.
    * - R32
      - The architecture's table bound counted one form, the sizing check for

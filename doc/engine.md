@@ -118,7 +118,7 @@ case_oai222 needs a break in every form, so it is also built and taken through t
 | re_oai21_2 | 8 | 0 | 3 | A1 A2 A2 A1 B1 B1 |
 | case_oai222 | 48 | 1 | 3 | A2 A1 B1 B2 C2 C1 |
 
-The library cells' figures are those of their stored problems (cells.toml's sized tables, written by `make size` at commit 470290b for re_oai21_1 and re_aoi211_1, at commit e3b57e9 for re_aoi221_1 and re_mux2i_1, and on the folding code of commit cdebafe for the other six), as `make library` builds them at commit adaf003, for the six in the .ci/run at commit 85533a6, and for re_aoi221_1 and re_mux2i_1 in their sizing runs, and case_oai222's are those of `make library breaks` at commit 591acd6. Every build writes them to build/NAME/summary.toml. re_oai21_1, re_aoi211_1 and the six remaining cells are in their best form, with no break. The x2 cells have two fingers on every input, so their rows hold six devices each, and their fingers of A1 and B1 (of A2 and B1 in re_oai21_2) stand side by side and share one pad. re_aoi221_1 and re_mux2i_1 are in the peer's stack order, which the sizing loop chose for speed, with one and two breaks (doc/sizing.md). re_mux2i_1 has two stages, and its forms are the orders of the series pairs of its second stage; the select inverter has none. case_oai222 is a test case, not a library cell, and its drawn break is shown in doc/layout.md.
+The library cells' figures are those of their stored problems (cells.toml's sized tables, written by `make size` at commit 470290b for re_oai21_1 and re_aoi211_1, at commits e3b57e9 and 53d3f1d for re_aoi221_1 and re_mux2i_1, and on the folding code of commit cdebafe for the other six), as `make library` builds them at commit adaf003, for the six in the .ci/run at commit 85533a6, and for re_aoi221_1 and re_mux2i_1 in their sizing runs, and case_oai222's are those of `make library breaks` at commit 591acd6. Every build writes them to build/NAME/summary.toml. re_oai21_1, re_aoi211_1 and the six remaining cells are in their best form, with no break. The x2 cells have two fingers on every input, so their rows hold six devices each, and their fingers of A1 and B1 (of A2 and B1 in re_oai21_2) stand side by side and share one pad. re_aoi221_1 and re_mux2i_1 are in the peer's stack order, which the sizing loop chose for speed, with one and two breaks (doc/sizing.md). re_mux2i_1 has two stages, and its forms are the orders of the series pairs of its second stage; the select inverter has none. case_oai222 is a test case, not a library cell, and its drawn break is shown in doc/layout.md.
 
 ## Benchmark
 

@@ -143,14 +143,14 @@ A split slot is 0.94 um wide or more, and its two contact columns stand 0.21 um 
 | Jog into the split slot | What it clears | Anchor of the pad's li1 |
 |---|---|---|
 | 0.06 um | poly.2 to a neighbour's pad on its line 0.42 um away on the other side | the gate column |
-| 0.13 um | li.3 to li1 that crosses the channel in the middle of the slot on the other side, at the 0.42 um contact pitch | the split slot's near contact column |
+| 0.13 um | li.3 to li1 that crosses the channel in the middle of the slot on the other side, at the 0.42 um contact pitch | the split slot's near contact column, with the pad's li1 drawn on over it |
 | 0.21 um | as 0.13 um, and the pad stands over the near contact column | the split slot's near contact column |
 
 A pad 0.27 um wide that jogs more than 0.21 um would leave its 0.15 um gate line, and place::Placement::pad_refused gives that reason, or poly.2 to another gate line or pad, for a pad that is not offered. The 0.13 um jog is li.3 less half the contact pitch: two li1 widths of 0.17 um centred 0.34 um apart keep li.3, and the crossing stands 0.21 um from the gate line.
 
 So a slot at 0.42 um with a pad on each side may carry a net's li1 across the channel, where before it had to widen to 0.68 um, as long as both pads stand at least 0.13 um off the crossing's side. The site search counts these shapes like any other. Each side of a split slot also takes its own tight or wide contact, and where two shapes fit the same site count the one with signal slots at their least pitch is tried first, then the one whose widened slot holds only supplies.
 
-re_mux2i_1 in its sized order S S A1 A0 S_N fits the 8 sites of mux2i_1 this way. The table gives the built layout from `make size CELL=re_mux2i_1` at commit e3b57e9, which lays it out from its stored problem, in x from the cell's left edge.
+re_mux2i_1 in its sized order S S A1 A0 S_N fits the 8 sites of mux2i_1 this way. The table gives the built layout from `make size CELL=re_mux2i_1` at commit 53d3f1d, which lays it out from its stored problem, in x from the cell's left edge.
 
 | Gate | Line (um) | Pad (um) | Pad | Slot to its right | Pitch (um) |
 |---|---|---|---|---|---|
@@ -174,7 +174,7 @@ Y's li1 crosses the channel in column c3 at 2.04 um, 0.42 um from both A1's and 
     0    e   e   e   e   e   e   e   e   e   e   e   e   e   e   e
 ```
 
-S's pad joins column c2, A1's joins s2 and A0's joins c4, the near contact columns of their split slots. S_N's pad, jogged 0.13 um, joins s4. pa and pb each have a region on both sides of the two breaks and are joined along pfet rows 5 and 6, which is why pa carries 0.37 fF of wiring against 0.03 fF in mux2i_1, whose pa is one region.
+S's pad joins column c2, A1's joins s2 and A0's joins c4, the near contact columns of their split slots. S_N's pad, jogged 0.13 um, joins s4, and its li1 runs on 0.08 um over s4's square. A pad li1 that stopped at its own width would meet that square at two inside corners only 0.158 um apart, under li.1, and signoff's DRC found exactly that in the .ci/run on a clean clone of commit 406fc24. pa and pb each have a region on both sides of the two breaks and are joined along pfet rows 5 and 6, which is why pa carries 0.37 fF of wiring against 0.03 fF in mux2i_1, whose pa is one region.
 
 The kit's own order, A0 A1 S_N S and then the inverter's S behind a third break, is laid out too, as the fifth order, and did not route at 8 sites in the same run. In its 8-site shapes na and nb must pass each other in the nfet strip, and our nfet contact rows at 0.36 and 0.70 um make their li.5 tabs clash, while the kit runs the passing li1 at 0.255 to 0.425 um under contacts near 0.76 um. Contact rows fixed at 0.36 and 0.70 um are a known limit of the placement, and the kit's a21oi_1 meets the same limit (next section).
 

@@ -34,16 +34,16 @@ Across the sized forms the design with the least energy wins, and ties go to few
 
 ## Results
 
-re_oai21_1 and re_aoi211_1 were sized by `make size` at commit 470290b, side by side on one machine, from the forms and widths they had before. re_mux2i_1 and re_aoi221_1 were sized again at commit e3b57e9, one after the other, once pads could jog into split slots (doc/layout.md). re_aoi221_1's report names the commit with uncommitted changes to its sources, which were re_mux2i_1's sized table from the run before it. Ratios are against the kit peer, worst over all arcs and the four bench points.
+re_oai21_1 and re_aoi211_1 were sized by `make size` at commit 470290b, side by side on one machine, from the forms and widths they had before. re_aoi221_1 was sized again at commit e3b57e9 once pads could jog into split slots (doc/layout.md), and re_mux2i_1 at commit 53d3f1d, whose pads jogged 0.13 um carry their li1 on over their anchor squares. re_aoi221_1's report names the commit with uncommitted changes to its sources, which were re_mux2i_1's sized table from an earlier run at e3b57e9 that chose the same design. Ratios are against the kit peer, worst over all arcs and the four bench points.
 
 | Cell | Form chosen | Sites (peer) | Worst ratio tt / ss, peer's widths, engine's best form | Worst ratio tt / ss, chosen design | Energy ratio tt / ss, chosen design | Evaluations, minutes |
 |---|---|---|---|---|---|---|
 | re_oai21_1 | engine's best, B1 A2 A1, widths kept | 4 (4) | 0.9979 / 0.9976 | 0.9979 / 0.9976 | 0.963 / 0.961 | 40, 4.5 |
 | re_aoi211_1 | engine's best, A1 A2 B1 C1, A1 and A2 pfets at 0.995 um | 6 (6) | 0.9990 / 0.9999 | 0.9993 / 0.9998 | 0.983 / 0.982 | 76, 25.7 |
 | re_aoi221_1 | peer's stack order, A2 A1 B1 B2 C1, one break, peer's widths | 7 (7) | 1.1634 / 1.1184 | 0.9931 / 0.9878 | 0.874 / 0.858 | 50, 35.7 |
-| re_mux2i_1 | peer's stack order, S S A1 A0 S_N, two breaks, peer's widths | 8 (8) | 1.1863 / 1.1924 | 1.0179 / 1.0174 | 0.992 / 0.990 | 5, 4.4 |
+| re_mux2i_1 | peer's stack order, S S A1 A0 S_N, two breaks, peer's widths | 8 (8) | 1.1863 / 1.1924 | 1.0180 / 1.0175 | 0.992 / 0.990 | 5, 4.4 |
 
-The width search found little to take. In re_oai21_1 an nfet variable at 0.36, 0.505 or 0.575 um makes a width step that the cell's four sites cannot hold, from 0.61 to 0.645 um the delay row fails, and each A pfet narrowed alone needs a fifth site at every width tried. re_aoi211_1 starts at 0.9999 at ss, so almost every narrowing fails the row. Putting C1 next to Y is what brings re_aoi221_1 under the row, and with pads beside its split slot the break no longer costs a site. Every narrowing the search tried in it failed the row, drew more energy or did not route within 7 sites, so it keeps the peer's widths. No form of re_mux2i_1 meets the row at the peer's widths, so the least infeasible form is kept and its delay row stays in signoff/pending. Its chosen form came from 10 sites to 8, and its worst ratio from 1.0628 / 1.0732 to 1.0179 / 1.0174 and its energy ratio from 1.079 / 1.089 to 0.992 / 0.990 (make size at commits 470290b and e3b57e9). What is left lies on pa, the inner node of the S_N and A1 pfets, which the two breaks split into two regions joined by li1 (the node table in the report). The architecture allows the loop to tie neighbouring devices to one width where a step does not pay for itself, which the search does not do yet.
+The width search found little to take. In re_oai21_1 an nfet variable at 0.36, 0.505 or 0.575 um makes a width step that the cell's four sites cannot hold, from 0.61 to 0.645 um the delay row fails, and each A pfet narrowed alone needs a fifth site at every width tried. re_aoi211_1 starts at 0.9999 at ss, so almost every narrowing fails the row. Putting C1 next to Y is what brings re_aoi221_1 under the row, and with pads beside its split slot the break no longer costs a site. Every narrowing the search tried in it failed the row, drew more energy or did not route within 7 sites, so it keeps the peer's widths. No form of re_mux2i_1 meets the row at the peer's widths, so the least infeasible form is kept and its delay row stays in signoff/pending. Its chosen form came from 10 sites to 8, and its worst ratio from 1.0628 / 1.0732 to 1.0180 / 1.0175 and its energy ratio from 1.079 / 1.089 to 0.992 / 0.990 (make size at commits 470290b and 53d3f1d). What is left lies on pa, the inner node of the S_N and A1 pfets, which the two breaks split into two regions joined by li1 (the node table in the report). The architecture allows the loop to tie neighbouring devices to one width where a step does not pay for itself, which the search does not do yet.
 
 The six remaining cells were sized by `make size` on the folding code of commit cdebafe, all six side by side (their reports name the parent commit f14e6fe with uncommitted changes, which were that code). re_aoi21_2 was sized again at commit 79a0bce, whose loop gives each pair of finger stacks one variable, and came to the same design in fewer evaluations. Its row gives that run.
 
