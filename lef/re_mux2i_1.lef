@@ -128,7 +128,7 @@ MACRO re_mux2i_1
             RECT 2.895 0.615 3.065 0.785 ; 
             RECT 2.895 0.615 3.065 1.125 ; 
             RECT 2.895 0.955 3.065 1.125 ; 
-            RECT 2.975 0.995 3.145 1.325 ; 
+            RECT 2.895 0.995 3.145 1.325 ; 
             RECT 0.000 -0.085 3.680 0.085 ; 
             RECT 0.085 -0.085 0.345 0.085 ; 
             RECT 0.175 -0.085 0.555 0.085 ; 

@@ -13,9 +13,9 @@ module re_mux2i_1 (A0, A1, S, VGND, VNB, VPB, VPWR, Y);
   assign Y = !(S & A1 | !S & A0);
   // cell_rise and cell_fall of restick__tt_025C_1v80 at input transition 0.0531329 ns and load 0.0058598 pF
   specify
-    (A0 -=> Y) = (0.17598, 0.0763817);
-    (A1 -=> Y) = (0.176014, 0.0766747);
-    (S => Y) = (0.221156, 0.141319);
+    (A0 -=> Y) = (0.175981, 0.0763813);
+    (A1 -=> Y) = (0.176013, 0.0766747);
+    (S => Y) = (0.22118, 0.14135);
   endspecify
 endmodule
 `endcelldefine

@@ -9,9 +9,9 @@ Only a run of `signoff` that ends in SIGNOFF PASS is signed off. Everything that
 | Cell | Function | Kit peer | Width (sites) | Diffusion licons |
 |---|---|---|---|---|
 | re_oai21_1 | Y = !((A1 + A2)·B1) | sky130_fd_sc_hd__o21ai_1 | 4 (peer 4) | 10 (peer 11) |
-| re_aoi221_1 | Y = !(A1·A2 + B1·B2 + C1) | sky130_fd_sc_hd__a221oi_1 | 8 (peer 7) | 18 (peer 16) |
+| re_aoi221_1 | Y = !(A1·A2 + B1·B2 + C1) | sky130_fd_sc_hd__a221oi_1 | 7 (peer 7) | 20 (peer 16) |
 | re_aoi211_1 | Y = !(A1·A2 + B1 + C1) | sky130_fd_sc_hd__a211oi_1 | 6 (peer 6) | 12 (peer 12) |
-| re_mux2i_1 | Y = !(S ? A1 : A0), with its select inverter | sky130_fd_sc_hd__mux2i_1 | 10 (peer 8) | 22 (peer 25) |
+| re_mux2i_1 | Y = !(S ? A1 : A0), with its select inverter | sky130_fd_sc_hd__mux2i_1 | 8 (peer 8) | 18 (peer 25) |
 | re_aoi21_1 | Y = !(A1·A2 + B1) | sky130_fd_sc_hd__a21oi_1 | 5 (peer 4) | 12 (peer 11) |
 | re_aoi22_1 | Y = !(A1·A2 + B1·B2) | sky130_fd_sc_hd__a22oi_1 | 6 (peer 6) | 13 (peer 13) |
 | re_oai22_1 | Y = !((A1 + A2)·(B1 + B2)) | sky130_fd_sc_hd__o22ai_1 | 6 (peer 5) | 14 (peer 13) |
@@ -19,11 +19,11 @@ Only a run of `signoff` that ends in SIGNOFF PASS is signed off. Everything that
 | re_aoi21_2 | Y = !(A1·A2 + B1), two fingers on every input | sky130_fd_sc_hd__a21oi_2 | 7 (peer 7) | 18 (peer 21) |
 | re_oai21_2 | Y = !((A1 + A2)·B1), two fingers on every input | sky130_fd_sc_hd__o21ai_2 | 8 (peer 7) | 17 (peer 21) |
 
-The widths are those of the layouts that `make library` builds from the committed sources, as built by the .ci/run on a clean clone of commit 85533a6, and the peers' widths are their SIZE in the kit's LEF. re_aoi221_1 and re_mux2i_1 are one and two sites wider than their peers, because the sizing loop chose the peer's stack order for speed, and that order needs one and two breaks in these cells (doc/sizing.md and doc/layout.md). re_aoi21_1, re_oai22_1 and re_oai21_2 are one site wider with no break, because no shape at the peer's count routed Y across the channel beside an outer pad (doc/layout.md, section Cells wider than their peers). The x2 cells are folded: each input has two fingers in each row, fingers side by side share one polysilicon pad on a strap, and re_aoi21_2 takes the kit's gate order A2 A1 A1 A2 B1 B1. Each slot between two gates is as narrow as what it holds allows (0.36 um with no diffusion contact, 0.42 um with one, 0.475 um at a width step), and re_oai21_1 reaches the kit's four sites as o21ai_1 does: its B1 pfet is 0.70 um like the peer's, and B1's polysilicon pad rises over that pfet at the cell's end so that Y crosses the channel beside it. doc/layout.md describes the placement. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit.
+The widths are those of the layouts that `make library` builds from the committed sources, as built by the .ci/run on a clean clone of commit 85533a6, and for re_aoi221_1 and re_mux2i_1 of commit 406fc24, and the peers' widths are their SIZE in the kit's LEF. re_aoi221_1 and re_mux2i_1 are in the peer's stack order, which the sizing loop chose for speed, with one and two breaks, and fit their peers' sites because a pad may jog into a split slot, so that Y's li1 crosses its slot at the contact pitch (doc/sizing.md and doc/layout.md). re_aoi21_1, re_oai22_1 and re_oai21_2 are one site wider with no break, because no shape at the peer's count routed Y across the channel beside an outer pad (doc/layout.md, section Cells wider than their peers). The x2 cells are folded: each input has two fingers in each row, fingers side by side share one polysilicon pad on a strap, and re_aoi21_2 takes the kit's gate order A2 A1 A1 A2 B1 B1. Each slot between two gates is as narrow as what it holds allows (0.36 um with no diffusion contact, 0.42 um with one, 0.475 um at a width step), and re_oai21_1 reaches the kit's four sites as o21ai_1 does: its B1 pfet is 0.70 um like the peer's, and B1's polysilicon pad rises over that pfet at the cell's end so that Y crosses the channel beside it. doc/layout.md describes the placement. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit.
 
-Every diffusion contact holds as many licons as its strip allows where the routing leaves its li1 free, two in a 0.65 um nfet strip and three in a 1.00 um pfet strip, as the kit's cells do. The licon counts are those of `make licons` in the .ci/run on a clean clone of commit 85533a6, which counts the licons over diffusion in each cell's GDS and in the peer's GDS from the kit, and holds ours against the build's own count. The build names every contact that gives up licons and the net that took each row. re_mux2i_1 gives up 10 licons of its full stacks, re_aoi21_2 9, re_oai21_2 8, re_aoi221_1 and re_aoi211_1 6 each, and the other cells 0 to 4. re_inv_1 has 6 licons against inv_1's 10 with none given up, because the tightening step keeps tight ends at three sites, and a tight end holds one contact row in the nfet strip and two in the pfet strip.
+Every diffusion contact holds as many licons as its strip allows where the routing leaves its li1 free, two in a 0.65 um nfet strip and three in a 1.00 um pfet strip, as the kit's cells do. The licon counts are those of `make licons` in the .ci/run on a clean clone of commit 85533a6 (of commit 406fc24 for re_aoi221_1 and re_mux2i_1), which counts the licons over diffusion in each cell's GDS and in the peer's GDS from the kit, and holds ours against the build's own count. The build names every contact that gives up licons and the net that took each row. re_aoi21_2 gives up 9 licons of its full stacks, re_oai21_2 8, re_mux2i_1 and re_aoi211_1 6 each, and the other cells 0 to 4. re_inv_1 has 6 licons against inv_1's 10 with none given up, because the tightening step keeps tight ends at three sites, and a tight end holds one contact row in the nfet strip and two in the pfet strip.
 
-A sized cell's layout solves its stored problem alone and takes 1.0 to 5.3 s on one core in `make bench-layout` at commit adaf003. The full search took 1.0 to 6.3 s at commit 0684af1 and 2.1 to 13.6 s at commit d1911cc. The note Layout time in doc/ gives each cell's figure and where the time goes.
+A sized cell's layout solves its stored problem alone and takes 1.0 to 5.3 s on one core in `make bench-layout` at commit adaf003, and 0.7 to 12.0 s at commit b90a2b9 on a slower machine, where re_mux2i_1 and re_aoi221_1 take 12.0 and 10.0 s (signoff/pending). The full search took 1.0 to 6.3 s at commit 0684af1 and 2.1 to 13.6 s at commit d1911cc. The note Layout time in doc/ gives each cell's figure and where the time goes.
 
 ## Commands
 
@@ -120,7 +120,7 @@ Three rows are over their budget: characterisation by 784 s, the test step by 68
 
 ## Open items
 
-signoff/pending lists every item that is not met or not built yet, and .ci/run prints it last. The specification's area rows compare the bounding box of every drawn layer of a cell with the peer's bounding box measured the same way, so the nwell overhang and the rails count on both sides. In the .ci/run on a clean clone of commit 85533a6, re_oai21_1, re_aoi211_1, re_aoi22_1, re_inv_1 and re_aoi21_2 met their rows at their peers' areas. re_aoi221_1 read 12.992 um2 against 11.52 um2 and re_mux2i_1 15.936 um2 against 12.992 um2, one and two sites wider for the breaks of the forms that the sizing loop chose, and re_aoi21_1 (8.576 against 7.104 um2), re_oai22_1 (10.048 against 8.576 um2) and re_oai21_2 (12.992 against 11.52 um2) one site wider with no break. Those rows are stretch rows and gate nothing.
+signoff/pending lists every item that is not met or not built yet, and .ci/run prints it last. The specification's area rows compare the bounding box of every drawn layer of a cell with the peer's bounding box measured the same way, so the nwell overhang and the rails count on both sides. In the .ci/run on a clean clone of commit 406fc24, re_oai21_1, re_aoi221_1, re_aoi211_1, re_mux2i_1, re_aoi22_1, re_inv_1 and re_aoi21_2 met their rows at their peers' areas, while re_aoi21_1 (8.576 against 7.104 um2), re_oai22_1 (10.048 against 8.576 um2) and re_oai21_2 (12.992 against 11.52 um2) are one site wider with no break. Those rows are stretch rows and gate nothing.
 
 ## Layout
 
