@@ -101,22 +101,22 @@ The specification allows nfets from 0.36 um and pfets from 0.42 um, and these ar
 
 ## CI time
 
-.ci/run prints the time of every step. The table holds the steps of a run on a clean clone of commit 5dbcfea with an empty HOME, pinned to two cores (taskset -c 0,1), beside the rows of the architecture's budget for two cores and the run at commit 06684c4, which had no characterisation and read a stub Liberty. The run passed in 3055 s, and nothing else ran on the machine.
+.ci/run prints the time of every step. The table holds the steps of a run on a clean clone of commit bb59c3e with an empty HOME, pinned to two cores (taskset -c 0,1) while a second .ci/run of the same commit ran on the machine's other six cores, beside the rows of the architecture's budget for two cores and the run at commit 5dbcfea, which had the machine to itself. The run at bb59c3e passed in 2858 s.
 
-| Budget row | Budget | 5dbcfea | 06684c4 | Steps of .ci/run |
+| Budget row | Budget | bb59c3e | 5dbcfea | Steps of .ci/run |
 |---|---|---|---|---|
-| Installs and cargo build | 6 min | 14 s | 15 s | install (the cargo build falls in the next row) |
-| cargo test, brute force and the benches' tests | 3 min | 248 s | 240 s | test, with the cargo build |
-| Layout of every cell and its width variants, and the variants' drawn checks | 5 and 2 min | 98 s and 165 s | 170 s and 142 s | cells (with the peer benches and case_oai222), widths |
-| Kit peers extracted, sizing check at tt for every sized cell | 7 min | 355 s | 480 s | check-sizing |
+| Installs and cargo build | 6 min | 14 s | 14 s | install (the cargo build falls in the next row) |
+| cargo test, brute force and the benches' tests | 3 min | 250 s | 248 s | test, with the cargo build |
+| Layout of every cell and its width variants, and the variants' drawn checks | 5 and 2 min | 94 s and 206 s | 98 s and 165 s | cells (with the peer benches and case_oai222), widths |
+| Kit peers extracted, sizing check at tt for every sized cell | 7 min | 314 s | 355 s | check-sizing |
 | Energy-delay-area check | 1.5 min | not built | not built | |
-| Characterisation | 10 min | 1372 s and 12 s | not built | liberty, liberty-check |
-| Routed block | 4 min | 108 s | in library | library (the Verilog models and the routed block) |
-| signoff run, faults included | 14 min | 586 s | 623 s | signoff |
-| Other steps | none | 97 s | 94 s | views, licons, peer-check, peer-report, least-width, breaks |
-| Total | 52.5 min | 3055 s | 1764 s | |
+| Characterisation | 10 min | 1198 s and 8 s | 1372 s and 12 s | liberty, liberty-check |
+| Routed block | 4 min | 96 s | 108 s | library (the Verilog models and the routed block) |
+| signoff run, faults included | 14 min | 577 s | 586 s | signoff |
+| Other steps | none | 101 s | 97 s | views, licons, peer-check, peer-report, least-width, breaks |
+| Total | 52.5 min | 2858 s | 3055 s | |
 
-Three rows are over their budget: characterisation by 784 s, the test step by 68 s, and the width variants' drawn checks by 45 s. The sizing check came under its row when bench/size.py began to write the models' section as signoff does, because ngspice reads the same section through `.lib` about 9 s slower in every session. The whole run is under the total by 95 s.
+Three rows are over their budget at bb59c3e: characterisation by 606 s, the test step by 70 s, and the width step by 86 s against the row for the variants' drawn checks. The width step also lays out the variants, and each variant in the peer's stack order now tries a fifth order. The sizing check came under its row when bench/size.py began to write the models' section as signoff does, because ngspice reads the same section through `.lib` about 9 s slower in every session. The whole run is under the total by 292 s.
 
 ## Open items
 
