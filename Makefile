@@ -79,7 +79,8 @@ build/bench/peer_%.sp: cells/%.cdl cells/cells.toml $(RESTICK)
 # A copy whose content is unchanged keeps its time, so that the jobs that read bench/peer_CELL.sp
 # are not run again.
 VIEW_COPIES := $(foreach c,$(CELLS),build/lef/$(c).lef:lef/$(c).lef build/verilog/$(c).v:verilog/$(c).v \
-	build/bench/peer_$(c).sp:bench/peer_$(c).sp) $(LIBERTY_tt):lib/$(notdir $(LIBERTY_tt)) $(LIBERTY_ss):lib/$(notdir $(LIBERTY_ss))
+	build/bench/peer_$(c).sp:bench/peer_$(c).sp) $(LIBERTY_tt):lib/$(notdir $(LIBERTY_tt)) $(LIBERTY_ss):lib/$(notdir $(LIBERTY_ss)) \
+	build/peer_orders.toml:cells/peer_orders.toml
 views: cells liberty verilog peer-benches peer-orders
 	mkdir -p lef verilog lib
 	@for pair in $(VIEW_COPIES); do \

@@ -146,7 +146,6 @@ pub struct Choice {
     pub best: usize,
 }
 
-// Slots where either strip breaks, each of which widens the cell
 // Each device in the output's stage as its polarity, its gate (an input by name, any other signal as
 // "internal") and its distance in devices from the output, sorted: two forms with the same list stack
 // their inputs alike. The walk never passes a rail, so another stage's devices are left out.
@@ -186,6 +185,7 @@ pub fn stack_signature(cell: &Subckt, inputs: &[String], output: &str) -> Vec<St
     out.into_iter().map(|(tag, gate, depth)| format!("{} {} {}", tag, gate, depth)).collect()
 }
 
+// Slots where either strip breaks, each of which widens the cell
 pub fn split_slots(order: &Order) -> usize {
     order.down.breaks.iter().zip(&order.up.breaks).filter(|(n, p)| **n || **p).count()
 }

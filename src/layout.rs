@@ -230,9 +230,8 @@ impl<'a> Orders<'a> {
     }
 }
 
-// The sizing loop's order: every column's gate as stored, checked like any other
-fn sized_order(problem: &Problem, gates: &[String], strips: (&str, &str), file: &Path, runner: &mut Runner, rlimit: u64) -> Result<Order, String> {
-    let text = order::write_fixed(problem, gates, strips)?;
+// An order problem with every column's gate fixed, solved and checked like any other
+fn gates_order(problem: &Problem, text: String, gates: &[String], file: &Path, runner: &mut Runner, rlimit: u64) -> Result<Order, String> {
     std::fs::write(file, text).map_err(|e| format!("{}: {}", file.display(), e))?;
     let model = runner.solve(file, rlimit)?;
     let found = order::read(problem, &model)?;
@@ -241,6 +240,12 @@ fn sized_order(problem: &Problem, gates: &[String], strips: (&str, &str), file: 
     if placed != gates {
         return Err(format!("{}: the solver's order has gates {} where {} were asked for", file.display(), placed.join(" "), gates.join(" ")));
     }
+    Ok(found)
+}
+
+// The sizing loop's order: every column's gate and both strips as stored
+fn sized_order(problem: &Problem, gates: &[String], strips: (&str, &str), file: &Path, runner: &mut Runner, rlimit: u64) -> Result<Order, String> {
+    let found = gates_order(problem, order::write_fixed(problem, gates, strips)?, gates, file, runner, rlimit)?;
     let drawn = (found.down.strip(problem.down), found.up.strip(problem.up));
     if drawn.0 != strips.0 || drawn.1 != strips.1 {
         return Err(format!("{}: the solver's strips are \"{}\" and \"{}\" where \"{}\" and \"{}\" were asked for", file.display(), drawn.0, drawn.1, strips.0, strips.1));
@@ -515,9 +520,8 @@ fn peer_gates(cell: &Subckt, spec: &CellSpec, search: &Search, progress: &mut dy
         progress(&format!("{}: the rows of {} give different gate orders, so neither is laid out", cell.name, peer.peer));
         return None;
     };
-    let mut ours = forms::stack_signature(cell, &spec.inputs(), &spec.output);
+    let ours = forms::stack_signature(cell, &spec.inputs(), &spec.output);
     let mut theirs = peer.stacks.clone();
-    ours.sort();
     theirs.sort();
     if ours != theirs {
         progress(&format!("{}: the form is not {}'s stack order, so the peer's gate order is not laid out", cell.name, peer.peer));
@@ -561,11 +565,7 @@ fn search_orders(strips: &Strips, fifth: Option<Vec<String>>, search: &Search, w
     if let Some(gates) = fifth {
         let attempt = ORDER_LIMIT;
         let file = work.join(format!("order{}.smt2", attempt));
-        let text = order::write_gates(&problem, &gates)?;
-        std::fs::write(&file, text).map_err(|e| format!("{}: {}", file.display(), e))?;
-        let model = routes.runner.solve(&file, search.order_rlimit).map_err(|e| e.message)?;
-        let found = order::read(&problem, &model)?;
-        checker::check(problem.down, problem.up, &found, problem.output).map_err(|e| format!("{}: checker refuses the solver's order: {}", file.display(), e))?;
+        let found = gates_order(&problem, order::write_gates(&problem, &gates)?, &gates, &file, &mut routes.runner, search.order_rlimit)?;
         if orders.tried.contains(&found) {
             progress(&format!("{}: the peer's gate order {} is one of the orders already laid out", strips.name, gates.join(" ")));
         } else {

@@ -291,8 +291,8 @@ pub fn read_strip(text: &str, columns: usize) -> Result<Vec<(String, String, Str
     Ok(out)
 }
 
-// The order problem with every column's gate fixed and the flips and breaks left to the objectives
-pub fn write_gates(problem: &Problem, gates: &[String]) -> Result<String, String> {
+// The order problem's assertions with every column's gate fixed, and its objectives apart
+fn gates_fixed(problem: &Problem, gates: &[String]) -> Result<(String, String), String> {
     check_gates(problem, gates)?;
     let (_, ids) = ids(problem);
     let text = write(problem, &[])?;
@@ -301,19 +301,19 @@ pub fn write_gates(problem: &Problem, gates: &[String]) -> Result<String, String
     for (k, gate) in gates.iter().enumerate() {
         writeln!(s, "(assert (= gn_{} {}))", k, ids[gate]).unwrap();
     }
-    Ok(s + objectives)
+    Ok((s, objectives.to_string()))
+}
+
+// The order problem with every column's gate fixed and the flips and breaks left to the objectives
+pub fn write_gates(problem: &Problem, gates: &[String]) -> Result<String, String> {
+    let (s, objectives) = gates_fixed(problem, gates)?;
+    Ok(s + &objectives)
 }
 
 // The order problem with every column's gate, and every device's ends in both strips, fixed as stored
 pub fn write_fixed(problem: &Problem, gates: &[String], strips: (&str, &str)) -> Result<String, String> {
-    check_gates(problem, gates)?;
-    let (nets, ids) = ids(problem);
-    let text = write(problem, &[])?;
-    let (head, objectives) = text.split_at(text.find("(minimize ").unwrap_or(text.len()));
-    let mut s = head.to_string();
-    for (k, gate) in gates.iter().enumerate() {
-        writeln!(s, "(assert (= gn_{} {}))", k, ids[gate]).unwrap();
-    }
+    let (mut s, objectives) = gates_fixed(problem, gates)?;
+    let (nets, _) = ids(problem);
     for (graph, strip) in [(problem.down, strips.0), (problem.up, strips.1)] {
         let r = tag(graph.polarity);
         let columns = read_strip(strip, gates.len()).map_err(|e| format!("{} strip \"{}\": {}", graph.polarity, strip, e))?;
@@ -325,7 +325,7 @@ pub fn write_fixed(problem: &Problem, gates: &[String], strips: (&str, &str)) ->
             writeln!(s, "(assert (and (= l{r}_{k} {}) (= r{r}_{k} {})))", id(left)?, id(right)?, r = r, k = k).unwrap();
         }
     }
-    Ok(s + objectives)
+    Ok(s + &objectives)
 }
 
 pub fn read(problem: &Problem, model: &smt::Model) -> Result<Order, String> {

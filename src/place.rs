@@ -502,6 +502,27 @@ fn contact_rows(columns: &[(Column, i64)], diff: &BTreeMap<Strip, Vec<Rect>>) ->
     rows
 }
 
+// Where a pad's li1 and its anchor square each stick out of the other on two sides, their union has two
+// inside corners, which li.1 measures across
+fn inside_corners(li: &Rect, square: &Rect) -> Option<i64> {
+    let covers = |a0: i64, a1: i64, b0: i64, b1: i64| (a0 <= b0 && a1 >= b1) || (b0 <= a0 && b1 >= a1);
+    if covers(li.x0, li.x1, square.x0, square.x1) || covers(li.y0, li.y1, square.y0, square.y1) {
+        return None;
+    }
+    let dx = li.x1.min(square.x1) - li.x0.max(square.x0);
+    let dy = li.y1.min(square.y1) - li.y0.max(square.y0);
+    Some(((dx * dx + dy * dy) as f64).sqrt() as i64)
+}
+
+// A pad's li1, run on across its anchor square where their inside corners would stand under li.1 (the
+// 0.13 um jog into a split slot, 0.08 um off its anchor column, would leave 0.158 um)
+fn joined_li(li: Rect, square: &Rect) -> Rect {
+    match inside_corners(&li, square) {
+        Some(gap) if gap < LI_WIDTH => Rect::new(li.x0.min(square.x0), li.y0, li.x1.max(square.x1), li.y1),
+        _ => li,
+    }
+}
+
 impl Placement {
     // The placement of a cell at the given pitches and site count; refuses a pitch under its slot's least
     pub fn new(cell: &CellSpec, shape: &Vector, sites: i64) -> Result<Placement, String> {
@@ -589,10 +610,12 @@ impl Placement {
         });
         let channel = |x: i64, what: String, anchor: Column| {
             let poly = Rect::around(x, PAD_Y, PAD_HALF_X, PAD_HALF_Y);
+            let column = self.columns.iter().find(|(c, _)| *c == anchor).map_or(x, |(_, at)| *at);
+            let square = Rect::around(column, ROW_Y[CHANNEL_ROW], LI_WIDTH / 2, LI_WIDTH / 2);
             Pad {
                 licon: Rect::around(x, PAD_Y, CONTACT / 2, CONTACT / 2),
                 poly: strap.map_or(poly, |s| Rect::new(poly.x0.min(s.x0), poly.y0, poly.x1.max(s.x1), poly.y1)),
-                li: Rect::around(x, PAD_Y, LI_WIDTH / 2, LI_PAD_HALF_Y),
+                li: joined_li(Rect::around(x, PAD_Y, LI_WIDTH / 2, LI_PAD_HALF_Y), &square),
                 anchor: (anchor, CHANNEL_ROW),
                 raised: false,
                 what,
@@ -625,16 +648,7 @@ impl Placement {
             for jog in SPLIT_JOGS {
                 let anchor = if jog < CROSS_CLEAR { Column::Gate(beside + 1) } else { near };
                 let toward = if sign < 0 { "left" } else { "right" };
-                let mut pad = channel(g + sign * jog, format!("{}jogged {} um {} into the split slot", strapped, um(jog), toward), anchor);
-
-                // the 0.13 um jog stands 0.08 um off its anchor column, and the inside corners of its li1 and the
-                // anchor square would be only 0.158 um apart (li.1), so its li1 runs on over the anchor square
-                if anchor == near {
-                    let column = g + sign * GATE_TO_CONTACT;
-                    pad.li.x0 = pad.li.x0.min(column - LI_WIDTH / 2);
-                    pad.li.x1 = pad.li.x1.max(column + LI_WIDTH / 2);
-                }
-                list.push(pad);
+                list.push(channel(g + sign * jog, format!("{}jogged {} um {} into the split slot", strapped, um(jog), toward), anchor));
             }
         }
 
@@ -989,14 +1003,7 @@ mod tests {
 
     #[test]
     fn a_broken_strip_leaves_difftap_3_and_keeps_poly_7() {
-        // Y = !((A | C) & B): nfet Y A n1 B VGND | n1 C Y, pfet pa A VPWR B Y C pa
-        let gates = list(&["A", "B", "C"]);
-        let down = RowSpec {
-            slots: vec![Slot::Through("Y".into()), Slot::Through("n1".into()), Slot::Broken("VGND".into(), "n1".into()), Slot::Through("Y".into())],
-            widths: vec![650; 3],
-        };
-        let up = RowSpec { slots: through(&["pa", "VPWR", "Y", "pa"]), widths: vec![1000; 3] };
-        let routed: BTreeSet<String> = list(&["A", "B", "C", "Y", "VGND", "VPWR", "n1", "pa"]).into_iter().collect();
+        let (gates, down, up, routed) = split_cell();
         let cell = CellSpec { name: "broken", gates: &gates, down: &down, up: &up, routed: &routed };
         assert_eq!(least_pitches(&cell, true, &BTreeSet::new()), vec![420, split_pitch(ENCLOSE_TIGHT, ENCLOSE_TIGHT)]);
         assert_eq!(split_pitch(ENCLOSE_TIGHT, ENCLOSE_TIGHT), 940);
@@ -1039,7 +1046,7 @@ mod tests {
         }
     }
 
-    // The broken cell above with its strip broken at slot 2, placed tight at 0.94 um
+    // Y = !((A | C) & B): nfet Y A n1 B VGND | n1 C Y, pfet pa A VPWR B Y C pa, the nfet strip broken at slot 2
     fn split_cell() -> (Vec<String>, RowSpec, RowSpec, BTreeSet<String>) {
         let gates = list(&["A", "B", "C"]);
         let down = RowSpec {
@@ -1060,18 +1067,6 @@ mod tests {
             raised: false,
             what: "test".into(),
         }
-    }
-
-    // Where a pad's li1 and its anchor square each stick out of the other on two sides, their union has two
-    // inside corners, which li.1 measures across
-    fn inside_corners(li: &Rect, square: &Rect) -> Option<i64> {
-        let covers = |a0: i64, a1: i64, b0: i64, b1: i64| (a0 <= b0 && a1 >= b1) || (b0 <= a0 && b1 >= a1);
-        if covers(li.x0, li.x1, square.x0, square.x1) || covers(li.y0, li.y1, square.y0, square.y1) {
-            return None;
-        }
-        let dx = li.x1.min(square.x1) - li.x0.max(square.x0);
-        let dy = li.y1.min(square.y1) - li.y0.max(square.y0);
-        Some(((dx * dx + dy * dy) as f64).sqrt() as i64)
     }
 
     #[test]
@@ -1102,6 +1097,10 @@ mod tests {
         assert_eq!(inside_corners(&bare(60), &square), Some(170));
         assert_eq!(inside_corners(&bare(65), &square), Some(167));
         assert_eq!(inside_corners(&bare(0), &square), None);
+        // li1 runs on over the square just past li.1, and stays as drawn at it
+        assert_eq!(joined_li(bare(65), &square), Rect::new(square.x0, bare(65).y0, bare(65).x1, bare(65).y1));
+        assert_eq!(joined_li(bare(-65), &square), Rect::new(bare(-65).x0, bare(-65).y0, square.x1, bare(-65).y1));
+        assert_eq!(joined_li(bare(60), &square), bare(60));
     }
 
     // B stands left of the split slot and C right of it: each may jog its pad into the slot, never away

@@ -51,7 +51,7 @@ On a fresh machine, from the repository root:
 | Time the Euler engine and brute force on every cell and case | `make bench-engine` |
 | Time each cell's layout on one core, three runs a cell | `make bench-layout` (`BENCH_CORE=6`, `BENCH_RUNS=5` to change) |
 
-`make library` builds one cell with `build/target/debug/restick build CELL` and writes build/gds/CELL.gds, build/lef/CELL.lef and build/CELL/ (the SMT-LIB2 problems, the solver's models, the .mag view, a text picture of the routing and summary.toml). A build lays out at most four gate orders, each at up to two site counts past its least, or up to the count that `--ceiling N` gives. It exits with code 3 when no order was laid out because every order tried was unsat at every site count tried, and with code 1 on any other failure. `--any-form` lays out a netlist that is not in its best form, and a `sized` table for the cell in cells.toml fixes its gate order and site count. Both are for the sizing loop, and doc/engine.md describes them. `make views` copies the built LEF, Liberty, Verilog and peer bench decks into lef/, lib/, verilog/ and bench/, which are committed and compared with fresh builds by signoff's rebuilt check. `.ci/run` does all of the above with the time of each step and prints signoff/pending last.
+`make library` builds one cell with `build/target/debug/restick build CELL` and writes build/gds/CELL.gds, build/lef/CELL.lef and build/CELL/ (the SMT-LIB2 problems, the solver's models, the .mag view, a text picture of the routing and summary.toml). A build lays out at most four gate orders, and the kit peer's gate order from cells/peer_orders.toml as a fifth, no wider than the best of the four, where the form is the peer's stack order, each at up to two site counts past its least, or up to the count that `--ceiling N` gives. It exits with code 3 when no order was laid out because every order tried was unsat at every site count tried, and with code 1 on any other failure. `--any-form` lays out a netlist that is not in its best form, and a `sized` table for the cell in cells.toml fixes its gate order and site count. Both are for the sizing loop, and doc/engine.md describes them. `make views` copies the built LEF, Liberty, Verilog and peer bench decks into lef/, lib/, verilog/ and bench/, and the peers' gate orders of `make peer-orders` into cells/peer_orders.toml, which are committed and compared with fresh builds by signoff's rebuilt check. `.ci/run` does all of the above with the time of each step and prints signoff/pending last.
 
 ## Tools the project needs
 
