@@ -174,9 +174,9 @@ Y's li1 crosses the channel in column c3 at 2.04 um, 0.42 um from both A1's and 
     0    e   e   e   e   e   e   e   e   e   e   e   e   e   e   e
 ```
 
-S's pad joins column c2, A1's joins s2 and A0's joins c4, the near contact columns of their split slots. S_N's pad, jogged 0.13 um, joins s4, and its li1 runs on 0.08 um over s4's square. A pad li1 that stopped at its own width would meet that square at two inside corners only 0.158 um apart, under li.1, and signoff's DRC found exactly that in the .ci/run on a clean clone of commit 406fc24. pa and pb each have a region on both sides of the two breaks and are joined along pfet rows 5 and 6, which is why pa carries 0.37 fF of wiring against 0.03 fF in mux2i_1, whose pa is one region.
+S's pad joins column c2, A1's joins s2 and A0's joins c4, the near contact columns of their split slots. S_N's pad, jogged 0.13 um, joins s4, and its li1 runs on 0.08 um over s4's square. A pad li1 that stopped at its own width would meet that square at two inside corners only 0.158 um apart, under li.1, and signoff's DRC found exactly that in the .ci/run on a clean clone of commit 406fc24. pa and pb each have a region on both sides of the two breaks and are joined along pfet rows 5 and 6, which is why pa carries 0.37 fF of wiring against 0.03 fF in mux2i_1, whose pa is one region (the node table of re_mux2i_1's sizing report from the same run).
 
-The kit's own order, A0 A1 S_N S and then the inverter's S behind a third break, is laid out too, as the fifth order, and did not route at 8 sites in the same run. In its 8-site shapes na and nb must pass each other in the nfet strip, and our nfet contact rows at 0.36 and 0.70 um make their li.5 tabs clash, while the kit runs the passing li1 at 0.255 to 0.425 um under contacts near 0.76 um. Contact rows fixed at 0.36 and 0.70 um are a known limit of the placement, and the kit's a21oi_1 meets the same limit (next section).
+The kit's own order, A0 A1 S_N S and then the inverter's S behind a third break, is laid out too, as the fifth order, and did not route at 8 sites in the same run. In its 8-site shapes na and nb must pass each other in the nfet strip, and our nfet contact rows at 0.36 and 0.70 um make their li.5 tabs clash, while mux2i_1 in the kit's GDS runs the passing li1 at 0.255 to 0.425 um under contacts near 0.76 um. Contact rows fixed at 0.36 and 0.70 um are a known limit of the placement, and the kit's a21oi_1 meets the same limit (next section).
 
 ## Cells wider than their peers
 
