@@ -9,7 +9,7 @@ export RESTICK_PYTHON := $(VENV)/bin/python
 
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all library cells views verilog liberty liberty-check peer-benches peer-check peer-report widths least-width breaks test test-checker bench-engine bench-layout check-views licons peer-orders size check-sizing check-sizing-all signoff clean
+.PHONY: all library cells views verilog liberty liberty-check peer-benches peer-check peer-report widths least-width breaks test test-checker bench-engine bench-layout check-views licons antenna peer-orders size check-sizing check-sizing-all signoff clean
 .DELETE_ON_ERROR:
 
 all: library
@@ -185,6 +185,11 @@ KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 licons: cells
 	$(KLAYOUT_PYTHON) bench/licons.py report --build build --kit $(KIT_GDS) --out build/reports/licons.md $(CELLS)
 
+# each committed LEF pin's antenna areas: gate area against the schematic's W·L, diffusion against the
+# diffusion on the pin's net in the built GDS
+antenna: cells
+	$(KLAYOUT_PYTHON) bench/antenna.py --lef lef --cells cells --gds build/gds $(CELLS)
+
 # each kit peer's gate order in our net names, as the kit lays it out, with its stack signature;
 # the output is committed as cells/peer_orders.toml
 KIT_NETLIST := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -209,6 +214,7 @@ test: $(PYTHON_READY)
 	python3 tests/bench/liberty_check_test.py
 	$(KLAYOUT_PYTHON) tests/bench/licons_test.py
 	$(KLAYOUT_PYTHON) tests/bench/peer_orders_test.py
+	$(KLAYOUT_PYTHON) tests/bench/antenna_test.py
 
 # the Euler checker's tests alone, which the planted checker fault must make fail
 test-checker:
