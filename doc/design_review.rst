@@ -634,3 +634,9 @@ count, which other issues build. R28 to R30 stay open until those land.
        signoff/pending as open:time rows with the run that measured them.
      - The step times that .ci/run prints, taken on two cores in each
        closing note.
+   * - R33
+     - The LEF views gave no antenna areas, so the flow's antenna repair
+       counted no restick input as a gate.
+     - Low
+     - Each input's LEF pin gives its gate area and Y its diffusion area.
+     - ``make antenna``, ``lef::tests``

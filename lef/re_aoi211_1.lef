@@ -11,6 +11,7 @@ MACRO re_aoi211_1
     PIN A1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.246750  ;
         PORT 
             LAYER li1 ;
                 RECT 0.145 0.955 0.345 1.275 ; 
@@ -21,6 +22,7 @@ MACRO re_aoi211_1
     PIN A2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.246750  ;
         PORT 
             LAYER li1 ;
                 RECT 0.605 0.955 0.975 1.275 ; 
@@ -31,6 +33,7 @@ MACRO re_aoi211_1
     PIN B1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.247500  ;
         PORT 
             LAYER li1 ;
                 RECT 1.285 0.955 1.455 1.125 ; 
@@ -49,6 +52,7 @@ MACRO re_aoi211_1
     PIN C1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.247500  ;
         PORT 
             LAYER li1 ;
                 RECT 1.915 0.955 2.085 1.125 ; 
@@ -93,6 +97,7 @@ MACRO re_aoi211_1
     PIN Y 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
+        ANTENNADIFFAREA 0.624500  ;
         PORT 
             LAYER li1 ;
                 RECT 0.095 0.615 0.175 0.785 ; 

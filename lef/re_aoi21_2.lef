@@ -11,6 +11,7 @@ MACRO re_aoi21_2
     PIN A1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.495000  ;
         PORT 
             LAYER li1 ;
                 RECT 0.605 0.955 0.975 1.275 ; 
@@ -21,6 +22,7 @@ MACRO re_aoi21_2
     PIN A2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.495000  ;
         PORT 
             LAYER li1 ;
                 RECT 0.145 0.955 0.345 1.275 ; 
@@ -50,6 +52,7 @@ MACRO re_aoi21_2
     PIN B1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.493500  ;
         PORT 
             LAYER li1 ;
                 RECT 2.750 0.955 2.920 1.125 ; 
@@ -94,6 +97,7 @@ MACRO re_aoi21_2
     PIN Y 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
+        ANTENNADIFFAREA 0.619650  ;
         PORT 
             LAYER li1 ;
                 RECT 0.935 0.275 1.015 0.445 ; 

@@ -11,6 +11,7 @@ MACRO re_aoi221_1
     PIN A1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.247500  ;
         PORT 
             LAYER li1 ;
                 RECT 0.605 0.955 0.975 1.275 ; 
@@ -21,6 +22,7 @@ MACRO re_aoi221_1
     PIN A2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.247500  ;
         PORT 
             LAYER li1 ;
                 RECT 0.145 0.955 0.345 1.275 ; 
@@ -31,6 +33,7 @@ MACRO re_aoi221_1
     PIN B1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.247500  ;
         PORT 
             LAYER li1 ;
                 RECT 1.435 0.955 1.605 1.125 ; 
@@ -41,6 +44,7 @@ MACRO re_aoi221_1
     PIN B2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.247500  ;
         PORT 
             LAYER li1 ;
                 RECT 1.955 0.955 2.125 1.125 ; 
@@ -51,6 +55,7 @@ MACRO re_aoi221_1
     PIN C1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.247500  ;
         PORT 
             LAYER li1 ;
                 RECT 2.445 0.955 2.755 1.275 ; 
@@ -95,6 +100,7 @@ MACRO re_aoi221_1
     PIN Y 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
+        ANTENNADIFFAREA 0.604500  ;
         PORT 
             LAYER li1 ;
                 RECT 0.935 0.275 1.015 0.445 ; 

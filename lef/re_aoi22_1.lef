@@ -11,6 +11,7 @@ MACRO re_aoi22_1
     PIN A1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.241500  ;
         PORT 
             LAYER li1 ;
                 RECT 0.605 0.275 0.790 0.595 ; 
@@ -27,6 +28,7 @@ MACRO re_aoi22_1
     PIN A2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.243000  ;
         PORT 
             LAYER li1 ;
                 RECT 0.145 0.955 0.345 1.275 ; 
@@ -37,6 +39,7 @@ MACRO re_aoi22_1
     PIN B1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.244500  ;
         PORT 
             LAYER li1 ;
                 RECT 1.340 0.955 1.510 1.125 ; 
@@ -47,6 +50,7 @@ MACRO re_aoi22_1
     PIN B2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.246000  ;
         PORT 
             LAYER li1 ;
                 RECT 1.985 0.955 2.195 1.275 ; 
@@ -91,6 +95,7 @@ MACRO re_aoi22_1
     PIN Y 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
+        ANTENNADIFFAREA 0.532925  ;
         PORT 
             LAYER li1 ;
                 RECT 1.020 0.275 1.100 0.445 ; 

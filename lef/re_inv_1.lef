@@ -11,6 +11,7 @@ MACRO re_inv_1
     PIN A 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.246750  ;
         PORT 
             LAYER li1 ;
                 RECT 0.145 0.955 0.345 1.275 ; 
@@ -55,6 +56,7 @@ MACRO re_inv_1
     PIN Y 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
+        ANTENNADIFFAREA 0.427700  ;
         PORT 
             LAYER li1 ;
                 RECT 0.595 0.535 0.765 0.615 ; 

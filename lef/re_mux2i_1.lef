@@ -11,6 +11,7 @@ MACRO re_mux2i_1
     PIN A0 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.247500  ;
         PORT 
             LAYER li1 ;
                 RECT 2.375 0.955 2.545 1.125 ; 
@@ -21,6 +22,7 @@ MACRO re_mux2i_1
     PIN A1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.247500  ;
         PORT 
             LAYER li1 ;
                 RECT 1.525 0.955 1.705 1.275 ; 
@@ -31,6 +33,7 @@ MACRO re_mux2i_1
     PIN S 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.495000  ;
         PORT 
             LAYER li1 ;
                 RECT 1.015 0.955 1.185 1.125 ; 
@@ -75,6 +78,7 @@ MACRO re_mux2i_1
     PIN Y 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
+        ANTENNADIFFAREA 0.445500  ;
         PORT 
             LAYER li1 ;
                 RECT 1.875 0.615 1.955 0.785 ; 

@@ -11,6 +11,7 @@ MACRO re_oai21_1
     PIN A1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.247500  ;
         PORT 
             LAYER li1 ;
                 RECT 1.490 0.955 1.660 1.125 ; 
@@ -21,6 +22,7 @@ MACRO re_oai21_1
     PIN A2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.247500  ;
         PORT 
             LAYER li1 ;
                 RECT 0.860 0.955 1.030 1.125 ; 
@@ -31,6 +33,7 @@ MACRO re_oai21_1
     PIN B1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.202500  ;
         PORT 
             LAYER li1 ;
                 RECT 0.145 1.445 0.345 1.705 ; 
@@ -75,6 +78,7 @@ MACRO re_oai21_1
     PIN Y 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
+        ANTENNADIFFAREA 0.471500  ;
         PORT 
             LAYER li1 ;
                 RECT 0.175 0.535 0.345 0.615 ; 

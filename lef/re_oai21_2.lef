@@ -11,6 +11,7 @@ MACRO re_oai21_2
     PIN A1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.495000  ;
         PORT 
             LAYER li1 ;
                 RECT 0.145 0.955 0.345 1.275 ; 
@@ -40,6 +41,7 @@ MACRO re_oai21_2
     PIN A2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.495000  ;
         PORT 
             LAYER li1 ;
                 RECT 0.605 0.955 0.975 1.275 ; 
@@ -50,6 +52,7 @@ MACRO re_oai21_2
     PIN B1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.495000  ;
         PORT 
             LAYER li1 ;
                 RECT 2.445 0.955 2.655 1.275 ; 
@@ -94,6 +97,7 @@ MACRO re_oai21_2
     PIN Y 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
+        ANTENNADIFFAREA 0.715500  ;
         PORT 
             LAYER li1 ;
                 RECT 0.935 1.875 1.015 2.045 ; 

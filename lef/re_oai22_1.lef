@@ -11,6 +11,7 @@ MACRO re_oai22_1
     PIN A1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.247500  ;
         PORT 
             LAYER li1 ;
                 RECT 2.375 0.955 2.545 1.125 ; 
@@ -21,6 +22,7 @@ MACRO re_oai22_1
     PIN A2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.247500  ;
         PORT 
             LAYER li1 ;
                 RECT 1.525 0.955 1.915 1.275 ; 
@@ -31,6 +33,7 @@ MACRO re_oai22_1
     PIN B1 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.247500  ;
         PORT 
             LAYER li1 ;
                 RECT 0.145 0.955 0.345 1.275 ; 
@@ -41,6 +44,7 @@ MACRO re_oai22_1
     PIN B2 
         DIRECTION INPUT ; 
         USE SIGNAL ; 
+        ANTENNAGATEAREA 0.247500  ;
         PORT 
             LAYER li1 ;
                 RECT 1.065 0.955 1.235 1.125 ; 
@@ -85,6 +89,7 @@ MACRO re_oai22_1
     PIN Y 
         DIRECTION OUTPUT ; 
         USE SIGNAL ; 
+        ANTENNADIFFAREA 0.874500  ;
         PORT 
             LAYER li1 ;
                 RECT 0.645 0.615 0.725 0.785 ; 

@@ -19,7 +19,7 @@ Only a run of `signoff` that ends in SIGNOFF PASS is signed off. Everything that
 | re_aoi21_2 | Y = !(A1·A2 + B1), two fingers on every input | sky130_fd_sc_hd__a21oi_2 | 7 (peer 7) | 18 (peer 21) |
 | re_oai21_2 | Y = !((A1 + A2)·B1), two fingers on every input | sky130_fd_sc_hd__o21ai_2 | 8 (peer 7) | 17 (peer 21) |
 
-The widths are those of the layouts that `make library` builds from the committed sources, as built by the .ci/run on a clean clone of commit 85533a6, and for re_aoi221_1 and re_mux2i_1 of commit 406fc24, and the peers' widths are their SIZE in the kit's LEF. re_aoi221_1 and re_mux2i_1 are in the peer's stack order, which the sizing loop chose for speed, with one and two breaks, and fit their peers' sites because a pad may jog into a split slot, so that Y's li1 crosses its slot at the contact pitch (doc/sizing.md and doc/layout.md). re_aoi21_1, re_oai22_1 and re_oai21_2 are one site wider with no break, because no shape at the peer's count routed Y across the channel beside an outer pad (doc/layout.md, section Cells wider than their peers). The x2 cells are folded: each input has two fingers in each row, fingers side by side share one polysilicon pad on a strap, and re_aoi21_2 takes the kit's gate order A2 A1 A1 A2 B1 B1. Each slot between two gates is as narrow as what it holds allows (0.36 um with no diffusion contact, 0.42 um with one, 0.475 um at a width step), and re_oai21_1 reaches the kit's four sites as o21ai_1 does: its B1 pfet is 0.70 um like the peer's, and B1's polysilicon pad rises over that pfet at the cell's end so that Y crosses the channel beside it. doc/layout.md describes the placement. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit.
+The widths are those of the layouts that `make library` builds from the committed sources, as built by the .ci/run on a clean clone of commit 85533a6, and for re_aoi221_1 and re_mux2i_1 of commit 406fc24, and the peers' widths are their SIZE in the kit's LEF. re_aoi221_1 and re_mux2i_1 are in the peer's stack order, which the sizing loop chose for speed, with one and two breaks, and fit their peers' sites because a pad may jog into a split slot, so that Y's li1 crosses its slot at the contact pitch (doc/sizing.md and doc/layout.md). re_aoi21_1, re_oai22_1 and re_oai21_2 are one site wider with no break, because no shape at the peer's count routed Y across the channel beside an outer pad (doc/layout.md, section Cells wider than their peers). The x2 cells are folded: each input has two fingers in each row, fingers side by side share one polysilicon pad on a strap, and re_aoi21_2 takes the kit's gate order A2 A1 A1 A2 B1 B1. Each slot between two gates is as narrow as what it holds allows (0.36 um with no diffusion contact, 0.42 um with one, 0.475 um at a width step), and re_oai21_1 reaches the kit's four sites as o21ai_1 does: its B1 pfet is 0.70 um like the peer's, and B1's polysilicon pad rises over that pfet at the cell's end so that Y crosses the channel beside it. doc/layout.md describes the placement. Every pin is on li1 and covers a crossing of the sky130hd li1 tracks with a whole mcon, and the supplies are VPWR, VGND, VPB and VNB as in the kit. As in the kit's LEF, each input pin gives the gate area on its net (ANTENNAGATEAREA) and Y the diffusion area on its net (ANTENNADIFFAREA), measured on the drawn layout, so that the router's antenna check and repair count them. `make antenna` holds them against the schematic's W·L and the diffusion on each net in the GDS.
 
 Every diffusion contact holds as many licons as its strip allows where the routing leaves its li1 free, two in a 0.65 um nfet strip and three in a 1.00 um pfet strip, as the kit's cells do. The licon counts are those of `make licons` in the .ci/run on a clean clone of commit 85533a6 (of commit 406fc24 for re_aoi221_1 and re_mux2i_1), which counts the licons over diffusion in each cell's GDS and in the peer's GDS from the kit, and holds ours against the build's own count. The build names every contact that gives up licons and the net that took each row. re_aoi21_2 gives up 9 licons of its full stacks, re_oai21_2 8, re_mux2i_1 and re_aoi211_1 6 each, and the other cells 0 to 4. re_inv_1 has 6 licons against inv_1's 10 with none given up, because the tightening step keeps tight ends at three sites, and a tight end holds one contact row in the nfet strip and two in the pfet strip.
 
@@ -41,6 +41,7 @@ On a fresh machine, from the repository root:
 | One arc of peer_re_oai21_1 again, in a deck written by hand (after `make library`) | `make peer-check` |
 | The peer bench report of the last whole signoff run | `make peer-report` |
 | Count each cell's diffusion licons in its GDS, against the build's count and the kit peer's (after `make library`) | `make licons` |
+| Check each committed LEF pin's antenna areas against the schematic and the built GDS | `make antenna` |
 | Simulate re_oai21_1_wmin's 0.36 um nfets in every input state, at tt and ss | `make -j least-width` |
 | Drawn checks of the width sweep | `signoff run signoff/widths.toml --only drc,abutment,lvs,lef` |
 | Build case_oai222, whose strip must break, and its drawn checks | `make breaks`, then `signoff run signoff/breaks.toml --only drc,abutment,lvs,lef` |
