@@ -10,6 +10,7 @@ from dataclasses import dataclass
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db  # noqa: E402
 import least_width  # noqa: E402
+import licons  # noqa: E402
 import size  # noqa: E402
 
 GATE = "ANTENNAGATEAREA"
@@ -49,10 +50,9 @@ class Row:
 
 def read_text(path, what):
     try:
-        with open(path, encoding="utf-8") as handle:
-            return handle.read()
-    except (OSError, UnicodeDecodeError) as error:
-        raise AntennaError(f"{what} {path}: {error}") from None
+        return least_width.read_text(path, what)
+    except least_width.BenchError as error:
+        raise AntennaError(str(error)) from None
 
 
 # LEF
@@ -131,13 +131,10 @@ def gate_areas(devices):
 def diffusion_areas(path, cell):
     """Area in um2 of the diffusion that no poly covers, on each net that an li1 label names, joined through
     licon and li1 as drawn."""
-    if not os.path.isfile(path):
-        raise AntennaError(f"GDS {path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise AntennaError(f"GDS {path}: not a readable GDS file ({error})") from None
+        layout = licons.read_layout(path, {})
+    except licons.LiconError as error:
+        raise AntennaError(str(error)) from None
     top = layout.cell(cell)
     if top is None:
         raise AntennaError(f"GDS {path} holds no cell {cell}")
