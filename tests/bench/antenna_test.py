@@ -230,6 +230,11 @@ def test_garbled_schematic_or_layout_fails():
     with tempfile.TemporaryDirectory() as folder:
         path = hand_gds(folder)
         expect_error(antenna.AntennaError, lambda: antenna.diffusion_areas(path, "other"), "holds no cell other")
+        bare = db.Layout()
+        bare.create_cell("hand").shapes(bare.layer(*antenna.DIFF_LAYER)).insert(db.DBox(*NDIFF))
+        bare_path = os.path.join(folder, "bare.gds")
+        bare.write(bare_path)
+        expect_error(antenna.AntennaError, lambda: antenna.diffusion_areas(bare_path, "hand"), "has no poly layer 66/20")
         junk = write(folder, "junk.gds", "not a layout\n")
         expect_error(antenna.AntennaError, lambda: antenna.diffusion_areas(junk, "hand"), "not a readable GDS file")
 
