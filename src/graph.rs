@@ -212,7 +212,7 @@ pub struct ReadBack {
     pub stages: Vec<Stage>,
 }
 
-fn find(parent: &mut Vec<usize>, i: usize) -> usize {
+pub fn find(parent: &mut [usize], i: usize) -> usize {
     let mut root = i;
     while parent[root] != root {
         root = parent[root];

@@ -1,4 +1,5 @@
 use crate::geometry::{li1_by_net, CellLayout, Layer};
+use crate::graph::find;
 use crate::rules::{Rect, HEIGHT, NSDM_TOP, NWELL_BOTTOM, NWELL_OVERHANG, POLY_BOTTOM, RAIL_MET1};
 use lef21::*;
 use rust_decimal::Decimal;
@@ -15,19 +16,10 @@ fn um2(value: i64) -> Decimal {
 }
 
 // Gate and diffusion area of each net, in nm2
-#[derive(Debug, Default, PartialEq)]
+#[derive(Debug, Default)]
 pub struct Antenna {
     pub gate: BTreeMap<String, i64>,
     pub diffusion: BTreeMap<String, i64>,
-}
-
-fn find(parent: &mut [usize], k: usize) -> usize {
-    let mut root = k;
-    while parent[root] != root {
-        root = parent[root];
-    }
-    parent[k] = root;
-    root
 }
 
 fn inside(r: &Rect, x: i64, y: i64) -> bool {
